@@ -1,0 +1,23 @@
+* Core test fixture
+* The core with its bias, coil and PPF, driven as in the macro. The deck
+* supplies vdd, pd, vc and the code and FSK bits c0 c1 c2 k0 k1 as logic
+* levels through their own source impedances.
+
+xpdbuf pdi pd vdd 0 sg13g2_buf_2
+xbias vdd 0 pdi tailg bias
+xcore vdd 0 tp tn tailg vc pdi bank0 bank1 bank2 fskd0 fskd1 vco_core
+xcoil tp tn coil
+xppf tp tn ip in qp qn 0 ppf
+
+* switch drivers as in the macro
+xbank0 bank0 c0 vdd 0 sg13g2_inv_1
+xbank1 bank1 c1 vdd 0 sg13g2_inv_1
+xbank2 bank2 c2 vdd 0 sg13g2_inv_2
+xfsk0 fskd0 k0 vdd 0 sg13g2_buf_1
+xfsk1 fskd1 k1 vdd 0 sg13g2_buf_1
+
+* PPF taps, each loaded as the specification states
+cip ip 0 38f
+cin in 0 38f
+cqp qp 0 38f
+cqn qn 0 38f

@@ -1,0 +1,33 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -80 -20 80 140 {}
+T {@symname} -70 -40 0 0 0.3 0.3 {}
+T {@name} -70 145 0 0 0.3 0.3 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=TP dir=in}
+L 4 -100 0 -80 0 {}
+T {TP} -75 -6 0 0 0.2 0.2 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=TN dir=in}
+L 4 -100 20 -80 20 {}
+T {TN} -75 14 0 0 0.2 0.2 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=IP dir=out}
+L 4 -100 40 -80 40 {}
+T {IP} -75 34 0 0 0.2 0.2 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=IN dir=out}
+L 4 -100 60 -80 60 {}
+T {IN} -75 54 0 0 0.2 0.2 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=QP dir=out}
+L 4 -100 80 -80 80 {}
+T {QP} -75 74 0 0 0.2 0.2 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=QN dir=out}
+L 4 -100 100 -80 100 {}
+T {QN} -75 94 0 0 0.2 0.2 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=VSS dir=inout}
+L 4 -100 120 -80 120 {}
+T {VSS} -75 114 0 0 0.2 0.2 {}

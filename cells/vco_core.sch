@@ -1,0 +1,366 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Quadrature LC VCO core} 0 -220 0 0 0.6 0.6 {}
+T {Written by tools/schgen.py from cells/vco_core.devices} 0 -170 0 0 0.3 0.3 {}
+C {iopin.sym} -300 0 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -300 40 0 0 {name=p2 lab=VSS}
+C {iopin.sym} -300 80 0 0 {name=p3 lab=TP}
+C {iopin.sym} -300 120 0 0 {name=p4 lab=TN}
+C {ipin.sym} -300 160 0 0 {name=p5 lab=TAILG}
+C {ipin.sym} -300 200 0 0 {name=p6 lab=VCTRL}
+C {ipin.sym} -300 240 0 0 {name=p7 lab=PD}
+C {ipin.sym} -300 280 0 0 {name=p8 lab=BANK0}
+C {ipin.sym} -300 320 0 0 {name=p9 lab=BANK1}
+C {ipin.sym} -300 360 0 0 {name=p10 lab=BANK2}
+C {ipin.sym} -300 400 0 0 {name=p11 lab=FSK0}
+C {ipin.sym} -300 440 0 0 {name=p12 lab=FSK1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MT w=320u l=0.5u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 30 0 0 {name=l1 lab=VT}
+C {lab_pin.sym} -20 0 0 1 {name=l2 lab=TAILG}
+C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=VDD}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
+T {tail, 1.4 mA at V_SG near 0.6 V, moderate inversion, gate about 4 pF} -20 45 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 260 0 0 0 {name=CT w=40u l=40u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 260 -30 0 0 {name=l5 lab=VT}
+C {lab_pin.sym} 260 30 0 0 {name=l6 lab=VSS}
+T {tail node to ground, shunts tail noise near 2 f0} 240 45 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=MP1 w=240u l=0.6u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 30 0 0 {name=l7 lab=TP}
+C {lab_pin.sym} 500 0 0 1 {name=l8 lab=TN}
+C {lab_pin.sym} 540 -30 0 0 {name=l9 lab=VT}
+C {lab_pin.sym} 540 0 0 0 {name=l10 lab=VT}
+T {PMOS pair, L for a low flicker corner, n-well tied to the sources} 500 45 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=MP2 w=240u l=0.6u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 30 0 0 {name=l11 lab=TN}
+C {lab_pin.sym} 760 0 0 1 {name=l12 lab=TP}
+C {lab_pin.sym} 800 -30 0 0 {name=l13 lab=VT}
+C {lab_pin.sym} 800 0 0 0 {name=l14 lab=VT}
+T {PMOS pair, second side} 760 45 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=MN1 w=120u l=0.6u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 -30 0 0 {name=l15 lab=TP}
+C {lab_pin.sym} 1020 0 0 1 {name=l16 lab=TN}
+C {lab_pin.sym} 1060 30 0 0 {name=l17 lab=VSS}
+C {lab_pin.sym} 1060 0 0 0 {name=l18 lab=VSS}
+T {NMOS pair, L for a low flicker corner} 1020 45 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=MN2 w=120u l=0.6u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 -30 0 0 {name=l19 lab=TN}
+C {lab_pin.sym} 1280 0 0 1 {name=l20 lab=TP}
+C {lab_pin.sym} 1320 30 0 0 {name=l21 lab=VSS}
+C {lab_pin.sym} 1320 0 0 0 {name=l22 lab=VSS}
+T {NMOS pair, second side} 1280 45 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 0 180 0 0 {name=CF1 w=38u l=38u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 0 150 0 0 {name=l23 lab=TP}
+C {lab_pin.sym} 0 210 0 0 {name=l24 lab=TN}
+T {fixed tank capacitance, half with each plate orientation} -20 225 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 260 180 0 0 {name=CF2 w=38u l=38u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 260 150 0 0 {name=l25 lab=TN}
+C {lab_pin.sym} 260 210 0 0 {name=l26 lab=TP}
+T {fixed tank capacitance, mirrored plates} 240 225 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 520 180 0 0 {name=CB0P w=16.5u l=16.5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 520 150 0 0 {name=l27 lab=TP}
+C {lab_pin.sym} 520 210 0 0 {name=l28 lab=S0P}
+T {bank LSB, 0.41 pF a side, 0.2 pF differential when on, a 6 MHz step} 500 225 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 780 180 0 0 {name=CB0N w=16.5u l=16.5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 780 150 0 0 {name=l29 lab=TN}
+C {lab_pin.sym} 780 210 0 0 {name=l30 lab=S0N}
+T {bank LSB, second side} 760 225 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 180 0 0 {name=MS0 w=24u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 150 0 0 {name=l31 lab=S0P}
+C {lab_pin.sym} 1020 180 0 1 {name=l32 lab=BANK0}
+C {lab_pin.sym} 1060 210 0 0 {name=l33 lab=S0N}
+C {lab_pin.sym} 1060 180 0 0 {name=l34 lab=VSS}
+T {LSB switch, on resistance sized for Q above 50} 1020 225 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 180 0 0 {name=MD0P w=0.3u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 150 0 0 {name=l35 lab=S0P}
+C {lab_pin.sym} 1280 180 0 1 {name=l36 lab=BANK0}
+C {lab_pin.sym} 1320 210 0 0 {name=l37 lab=VSS}
+C {lab_pin.sym} 1320 180 0 0 {name=l38 lab=VSS}
+T {pulls the switch node to ground when on} 1280 225 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 360 0 0 {name=MD0N w=0.3u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 330 0 0 {name=l39 lab=S0N}
+C {lab_pin.sym} -20 360 0 1 {name=l40 lab=BANK0}
+C {lab_pin.sym} 20 390 0 0 {name=l41 lab=VSS}
+C {lab_pin.sym} 20 360 0 0 {name=l42 lab=VSS}
+T {pulls the switch node to ground when on} -20 405 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 360 0 0 {name=MU0P w=0.3u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 390 0 0 {name=l43 lab=S0P}
+C {lab_pin.sym} 240 360 0 1 {name=l44 lab=BANK0}
+C {lab_pin.sym} 280 330 0 0 {name=l45 lab=VDD}
+C {lab_pin.sym} 280 360 0 0 {name=l46 lab=VDD}
+T {lifts the switch node to VDD when off, so the switch stays off on the swing} 240 405 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 360 0 0 {name=MU0N w=0.3u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 390 0 0 {name=l47 lab=S0N}
+C {lab_pin.sym} 500 360 0 1 {name=l48 lab=BANK0}
+C {lab_pin.sym} 540 330 0 0 {name=l49 lab=VDD}
+C {lab_pin.sym} 540 360 0 0 {name=l50 lab=VDD}
+T {lifts the switch node to VDD when off} 500 405 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 780 360 0 0 {name=CB1P w=23.4u l=23.4u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 780 330 0 0 {name=l51 lab=TP}
+C {lab_pin.sym} 780 390 0 0 {name=l52 lab=S1P}
+T {bank bit 1, 0.82 pF a side} 760 405 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 1040 360 0 0 {name=CB1N w=23.4u l=23.4u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1040 330 0 0 {name=l53 lab=TN}
+C {lab_pin.sym} 1040 390 0 0 {name=l54 lab=S1N}
+T {bank bit 1, second side} 1020 405 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 360 0 0 {name=MS1 w=48u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 330 0 0 {name=l55 lab=S1P}
+C {lab_pin.sym} 1280 360 0 1 {name=l56 lab=BANK1}
+C {lab_pin.sym} 1320 390 0 0 {name=l57 lab=S1N}
+C {lab_pin.sym} 1320 360 0 0 {name=l58 lab=VSS}
+T {bit 1 switch, twice the LSB} 1280 405 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 540 0 0 {name=MD1P w=0.3u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 510 0 0 {name=l59 lab=S1P}
+C {lab_pin.sym} -20 540 0 1 {name=l60 lab=BANK1}
+C {lab_pin.sym} 20 570 0 0 {name=l61 lab=VSS}
+C {lab_pin.sym} 20 540 0 0 {name=l62 lab=VSS}
+T {pull-down when on} -20 585 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 540 0 0 {name=MD1N w=0.3u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 510 0 0 {name=l63 lab=S1N}
+C {lab_pin.sym} 240 540 0 1 {name=l64 lab=BANK1}
+C {lab_pin.sym} 280 570 0 0 {name=l65 lab=VSS}
+C {lab_pin.sym} 280 540 0 0 {name=l66 lab=VSS}
+T {pull-down when on} 240 585 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 540 0 0 {name=MU1P w=0.3u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 570 0 0 {name=l67 lab=S1P}
+C {lab_pin.sym} 500 540 0 1 {name=l68 lab=BANK1}
+C {lab_pin.sym} 540 510 0 0 {name=l69 lab=VDD}
+C {lab_pin.sym} 540 540 0 0 {name=l70 lab=VDD}
+T {pull-up when off} 500 585 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 540 0 0 {name=MU1N w=0.3u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 570 0 0 {name=l71 lab=S1N}
+C {lab_pin.sym} 760 540 0 1 {name=l72 lab=BANK1}
+C {lab_pin.sym} 800 510 0 0 {name=l73 lab=VDD}
+C {lab_pin.sym} 800 540 0 0 {name=l74 lab=VDD}
+T {pull-up when off} 760 585 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 1040 540 0 0 {name=CB2P w=33u l=33u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1040 510 0 0 {name=l75 lab=TP}
+C {lab_pin.sym} 1040 570 0 0 {name=l76 lab=S2P}
+T {bank bit 2, 1.64 pF a side} 1020 585 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 1300 540 0 0 {name=CB2N w=33u l=33u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1300 510 0 0 {name=l77 lab=TN}
+C {lab_pin.sym} 1300 570 0 0 {name=l78 lab=S2N}
+T {bank bit 2, second side} 1280 585 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=MS2 w=96u l=0.13u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 690 0 0 {name=l79 lab=S2P}
+C {lab_pin.sym} -20 720 0 1 {name=l80 lab=BANK2}
+C {lab_pin.sym} 20 750 0 0 {name=l81 lab=S2N}
+C {lab_pin.sym} 20 720 0 0 {name=l82 lab=VSS}
+T {bit 2 switch, four times the LSB} -20 765 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 720 0 0 {name=MD2P w=0.3u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 690 0 0 {name=l83 lab=S2P}
+C {lab_pin.sym} 240 720 0 1 {name=l84 lab=BANK2}
+C {lab_pin.sym} 280 750 0 0 {name=l85 lab=VSS}
+C {lab_pin.sym} 280 720 0 0 {name=l86 lab=VSS}
+T {pull-down when on} 240 765 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 720 0 0 {name=MD2N w=0.3u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 690 0 0 {name=l87 lab=S2N}
+C {lab_pin.sym} 500 720 0 1 {name=l88 lab=BANK2}
+C {lab_pin.sym} 540 750 0 0 {name=l89 lab=VSS}
+C {lab_pin.sym} 540 720 0 0 {name=l90 lab=VSS}
+T {pull-down when on} 500 765 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 720 0 0 {name=MU2P w=0.3u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 750 0 0 {name=l91 lab=S2P}
+C {lab_pin.sym} 760 720 0 1 {name=l92 lab=BANK2}
+C {lab_pin.sym} 800 690 0 0 {name=l93 lab=VDD}
+C {lab_pin.sym} 800 720 0 0 {name=l94 lab=VDD}
+T {pull-up when off} 760 765 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 720 0 0 {name=MU2N w=0.3u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 750 0 0 {name=l95 lab=S2N}
+C {lab_pin.sym} 1020 720 0 1 {name=l96 lab=BANK2}
+C {lab_pin.sym} 1060 690 0 0 {name=l97 lab=VDD}
+C {lab_pin.sym} 1060 720 0 0 {name=l98 lab=VDD}
+T {pull-up when off} 1020 765 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 1300 720 0 0 {name=CK0P w=1.93u l=1.93u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1300 690 0 0 {name=l99 lab=TP}
+C {lab_pin.sym} 1300 750 0 0 {name=l100 lab=K0P}
+T {FSK bit 0, 5.6 fF a side for an 85 kHz step} 1280 765 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=CK0N w=1.93u l=1.93u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 0 870 0 0 {name=l101 lab=TN}
+C {lab_pin.sym} 0 930 0 0 {name=l102 lab=K0N}
+T {FSK bit 0, second side} -20 945 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 900 0 0 {name=MK0 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 870 0 0 {name=l103 lab=K0P}
+C {lab_pin.sym} 240 900 0 1 {name=l104 lab=FSK0}
+C {lab_pin.sym} 280 930 0 0 {name=l105 lab=K0N}
+C {lab_pin.sym} 280 900 0 0 {name=l106 lab=VSS}
+T {FSK switch, small so its off capacitance stays under 1 fF} 240 945 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 900 0 0 {name=MKD0P w=0.15u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 870 0 0 {name=l107 lab=K0P}
+C {lab_pin.sym} 500 900 0 1 {name=l108 lab=FSK0}
+C {lab_pin.sym} 540 930 0 0 {name=l109 lab=VSS}
+C {lab_pin.sym} 540 900 0 0 {name=l110 lab=VSS}
+T {pull-down when on} 500 945 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 900 0 0 {name=MKD0N w=0.15u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 870 0 0 {name=l111 lab=K0N}
+C {lab_pin.sym} 760 900 0 1 {name=l112 lab=FSK0}
+C {lab_pin.sym} 800 930 0 0 {name=l113 lab=VSS}
+C {lab_pin.sym} 800 900 0 0 {name=l114 lab=VSS}
+T {pull-down when on} 760 945 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 900 0 0 {name=MKU0P w=0.15u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 930 0 0 {name=l115 lab=K0P}
+C {lab_pin.sym} 1020 900 0 1 {name=l116 lab=FSK0}
+C {lab_pin.sym} 1060 870 0 0 {name=l117 lab=VDD}
+C {lab_pin.sym} 1060 900 0 0 {name=l118 lab=VDD}
+T {pull-up when off} 1020 945 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 900 0 0 {name=MKU0N w=0.15u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 930 0 0 {name=l119 lab=K0N}
+C {lab_pin.sym} 1280 900 0 1 {name=l120 lab=FSK0}
+C {lab_pin.sym} 1320 870 0 0 {name=l121 lab=VDD}
+C {lab_pin.sym} 1320 900 0 0 {name=l122 lab=VDD}
+T {pull-up when off} 1280 945 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 0 1080 0 0 {name=CK1P w=1.93u l=1.93u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 0 1050 0 0 {name=l123 lab=TP}
+C {lab_pin.sym} 0 1110 0 0 {name=l124 lab=K1P}
+T {FSK bit 1, 5.6 fF a side} -20 1125 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 260 1080 0 0 {name=CK1N w=1.93u l=1.93u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 260 1050 0 0 {name=l125 lab=TN}
+C {lab_pin.sym} 260 1110 0 0 {name=l126 lab=K1N}
+T {FSK bit 1, second side} 240 1125 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1080 0 0 {name=MK1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 1050 0 0 {name=l127 lab=K1P}
+C {lab_pin.sym} 500 1080 0 1 {name=l128 lab=FSK1}
+C {lab_pin.sym} 540 1110 0 0 {name=l129 lab=K1N}
+C {lab_pin.sym} 540 1080 0 0 {name=l130 lab=VSS}
+T {FSK switch} 500 1125 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1080 0 0 {name=MKD1P w=0.15u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 1050 0 0 {name=l131 lab=K1P}
+C {lab_pin.sym} 760 1080 0 1 {name=l132 lab=FSK1}
+C {lab_pin.sym} 800 1110 0 0 {name=l133 lab=VSS}
+C {lab_pin.sym} 800 1080 0 0 {name=l134 lab=VSS}
+T {pull-down when on} 760 1125 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1080 0 0 {name=MKD1N w=0.15u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 1050 0 0 {name=l135 lab=K1N}
+C {lab_pin.sym} 1020 1080 0 1 {name=l136 lab=FSK1}
+C {lab_pin.sym} 1060 1110 0 0 {name=l137 lab=VSS}
+C {lab_pin.sym} 1060 1080 0 0 {name=l138 lab=VSS}
+T {pull-down when on} 1020 1125 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1080 0 0 {name=MKU1P w=0.15u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 1110 0 0 {name=l139 lab=K1P}
+C {lab_pin.sym} 1280 1080 0 1 {name=l140 lab=FSK1}
+C {lab_pin.sym} 1320 1050 0 0 {name=l141 lab=VDD}
+C {lab_pin.sym} 1320 1080 0 0 {name=l142 lab=VDD}
+T {pull-up when off} 1280 1125 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1260 0 0 {name=MKU1N w=0.15u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1290 0 0 {name=l143 lab=K1N}
+C {lab_pin.sym} -20 1260 0 1 {name=l144 lab=FSK1}
+C {lab_pin.sym} 20 1230 0 0 {name=l145 lab=VDD}
+C {lab_pin.sym} 20 1260 0 0 {name=l146 lab=VDD}
+T {pull-up when off} -20 1305 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 260 1260 0 0 {name=CCPA w=36.5u l=36.5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 260 1230 0 0 {name=l147 lab=TP}
+C {lab_pin.sym} 260 1290 0 0 {name=l148 lab=GPA}
+T {varactor coupling, 2 pF a side for each half, so the varactor sets the series value} 240 1305 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 520 1260 0 0 {name=CCPB w=36.5u l=36.5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 520 1230 0 0 {name=l149 lab=TP}
+C {lab_pin.sym} 520 1290 0 0 {name=l150 lab=GPB}
+T {coupling of the second half} 500 1305 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 780 1260 0 0 {name=CCNA w=36.5u l=36.5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 780 1230 0 0 {name=l151 lab=TN}
+C {lab_pin.sym} 780 1290 0 0 {name=l152 lab=GNA}
+T {coupling, second side} 760 1305 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 1040 1260 0 0 {name=CCNB w=36.5u l=36.5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1040 1230 0 0 {name=l153 lab=TN}
+C {lab_pin.sym} 1040 1290 0 0 {name=l154 lab=GNB}
+T {coupling, second side, second half} 1020 1305 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1260 0 0 {name=MVPA w=100u l=0.5u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 1230 0 0 {name=l155 lab=VCTRL}
+C {lab_pin.sym} 1280 1260 0 1 {name=l156 lab=GPA}
+C {lab_pin.sym} 1320 1290 0 0 {name=l157 lab=VCTRL}
+C {lab_pin.sym} 1320 1260 0 0 {name=l158 lab=VSS}
+T {inversion-mode varactor half, 0.64 pF at full inversion, channel at VCTRL} 1280 1305 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1440 0 0 {name=MVPB w=100u l=0.5u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1410 0 0 {name=l159 lab=VCTRL}
+C {lab_pin.sym} -20 1440 0 1 {name=l160 lab=GPB}
+C {lab_pin.sym} 20 1470 0 0 {name=l161 lab=VCTRL}
+C {lab_pin.sym} 20 1440 0 0 {name=l162 lab=VSS}
+T {second half, its gate biased lower so the two C-V edges spread the tuning curve} -20 1485 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1440 0 0 {name=MVNA w=100u l=0.5u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 1410 0 0 {name=l163 lab=VCTRL}
+C {lab_pin.sym} 240 1440 0 1 {name=l164 lab=GNA}
+C {lab_pin.sym} 280 1470 0 0 {name=l165 lab=VCTRL}
+C {lab_pin.sym} 280 1440 0 0 {name=l166 lab=VSS}
+T {varactor half, second side} 240 1485 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1440 0 0 {name=MVNB w=100u l=0.5u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 1410 0 0 {name=l167 lab=VCTRL}
+C {lab_pin.sym} 500 1440 0 1 {name=l168 lab=GNB}
+C {lab_pin.sym} 540 1470 0 0 {name=l169 lab=VCTRL}
+C {lab_pin.sym} 540 1440 0 0 {name=l170 lab=VSS}
+T {varactor half, second side} 500 1485 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/rppd.sym} 780 1440 0 0 {name=RVPA w=0.5u l=27u b=0 body=VSS m=1 model=rppd spiceprefix=X}
+C {lab_pin.sym} 780 1410 0 0 {name=l171 lab=GPA}
+C {lab_pin.sym} 780 1470 0 0 {name=l172 lab=VBH}
+T {gate bias, 15 kohm, under the 20 kohm noise bound} 760 1485 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/rppd.sym} 1040 1440 0 0 {name=RVPB w=0.5u l=27u b=0 body=VSS m=1 model=rppd spiceprefix=X}
+C {lab_pin.sym} 1040 1410 0 0 {name=l173 lab=GPB}
+C {lab_pin.sym} 1040 1470 0 0 {name=l174 lab=VBL}
+T {gate bias of the lower half} 1020 1485 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/rppd.sym} 1300 1440 0 0 {name=RVNA w=0.5u l=27u b=0 body=VSS m=1 model=rppd spiceprefix=X}
+C {lab_pin.sym} 1300 1410 0 0 {name=l175 lab=GNA}
+C {lab_pin.sym} 1300 1470 0 0 {name=l176 lab=VBH}
+T {gate bias, second side} 1280 1485 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/rppd.sym} 0 1620 0 0 {name=RVNB w=0.5u l=27u b=0 body=VSS m=1 model=rppd spiceprefix=X}
+C {lab_pin.sym} 0 1590 0 0 {name=l177 lab=GNB}
+C {lab_pin.sym} 0 1650 0 0 {name=l178 lab=VBL}
+T {gate bias, second side, lower half} -20 1665 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 1620 0 0 {name=MBS w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 1650 0 0 {name=l179 lab=VBT}
+C {lab_pin.sym} 240 1620 0 1 {name=l180 lab=PD}
+C {lab_pin.sym} 280 1590 0 0 {name=l181 lab=VDD}
+C {lab_pin.sym} 280 1620 0 0 {name=l182 lab=VDD}
+T {PD switch of the varactor bias reference} 240 1665 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/rppd.sym} 520 1620 0 0 {name=RB1 w=0.5u l=56u b=0 body=VSS m=1 model=rppd spiceprefix=X}
+C {lab_pin.sym} 520 1590 0 0 {name=l183 lab=VBT}
+C {lab_pin.sym} 520 1650 0 0 {name=l184 lab=VMID}
+T {upper half of the VDD/2 divider, 30 kohm, 20 uA} 500 1665 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/rppd.sym} 780 1620 0 0 {name=RB2 w=0.5u l=42u b=0 body=VSS m=1 model=rppd spiceprefix=X}
+C {lab_pin.sym} 780 1590 0 0 {name=l185 lab=VMID}
+C {lab_pin.sym} 780 1650 0 0 {name=l186 lab=VSS}
+T {lower half, shorter because the replica current also flows here} 760 1665 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1620 0 0 {name=MBC w=2u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 1650 0 0 {name=l187 lab=VBH}
+C {lab_pin.sym} 1020 1620 0 1 {name=l188 lab=TAILG}
+C {lab_pin.sym} 1060 1590 0 0 {name=l189 lab=VDD}
+C {lab_pin.sym} 1060 1620 0 0 {name=l190 lab=VDD}
+T {replica feed from the tail mirror, 9 uA nearly independent of VDD, off in power-down} 1020 1665 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/rppd.sym} 1300 1620 0 0 {name=RD1 w=0.5u l=22u b=0 body=VSS m=1 model=rppd spiceprefix=X}
+C {lab_pin.sym} 1300 1590 0 0 {name=l191 lab=VBH}
+C {lab_pin.sym} 1300 1650 0 0 {name=l192 lab=VBM}
+T {11 kohm, puts the upper half's edge 0.1 V above the middle} 1280 1665 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/rppd.sym} 0 1800 0 0 {name=RD2 w=0.5u l=22u b=0 body=VSS m=1 model=rppd spiceprefix=X}
+C {lab_pin.sym} 0 1770 0 0 {name=l193 lab=VBM}
+C {lab_pin.sym} 0 1830 0 0 {name=l194 lab=VBL}
+T {11 kohm, the lower half's edge 0.1 V below the middle} -20 1845 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1800 0 0 {name=MBR w=40u l=0.5u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 1770 0 0 {name=l195 lab=VBL}
+C {lab_pin.sym} 240 1800 0 1 {name=l196 lab=VBL}
+C {lab_pin.sym} 280 1830 0 0 {name=l197 lab=VMID}
+C {lab_pin.sym} 280 1800 0 0 {name=l198 lab=VSS}
+T {replica of the varactor near its C-V edge, body at ground as in the varactor} 240 1845 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 520 1800 0 0 {name=CBH w=40u l=40u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 520 1770 0 0 {name=l199 lab=VBH}
+C {lab_pin.sym} 520 1830 0 0 {name=l200 lab=VSS}
+T {bypass of the upper varactor bias, 2.4 pF} 500 1845 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 780 1800 0 0 {name=CBL w=40u l=40u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 780 1770 0 0 {name=l201 lab=VBL}
+C {lab_pin.sym} 780 1830 0 0 {name=l202 lab=VSS}
+T {bypass of the lower varactor bias} 760 1845 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 1040 1800 0 0 {name=CBM w=40u l=40u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1040 1770 0 0 {name=l203 lab=VMID}
+C {lab_pin.sym} 1040 1830 0 0 {name=l204 lab=VSS}
+T {bypass of the divider tap} 1020 1845 0 0 0.16 0.16 {layer=8}
+C {capa.sym} 1300 1800 0 0 {name=CWTP value=20f}
+C {lab_pin.sym} 1300 1770 0 0 {name=l205 lab=TP}
+C {lab_pin.sym} 1300 1830 0 0 {name=l206 lab=VSS}
+T {estimated wire load} 1280 1845 0 0 0.16 0.16 {layer=8}
+C {capa.sym} 0 1980 0 0 {name=CWTN value=20f}
+C {lab_pin.sym} 0 1950 0 0 {name=l207 lab=TN}
+C {lab_pin.sym} 0 2010 0 0 {name=l208 lab=VSS}
+T {estimated wire load} -20 2025 0 0 0.16 0.16 {layer=8}
+C {capa.sym} 260 1980 0 0 {name=CWVT value=30f}
+C {lab_pin.sym} 260 1950 0 0 {name=l209 lab=VT}
+C {lab_pin.sym} 260 2010 0 0 {name=l210 lab=VSS}
+T {estimated wire load} 240 2025 0 0 0.16 0.16 {layer=8}

@@ -1,0 +1,205 @@
+#!/usr/bin/env python3
+"""Phase-noise estimate from the phase_noise bench."""
+import math
+import os
+import pathlib
+import re
+import sys
+
+HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+import measure  # noqa: E402
+
+OFFSET = 160e3
+SETTLED = 60e-9
+KVCO_STEP = 0.1
+PAIRS = ("xmn1", "xmn2", "xmp1", "xmp2")
+TAIL = "xmt"
+TANK_BLOCKS = ("xcore", "xcoil", "xppf")
+COMMUTATION = (2 / math.pi) ** 2
+
+
+def read_printed(path):
+    """Read 'name = value' lines printed by ngspice."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise measure.MeasureError(f"{path}: missing")
+    values = {}
+    for line in path.read_text().splitlines():
+        if " = " not in line:
+            continue
+        name, _, text = line.partition(" = ")
+        try:
+            values[name.strip()] = float(text.split()[0])
+        except (ValueError, IndexError):
+            raise measure.MeasureError(f"{path}: not a number in '{line.strip()}'") from None
+    if not values:
+        raise measure.MeasureError(f"{path}: no values")
+    return values
+
+
+def one_value(path, name):
+    values = read_printed(path)
+    if name not in values:
+        raise measure.MeasureError(f"{path}: no {name}")
+    return values[name]
+
+
+def device_totals(values):
+    """Noise power of each device, from the per-device output densities."""
+    names = [n for n in values if n.startswith("onoise_") and n != "onoise_spectrum"]
+    totals = {}
+    for name in names:
+        if any(name != other and name.startswith(other + "_") for other in names):
+            continue
+        totals[name] = values[name] ** 2
+    total = values.get("onoise_spectrum")
+    if total is None:
+        raise measure.MeasureError("no onoise_spectrum")
+    summed = sum(totals.values())
+    if not summed > 0 or abs(summed / total ** 2 - 1) > 0.02:
+        raise measure.MeasureError(f"device noise adds to {summed:.3e}, total is {total ** 2:.3e}")
+    return totals
+
+
+def instance_path(name):
+    """Hierarchy of a contribution name such as onoise_n.xcore.xmn1.nsg13_lv_nmos."""
+    body = name[len("onoise_"):]
+    parts = body.split(".")
+    return [part.lower() for part in parts[1:]]
+
+
+def split_noise(totals):
+    pairs = tail = tank = 0.0
+    for name, power in totals.items():
+        path = instance_path(name)
+        if not path:
+            continue
+        if path[0] == "xcore" and len(path) > 1 and path[1] in PAIRS:
+            pairs += power
+        elif path[0] == "xcore" and len(path) > 1 and path[1] == TAIL:
+            tail += power
+        elif path[0] in TANK_BLOCKS:
+            tank += power
+    return pairs, tail, tank
+
+
+def white_of_pairs(values):
+    white = 0.0
+    for name, value in values.items():
+        path = instance_path(name) if name.startswith("onoise_") else []
+        if len(path) > 2 and path[0] == "xcore" and path[1] in PAIRS and name.endswith("_idid"):
+            white += value ** 2
+    return white
+
+
+def coil_values(path):
+    inductance = resistance = None
+    for line in pathlib.Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0].upper() == "L1":
+            inductance = spice_number(words[3])
+        if len(words) == 4 and words[0].upper() == "R1":
+            resistance = spice_number(words[3])
+    if inductance is None or resistance is None:
+        raise measure.MeasureError(f"{path}: no L1 and R1")
+    return inductance, resistance
+
+
+def spice_number(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkg])?[a-zA-Z]*", text.lower())
+    if not match:
+        raise measure.MeasureError(f"not a SPICE number: {text}")
+    return float(match.group(1)) * scale.get(match.group(2) or "", 1.0)
+
+
+def tank_rp(path, temperature):
+    frequencies, densities = measure.read_columns(path)
+    peak = max(densities)
+    if peak == densities[0] or peak == densities[-1]:
+        raise measure.MeasureError("tank noise peaks at the edge of its sweep")
+    return peak ** 2 / (4 * measure.BOLTZMANN * temperature)
+
+
+def estimate(folder, coil, temperature):
+    times, values = measure.read_columns(folder / "pn_centre.dat")
+    f0 = measure.frequency(times, values, start=SETTLED)
+    amplitude = measure.final_amplitude(times, values)
+    low = measure.frequency(*measure.read_columns(folder / "pn_low.dat"), start=SETTLED)
+    high = measure.frequency(*measure.read_columns(folder / "pn_high.dat"), start=SETTLED)
+    kvco = (high - low) / KVCO_STEP
+    pushed = measure.frequency(*measure.read_columns(folder / "pn_push.dat"), start=SETTLED)
+    current = -one_value(folder / "pn_icore_centre.txt", "icore")
+    current_pushed = -one_value(folder / "pn_icore_push.txt", "icore")
+    if current_pushed == current:
+        raise measure.MeasureError("the pull on the tail gate moved no current")
+    pushing = (pushed - f0) / (current_pushed - current)
+
+    balance = read_printed(folder / "pn_noise_f0.txt")
+    pairs, _, tank = split_noise(device_totals(balance))
+    if not tank > 0:
+        raise measure.MeasureError("no tank noise at the balance point")
+    excess = 1 + pairs / tank
+    low_offset = read_printed(folder / "pn_noise_low.txt")
+    pairs_low, _, _ = split_noise(device_totals(low_offset))
+    white_low = white_of_pairs(low_offset)
+    if not white_low > 0:
+        raise measure.MeasureError("no white channel noise of the pairs at the low offset")
+    corner = low_offset["frequency"] * max(pairs_low / white_low - 1, 0.0)
+
+    rp = tank_rp(folder / "pn_tank.dat", temperature)
+    series_l, series_r = coil
+    coil_q = 2 * math.pi * f0 * series_l / series_r
+    inductance = series_l * (1 + 1 / coil_q ** 2)
+
+    tail_low = one_value(folder / "pn_tail_low.txt", "onoise_spectrum") ** 2
+    tail_2f0 = one_value(folder / "pn_tail_2f0.txt", "onoise_spectrum") ** 2
+    excess_tail = COMMUTATION * tail_2f0 / (4 * measure.BOLTZMANN * temperature / rp)
+    vbh = one_value(folder / "pn_vbh.txt", "onoise_spectrum") ** 2
+    gate = one_value(folder / "pn_gpa.txt", "onoise_spectrum") ** 2
+    vctrl = one_value(folder / "pn_vctrl.txt", "onoise_spectrum") ** 2
+
+    leeson = measure.leeson_dbc(OFFSET, f0, amplitude, rp, inductance, excess + excess_tail,
+                                corner, temperature)
+    terms = {
+        "term_push_dbc": measure.fm_dbc(OFFSET, pushing, math.sqrt(tail_low)),
+        "term_bias_dbc": measure.fm_dbc(OFFSET, kvco, math.sqrt(vbh)),
+        "term_gate_dbc": measure.fm_dbc(OFFSET, kvco / 2, math.sqrt(max(gate - vbh, 0.0))),
+        "term_vctrl_dbc": measure.fm_dbc(OFFSET, kvco, math.sqrt(vctrl)),
+    }
+    total = measure.add_dbc(leeson, *terms.values())
+    figures = {
+        "pn_160k_dbc": total,
+        "leeson_dbc": leeson,
+        "f0_mhz": f0 / 1e6,
+        "amplitude_v": amplitude,
+        "rp_ohm": rp,
+        "excess_f": excess,
+        "excess_tail_2f0": excess_tail,
+        "corner_khz": corner / 1e3,
+        "kvco_mhz_v": kvco / 1e6,
+        "pushing_mhz_ma": pushing / 1e9,
+    }
+    figures.update(terms)
+    return figures
+
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        if "SIGNOFF_TEMP" not in os.environ:
+            raise measure.MeasureError("SIGNOFF_TEMP is not set")
+        temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+        coil = coil_values(HERE.parent / "netlist" / "coil.spice")
+        figures = estimate(folder, coil, temperature)
+    except (measure.MeasureError, ValueError) as error:
+        print(f"phase_noise_figures: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

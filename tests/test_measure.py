@@ -1,0 +1,164 @@
+"""Tests of the waveform measurements."""
+import math
+import pathlib
+import shutil
+import subprocess
+import sys
+import tempfile
+
+HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent / "scripts"))
+import measure  # noqa: E402
+
+F0 = 403.5e6
+STEP = 1 / F0 / 200
+
+
+def sine(frequency, amplitude=0.5, length=60e-9, phase=0.3, offset=0.0, envelope=None):
+    times, values = [], []
+    count = int(length / STEP)
+    for index in range(count):
+        time = index * STEP
+        scale = envelope(time) if envelope else 1.0
+        times.append(time)
+        values.append(offset + amplitude * scale * math.sin(2 * math.pi * frequency * time + phase))
+    return times, values
+
+
+def raises(function, *args, **kwargs):
+    try:
+        function(*args, **kwargs)
+    except measure.MeasureError:
+        return
+    raise AssertionError(f"{function.__name__} accepted bad input")
+
+
+def test_frequency_of_known_sine():
+    for frequency in (F0, 2 * F0, F0 / 2):
+        times, values = sine(frequency, length=80e-9)
+        found = measure.frequency(times, values, start=10e-9)
+        assert abs(found / frequency - 1) < 1e-5, (found, frequency)
+
+
+def test_rising_crossings_take_the_rising_edge():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    assert measure.rising_crossings(times, [-1.0, 1.0, 3.0, 1.0, -1.0]) == [0.5]
+    assert measure.rising_crossings(times, [1.0, -1.0, -3.0, -1.0, 1.0]) == [3.5]
+
+
+def test_flat_waveform_is_not_oscillating():
+    times = [index * STEP for index in range(5000)]
+    raises(measure.frequency, times, [0.01] * len(times))
+
+
+def test_settle_time_of_known_envelope():
+    tau = 100e-9
+    start = 50e-9
+    envelope = lambda t: 0.0 if t < start else 1 - math.exp(-(t - start) / tau)
+    times, values = sine(F0, length=1.5e-6, envelope=envelope)
+    settled, final = measure.settle_time(times, values, release=start)
+    expected = tau * math.log(10)
+    assert abs(settled - expected) < 3 / F0, (settled, expected)
+    assert abs(final - 0.5) < 0.01
+
+
+def test_settle_time_from_release_not_zero():
+    tau = 100e-9
+    envelope = lambda t: 1 - math.exp(-t / tau)
+    times, values = sine(F0, length=1.5e-6, envelope=envelope)
+    early, _ = measure.settle_time(times, values, release=0.0)
+    late, _ = measure.settle_time(times, values, release=100e-9)
+    assert abs((early - late) - 100e-9) < 1e-12
+
+
+def test_tuning_figures_pick_the_worst_in_both_orders():
+    table = {}
+    for code in range(8):
+        base = 380e6 + 6e6 * code
+        table[code] = (base, base + 10e6, base + 4e6, base + 6.5e6)
+    table[2] = (table[2][0], table[2][0] + 8e6, table[2][2], table[2][2] + 1.5e6)
+    figures = measure.tuning_figures(table, 0.1)
+    assert abs(figures["overlap_min_mhz"] - 2.0) < 1e-9
+    assert abs(figures["kvco_min_mhz_v"] - 15.0) < 1e-9
+    assert abs(figures["kvco_max_mhz_v"] - 25.0) < 1e-9
+    assert abs(figures["band_low_mhz"] - 380.0) < 1e-9
+    assert abs(figures["band_high_mhz"] - 432.0) < 1e-9
+    reverse = {7 - code: table[code] for code in range(8)}
+    flipped = {code: tuple(value for value in reverse[code]) for code in range(8)}
+    assert measure.tuning_figures(flipped, 0.1)["kvco_min_mhz_v"] == figures["kvco_min_mhz_v"]
+
+
+def test_tuning_figures_refuse_falling_curves_and_missing_codes():
+    table = {code: (400e6 + code, 410e6 + code, 404e6, 406e6) for code in range(8)}
+    falling = dict(table)
+    falling[3] = (410e6, 400e6, 406e6, 404e6)
+    raises(measure.tuning_figures, falling, 0.1)
+    missing = dict(table)
+    del missing[5]
+    raises(measure.tuning_figures, missing, 0.1)
+
+
+def test_leeson_white_and_flicker():
+    white = measure.leeson_dbc(160e3, 403.5e6, 0.4, 280, 23.2e-9, 3.2, 0.0, 358.15)
+    assert abs(white - (-111.1)) < 0.2, white
+    flicker = measure.leeson_dbc(160e3, 403.5e6, 0.4, 280, 23.2e-9, 3.2, 1e6, 358.15)
+    assert abs(flicker - white - 10 * math.log10(1 + 1e6 / 160e3)) < 1e-9
+    doubled = measure.leeson_dbc(160e3, 403.5e6, 0.8, 280, 23.2e-9, 3.2, 0.0, 358.15)
+    assert abs(white - doubled - 6.02) < 0.01
+    raises(measure.leeson_dbc, 160e3, 403.5e6, 0.0, 280, 23.2e-9, 3.2, 0.0, 358.15)
+    raises(measure.leeson_dbc, 160e3, 403.5e6, 0.4, -280, 23.2e-9, 3.2, 0.0, 358.15)
+
+
+def test_fm_term_and_sum():
+    term = measure.fm_dbc(160e3, 25e6, 1e-8)
+    expected = 10 * math.log10((25e6 * 1e-8) ** 2 / (2 * 160e3 ** 2))
+    assert abs(term - expected) < 1e-9
+    assert abs(measure.add_dbc(-100.0, -100.0) - (-96.99)) < 0.01
+    assert abs(measure.add_dbc(-100.0, -110.0) - measure.add_dbc(-110.0, -100.0)) < 1e-12
+    raises(measure.add_dbc)
+
+
+def test_read_columns_refuses_missing_and_garbled():
+    with tempfile.TemporaryDirectory() as folder:
+        folder = pathlib.Path(folder)
+        raises(measure.read_columns, folder / "absent.dat")
+        garbled = folder / "garbled.dat"
+        garbled.write_text("0 1\n1e-12 x\n2e-12 3\n")
+        raises(measure.read_columns, garbled)
+        short = folder / "short.dat"
+        short.write_text("0 1 2\n")
+        raises(measure.read_columns, short)
+        backwards = folder / "backwards.dat"
+        backwards.write_text("0 1\n2e-12 1\n1e-12 1\n")
+        raises(measure.read_columns, backwards)
+        good = folder / "good.dat"
+        good.write_text(" 0.0 1.0 \n 1e-12 2.0 \n 2e-12 3.0 \n")
+        assert measure.read_columns(good) == ([0.0, 1e-12, 2e-12], [1.0, 2.0, 3.0])
+
+
+def test_ideal_lc_under_bench_options():
+    """An ideal LC under the benches' integration options reads its own f0."""
+    if shutil.which("ngspice") is None:
+        raise AssertionError("ngspice not found")
+    inductance, capacitance = 23.2e-9, 6.70e-12
+    expected = 1 / (2 * math.pi * math.sqrt(inductance * capacitance))
+    period = 1 / expected
+    with tempfile.TemporaryDirectory() as folder:
+        folder = pathlib.Path(folder)
+        deck = folder / "lc.sp"
+        deck.write_text(f"""ideal LC
+l1 a 0 {inductance}
+c1 a 0 {capacitance} ic=0.5
+.option method=trap
+.control
+tran {period / 200} 60n 0 {period / 200} uic
+wrdata {folder / 'lc.dat'} v(a)
+.endc
+.end
+""")
+        run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
+                             cwd=folder, timeout=120)
+        assert run.returncode == 0, run.stderr
+        times, values = measure.read_columns(folder / "lc.dat")
+    found = measure.frequency(times, values, start=5e-9)
+    assert abs(found / expected - 1) < 2e-4, (found, expected)
