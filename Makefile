@@ -11,6 +11,7 @@ SCHEMATICS := $(LEAVES:%=cells/%.sch)
 NETLISTS := $(LEAVES:%=build/%.spice)
 
 .PHONY: all netlists schematics test sim-top signoff clean
+.PRECIOUS: cells/%.sch cells/%.sym
 
 all: netlists rtl logic
 

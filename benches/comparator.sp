@@ -18,7 +18,7 @@ xgate gclk clkbuf gate vdd 0 sg13g2_lgcp_1
 cwclk gclk 0 5f
 
 * control voltage through the loop filter impedance
-* Ramp slowly only near VL and VH, because the 1 us filter lag makes a uniform slow ramp three times as long.
+* Ramp slowly only near VL and VH, because the 1 us filter lag would make a uniform slow ramp about twice as long.
 .param lo='0.25*vdd-0.06' hi='0.75*vdd+0.06'
 .param slow=40k fast=200k
 .param ta=2u
@@ -59,7 +59,8 @@ xdelayp vdd 0 gclkd dpp dmp outdp strongarm_p
 xloaddn outdn_x outdn vdd 0 sg13g2_buf_1
 xloaddp outdp_x outdp vdd 0 sg13g2_buf_1
 
-.option method=gear
+* Tighten reltol, because fast_hot stops with timestep too small on the ladder top at the default.
+.option method=gear reltol=1e-4
 .tran 1n {tend}
 
 * carry the schedule into the control block

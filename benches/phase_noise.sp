@@ -4,35 +4,37 @@ Phase noise estimate of the core
 * the balance point cannot see. scripts/phase_noise_figures.py does the sums.
 
 .include netlist/coil.spice
-.param vctrl=0.6 push=0 tailoff=0
+.include benches/core_fixture.inc
+.param vctrl=0.6 push=0
 .csparam supply={vdd}
 
 vdd vdd 0 {vdd}
-vddcore vddc 0 {vdd}
 vpd pd 0 0
-vtg tg 0 {0.6 + tailoff*(vdd - 0.6)}
-rtg tg tgi 1k
-ipush tgi 0 {push}
+ipush tailg 0 {push}
+* AC current across the tank, used only to find its resonance
+itank tn tp dc 0 ac 1
 
 * control voltage through the loop filter's source impedance
 vct vct 0 {vctrl} ac 1
 rct vct vc 10k
 cct vc 0 100p
 
-* code 3, the bank switches take the inverse of the code
-xcore vddc 0 tp tn tgi vc pd 0 0 vdd 0 0 vco_core
-xcoil tp tn coil
-xppf tp tn ip in qp qn 0 ppf
-cip ip 0 38f
-cin in 0 38f
-cqp qp 0 38f
-cqn qn 0 38f
+* code 3, FSK 00
+vc0 c0s 0 {vdd}
+rc0 c0s c0 1k
+vc1 c1s 0 {vdd}
+rc1 c1s c1 1k
+vc2 c2s 0 0
+rc2 c2s c2 1k
+vk k 0 0
+rk0 k k0 1k
+rk1 k k1 1k
 
 * tail replica for its drain current noise, biased from the core's operating point
 vrs vrs 0 {vdd}
 vrg vrg 0 0.6 ac 1
 vrd vrd 0 0.35
-xrep rd vrg vrs vrs sg13_lv_pmos w=320u l=0.5u ng=32
+xrep rd vrg vrs vrs sg13_lv_pmos w=380u l=1u ng=38
 rrep rd vrd 1 noisy=0
 
 * seeded kick into one side of the tank
@@ -40,6 +42,7 @@ ikick tp 0 pwl(0 0 0.1n 50u 0.2n 0)
 
 .option method=trap
 .control
+save v(tp) v(tn) i(vdd) v(tailg) v(xcore.vt)
 let half = supply/2
 let fsettle = 60n
 alterparam vctrl = $&half
@@ -47,7 +50,7 @@ reset
 
 * operating point for the replica
 op
-let vgate = v(tgi)
+let vgate = v(tailg)
 let vtail = v(xcore.vt)
 alter vrg dc = vgate
 alter vrd dc = vtail
@@ -56,7 +59,7 @@ alter vrd dc = vtail
 tran 12p 110n 0 12p
 let vd = v(tp) - v(tn)
 wrdata pn_centre.dat vd
-meas tran icore avg i(vddcore) from=60n to=110n
+meas tran icore avg i(vdd) from=60n to=110n
 print icore > pn_icore_centre.txt
 meas tran tfirst when vd=0 rise=20
 meas tran tlast when vd=0 rise=40
@@ -81,12 +84,12 @@ wrdata pn_high.dat vd
 
 * current pushing from a small pull on the tail gate
 alterparam vctrl = $&half
-alterparam push = 2u
+alterparam push = 20n
 reset
 tran 12p 110n 0 12p
 let vd = v(tp) - v(tn)
 wrdata pn_push.dat vd
-meas tran icore avg i(vddcore) from=60n to=110n
+meas tran icore avg i(vdd) from=60n to=110n
 print icore > pn_icore_push.txt
 alterparam push = 0
 reset
@@ -111,11 +114,16 @@ print onoise_spectrum > pn_gpa.txt
 noise v(vc) vct lin 1 160e3 160e3
 print onoise_spectrum > pn_vctrl.txt
 
-* tank loss with the tail off
-alterparam tailoff = 1
+* tank loss with the tail pushed off and the varactor bias still on
+alterparam push = -5u
 reset
-noise v(tp,tn) vct lin 41 340e6 460e6
+noise v(tp,tn) vct lin 81 300e6 500e6
 setplot previous
 wrdata pn_tank.dat onoise_spectrum
+ac lin 81 300e6 500e6
+let ztank = v(tp) - v(tn)
+let zreal = real(ztank)
+let zimag = imag(ztank)
+wrdata pn_tank_z.dat zreal zimag
 .endc
 .end

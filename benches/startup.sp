@@ -9,12 +9,12 @@ vpdin pdin 0 pwl(0 {p0} {tr} {vdd} {trel} {vdd} {trel+1n} 0)
 * power-down buffer
 xpdbuf pd pdin vdd 0 sg13g2_buf_1
 
-* bias with the core's tail device as load
+* bias with a copy of the core's tail device as load
 vbias vdd vddb 0
 xbias vddb 0 pd tailg bias
-xtail taild tailg vdd vdd sg13_lv_pmos w=320u l=0.5u ng=32
+xtail taild tailg vdd vdd sg13_lv_pmos w=380u l=1u ng=38
 vtail taild taill 0
-rtail taill 0 600
+rtail taill 0 500
 
 * power-on reset into the logic's reset input
 vpor vdd vddp 0
@@ -25,7 +25,7 @@ xflop q qn 0 0 rb vdd 0 sg13g2_dfrbp_1
 * forced operating point of the constant-gm loop
 .nodeset v(xbias.VN)=0.35 v(xbias.VP)=0.65
 
-.option method=gear reltol=1e-4
+.option method=gear
 .csparam vdd_c={vdd}
 
 .control

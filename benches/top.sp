@@ -18,19 +18,19 @@ cdec vdd 0 200p
 
 * power-down
 vpd pdsrc 0 pwl(0 {vdd} 1u {vdd} 1.0001u 0 4u 0 4.0001u {vdd} 4.4u {vdd} 4.4001u 0
-+ 9u 0 9.0001u {vdd} 9.3u {vdd} 9.3001u 0 12.3u 0 12.3001u {vdd} 12.5u {vdd} 12.5001u 0)
++ 10u 0 10.0001u {vdd} 10.3u {vdd} 10.3001u 0 13.3u 0 13.3001u {vdd} 13.5u {vdd} 13.5001u 0)
 rpd pdsrc pd 1k
 
 * calibration clock, 50 MHz bursts that stop low with PD
 vclk1 clka 0 pulse(0 {vdd} 1.01u 100p 100p 9.9n 20n 149)
-vclk2 clkb clka pulse(0 {vdd} 4.41u 100p 100p 9.9n 20n 229)
-vclk3 clkc clkb pulse(0 {vdd} 9.31u 100p 100p 9.9n 20n 149)
-vclk4 clksrc clkc pulse(0 {vdd} 12.51u 100p 100p 9.9n 20n 100)
+vclk2 clkb clka pulse(0 {vdd} 4.41u 100p 100p 9.9n 20n 279)
+vclk3 clkc clkb pulse(0 {vdd} 10.31u 100p 100p 9.9n 20n 149)
+vclk4 clksrc clkc pulse(0 {vdd} 13.51u 100p 100p 9.9n 20n 99)
 rclk clksrc calclk 1k
 
 * control voltage profile through the loop filter's source impedance
 vct vctsrc 0 pwl(0 {vdd/2+0.4} 4.6u {vdd/2+0.4} 5.6u {vdd/2-0.4} 7.2u {vdd/2-0.4}
-+ 7.6u {vdd/2} 9.1u {vdd/2} 9.2u {vdd/2+0.4} 12.35u {vdd/2+0.4} 12.45u {vdd/2})
++ 7.6u {vdd/2} 10.1u {vdd/2} 10.2u {vdd/2+0.4} 13.35u {vdd/2+0.4} 13.45u {vdd/2})
 rct vctsrc vctrl 2k
 cct vctrl 0 20p
 
@@ -52,25 +52,23 @@ cdone done 0 10f
 
 * seeded kick into the tank at each wake-up
 ikick tp 0 pwl(0 0 1.1u 0 1.1001u 20u 1.1002u 0 4.5u 0 4.5001u 20u 4.5002u 0
-+ 9.4u 0 9.4001u 20u 9.4002u 0 12.6u 0 12.6001u 20u 12.6002u 0)
++ 10.4u 0 10.4001u 20u 10.4002u 0 13.6u 0 13.6001u 20u 13.6002u 0)
 
 .option method=trap
 .control
 save v(code0) v(code1) v(code2) v(done) v(ip) v(in) v(qp) v(qn) v(xdut.cmpclk) v(vdd)
-tran 100p 14.5u 0 80p
+tran 100p 15.5u 0 80p
 wrdata top_logic.dat v(code0) v(code1) v(code2) v(done) v(vdd)
 let half = supply/2
 let errors = 0
 
 * code and DONE at each check time
-let times = vector(12)
-let codes = vector(12)
-let dones = vector(12)
-compose times values 0.9u 3.9u 4.3u 6.9u 7.5u 8.8u 9.2u 11.5u 12.2u 12.4u 13.0u 14.4u
-compose codes values 3 4 4 4 3 3 3 3 3 3 4 4
-compose dones values 0 0 0 0 0 1 1 1 1 1 1 1
+compose times values 0.9u 3.9u 4.3u 6.9u 7.5u 9.0u 9.8u 10.2u 12.5u 13.2u 13.4u 14.0u 15.4u
+compose codes values 3 4 4 4 3 3 3 3 3 3 3 4 4
+compose dones values 0 0 0 0 0 0 1 1 1 1 1 1 1
+let checks = length(times)
 let index = 0
-while index < 12
+while index lt checks
   let at = times[index]
   meas tran bit0 find v(code0) at=$&at
   meas tran bit1 find v(code1) at=$&at
@@ -86,10 +84,9 @@ while index < 12
 end
 
 * oscillation at the four taps after each wake-up
-let starts = vector(4)
-compose starts values 2.6u 6.0u 10.9u 14.0u
+compose starts values 2.6u 6.0u 11.9u 15.0u
 let index = 0
-while index < 4
+while index lt 4
   let from = starts[index]
   let to = from + 0.4u
   meas tran swing_ip pp v(ip) from=$&from to=$&to
@@ -121,12 +118,12 @@ if (clk_low gt half) or (clk_high lt half)
   let errors = errors + 1
   echo "miss: comparator clock not running before DONE"
 end
-meas tran clk_done max v(xdut.cmpclk) from=8.6u to=9.0u
+meas tran clk_done max v(xdut.cmpclk) from=9.7u to=10.0u
 if clk_done gt half
   let errors = errors + 1
   echo "miss: comparator clock runs after DONE"
 end
-meas tran clk_later max v(xdut.cmpclk) from=12.1u to=12.3u
+meas tran clk_later max v(xdut.cmpclk) from=13.1u to=13.3u
 if clk_later gt half
   let errors = errors + 1
   echo "miss: comparator clock runs after the later decision"

@@ -3,38 +3,34 @@ Tuning curves of the eight clusters
 * varactor bias network starts settled at every control voltage.
 
 .include netlist/coil.spice
-.param vctrl=0.6 b0=0 b1=0 b2=0
+.include benches/core_fixture.inc
+.param vctrl=0.6 c0v=0 c1v=0 c2v=0
 .csparam supply={vdd}
 
 vdd vdd 0 {vdd}
 vpd pd 0 0
-vtg tg 0 0.6
-rtg tg tgi 1k
 
 * control voltage through the loop filter's source impedance
 vct vct 0 {vctrl}
 rct vct vc 10k
 cct vc 0 100p
 
-* bank switches take the inverse of the code
-vb0 b0 0 {b0*vdd}
-vb1 b1 0 {b1*vdd}
-vb2 b2 0 {b2*vdd}
-vf f 0 0
-
-xcore vdd 0 tp tn tgi vc pd b0 b1 b2 f f vco_core
-xcoil tp tn coil
-xppf tp tn ip in qp qn 0 ppf
-cip ip 0 38f
-cin in 0 38f
-cqp qp 0 38f
-cqn qn 0 38f
+vc0 c0s 0 {c0v*vdd}
+rc0 c0s c0 1k
+vc1 c1s 0 {c1v*vdd}
+rc1 c1s c1 1k
+vc2 c2s 0 {c2v*vdd}
+rc2 c2s c2 1k
+vk k 0 0
+rk0 k k0 1k
+rk1 k k1 1k
 
 * seeded kick into one side of the tank
 ikick tp 0 pwl(0 0 0.1n 50u 0.2n 0)
 
 .option method=trap
 .control
+save v(tp) v(tn)
 let half = supply/2
 let points = vector(4)
 let points[0] = half - 0.25
@@ -42,18 +38,15 @@ let points[1] = half + 0.25
 let points[2] = half - 0.05
 let points[3] = half + 0.05
 let code = 0
-while code < 8
+while code lt 8
   let bit0 = code - 2*floor(code/2)
   let bit1 = floor(code/2) - 2*floor(code/4)
   let bit2 = floor(code/4)
-  let bank0 = 1 - bit0
-  let bank1 = 1 - bit1
-  let bank2 = 1 - bit2
-  alterparam b0 = $&bank0
-  alterparam b1 = $&bank1
-  alterparam b2 = $&bank2
+  alterparam c0v = $&bit0
+  alterparam c1v = $&bit1
+  alterparam c2v = $&bit2
   let index = 0
-  while index < 4
+  while index lt 4
     let vpoint = points[index]
     alterparam vctrl = $&vpoint
     reset

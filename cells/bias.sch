@@ -116,12 +116,12 @@ C {lab_pin.sym} 1280 360 0 1 {name=l68 lab=PDB}
 C {lab_pin.sym} 1320 390 0 0 {name=l69 lab=NM}
 C {lab_pin.sym} 1320 360 0 0 {name=l70 lab=VSS}
 T {opens MN3's drain in power-down} 1280 405 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 540 0 0 {name=MPD w=10u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 540 0 0 {name=MPD w=10u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l71 lab=DIODE}
 C {lab_pin.sym} -20 540 0 1 {name=l72 lab=DIODE}
 C {lab_pin.sym} 20 510 0 0 {name=l73 lab=VDD}
 C {lab_pin.sym} 20 540 0 0 {name=l74 lab=VDD}
-T {one finger of the tail device, 1:32} -20 585 0 0 0.16 0.16 {layer=8}
+T {one finger of the tail device, 1:38} -20 585 0 0 0.16 0.16 {layer=8}
 C {sg13g2_pr/rppd.sym} 260 540 0 0 {name=RF w=0.5u l=10u b=37 body=VSS m=1 model=rppd spiceprefix=X}
 C {lab_pin.sym} 260 510 0 0 {name=l75 lab=DIODE}
 C {lab_pin.sym} 260 570 0 0 {name=l76 lab=TAILG}
@@ -154,7 +154,7 @@ C {lab_pin.sym} -20 720 0 1 {name=l92 lab=BST}
 C {lab_pin.sym} 20 750 0 0 {name=l93 lab=VSS}
 C {lab_pin.sym} 20 720 0 0 {name=l94 lab=VSS}
 T {source switch, full gate drive keeps the ratio} -20 765 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 720 0 0 {name=MPBK w=30u l=0.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 720 0 0 {name=MPBK w=30u l=1u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 750 0 0 {name=l95 lab=DIODE}
 C {lab_pin.sym} 240 720 0 1 {name=l96 lab=DIODE}
 C {lab_pin.sym} 280 690 0 0 {name=l97 lab=NBV}

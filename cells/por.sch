@@ -119,12 +119,12 @@ C {lab_pin.sym} 500 540 0 1 {name=l66 lab=VDD}
 C {lab_pin.sym} 540 510 0 0 {name=l67 lab=H}
 C {lab_pin.sym} 540 540 0 0 {name=l68 lab=H}
 T {conducts once the supply falls a threshold below H, long for low leakage} 500 585 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 540 0 0 {name=MNK w=0.15u l=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 540 0 0 {name=MNK w=0.15u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 510 0 0 {name=l69 lab=K}
 C {lab_pin.sym} 760 540 0 1 {name=l70 lab=VDD}
 C {lab_pin.sym} 800 570 0 0 {name=l71 lab=VSS}
 C {lab_pin.sym} 800 540 0 0 {name=l72 lab=VSS}
-T {holds K low while the supply is up, weak once it has fallen} 760 585 0 0 0.16 0.16 {layer=8}
+T {holds K low while the supply is up, short because its gate sees the full supply} 760 585 0 0 0.16 0.16 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 540 0 0 {name=MNZ w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 510 0 0 {name=l73 lab=Z}
 C {lab_pin.sym} 1020 540 0 1 {name=l74 lab=K}

@@ -23,7 +23,7 @@ C {lab_pin.sym} 280 -30 0 0 {name=l5 lab=P}
 C {lab_pin.sym} 240 0 0 1 {name=l6 lab=INP}
 C {lab_pin.sym} 280 30 0 0 {name=l7 lab=TAIL}
 C {lab_pin.sym} 280 0 0 0 {name=l8 lab=VSS}
-T {2 um2 of gate for about 4 mV sigma of pair offset, small enough for the VH bypass} 240 45 0 0 0.16 0.16 {layer=8}
+T {2 um2 of gate for about 4 mV sigma of pair offset at 3.9 mV um} 240 45 0 0 0.16 0.16 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=M2 w=4u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 0 {name=l9 lab=Q}
 C {lab_pin.sym} 500 0 0 1 {name=l10 lab=INM}
@@ -95,7 +95,7 @@ C {lab_pin.sym} 280 390 0 0 {name=l53 lab=XB}
 C {lab_pin.sym} 240 360 0 1 {name=l54 lab=X}
 C {lab_pin.sym} 280 330 0 0 {name=l55 lab=VDD}
 C {lab_pin.sym} 280 360 0 0 {name=l56 lab=VDD}
-T {isolates X from the state of the SR latch, which gave 20 mV of hysteresis} 240 405 0 0 0.16 0.16 {layer=8}
+T {keeps the state-dependent load of the SR latch off X, where it shows as hysteresis} 240 405 0 0 0.16 0.16 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 360 0 0 {name=MIXN w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 330 0 0 {name=l57 lab=XB}
 C {lab_pin.sym} 500 360 0 1 {name=l58 lab=X}

@@ -17,7 +17,7 @@ C {lab_pin.sym} 20 30 0 0 {name=l1 lab=CLKB}
 C {lab_pin.sym} -20 0 0 1 {name=l2 lab=CLK}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-T {drives the tail and four reset gates, edge under 100 ps} -20 45 0 0 0.16 0.16 {layer=8}
+T {drives the tail, four reset gates and the kickback pair} -20 45 0 0 0.16 0.16 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=MCN w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -30 0 0 {name=l5 lab=CLKB}
 C {lab_pin.sym} 240 0 0 1 {name=l6 lab=CLK}
@@ -35,7 +35,7 @@ C {lab_pin.sym} 800 30 0 0 {name=l13 lab=P}
 C {lab_pin.sym} 760 0 0 1 {name=l14 lab=INP}
 C {lab_pin.sym} 800 -30 0 0 {name=l15 lab=TAIL}
 C {lab_pin.sym} 800 0 0 0 {name=l16 lab=VDD}
-T {2 um2 of gate for about 2 mV sigma of pair offset} 760 45 0 0 0.16 0.16 {layer=8}
+T {2 um2 of gate for about 2 mV sigma of pair offset at 2.2 mV um} 760 45 0 0 0.16 0.16 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 0 0 0 {name=M2 w=4u l=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 30 0 0 {name=l17 lab=Q}
 C {lab_pin.sym} 1020 0 0 1 {name=l18 lab=INM}
@@ -107,7 +107,7 @@ C {lab_pin.sym} 800 390 0 0 {name=l61 lab=XB}
 C {lab_pin.sym} 760 360 0 1 {name=l62 lab=X}
 C {lab_pin.sym} 800 330 0 0 {name=l63 lab=VDD}
 C {lab_pin.sym} 800 360 0 0 {name=l64 lab=VDD}
-T {isolates X from the state of the SR latch, which gave 45 mV of hysteresis} 760 405 0 0 0.16 0.16 {layer=8}
+T {keeps the state-dependent load of the SR latch off X, where it shows as hysteresis} 760 405 0 0 0.16 0.16 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 360 0 0 {name=MIXN w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 330 0 0 {name=l65 lab=XB}
 C {lab_pin.sym} 1020 360 0 1 {name=l66 lab=X}

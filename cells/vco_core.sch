@@ -18,45 +18,45 @@ C {ipin.sym} -300 320 0 0 {name=p9 lab=BANK1}
 C {ipin.sym} -300 360 0 0 {name=p10 lab=BANK2}
 C {ipin.sym} -300 400 0 0 {name=p11 lab=FSK0}
 C {ipin.sym} -300 440 0 0 {name=p12 lab=FSK1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MT w=320u l=0.5u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MT w=380u l=1u ng=38 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=VT}
 C {lab_pin.sym} -20 0 0 1 {name=l2 lab=TAILG}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-T {tail, 1.4 mA at V_SG near 0.6 V, moderate inversion, gate about 4 pF} -20 45 0 0 0.16 0.16 {layer=8}
+T {tail, 38 fingers of the bias diode for 1.7 mA at tt, L for low flicker pushing} -20 45 0 0 0.16 0.16 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 260 0 0 0 {name=CT w=40u l=40u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 260 -30 0 0 {name=l5 lab=VT}
 C {lab_pin.sym} 260 30 0 0 {name=l6 lab=VSS}
 T {tail node to ground, shunts tail noise near 2 f0} 240 45 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=MP1 w=240u l=0.6u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=MP1 w=320u l=0.8u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 30 0 0 {name=l7 lab=TP}
 C {lab_pin.sym} 500 0 0 1 {name=l8 lab=TN}
 C {lab_pin.sym} 540 -30 0 0 {name=l9 lab=VT}
 C {lab_pin.sym} 540 0 0 0 {name=l10 lab=VT}
-T {PMOS pair, L for a low flicker corner, n-well tied to the sources} 500 45 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=MP2 w=240u l=0.6u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PMOS pair, area for a flicker corner near 1 MHz, n-well tied to the sources} 500 45 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=MP2 w=320u l=0.8u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 30 0 0 {name=l11 lab=TN}
 C {lab_pin.sym} 760 0 0 1 {name=l12 lab=TP}
 C {lab_pin.sym} 800 -30 0 0 {name=l13 lab=VT}
 C {lab_pin.sym} 800 0 0 0 {name=l14 lab=VT}
 T {PMOS pair, second side} 760 45 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=MN1 w=120u l=0.6u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=MN1 w=200u l=1u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 0 {name=l15 lab=TP}
 C {lab_pin.sym} 1020 0 0 1 {name=l16 lab=TN}
 C {lab_pin.sym} 1060 30 0 0 {name=l17 lab=VSS}
 C {lab_pin.sym} 1060 0 0 0 {name=l18 lab=VSS}
-T {NMOS pair, L for a low flicker corner} 1020 45 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=MN2 w=120u l=0.6u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NMOS pair, area for a flicker corner near 1 MHz, W/L kept for headroom} 1020 45 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=MN2 w=200u l=1u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 -30 0 0 {name=l19 lab=TN}
 C {lab_pin.sym} 1280 0 0 1 {name=l20 lab=TP}
 C {lab_pin.sym} 1320 30 0 0 {name=l21 lab=VSS}
 C {lab_pin.sym} 1320 0 0 0 {name=l22 lab=VSS}
 T {NMOS pair, second side} 1280 45 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 0 180 0 0 {name=CF1 w=38u l=38u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 180 0 0 {name=CF1 w=31u l=31u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 0 150 0 0 {name=l23 lab=TP}
 C {lab_pin.sym} 0 210 0 0 {name=l24 lab=TN}
 T {fixed tank capacitance, half with each plate orientation} -20 225 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 260 180 0 0 {name=CF2 w=38u l=38u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 260 180 0 0 {name=CF2 w=31u l=31u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 260 150 0 0 {name=l25 lab=TN}
 C {lab_pin.sym} 260 210 0 0 {name=l26 lab=TP}
 T {fixed tank capacitance, mirrored plates} 240 225 0 0 0.16 0.16 {layer=8}
@@ -320,47 +320,45 @@ C {sg13g2_pr/rppd.sym} 780 1620 0 0 {name=RB2 w=0.5u l=42u b=0 body=VSS m=1 mode
 C {lab_pin.sym} 780 1590 0 0 {name=l185 lab=VMID}
 C {lab_pin.sym} 780 1650 0 0 {name=l186 lab=VSS}
 T {lower half, shorter because the replica current also flows here} 760 1665 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1620 0 0 {name=MBC w=2u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 1650 0 0 {name=l187 lab=VBH}
-C {lab_pin.sym} 1020 1620 0 1 {name=l188 lab=TAILG}
-C {lab_pin.sym} 1060 1590 0 0 {name=l189 lab=VDD}
-C {lab_pin.sym} 1060 1620 0 0 {name=l190 lab=VDD}
-T {replica feed from the tail mirror, 9 uA nearly independent of VDD, off in power-down} 1020 1665 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/rppd.sym} 1040 1620 0 0 {name=RB3 w=0.5u l=40u b=0 body=VSS m=1 model=rppd spiceprefix=X}
+C {lab_pin.sym} 1040 1590 0 0 {name=l187 lab=VBT}
+C {lab_pin.sym} 1040 1650 0 0 {name=l188 lab=VBH}
+T {replica feed, 7 uA at tt; a current source here starves at 1.08 V} 1020 1665 0 0 0.16 0.16 {layer=8}
 C {sg13g2_pr/rppd.sym} 1300 1620 0 0 {name=RD1 w=0.5u l=22u b=0 body=VSS m=1 model=rppd spiceprefix=X}
-C {lab_pin.sym} 1300 1590 0 0 {name=l191 lab=VBH}
-C {lab_pin.sym} 1300 1650 0 0 {name=l192 lab=VBM}
+C {lab_pin.sym} 1300 1590 0 0 {name=l189 lab=VBH}
+C {lab_pin.sym} 1300 1650 0 0 {name=l190 lab=VBM}
 T {11 kohm, puts the upper half's edge 0.1 V above the middle} 1280 1665 0 0 0.16 0.16 {layer=8}
 C {sg13g2_pr/rppd.sym} 0 1800 0 0 {name=RD2 w=0.5u l=22u b=0 body=VSS m=1 model=rppd spiceprefix=X}
-C {lab_pin.sym} 0 1770 0 0 {name=l193 lab=VBM}
-C {lab_pin.sym} 0 1830 0 0 {name=l194 lab=VBL}
+C {lab_pin.sym} 0 1770 0 0 {name=l191 lab=VBM}
+C {lab_pin.sym} 0 1830 0 0 {name=l192 lab=VBL}
 T {11 kohm, the lower half's edge 0.1 V below the middle} -20 1845 0 0 0.16 0.16 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 1800 0 0 {name=MBR w=40u l=0.5u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 1770 0 0 {name=l195 lab=VBL}
-C {lab_pin.sym} 240 1800 0 1 {name=l196 lab=VBL}
-C {lab_pin.sym} 280 1830 0 0 {name=l197 lab=VMID}
-C {lab_pin.sym} 280 1800 0 0 {name=l198 lab=VSS}
+C {lab_pin.sym} 280 1770 0 0 {name=l193 lab=VBL}
+C {lab_pin.sym} 240 1800 0 1 {name=l194 lab=VBL}
+C {lab_pin.sym} 280 1830 0 0 {name=l195 lab=VMID}
+C {lab_pin.sym} 280 1800 0 0 {name=l196 lab=VSS}
 T {replica of the varactor near its C-V edge, body at ground as in the varactor} 240 1845 0 0 0.16 0.16 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 520 1800 0 0 {name=CBH w=40u l=40u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 520 1770 0 0 {name=l199 lab=VBH}
-C {lab_pin.sym} 520 1830 0 0 {name=l200 lab=VSS}
+C {lab_pin.sym} 520 1770 0 0 {name=l197 lab=VBH}
+C {lab_pin.sym} 520 1830 0 0 {name=l198 lab=VSS}
 T {bypass of the upper varactor bias, 2.4 pF} 500 1845 0 0 0.16 0.16 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 780 1800 0 0 {name=CBL w=40u l=40u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 780 1770 0 0 {name=l201 lab=VBL}
-C {lab_pin.sym} 780 1830 0 0 {name=l202 lab=VSS}
+C {lab_pin.sym} 780 1770 0 0 {name=l199 lab=VBL}
+C {lab_pin.sym} 780 1830 0 0 {name=l200 lab=VSS}
 T {bypass of the lower varactor bias} 760 1845 0 0 0.16 0.16 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 1040 1800 0 0 {name=CBM w=40u l=40u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1040 1770 0 0 {name=l203 lab=VMID}
-C {lab_pin.sym} 1040 1830 0 0 {name=l204 lab=VSS}
+C {lab_pin.sym} 1040 1770 0 0 {name=l201 lab=VMID}
+C {lab_pin.sym} 1040 1830 0 0 {name=l202 lab=VSS}
 T {bypass of the divider tap} 1020 1845 0 0 0.16 0.16 {layer=8}
 C {capa.sym} 1300 1800 0 0 {name=CWTP value=20f}
-C {lab_pin.sym} 1300 1770 0 0 {name=l205 lab=TP}
-C {lab_pin.sym} 1300 1830 0 0 {name=l206 lab=VSS}
+C {lab_pin.sym} 1300 1770 0 0 {name=l203 lab=TP}
+C {lab_pin.sym} 1300 1830 0 0 {name=l204 lab=VSS}
 T {estimated wire load} 1280 1845 0 0 0.16 0.16 {layer=8}
 C {capa.sym} 0 1980 0 0 {name=CWTN value=20f}
-C {lab_pin.sym} 0 1950 0 0 {name=l207 lab=TN}
-C {lab_pin.sym} 0 2010 0 0 {name=l208 lab=VSS}
+C {lab_pin.sym} 0 1950 0 0 {name=l205 lab=TN}
+C {lab_pin.sym} 0 2010 0 0 {name=l206 lab=VSS}
 T {estimated wire load} -20 2025 0 0 0.16 0.16 {layer=8}
 C {capa.sym} 260 1980 0 0 {name=CWVT value=30f}
-C {lab_pin.sym} 260 1950 0 0 {name=l209 lab=VT}
-C {lab_pin.sym} 260 2010 0 0 {name=l210 lab=VSS}
+C {lab_pin.sym} 260 1950 0 0 {name=l207 lab=VT}
+C {lab_pin.sym} 260 2010 0 0 {name=l208 lab=VSS}
 T {estimated wire load} 240 2025 0 0 0.16 0.16 {layer=8}

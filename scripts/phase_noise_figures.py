@@ -114,12 +114,51 @@ def spice_number(text):
     return float(match.group(1)) * scale.get(match.group(2) or "", 1.0)
 
 
-def tank_rp(path, temperature):
-    frequencies, densities = measure.read_columns(path)
-    peak = max(densities)
-    if peak == densities[0] or peak == densities[-1]:
-        raise measure.MeasureError("tank noise peaks at the edge of its sweep")
-    return peak ** 2 / (4 * measure.BOLTZMANN * temperature)
+def read_impedance(path):
+    """Frequency, real and imaginary tank impedance from wrdata of two vectors."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise measure.MeasureError(f"{path}: missing")
+    rows = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 4:
+            raise measure.MeasureError(f"{path}: expected four columns in '{line.strip()}'")
+        try:
+            rows.append((float(words[0]), float(words[1]), float(words[3])))
+        except ValueError:
+            raise measure.MeasureError(f"{path}: not a number in '{line.strip()}'") from None
+    if len(rows) < 3:
+        raise measure.MeasureError(f"{path}: too few points")
+    return rows
+
+
+def interpolate(points, frequency):
+    """Linear interpolation in a list of (frequency, value...) rows."""
+    for before, after in zip(points, points[1:]):
+        if before[0] <= frequency <= after[0]:
+            share = (frequency - before[0]) / (after[0] - before[0])
+            return tuple(a + share * (b - a) for a, b in zip(before[1:], after[1:]))
+    raise measure.MeasureError(f"{frequency:.4g} Hz outside the tank sweep")
+
+
+def tank_rp(noise_path, impedance_path, temperature, frequency):
+    """Parallel tank resistance at frequency from the tank's own noise, and from Re(Y) as a check.
+
+    The short-circuit noise current of a passive network is 4kT Re(Y), so the
+    noise voltage density is turned into a current with |Y| from the AC run.
+    """
+    frequencies, densities = measure.read_columns(noise_path)
+    (power,) = interpolate([(f, d ** 2) for f, d in zip(frequencies, densities)], frequency)
+    real_part, imaginary_part = interpolate(read_impedance(impedance_path), frequency)
+    magnitude = real_part ** 2 + imaginary_part ** 2
+    if not magnitude > 0 or not real_part > 0:
+        raise measure.MeasureError("tank impedance is not passive at f0")
+    admittance_squared = 1 / magnitude
+    conductance = real_part / magnitude
+    return 4 * measure.BOLTZMANN * temperature / (power * admittance_squared), 1 / conductance
 
 
 def estimate(folder, coil, temperature):
@@ -148,7 +187,7 @@ def estimate(folder, coil, temperature):
         raise measure.MeasureError("no white channel noise of the pairs at the low offset")
     corner = low_offset["frequency"] * max(pairs_low / white_low - 1, 0.0)
 
-    rp = tank_rp(folder / "pn_tank.dat", temperature)
+    rp, rp_ac = tank_rp(folder / "pn_tank.dat", folder / "pn_tank_z.dat", temperature, f0)
     series_l, series_r = coil
     coil_q = 2 * math.pi * f0 * series_l / series_r
     inductance = series_l * (1 + 1 / coil_q ** 2)
@@ -175,6 +214,7 @@ def estimate(folder, coil, temperature):
         "f0_mhz": f0 / 1e6,
         "amplitude_v": amplitude,
         "rp_ohm": rp,
+        "rp_ac_ohm": rp_ac,
         "excess_f": excess,
         "excess_tail_2f0": excess_tail,
         "corner_khz": corner / 1e3,

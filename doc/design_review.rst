@@ -1,0 +1,152 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had no part in it, and
+again after a second reading of the plan and the specification. Each finding
+below gives the failing case, its severity, the fix and the test or run that
+covers it. A run marked *to come* is not built yet and stands in
+``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - A tank sized without the coil's series loss resonates at 396 MHz with
+       6.95 pF, and the top cluster ends near 402.5 MHz at slow_cold.
+     - high
+     - Tank sized on the parallel inductance of 23.2 nH (6.70 pF).
+     - ``tuning`` bench at every corner (band_low, band_high).
+   * - 2
+     - Waits of 128 and 64 cycles at 50 MHz are shorter than the loop's
+       settling, so decisions sample a slewing VCTRL and DONE can be set on
+       a wrong code.
+     - high
+     - Decisions only at the end of a wait, DONE after two in-window
+       decisions, and the clock rule of the Ports table.
+     - *To come*: the model bench with a real loop at the reference clock
+       (channels row) and the logic bench.
+   * - 3
+     - PD did not reach cal_fsm, so a PD pulse or a clock running through
+       power-down lets it sample powered-down comparators.
+     - high
+     - PD through a kit buffer and a two-flop synchroniser. While PD is high
+       CODE and DONE hold, counters clear and the comparators are ignored.
+     - ``cosim`` bench (PD pulses with the clock stopped) and ``top`` bench
+       (PD pulses before and after DONE). *To come*: the logic bench cases
+       with the clock running, between samples and on the DONE cycle.
+   * - 4
+     - A power-on reset that senses only dV/dt misses a 1 ms ramp, so the
+       flops start random and calibration may never run.
+     - high
+     - Level-sensing reset with hysteresis, at most 50 nA, 0.80 to 0.95 V.
+     - ``startup`` bench, por_startup row, at every corner.
+   * - 5
+     - Later wake-ups never compared, so drift or a channel 2.7 MHz away
+       needs VCTRL outside the window.
+     - medium
+     - One decision after each later wake-up, at most one step.
+     - ``top`` bench (a later wake-up with VCTRL above VH). *To come*: the
+       model bench landing all channels at 0 and 85 C.
+   * - 6
+     - At 1.08 V a 15 + 26 + 15 ladder left 0.7 mV between the comparator
+       window and the tuning window, so offset opens gaps and the code can
+       cycle.
+     - medium
+     - Ladder of 14 + 28 + 14 units, one reversal then stop, designed
+       overlap.
+     - ``tuning`` bench (cluster_overlap). *To come*: the 20-sample
+       comparator offset run at slow_cold for the datasheet and the logic
+       bench case of a gap.
+   * - 7
+     - At 30 points a cycle trapezoidal integration reads 0.37% slow and
+       Gear-2 reads 5.6 MHz slow.
+     - high
+     - Every bench that reports a frequency uses trapezoidal integration
+       with a maximum step of T/200. The whole-circuit bench reports none.
+     - ``tests/test_measure.py``: an ideal LC under the benches' options
+       reads its own f0 within 0.02%.
+   * - 8
+     - Pairs at L = 0.13 um give a 5 MHz flicker corner and about
+       -96 dBc/Hz.
+     - high
+     - Pairs at L = 0.6 um, with their capacitance in the tank budget.
+     - ``phase_noise`` bench at every corner and both temperatures, which
+       prints the corner and F beside the estimate.
+   * - 9
+     - The estimate left out the tail's noise near 2 f0 and the FM from the
+       varactor bias resistor.
+     - medium
+     - Tail capacitor, varactor bias resistors of at most 20 kohm, and both
+       terms added to the estimate.
+     - ``phase_noise`` bench, which prints each added term.
+   * - 10
+     - A weak-inversion tail at L = 1 um has a 35 to 80 pF gate that a
+       60 uA mirror cannot settle in 0.5 us.
+     - high
+     - Tail at L = 0.5 um in moderate inversion with a pull-down boost
+       while the filter is bypassed.
+     - ``startup`` and ``wakeup`` benches at slow_cold and at 0 C.
+   * - 11
+     - d_cosim has no leakage, so the power-down figure missed the logic.
+     - medium
+     - The power-down run uses cal_fsm mapped by Yosys to kit cells.
+     - ``supply`` bench, pd_current row at fast_hot.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - With PD raised and CAL_CLK stopped together near the end of a settle
+       wait, a synchroniser clocked only by CAL_CLK never sees PD. After the
+       wake-up the counter is not cleared and a decision comes a few cycles
+       later instead of after 128.
+     - high
+     - Both synchroniser flops are forced to the power-down state while PD
+       is high and released through two clock edges after PD falls.
+     - ``cosim`` bench (cosim_sequences row) and ``top`` bench, both with
+       CAL_CLK stopped together with PD.
+   * - 2
+     - With PD low during a slow supply ramp, the power-on reset releases
+       near 0.8 V, calibration runs before the core can oscillate and ends
+       on code 7.
+     - medium
+     - PD must stay high until VDD has reached 1.08 V. The README's Ports
+       table states it and every bench that ramps the supply does so.
+     - ``top``, ``startup`` and ``supply`` benches ramp VDD with PD high.
+       *To come*: the datasheet statement.
+   * - 3
+     - After DONE a later wake-up steps the code at cycle 128 while the loop
+       is locked and the transmitter may be sending, so the carrier jumps by
+       about 5 MHz.
+     - high
+     - A later wake-up stores its decision, and the step is applied on the
+       first clock cycle of the next wake-up, before the core oscillates.
+       CODE is constant through a later wake-up.
+     - ``cosim`` bench and ``top`` bench, which check CODE through a later
+       wake-up and the step at the start of the next one.
+   * - 4
+     - Tuning plateaus of 70 ns are short against a varactor bias time
+       constant of at least 66 ns, so Kvco reads low.
+     - medium
+     - Every tuning point is its own transient from a fresh operating point,
+       so the varactor bias starts settled.
+     - ``tuning`` bench. *To come*: the model takes its curves from the same
+       bench.
