@@ -50,8 +50,99 @@ Current-fed replica (attempt 3)
    the window centre at all three corners, so the next step is a
    supply-independent reference for the varactor gates.
 
+Flicker corner and tail pushing
+   With pairs of 120/0.6 um (NMOS) and 240/0.6 um (PMOS) the phase-noise
+   bench (``signoff sim signoff/fariq.toml phase_noise --corner tt``) read
+   a flicker corner near 2 MHz, set mostly by the NMOS pair, and
+   -101 dBc/Hz. The pairs were enlarged to 200/1 um and 320/0.8 um at the
+   same W/L, so the headroom is unchanged, and the corner fell to about
+   1 MHz. The tail's own flicker noise then dominated through the current
+   pushing (-21 MHz/mA) at -103.8 dBc/Hz, so the tail went from L = 0.5 um
+   to L = 1 um with 38 fingers (1.7 mA at tt), and the bias diode and boost
+   devices followed it. The estimate at tt is then -103.4 dBc/Hz at 0 C.
+
+Tank loss read at the wrong frequency
+   The first estimate took Rp from the peak of the tank's noise with the
+   tail off, where the tank resonates higher and the coil's Q is larger, so
+   Rp read 366 ohm. The script now converts the noise at f0 into a current
+   with the tank admittance from an AC run, which gives 285 ohm, and prints
+   1/Re(Y) beside it as a check that every loss makes noise.
+
+FSK step too small
+   With 5.6 fF a side the FSK step was 58 kHz at tt, because the switch's
+   off capacitance lies in series with the capacitor. The capacitors are
+   now 7.9 fF a side, which gives 96 kHz.
+
+Bias and power-on reset
+-----------------------
+
+Tail gate off target after the boost
+   The first boost left the tail gate 30 to 140 mV from its operating
+   point. The boost is now three more tail fingers and three times the sink
+   current, at the same current density, and the timer ends the boost
+   before it opens the filter bypass.
+
+Bias leakage in power-down
+   Long NMOS devices leak about 12 nA/um at fast_hot, so the first bias drew
+   1.2 uA with PD high. Series switches open the drains of the mirror copies
+   and the boost and bypass controls are forced low in power-down.
+
+Start-up bench stopped
+   With reltol = 1e-4 the start-up bench stopped with "timestep too small"
+   at tt. It runs with Gear integration at the default reltol.
+
+Reset too slow at slow_cold (por_startup, attempt 1)
+   The first reset compares the current of six PMOS diodes and one NMOS
+   diode in weak inversion against a zero-V_GS NMOS. Its DC trip points lie
+   at 0.90, 0.93 and 0.84 V, but at slow_cold the currents near the trip
+   are a few pA, so the decision node lags a 1 ms ramp by about 0.6 V, the
+   reset releases 59 us after the ramp has ended and the 0.4 V dip gives no
+   pulse. The weak-inversion current spreads about 800 times between
+   slow_cold and fast_hot, so raising it breaks the 50 nA limit at fast_hot.
+
+Smaller mirror gates (por_startup, attempt 2)
+   Dividing the gate load on the mirror node by four made the reset slower,
+   because the node's junction and wire capacitance stayed while its
+   currents fell. The change was dropped. A long moderate-inversion branch
+   (a PMOS diode of 0.15/40 um on an NMOS diode of 0.15/10 um) spreads only
+   about 15 times over the corners, and the PMOS-minus-NMOS V_GS at equal
+   current holds 0.15 to 0.16 V at all three, which makes it the reference
+   of the next attempt.
+
+Gate leakage
+   Thin-oxide gate leakage is about 4 to 8 nA/um^2 at 1.32 V and fast_hot.
+   A 0.15/20 um pull-down alone drew 24 nA and is now 2 um long, and long
+   devices must sit at a reduced gate voltage.
+
 Logic and benches
 -----------------
+
+Nothing passed through d_cosim
+   Without a timescale the Verilog time unit was 1 s and every ngspice time
+   rounded to zero. The RTL declares ``timescale 1ns / 100ps``.
+
+Double clocking at fast_hot
+   An adc_bridge passes through the unknown state between in_low and
+   in_high, and Icarus counts both 0 to x and x to 1 as rising edges. The
+   bridges use one threshold at VDD/2.
+
+Time reversal in the Icarus shim
+   At slow_cold the shim advanced in 1 ps ticks and ngspice rejected steps
+   about 7 ps back after output events, which voids a run. A precision of
+   100 ps cured it.
+
+Undriven outputs after mapping
+   Yosys saw the kit cells as black boxes without pin directions. The
+   script reads the Liberty file with ``read_liberty -lib`` before mapping.
+
+Mapped logic leaks more than its budget
+   With 22 kit flops of 19 to 30 nA each at fast_hot, the mapped cal_fsm
+   draws 1.0 uA in power-down against 0.4 uA in the budget. The total
+   power-down current is held to its own row.
+
+Schematic symbols deleted by make
+   make treated the generated symbols as intermediate files and deleted
+   them after netlisting. They are marked precious.
 
 Comparison operators in control blocks
    ``>`` and ``<`` in an ngspice control block are read as redirections, so

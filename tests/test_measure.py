@@ -71,21 +71,24 @@ def test_settle_time_from_release_not_zero():
     assert abs((early - late) - 100e-9) < 1e-12
 
 
-def test_tuning_figures_pick_the_worst_in_both_orders():
+def tuning_table(narrow_code, slow_code):
     table = {}
     for code in range(8):
         base = 380e6 + 6e6 * code
-        table[code] = (base, base + 10e6, base + 4e6, base + 6.5e6)
-    table[2] = (table[2][0], table[2][0] + 8e6, table[2][2], table[2][2] + 1.5e6)
-    figures = measure.tuning_figures(table, 0.1)
-    assert abs(figures["overlap_min_mhz"] - 2.0) < 1e-9
-    assert abs(figures["kvco_min_mhz_v"] - 15.0) < 1e-9
-    assert abs(figures["kvco_max_mhz_v"] - 25.0) < 1e-9
-    assert abs(figures["band_low_mhz"] - 380.0) < 1e-9
-    assert abs(figures["band_high_mhz"] - 432.0) < 1e-9
-    reverse = {7 - code: table[code] for code in range(8)}
-    flipped = {code: tuple(value for value in reverse[code]) for code in range(8)}
-    assert measure.tuning_figures(flipped, 0.1)["kvco_min_mhz_v"] == figures["kvco_min_mhz_v"]
+        width = 8e6 if code == narrow_code else 10e6
+        slope = 1.5e6 if code == slow_code else 2.5e6
+        table[code] = (base, base + width, base + 4e6, base + 4e6 + slope)
+    return table
+
+
+def test_tuning_figures_pick_the_worst_in_both_orders():
+    for narrow, slow in ((2, 1), (5, 6)):
+        figures = measure.tuning_figures(tuning_table(narrow, slow), 0.1)
+        assert abs(figures["overlap_min_mhz"] - 2.0) < 1e-9, figures
+        assert abs(figures["kvco_min_mhz_v"] - 15.0) < 1e-9, figures
+        assert abs(figures["kvco_max_mhz_v"] - 25.0) < 1e-9, figures
+        assert abs(figures["band_low_mhz"] - 380.0) < 1e-9
+        assert abs(figures["band_high_mhz"] - 432.0) < 1e-9
 
 
 def test_tuning_figures_refuse_falling_curves_and_missing_codes():

@@ -1,0 +1,120 @@
+"""Tests of the bench figure scripts."""
+import math
+import pathlib
+import sys
+import tempfile
+
+HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent / "scripts"))
+import fsk_figures  # noqa: E402
+import iq_figures  # noqa: E402
+import measure  # noqa: E402
+import phase_noise_figures as pn  # noqa: E402
+
+
+def raises(function, *args):
+    try:
+        function(*args)
+    except measure.MeasureError:
+        return
+    raise AssertionError(f"{function.__name__} accepted bad input")
+
+
+def test_iq_exact_quadrature_reads_zero():
+    phases = {"phase_ip": 10.0, "phase_qp": -80.0, "phase_in": -170.0, "phase_qn": 100.0}
+    assert iq_figures.phase_error(phases) < 1e-9
+
+
+def test_iq_swapped_q_reads_180():
+    phases = {"phase_ip": 0.0, "phase_qp": 90.0, "phase_in": 180.0, "phase_qn": -90.0}
+    assert abs(iq_figures.phase_error(phases) - 180.0) < 1e-9
+
+
+def test_iq_worst_pair_in_both_orders():
+    first = {"phase_ip": 0.0, "phase_qp": -93.0, "phase_in": -181.0, "phase_qn": -270.0}
+    assert abs(iq_figures.phase_error(first) - 3.0) < 1e-9
+    second = {"phase_ip": 0.0, "phase_qp": -89.0, "phase_in": -182.0, "phase_qn": -270.0}
+    assert abs(iq_figures.phase_error(second) - 3.0) < 1e-9
+
+
+def test_iq_reads_three_blocks_and_refuses_others():
+    block = ("frequency = 4.02e+08,0.0\nphase_ip = 1.0\nphase_qp = -89.0\nphase_in = -179.0\n"
+             "phase_qn = 91.0\n")
+    with tempfile.TemporaryDirectory() as folder:
+        path = pathlib.Path(folder) / "iq.txt"
+        path.write_text(block * 3)
+        assert len(iq_figures.read_blocks(path)) == 3
+        path.write_text(block * 2)
+        raises(iq_figures.read_blocks, path)
+        path.write_text(block.replace("phase_qn = 91.0\n", "") * 3)
+        raises(iq_figures.read_blocks, path)
+        path.write_text(block.replace("1.0", "garbage") * 3)
+        raises(iq_figures.read_blocks, path)
+        raises(iq_figures.read_blocks, pathlib.Path(folder) / "absent.txt")
+
+
+def test_fsk_steps_have_the_lowering_sign():
+    states = {0: 403.60e6, 1: 403.51e6, 2: 403.52e6, 3: 403.43e6}
+    steps = fsk_figures.deviations(states)
+    assert [round(s) for s in steps] == [90000, 80000, 80000, 90000]
+    raised = {0: 403.40e6, 1: 403.49e6, 2: 403.48e6, 3: 403.57e6}
+    assert max(fsk_figures.deviations(raised)) < 0
+    raises(fsk_figures.deviations, {0: 1.0, 1: 2.0, 2: 3.0})
+
+
+def test_device_totals_skip_sub_sources():
+    values = {
+        "onoise_spectrum": math.sqrt(5.0),
+        "onoise_n.xcore.xmn1.nsg13_lv_nmos": 2.0,
+        "onoise_n.xcore.xmn1.nsg13_lv_nmos_idid": 1.9,
+        "onoise_n.xcore.xmn1.nsg13_lv_nmos_flicker": 0.5,
+        "onoise_r.xcoil.r1": 1.0,
+        "onoise_r.xcoil.r1_thermal": 1.0,
+    }
+    totals = pn.device_totals(values)
+    assert set(totals) == {"onoise_n.xcore.xmn1.nsg13_lv_nmos", "onoise_r.xcoil.r1"}
+    pairs, tail, tank = pn.split_noise(totals)
+    assert (pairs, tail, tank) == (4.0, 0.0, 1.0)
+    values["onoise_spectrum"] = 3.0
+    raises(pn.device_totals, values)
+
+
+def test_split_noise_sorts_pairs_tail_and_tank():
+    totals = {
+        "onoise_n.xcore.xmp2.nsg13_lv_pmos": 3.0,
+        "onoise_n.xcore.xmt.nsg13_lv_pmos": 7.0,
+        "onoise_n.xppf.xr0.nr1": 2.0,
+        "onoise_rct": 11.0,
+    }
+    assert pn.split_noise(totals) == (3.0, 7.0, 2.0)
+
+
+def test_tank_rp_of_a_parallel_rlc():
+    resistance, inductance, capacitance, temperature = 300.0, 23.2e-9, 6.7e-12, 300.0
+    frequencies = [350e6 + 1e6 * index for index in range(101)]
+    noise_rows, impedance_rows = [], []
+    for frequency in frequencies:
+        omega = 2 * math.pi * frequency
+        admittance = complex(1 / resistance, omega * capacitance - 1 / (omega * inductance))
+        impedance = 1 / admittance
+        density = math.sqrt(4 * measure.BOLTZMANN * temperature * impedance.real)
+        noise_rows.append(f"{frequency:.9e} {density:.9e}")
+        impedance_rows.append(f"{frequency:.9e} {impedance.real:.9e} {frequency:.9e} {impedance.imag:.9e}")
+    with tempfile.TemporaryDirectory() as folder:
+        folder = pathlib.Path(folder)
+        (folder / "noise.dat").write_text("\n".join(noise_rows) + "\n")
+        (folder / "z.dat").write_text("\n".join(impedance_rows) + "\n")
+        for frequency in (380.5e6, 403.5e6, 420.25e6):
+            rp, rp_ac = pn.tank_rp(folder / "noise.dat", folder / "z.dat", temperature, frequency)
+            assert abs(rp / resistance - 1) < 0.01, rp
+            assert abs(rp_ac / resistance - 1) < 0.01, rp_ac
+        raises(pn.tank_rp, folder / "noise.dat", folder / "z.dat", temperature, 500e6)
+        (folder / "bad.dat").write_text("1 2 3\n")
+        raises(pn.read_impedance, folder / "bad.dat")
+
+
+def test_spice_numbers():
+    assert pn.spice_number("22.4n") == 22.4e-9
+    assert pn.spice_number("10.8") == 10.8
+    assert pn.spice_number("1meg") == 1e6
+    raises(pn.spice_number, "n22")
