@@ -52,11 +52,11 @@ C {lab_pin.sym} 1280 0 0 1 {name=l20 lab=TP}
 C {lab_pin.sym} 1320 30 0 0 {name=l21 lab=VSS}
 C {lab_pin.sym} 1320 0 0 0 {name=l22 lab=VSS}
 T {NMOS pair, second side} 1280 45 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 0 180 0 0 {name=CF1 w=31u l=31u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 180 0 0 {name=CF1 w=30.3u l=30.3u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 0 150 0 0 {name=l23 lab=TP}
 C {lab_pin.sym} 0 210 0 0 {name=l24 lab=TN}
 T {fixed tank capacitance, half with each plate orientation} -20 225 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 260 180 0 0 {name=CF2 w=31u l=31u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 260 180 0 0 {name=CF2 w=30.3u l=30.3u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 260 150 0 0 {name=l25 lab=TN}
 C {lab_pin.sym} 260 210 0 0 {name=l26 lab=TP}
 T {fixed tank capacitance, mirrored plates} 240 225 0 0 0.16 0.16 {layer=8}
@@ -250,41 +250,41 @@ C {lab_pin.sym} -20 1260 0 1 {name=l144 lab=FSK1}
 C {lab_pin.sym} 20 1230 0 0 {name=l145 lab=VDD}
 C {lab_pin.sym} 20 1260 0 0 {name=l146 lab=VDD}
 T {pull-up when off} -20 1305 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 260 1260 0 0 {name=CCPA w=36.5u l=36.5u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 260 1260 0 0 {name=CCPA w=40u l=40u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 260 1230 0 0 {name=l147 lab=TP}
 C {lab_pin.sym} 260 1290 0 0 {name=l148 lab=GPA}
-T {varactor coupling, 2 pF a side for each half, so the varactor sets the series value} 240 1305 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 520 1260 0 0 {name=CCPB w=36.5u l=36.5u m=1 model=cap_cmim spiceprefix=X}
+T {varactor coupling, 2.4 pF a side for each half, so the varactor sets the series value} 240 1305 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 520 1260 0 0 {name=CCPB w=40u l=40u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 520 1230 0 0 {name=l149 lab=TP}
 C {lab_pin.sym} 520 1290 0 0 {name=l150 lab=GPB}
 T {coupling of the second half} 500 1305 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 780 1260 0 0 {name=CCNA w=36.5u l=36.5u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 780 1260 0 0 {name=CCNA w=40u l=40u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 780 1230 0 0 {name=l151 lab=TN}
 C {lab_pin.sym} 780 1290 0 0 {name=l152 lab=GNA}
 T {coupling, second side} 760 1305 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 1040 1260 0 0 {name=CCNB w=36.5u l=36.5u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 1260 0 0 {name=CCNB w=40u l=40u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1040 1230 0 0 {name=l153 lab=TN}
 C {lab_pin.sym} 1040 1290 0 0 {name=l154 lab=GNB}
 T {coupling, second side, second half} 1020 1305 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1260 0 0 {name=MVPA w=100u l=0.5u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1260 0 0 {name=MVPA w=120u l=0.5u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 1230 0 0 {name=l155 lab=VCTRL}
 C {lab_pin.sym} 1280 1260 0 1 {name=l156 lab=GPA}
 C {lab_pin.sym} 1320 1290 0 0 {name=l157 lab=VCTRL}
 C {lab_pin.sym} 1320 1260 0 0 {name=l158 lab=VSS}
-T {inversion-mode varactor half, 0.64 pF at full inversion, channel at VCTRL} 1280 1305 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1440 0 0 {name=MVPB w=100u l=0.5u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {inversion-mode varactor half, 0.77 pF at full inversion, sized for Kvco above 15 MHz/V at fast_hot} 1280 1305 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1440 0 0 {name=MVPB w=120u l=0.5u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1410 0 0 {name=l159 lab=VCTRL}
 C {lab_pin.sym} -20 1440 0 1 {name=l160 lab=GPB}
 C {lab_pin.sym} 20 1470 0 0 {name=l161 lab=VCTRL}
 C {lab_pin.sym} 20 1440 0 0 {name=l162 lab=VSS}
 T {second half, its gate biased lower so the two C-V edges spread the tuning curve} -20 1485 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1440 0 0 {name=MVNA w=100u l=0.5u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1440 0 0 {name=MVNA w=120u l=0.5u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 1410 0 0 {name=l163 lab=VCTRL}
 C {lab_pin.sym} 240 1440 0 1 {name=l164 lab=GNA}
 C {lab_pin.sym} 280 1470 0 0 {name=l165 lab=VCTRL}
 C {lab_pin.sym} 280 1440 0 0 {name=l166 lab=VSS}
 T {varactor half, second side} 240 1485 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1440 0 0 {name=MVNB w=100u l=0.5u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1440 0 0 {name=MVNB w=120u l=0.5u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1410 0 0 {name=l167 lab=VCTRL}
 C {lab_pin.sym} 500 1440 0 1 {name=l168 lab=GNB}
 C {lab_pin.sym} 540 1470 0 0 {name=l169 lab=VCTRL}

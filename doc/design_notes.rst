@@ -47,8 +47,19 @@ Current-fed replica (attempt 3)
    phase-noise estimate to -100.8 dBc/Hz. The resistor feed was restored.
    A hand run of one varactor at each corner shows that a gate bias near
    0.955 V, constant over supply and temperature, would place the edge at
-   the window centre at all three corners, so the next step is a
-   supply-independent reference for the varactor gates.
+   the window centre at all three corners, so a supply-independent
+   reference for the varactor gates remains the better cure.
+
+Larger varactor (attempt 4, met)
+   With the enlarged pairs, the full run at every corner read Kvco of
+   19.2 to 22.6 MHz/V at tt, 25.9 to 28.8 MHz/V at slow_cold and 13.0 to
+   15.5 MHz/V at fast_hot, where the C-V edge lies above the window centre.
+   Each varactor half went from 100 um to 120 um with its coupling
+   capacitor from 2.0 pF to 2.4 pF, and the fixed capacitor was trimmed.
+   The tuning bench at each corner (``signoff sim signoff/fariq.toml tuning
+   --corner X``) then read 23.1 to 27.3 MHz/V at tt, 30.7 to 34.4 MHz/V at
+   slow_cold and 15.7 to 18.7 MHz/V at fast_hot, with at least 2.6 MHz of
+   overlap.
 
 Flicker corner and tail pushing
    With pairs of 120/0.6 um (NMOS) and 240/0.6 um (PMOS) the phase-noise
