@@ -1,66 +1,56 @@
 Supply current of the macro
-* One macro runs its first calibration with cal_fsm through d_cosim while the
-* other sleeps with PD high and CAL_CLK low, with cal_fsm as its mapped kit
-* cells, because d_cosim has no leakage. Both currents come from the
-* transient, never from an operating point.
+* cal_fsm is its Yosys-mapped kit cells here, because d_cosim has no
+* leakage. The first transient sleeps with PD high and CAL_CLK low after the
+* supply ramp; the second releases PD and runs the first calibration with the
+* comparators clocked at 50 MHz. Both currents come from transients, never
+* from an operating point.
 
 .include netlist/coil.spice
-.include netlist/fariq.spice
-.include netlist/cal_fsm_cosim.spice
 .include build/fariq_mapped.spice
 .include build/cal_fsm_cells.spice
-.model cal_fsm_image d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal_fsm.vvp"] delay=10p
+.param release=1 clocked=0
 
-* active macro
-vsupa supa 0 pwl(0 0 20n 0 420n {vdd})
-rsupa supa vdda 0.5
-cdeca vdda 0 200p
-vpda pdsrca 0 pwl(0 {vdd} 600n {vdd} 600.1n 0)
-rpda pdsrca pda 1k
-vclk clksrc 0 pulse(0 {vdd} 610n 100p 100p 9.9n 20n)
-rclk clksrc calclka 1k
-vcta vctsrca 0 {vdd/2}
-rcta vctsrca vctrla 2k
-ccta vctrla 0 20p
-vfska fska 0 0
-rfska fska fskina 1k
-xact vdda 0 pda vctrla fskina fskina calclka ipa ina qpa qna a0 a1 a2 adone tpa tna fariq
-cipa ipa 0 38f
-cina ina 0 38f
-cqpa qpa 0 38f
-cqna qna 0 38f
-ikick tpa 0 pwl(0 0 700n 0 700.1n 20u 700.2n 0)
-
-* sleeping macro
-vsups sups 0 pwl(0 0 20n 0 420n {vdd})
-rsups sups vdds 0.5
-cdecs vdds 0 200p
-vpds pdsrcs 0 {vdd}
-rpds pdsrcs pds 1k
-vclks clks 0 0
-rclks clks calclks 1k
-vcts vctsrcs 0 {vdd/2}
-rcts vctsrcs vctrls 2k
-ccts vctrls 0 20p
-vfsks fsks 0 0
-rfsks fsks fskins 1k
-xsleep vdds 0 pds vctrls fskins fskins calclks ips ins qps qns s0 s1 s2 sdone tps tns fariq_mapped
-cips ips 0 38f
-cins ins 0 38f
-cqps qps 0 38f
-cqns qns 0 38f
+vsup sup 0 pwl(0 0 20n 0 420n {vdd})
+rsup sup vdd 0.5
+cdec vdd 0 200p
+vpd pdsrc 0 pwl(0 {vdd} {release} {vdd} {release+0.1n} 0)
+rpd pdsrc pd 1k
+vclk clksrc 0 pulse(0 {clocked*vdd} {release+10n} 100p 100p 9.9n 20n)
+rclk clksrc calclk 1k
+vct vctsrc 0 {vdd/2}
+rct vctsrc vctrl 2k
+cct vctrl 0 20p
+vfsk fsk 0 0
+rfsk fsk fskin 1k
+xdut vdd 0 pd vctrl fskin fskin calclk ip in qp qn code0 code1 code2 done tp tn fariq_mapped
+cip ip 0 38f
+cin in 0 38f
+cqp qp 0 38f
+cqn qn 0 38f
+ikick tp 0 pwl(0 0 {release+100n} 0 {release+100.1n} 20u {release+100.2n} 0)
 
 .option method=trap
 .control
-save i(vsupa) i(vsups) v(tpa) v(tna)
-tran 100p 3.5u 0 80p
-meas tran active avg i(vsupa) from=2.2u to=3.1u
-meas tran asleep avg i(vsups) from=2.5u to=3.5u
-meas tran swing pp v(tpa) from=2.2u to=3.1u
-let active_ma = -active*1e3
+save i(vsup) v(tp) v(tn) v(xdut.cmpclk)
+
+* asleep, PD never released
+tran 1n 3u 0 1n
+meas tran asleep avg i(vsup) from=2u to=3u
 let pd_ua = -asleep*1e6
+set pd_text = "$&pd_ua"
+
+* awake, first calibration with the comparator clock running
+alterparam release = 600n
+alterparam clocked = 1
+reset
+tran 100p 2.2u 0 80p
+meas tran active avg i(vsup) from=1.3u to=2.1u
+meas tran swing pp v(tp) from=1.3u to=2.1u
+meas tran clock_high max v(xdut.cmpclk) from=1.3u to=2.1u
 echo "tank_swing_v = $&swing"
+echo "comparator_clock_v = $&clock_high"
+let active_ma = -active*1e3
 echo "active_ma = $&active_ma"
-echo "pd_ua = $&pd_ua"
+echo "pd_ua = $pd_text"
 .endc
 .end

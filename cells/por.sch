@@ -51,14 +51,14 @@ C {lab_pin.sym} -20 180 0 1 {name=l26 lab=S0}
 C {lab_pin.sym} 20 210 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 20 180 0 0 {name=l28 lab=VSS}
 T {closes the stack, trip near 6 (Vtp - Vtn)} -20 225 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 260 180 0 0 {name=C6 w=4u l=4u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 260 180 0 0 {name=C6 w=2u l=4u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 260 150 0 0 {name=l29 lab=VDD}
 C {lab_pin.sym} 260 210 0 0 {name=l30 lab=S5}
-T {about 25 fF, ten times the tap parasitics} 240 225 0 0 0.16 0.16 {layer=8}
+T {half size, the MPM and MPMH gates already load this section} 240 225 0 0 0.16 0.16 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 520 180 0 0 {name=C5 w=4u l=4u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 520 150 0 0 {name=l31 lab=S5}
 C {lab_pin.sym} 520 210 0 0 {name=l32 lab=S4}
-T {equal steps match the DC division} 500 225 0 0 0.16 0.16 {layer=8}
+T {about 25 fF, equal steps match the DC division} 500 225 0 0 0.16 0.16 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 780 180 0 0 {name=C4 w=4u l=4u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 780 150 0 0 {name=l33 lab=S4}
 C {lab_pin.sym} 780 210 0 0 {name=l34 lab=S3}
@@ -119,18 +119,18 @@ C {lab_pin.sym} 500 540 0 1 {name=l66 lab=VDD}
 C {lab_pin.sym} 540 510 0 0 {name=l67 lab=H}
 C {lab_pin.sym} 540 540 0 0 {name=l68 lab=H}
 T {conducts once the supply falls a threshold below H, long for low leakage} 500 585 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 540 0 0 {name=MNK w=0.15u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 540 0 0 {name=MNK w=0.15u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 510 0 0 {name=l69 lab=K}
-C {lab_pin.sym} 760 540 0 1 {name=l70 lab=VDD}
+C {lab_pin.sym} 760 540 0 1 {name=l70 lab=S2}
 C {lab_pin.sym} 800 570 0 0 {name=l71 lab=VSS}
 C {lab_pin.sym} 800 540 0 0 {name=l72 lab=VSS}
-T {holds K low while the supply is up, short because its gate sees the full supply} 760 585 0 0 0.16 0.16 {layer=8}
+T {gate on the S2 tap, which falls with the dip, so MPK wins even at slow cold} 760 585 0 0 0.16 0.16 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 540 0 0 {name=MNZ w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 510 0 0 {name=l73 lab=Z}
 C {lab_pin.sym} 1020 540 0 1 {name=l74 lab=K}
 C {lab_pin.sym} 1060 570 0 0 {name=l75 lab=VSS}
 C {lab_pin.sym} 1060 540 0 0 {name=l76 lab=VSS}
-T {forces reset on a fast dip} 1020 585 0 0 0.16 0.16 {layer=8}
+T {forces reset on a fast dip; its off current is part of the trip, keep the size} 1020 585 0 0 0.16 0.16 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 540 0 0 {name=MPI1 w=0.15u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 570 0 0 {name=l77 lab=ZB}
 C {lab_pin.sym} 1280 540 0 1 {name=l78 lab=Z}

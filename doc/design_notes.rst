@@ -120,6 +120,30 @@ Smaller mirror gates (por_startup, attempt 2)
    current holds 0.15 to 0.16 V at all three, which makes it the reference
    of the next attempt.
 
+Moderate-inversion reset (attempt 3, dropped)
+   A new reset with a divider of twelve PMOS diodes, a PMOS and NMOS pair as
+   the threshold reference and a current-mirror comparator missed all three
+   events. At fast_hot the well leakage exceeded the stack current and
+   pulled the tap from 5/12 to 0.37 of VDD, and the threshold difference of
+   long PMOS and NMOS devices spread 0.27 to 0.35 V over the corners.
+
+Slow following of the supply (attempt 4, met)
+   The first cell's trip points were right, but at slow_cold its top
+   divider tap lagged the ramp because the mirror gates doubled its
+   capacitance, and the dip detector's hold-down device, with its gate on
+   VDD, sank 63 nA at 0.4 V and kept the detector from firing. The top
+   divider capacitor was halved and the hold-down gate moved to the middle
+   tap, which falls with the dip. The startup bench (``signoff sim
+   signoff/fariq.toml startup --corner X``) then gives a reset for every
+   event at all three corners, with rising trips of 0.942, 0.925 and
+   0.844 V at tt, slow_cold and fast_hot. Two weaknesses remain: on the
+   1 ms fall at slow_cold the reset asserts only at 0.575 V, because the
+   decision node is driven by about 10 pA, and on a slow sweep both output
+   inverters conduct for a few tens of millivolts around the trip, which
+   peaks at 2.3 uA at fast_hot. Narrowing the zero-V_GS device looked right
+   on the bench but moved the slow_cold trip of a slow sweep to 0.51 V, so
+   every change is checked on a slow sweep as well.
+
 Gate leakage
    Thin-oxide gate leakage is about 4 to 8 nA/um^2 at 1.32 V and fast_hot.
    A 0.15/20 um pull-down alone drew 24 nA and is now 2 um long, and long
