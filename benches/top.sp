@@ -11,26 +11,28 @@ Whole FARIQ macro with cal_fsm through d_cosim
 .model cal_fsm_image d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal_fsm.vvp"] delay=10p
 .csparam supply={vdd}
 
-* supply ramp with PD held high, then the source impedance and decoupling
+* supply ramp with PD held high, then the source impedance and decoupling.
+* PD stays high for 4.6 us after the ramp, because the power-on reset
+* releases up to 3.9 us after VDD has settled at slow_cold.
 vsup sup 0 pwl(0 0 20n 0 420n {vdd})
 rsup sup vdd 0.5
 cdec vdd 0 200p
 
 * power-down
-vpd pdsrc 0 pwl(0 {vdd} 1u {vdd} 1.0001u 0 4u 0 4.0001u {vdd} 4.4u {vdd} 4.4001u 0
-+ 10u 0 10.0001u {vdd} 10.3u {vdd} 10.3001u 0 13.3u 0 13.3001u {vdd} 13.5u {vdd} 13.5001u 0)
+vpd pdsrc 0 pwl(0 {vdd} 5u {vdd} 5.0001u 0 8u 0 8.0001u {vdd} 8.4u {vdd} 8.4001u 0
++ 14u 0 14.0001u {vdd} 14.3u {vdd} 14.3001u 0 17.3u 0 17.3001u {vdd} 17.5u {vdd} 17.5001u 0)
 rpd pdsrc pd 1k
 
 * calibration clock, 50 MHz bursts that stop low with PD
-vclk1 clka 0 pulse(0 {vdd} 1.01u 100p 100p 9.9n 20n 149)
-vclk2 clkb clka pulse(0 {vdd} 4.41u 100p 100p 9.9n 20n 279)
-vclk3 clkc clkb pulse(0 {vdd} 10.31u 100p 100p 9.9n 20n 149)
-vclk4 clksrc clkc pulse(0 {vdd} 13.51u 100p 100p 9.9n 20n 99)
+vclk1 clka 0 pulse(0 {vdd} 5.01u 100p 100p 9.9n 20n 149)
+vclk2 clkb clka pulse(0 {vdd} 8.41u 100p 100p 9.9n 20n 279)
+vclk3 clkc clkb pulse(0 {vdd} 14.31u 100p 100p 9.9n 20n 149)
+vclk4 clksrc clkc pulse(0 {vdd} 17.51u 100p 100p 9.9n 20n 99)
 rclk clksrc calclk 1k
 
 * control voltage profile through the loop filter's source impedance
-vct vctsrc 0 pwl(0 {vdd/2+0.4} 4.6u {vdd/2+0.4} 5.6u {vdd/2-0.4} 7.2u {vdd/2-0.4}
-+ 7.6u {vdd/2} 10.1u {vdd/2} 10.2u {vdd/2+0.4} 13.35u {vdd/2+0.4} 13.45u {vdd/2})
+vct vctsrc 0 pwl(0 {vdd/2+0.4} 8.6u {vdd/2+0.4} 9.6u {vdd/2-0.4} 11.2u {vdd/2-0.4}
++ 11.6u {vdd/2} 14.1u {vdd/2} 14.2u {vdd/2+0.4} 17.35u {vdd/2+0.4} 17.45u {vdd/2})
 rct vctsrc vctrl 2k
 cct vctrl 0 20p
 
@@ -51,19 +53,19 @@ ccode2 code2 0 10f
 cdone done 0 10f
 
 * seeded kick into the tank at each wake-up
-ikick tp 0 pwl(0 0 1.1u 0 1.1001u 20u 1.1002u 0 4.5u 0 4.5001u 20u 4.5002u 0
-+ 10.4u 0 10.4001u 20u 10.4002u 0 13.6u 0 13.6001u 20u 13.6002u 0)
+ikick tp 0 pwl(0 0 5.1u 0 5.1001u 20u 5.1002u 0 8.5u 0 8.5001u 20u 8.5002u 0
++ 14.4u 0 14.4001u 20u 14.4002u 0 17.6u 0 17.6001u 20u 17.6002u 0)
 
 .option method=trap
 .control
 save v(code0) v(code1) v(code2) v(done) v(ip) v(in) v(qp) v(qn) v(xdut.cmpclk) v(vdd)
-tran 100p 15.5u 0 80p
+tran 100p 19.5u 0 80p
 wrdata top_logic.dat v(code0) v(code1) v(code2) v(done) v(vdd)
 let half = supply/2
 let errors = 0
 
 * code and DONE at each check time
-compose times values 0.9u 3.9u 4.3u 6.9u 7.5u 9.0u 9.8u 10.2u 12.5u 13.2u 13.4u 14.0u 15.4u
+compose times values 0.9u 7.9u 8.3u 10.9u 11.5u 13u 13.8u 14.2u 16.5u 17.2u 17.4u 18u 19.4u
 compose codes values 3 4 4 4 3 3 3 3 3 3 3 4 4
 compose dones values 0 0 0 0 0 0 1 1 1 1 1 1 1
 let checks = length(times)
@@ -84,7 +86,7 @@ while index lt checks
 end
 
 * oscillation at the four taps after each wake-up
-compose starts values 2.6u 6.0u 11.9u 15.0u
+compose starts values 6.6u 10u 15.9u 19u
 let index = 0
 while index lt 4
   let from = starts[index]
@@ -112,18 +114,18 @@ while index lt 4
 end
 
 * comparator clock running before DONE and stopped after each decision
-meas tran clk_low min v(xdut.cmpclk) from=3.0u to=3.5u
-meas tran clk_high max v(xdut.cmpclk) from=3.0u to=3.5u
+meas tran clk_low min v(xdut.cmpclk) from=7u to=7.5u
+meas tran clk_high max v(xdut.cmpclk) from=7u to=7.5u
 if (clk_low gt half) or (clk_high lt half)
   let errors = errors + 1
   echo "miss: comparator clock not running before DONE"
 end
-meas tran clk_done max v(xdut.cmpclk) from=9.7u to=10.0u
+meas tran clk_done max v(xdut.cmpclk) from=13.7u to=14u
 if clk_done gt half
   let errors = errors + 1
   echo "miss: comparator clock runs after DONE"
 end
-meas tran clk_later max v(xdut.cmpclk) from=13.1u to=13.3u
+meas tran clk_later max v(xdut.cmpclk) from=17.1u to=17.3u
 if clk_later gt half
   let errors = errors + 1
   echo "miss: comparator clock runs after the later decision"

@@ -128,8 +128,9 @@ Second review
        near 0.8 V, calibration runs before the core can oscillate and ends
        on code 7.
      - medium
-     - PD must stay high until VDD has reached 1.08 V. The README's Ports
-       table states it and every bench that ramps the supply does so.
+     - PD must stay high until VDD has reached 1.08 V and for 5 us more,
+       while the power-on reset releases. The README's Ports table states it
+       and every bench that ramps the supply does so.
      - ``top``, ``startup`` and ``supply`` benches ramp VDD with PD high.
        *To come*: the datasheet statement.
    * - 3

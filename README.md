@@ -23,7 +23,7 @@ A complementary cross-coupled pair drives an external 22.4 nH coil. A binary cap
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V. VDD stays on in power-down, which keeps CODE and DONE. |
-| PD | in | Power-down, active high. PD must stay high until VDD has reached 1.08 V after power-on. |
+| PD | in | Power-down, active high. After power-on, PD must stay high until VDD has reached 1.08 V and for 5 us more, while the power-on reset releases. |
 | VCTRL | in | Control voltage from the loop filter. The frequency rises with VCTRL. |
 | FSK0, FSK1 | in | Each asserted bit lowers the frequency by one deviation step. |
 | CAL_CLK | in | Calibration clock, 1 to 50 MHz. 64 cycles must cover the loop's settling and 128 cycles the wake-up and the loop's acquisition. It must be held low while PD is high. |
