@@ -175,6 +175,22 @@ Mapped logic leaks more than its budget
    draws 1.0 uA in power-down against 0.4 uA in the budget. The total
    power-down current is held to its own row.
 
+Whole circuit idle at slow_cold
+   The first full run gave 11 and then 13 errors at slow_cold in the
+   ``top`` bench: the comparator clock never ran during the first
+   calibration. After a 0.4 us supply ramp the reset releases 4.3 us later
+   at slow_cold (0.45 us at tt), so cal_fsm was still in reset when PD fell
+   at 1 us. PD is now held for 4.6 us after the ramp, and the Ports table
+   asks the user to hold PD for 5 us after VDD has reached 1.08 V. The run
+   then gives 0 errors at every corner.
+
+Supply bench out of time
+   With a second macro for the power-down figure beside the running one,
+   the supply bench did not finish in 20 minutes. It now runs one macro with
+   the mapped logic twice: first asleep with 1 ns steps, then awake for
+   2.2 us. A figure set with ``let`` before the second transient belongs to
+   the first plot and is lost after it, so it is kept in a shell variable.
+
 Schematic symbols deleted by make
    make treated the generated symbols as intermediate files and deleted
    them after netlisting. They are marked precious.

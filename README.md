@@ -40,9 +40,30 @@ A later wake-up makes one decision after the 128-cycle wait and stores it. The s
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from the run named beside it. The corners are tt (1.20 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 85 C).
+Every figure below comes from the schematic (no block is drawn yet) and was printed by one run of `make test` on a clean clone, that is `signoff run signoff/fariq.toml`, which ended `SIGNOFF OPEN`. Only this README changed after that run. The bench column names the deck in `benches/` that made each figure. The corners are tt (1.20 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 85 C). A dash marks a row that the specification binds at fewer corners, and two figures are 0 C / 85 C.
 
-RESULTS_TABLE
+| Row | Limit | Unit | tt | slow_cold | fast_hot | Bench |
+|---|---|---|---|---|---|---|
+| function_typ | at most 0 |  | 0 | — | — | top |
+| function | at most 0 |  | 0 | 0 | 0 | top |
+| phase_noise | at most -100 | dBc/Hz | -103.1 / -103.5 | -103.7 / -103.3 | -101.9 / -103.1 | phase_noise |
+| phase_noise_stretch | at most -105 (stretch) | dBc/Hz | missed, same figure | missed, same figure | missed, same figure | phase_noise |
+| band_low | at most 402 | MHz | 383.9 | 385.7 | 372.8 | tuning |
+| band_high | at least 405 | MHz | 433.6 | 450.6 | 412.6 | tuning |
+| cluster_overlap | at least 0 | MHz | 3.814 | 4.101 | 2.619 | tuning |
+| kvco_low | at least 15 | MHz/V | 23.12 | 30.71 | 15.72 | tuning |
+| kvco_high | at most 40 | MHz/V | 27.27 | 34.39 | 18.75 | tuning |
+| wakeup | at most 2.0 | us | 0.1555 / 0.1448 | 0.2884 / 0.2465 | 0.1054 / 0.1038 | wakeup |
+| bias_startup | at most 1.0 | us | 0.138 | 0.283 | 0.08902 | startup |
+| por_startup | at most 0 |  | 0 | 0 | 0 | startup |
+| iq_phase | at most 4 | deg | 0.3111 (worst of 20 samples) | — | — | iq |
+| active_current | at most 2.2 | mA | 1.798 | — | — | supply |
+| pd_current | at most 2 | uA | — | — | 1.399 | supply |
+| fsk_low | at least 60 (stretch) | kHz | 98.5 | 111.7 | 79.16 | fsk |
+| fsk_high | at most 120 (stretch) | kHz | 100.3 | 111.7 | 79.18 | fsk |
+| cosim_sequences | at most 0 |  | 0 | — | — | cosim |
+
+Phase noise and wake-up are given at 0 C and 85 C for each corner. The phase-noise figure is an estimate: Leeson's form with Rp, F and the flicker corner from `.noise` at the balance point, the amplitude from a transient, and the added terms for tail current pushing, tail noise near 2 f0 (without the shunting of the tail capacitor, so an upper bound), the varactor bias and VCTRL. Junction areas come from the kit's MOS subcircuit, which computes them from w and ng, and every cell carries estimated wire loads, labelled in its schematic. The comparators' offsets are not trimmed and are not yet characterised.
 
 Rows not met, and every part of the specification not built yet, stand in `signoff/pending` with their reasons and best figures.
 
