@@ -40,7 +40,7 @@ A later wake-up makes one decision after the 128-cycle wait and stores it. The s
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) and was printed by one run of `make test` on a clean clone, that is `signoff run signoff/fariq.toml`, which ended `SIGNOFF OPEN`. Only this README changed after that run. The bench column names the deck in `benches/` that made each figure. The corners are tt (1.20 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 85 C). A dash marks a row that the specification binds at fewer corners, and two figures are 0 C / 85 C.
+Every figure below comes from the schematic (no block is drawn yet) and was printed by one run of `make test` on a clean clone, that is `signoff run signoff/fariq.toml`, which ended `SIGNOFF OPEN`. Only documents changed after that run. The bench column names the deck in `benches/` that made each figure. The corners are tt (1.20 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 85 C). A dash marks a row that the specification binds at fewer corners, and two figures are 0 C / 85 C.
 
 | Row | Limit | Unit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|---|
