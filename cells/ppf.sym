@@ -3,6 +3,7 @@ G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
 template="name=x1"
+generator="tools/schgen.py from cells/ppf.devices"
 }
 V {}
 S {}

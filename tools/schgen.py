@@ -117,7 +117,8 @@ def schematic(stem, title, ports, devices):
 def symbol(stem, ports):
     height = max(len(ports), 1) * 20 + 20
     lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}",
-             'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}',
+             'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n'
+             f'generator="tools/schgen.py from cells/{stem}.devices"\n}}',
              "V {}", "S {}", "E {}",
              f"B 4 -80 -20 80 {height - 20} {{}}",
              f"T {{@symname}} -70 -40 0 0 0.3 0.3 {{}}",
