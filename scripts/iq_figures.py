@@ -28,19 +28,8 @@ def phase_error(phases):
 
 
 def read_blocks(path):
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise measure.MeasureError(f"{path}: missing")
     blocks, current = [], {}
-    for line in path.read_text().splitlines():
-        if " = " not in line:
-            continue
-        name, _, text = line.partition(" = ")
-        name = name.strip()
-        try:
-            value = float(text.split()[0].split(",")[0])
-        except (ValueError, IndexError):
-            raise measure.MeasureError(f"{path}: not a number in '{line.strip()}'") from None
+    for name, value in measure.read_printed(path):
         if name == "frequency" and current:
             blocks.append(current)
             current = {}

@@ -36,6 +36,28 @@ def read_columns(path):
     return times, values
 
 
+def read_printed(path):
+    """Read the 'name = value' lines that ngspice prints, in order.
+
+    A complex value printed as 're,im' gives its real part.
+    """
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    pairs = []
+    for line in path.read_text().splitlines():
+        if " = " not in line:
+            continue
+        name, _, text = line.partition(" = ")
+        try:
+            pairs.append((name.strip(), float(text.split()[0].split(",")[0])))
+        except (ValueError, IndexError):
+            raise MeasureError(f"{path}: not a number in '{line.strip()}'") from None
+    if not pairs:
+        raise MeasureError(f"{path}: no values")
+    return pairs
+
+
 def rising_crossings(times, values, level=0.0):
     """Times where the waveform rises through level, linearly interpolated."""
     found = []

@@ -20,22 +20,7 @@ COMMUTATION = (2 / math.pi) ** 2
 
 
 def read_printed(path):
-    """Read 'name = value' lines printed by ngspice."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise measure.MeasureError(f"{path}: missing")
-    values = {}
-    for line in path.read_text().splitlines():
-        if " = " not in line:
-            continue
-        name, _, text = line.partition(" = ")
-        try:
-            values[name.strip()] = float(text.split()[0])
-        except (ValueError, IndexError):
-            raise measure.MeasureError(f"{path}: not a number in '{line.strip()}'") from None
-    if not values:
-        raise measure.MeasureError(f"{path}: no values")
-    return values
+    return dict(measure.read_printed(path))
 
 
 def one_value(path, name):
