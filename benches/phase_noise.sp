@@ -44,7 +44,6 @@ ikick tp 0 pwl(0 0 0.1n 50u 0.2n 0)
 .control
 save v(tp) v(tn) i(vdd) v(tailg) v(xcore.vt)
 let half = supply/2
-let fsettle = 60n
 alterparam vctrl = $&half
 reset
 

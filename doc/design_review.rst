@@ -92,8 +92,10 @@ First review
      - A weak-inversion tail at L = 1 um has a 35 to 80 pF gate that a
        60 uA mirror cannot settle in 0.5 us.
      - high
-     - Tail at L = 0.5 um in moderate inversion with a pull-down boost
-       while the filter is bypassed.
+     - Tail in moderate inversion with a pull-down boost while the filter
+       is bypassed. It was later lengthened to L = 1 um (38 fingers of
+       10/1 um, about 8 pF of gate) for its flicker noise through the
+       current pushing, and still settles in 0.28 us at slow_cold.
      - ``startup`` and ``wakeup`` benches at slow_cold and at 0 C.
    * - 11
      - d_cosim has no leakage, so the power-down figure missed the logic.
