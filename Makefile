@@ -16,6 +16,7 @@ NETLISTS := $(LEAVES:%=build/%.spice)
 all: netlists rtl logic
 
 include mk/logic.mk
+include mk/layout.mk
 
 # Write schematics from device tables
 schematics: $(SCHEMATICS)

@@ -53,7 +53,3 @@ C {sg13g2_pr/rppd.sym} 780 180 0 0 {name=RHN w=0.5u l=96u b=0 body=VSS m=1 model
 C {lab_pin.sym} 780 150 0 0 {name=l19 lab=TN}
 C {lab_pin.sym} 780 210 0 0 {name=l20 lab=CM}
 T {50 kohm, second side} 760 225 0 0 0.16 0.16 {layer=8}
-C {capa.sym} 1040 180 0 0 {name=CWCM value=10f}
-C {lab_pin.sym} 1040 150 0 0 {name=l21 lab=CM}
-C {lab_pin.sym} 1040 210 0 0 {name=l22 lab=VSS}
-T {estimated wire load} 1020 225 0 0 0.16 0.16 {layer=8}
