@@ -107,6 +107,12 @@ if abs(lu - ld) > hyst
   let hyst = abs(lu - ld)
 end
 
+* ladder taps as shares of the supply
+meas tran vh_avg avg v(vh) from=1u to=$&stop
+meas tran vl_avg avg v(vl) from=1u to=$&stop
+let vh_ratio = vh_avg/(2*half)
+let vl_ratio = vl_avg/(2*half)
+
 * supply current of the two comparators
 meas tran i_avg avg i(vcmp) from=1u to=$&stop
 let cmp = 1e6*i_avg
@@ -134,5 +140,7 @@ echo "trip_l_mv = $&trip_l"
 echo "hyst_mv = $&hyst"
 echo "cmp_ua = $&cmp"
 echo "delay_ps = $&delay"
+echo "vh_ratio = $&vh_ratio"
+echo "vl_ratio = $&vl_ratio"
 .endc
 .end

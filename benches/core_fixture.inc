@@ -3,9 +3,14 @@
 * supplies vdd, pd, vc and the code and FSK bits c0 c1 c2 k0 k1 as logic
 * levels through their own source impedances.
 
+* blocks from build/; signoff replaces those that a configuration lists
+.include build/bias.spice
+.include build/vco_core.spice
+.include build/ppf.spice
+
 xpdbuf pdi pd vdd 0 sg13g2_buf_2
-xbias vdd 0 pdi tailg bias
-xcore vdd 0 tp tn tailg vc pdi bank0 bank1 bank2 fskd0 fskd1 vco_core
+xbias vdd 0 pdi tailg varp varn byp bias
+xcore vdd 0 tp tn tailg vc pdi bank0 bank1 bank2 fskd0 fskd1 varp varn byp vco_core
 xcoil tp tn coil
 xppf tp tn ip in qp qn 0 ppf
 

@@ -1,11 +1,13 @@
-Phase noise estimate of the core
+Phase noise estimate of the core at 402 and 405 MHz
 * Leeson's form with Rp, F and the flicker corner taken from .noise and the
 * amplitude from a transient, plus the terms that the differential .noise at
-* the balance point cannot see. scripts/phase_noise_figures.py does the sums.
+* the balance point cannot see. The deck first finds the code and control
+* voltage that put the carrier at each frequency. scripts/phase_noise_figures.py
+* does the sums.
 
 .include netlist/coil.spice
 .include benches/core_fixture.inc
-.param vctrl=0.6 push=0
+.param vctrl=0.6 push=0 c0v=1 c1v=1 c2v=0
 .csparam supply={vdd}
 
 vdd vdd 0 {vdd}
@@ -19,12 +21,11 @@ vct vct 0 {vctrl} ac 1
 rct vct vc 10k
 cct vc 0 100p
 
-* code 3, FSK 00
-vc0 c0s 0 {vdd}
+vc0 c0s 0 {c0v*vdd}
 rc0 c0s c0 1k
-vc1 c1s 0 {vdd}
+vc1 c1s 0 {c1v*vdd}
 rc1 c1s c1 1k
-vc2 c2s 0 0
+vc2 c2s 0 {c2v*vdd}
 rc2 c2s c2 1k
 vk k 0 0
 rk0 k k0 1k
@@ -34,95 +35,211 @@ rk1 k k1 1k
 vrs vrs 0 {vdd}
 vrg vrg 0 0.6 ac 1
 vrd vrd 0 0.35
-xrep rd vrg vrs vrs sg13_lv_pmos w=380u l=1u ng=38
+xrep rd vrg vrs vrs sg13_lv_pmos w=570u l=1u ng=38
 rrep rd vrd 1 noisy=0
 
-* seeded kick into one side of the tank
-ikick tp 0 pwl(0 0 0.1n 50u 0.2n 0)
+* kick into one side of the tank
+ikick tp 0 pwl(0 0 0.1n 1m 0.2n 0)
 
 .option method=trap
 .control
 save v(tp) v(tn) i(vdd) v(tailg) v(xcore.vt)
 let half = supply/2
-alterparam vctrl = $&half
-reset
+set half = "$&half"
+let low_edge = half - 0.25
+let high_edge = half + 0.25
+set low_edge = "$&low_edge"
+set high_edge = "$&high_edge"
 
-* operating point for the replica
-op
-let vgate = v(tailg)
-let vtail = v(xcore.vt)
-alter vrg dc = vgate
-alter vrd dc = vtail
+* find the code and control voltage of each carrier
+* Every figure that must outlive the next analysis is kept in a shell
+* variable, because a vector belongs to the plot that was current when it
+* was made.
+set code = 3
+foreach target 402e6 405e6
 
-* amplitude and frequency at the centre
-tran 12p 110n 0 12p
-let vd = v(tp) - v(tn)
-wrdata pn_centre.dat vd
-meas tran icore avg i(vdd) from=60n to=110n
-print icore > pn_icore_centre.txt
-meas tran tfirst when vd=0 rise=20
-meas tran tlast when vd=0 rise=40
-let fnoise = 20/(tlast - tfirst)
-let fdouble = 2*fnoise
-set fnoise = "$&fnoise"
-set fdouble = "$&fdouble"
+  * step the code from the last one until the carrier is within 4 MHz of
+  * the centre frequency, or the direction would reverse
+  set searching = 1
+  set direction = 0
+  set fprevious = 0
+  set previous = $code
+  while $searching gt 0
+    let bit0 = $code - 2*floor($code/2)
+    let bit1 = floor($code/2) - 2*floor($code/4)
+    let bit2 = floor($code/4)
+    alterparam c0v = $&bit0
+    alterparam c1v = $&bit1
+    alterparam c2v = $&bit2
+    alterparam vctrl = $half
+    reset
+    tran 12p 150n 0 12p
+    let vd = v(tp) - v(tn)
+    meas tran tfirst when vd=0 rise=1 td=100n
+    meas tran tlast when vd=0 rise=13 td=100n
+    let here = 12/(tlast - tfirst)
+    echo "search: code $code at the centre"
+    let step = 0
+    if here lt $target - 4e6
+      let step = 1
+    end
+    if here gt $target + 4e6
+      let step = -1
+    end
+    let next = $code + step
+    let reverse = step + $direction
+    if step eq 0 or next lt 0 or next gt 7
+      set fcentre = "$&here"
+      set searching = 0
+    else
+      if reverse eq 0
+        let nearer = abs(here - $target) - abs($fprevious - $target)
+        if nearer gt 0
+          set code = $previous
+          set fcentre = $fprevious
+        else
+          set fcentre = "$&here"
+        end
+        set searching = 0
+      else
+        set previous = $code
+        set fprevious = "$&here"
+        set direction = "$&step"
+        set code = "$&next"
+      end
+    end
+  end
+  echo "search: $target on code $code"
 
-* Kvco from two more points
-let vlow = half - 0.05
-alterparam vctrl = $&vlow
-reset
-tran 12p 110n 0 12p
-let vd = v(tp) - v(tn)
-wrdata pn_low.dat vd
-let vhigh = half + 0.05
-alterparam vctrl = $&vhigh
-reset
-tran 12p 110n 0 12p
-let vd = v(tp) - v(tn)
-wrdata pn_high.dat vd
+  * secant search of the control voltage inside the window
+  let bit0 = $code - 2*floor($code/2)
+  let bit1 = floor($code/2) - 2*floor($code/4)
+  let bit2 = floor($code/4)
+  alterparam c0v = $&bit0
+  alterparam c1v = $&bit1
+  alterparam c2v = $&bit2
+  set vone = $half
+  set fone = $fcentre
+  let second = $half + 0.1
+  if $fcentre gt $target
+    let second = $half - 0.1
+  end
+  set vtwo = "$&second"
+  set vpoint = $half
+  set pass = 0
+  set searching = 1
+  while $searching gt 0
+    alterparam vctrl = $vtwo
+    reset
+    tran 12p 150n 0 12p
+    let vd = v(tp) - v(tn)
+    meas tran tfirst when vd=0 rise=1 td=100n
+    meas tran tlast when vd=0 rise=13 td=100n
+    let ftwo = 12/(tlast - tfirst)
+    echo "search: $target at vctrl $vtwo"
+    let slope = (ftwo - $fone)/($vtwo - $vone)
+    let vnext = $vtwo + ($target - ftwo)/slope
+    if vnext lt $low_edge
+      let vnext = $low_edge
+    end
+    if vnext gt $high_edge
+      let vnext = $high_edge
+    end
+    let miss = abs(ftwo - $target)
+    let count = $pass + 1
+    set vpoint = $vtwo
+    set vone = $vtwo
+    set fone = "$&ftwo"
+    set vtwo = "$&vnext"
+    set pass = "$&count"
+    if miss lt 0.05e6 or count gt 4
+      set searching = 0
+    end
+  end
+  echo "carrier $target: code $code vctrl $vpoint"
+  echo "code = $code" > pn_{$target}_point.txt
+  echo "vctrl = $vpoint" >> pn_{$target}_point.txt
 
-* current pushing from a small pull on the tail gate
-alterparam vctrl = $&half
-alterparam push = 20n
-reset
-tran 12p 110n 0 12p
-let vd = v(tp) - v(tn)
-wrdata pn_push.dat vd
-meas tran icore avg i(vdd) from=60n to=110n
-print icore > pn_icore_push.txt
-alterparam push = 0
-reset
+  * operating point for the tail replica
+  alterparam vctrl = $vpoint
+  reset
+  op
+  let vgate = v(tailg)
+  let vtail = v(xcore.vt)
+  alter vrg dc = vgate
+  alter vrd dc = vtail
 
-* balance-point noise of the core at f0 and at a low offset
-noise v(tp,tn) vct lin 1 $fnoise $fnoise 1
-print all > pn_noise_f0.txt
-noise v(tp,tn) vct lin 1 100e3 100e3 1
-print all > pn_noise_low.txt
+  * amplitude and frequency at the carrier
+  tran 12p 150n 0 12p
+  let vd = v(tp) - v(tn)
+  wrdata pn_{$target}_centre.dat vd
+  meas tran icore avg i(vdd) from=100n to=150n
+  print icore > pn_{$target}_icore_centre.txt
+  meas tran tfirst when vd=0 rise=1 td=100n
+  meas tran tlast when vd=0 rise=13 td=100n
+  let fnoise = 12/(tlast - tfirst)
+  let fdouble = 2*fnoise
+  set fnoise = "$&fnoise"
+  set fdouble = "$&fdouble"
 
-* tail current noise near DC and near 2 f0
-noise v(rd) vrg lin 1 160e3 160e3
-print onoise_spectrum > pn_tail_low.txt
-noise v(rd) vrg lin 1 $fdouble $fdouble
-print onoise_spectrum > pn_tail_2f0.txt
+  * Kvco from two more points
+  let vlow = $vpoint - 0.05
+  alterparam vctrl = $&vlow
+  reset
+  tran 12p 150n 0 12p
+  let vd = v(tp) - v(tn)
+  wrdata pn_{$target}_low.dat vd
+  let vhigh = $vpoint + 0.05
+  alterparam vctrl = $&vhigh
+  reset
+  tran 12p 150n 0 12p
+  let vd = v(tp) - v(tn)
+  wrdata pn_{$target}_high.dat vd
 
-* noise at the varactor bias nodes and at VCTRL
-noise v(xcore.vbh) vct lin 1 160e3 160e3
-print onoise_spectrum > pn_vbh.txt
-noise v(xcore.gpa) vct lin 1 160e3 160e3
-print onoise_spectrum > pn_gpa.txt
-noise v(vc) vct lin 1 160e3 160e3
-print onoise_spectrum > pn_vctrl.txt
+  * current pushing from a small pull on the tail gate
+  alterparam vctrl = $vpoint
+  alterparam push = 20n
+  reset
+  tran 12p 150n 0 12p
+  let vd = v(tp) - v(tn)
+  wrdata pn_{$target}_push.dat vd
+  meas tran icore avg i(vdd) from=100n to=150n
+  print icore > pn_{$target}_icore_push.txt
+  alterparam push = 0
+  reset
 
-* tank loss with the tail pushed off and the varactor bias still on
-alterparam push = -5u
-reset
-noise v(tp,tn) vct lin 81 300e6 500e6
-setplot previous
-wrdata pn_tank.dat onoise_spectrum
-ac lin 81 300e6 500e6
-let ztank = v(tp) - v(tn)
-let zreal = real(ztank)
-let zimag = imag(ztank)
-wrdata pn_tank_z.dat zreal zimag
+  * balance-point noise of the core at f0 and at a low offset
+  noise v(tp,tn) vct lin 1 $fnoise $fnoise 1
+  print all > pn_{$target}_noise_f0.txt
+  noise v(tp,tn) vct lin 1 100e3 100e3 1
+  print all > pn_{$target}_noise_low.txt
+
+  * tail current noise near DC and near 2 f0
+  noise v(rd) vrg lin 1 160e3 160e3
+  print onoise_spectrum > pn_{$target}_tail_low.txt
+  noise v(rd) vrg lin 1 $fdouble $fdouble
+  print onoise_spectrum > pn_{$target}_tail_2f0.txt
+
+  * noise at the filtered varactor bias, a varactor gate and VCTRL
+  noise v(xcore.vb) vct lin 1 160e3 160e3
+  print onoise_spectrum > pn_{$target}_vbias.txt
+  noise v(xcore.gpa) vct lin 1 160e3 160e3
+  print onoise_spectrum > pn_{$target}_gpa.txt
+  noise v(vc) vct lin 1 160e3 160e3
+  print onoise_spectrum > pn_{$target}_vctrl.txt
+
+  * tank loss with the tail pushed off and the varactor bias still on
+  alterparam push = -5u
+  reset
+  noise v(tp,tn) vct lin 81 300e6 500e6
+  setplot previous
+  wrdata pn_{$target}_tank.dat onoise_spectrum
+  ac lin 81 300e6 500e6
+  let ztank = v(tp) - v(tn)
+  let zreal = real(ztank)
+  let zimag = imag(ztank)
+  wrdata pn_{$target}_tank_z.dat zreal zimag
+  alterparam push = 0
+end
 .endc
 .end

@@ -9,10 +9,13 @@ vpdin pdin 0 pwl(0 {p0} {tr} {vdd} {trel} {vdd} {trel+1n} 0)
 * power-down buffer
 xpdbuf pd pdin vdd 0 sg13g2_buf_1
 
-* bias with a copy of the core's tail device as load
+* bias with copies of the core's tail and varactor replica as loads
 vbias vdd vddb 0
-xbias vddb 0 pd tailg bias
-xtail taild tailg vdd vdd sg13_lv_pmos w=380u l=1u ng=38
+xbias vddb 0 pd tailg varp varn byp bias
+xtail taild tailg vdd vdd sg13_lv_pmos w=570u l=1u ng=38
+xrep varp varp varn 0 sg13_lv_nmos w=150u l=0.5u ng=30
+rtop vdd varn 24k
+rbot varn 0 24k
 vtail taild taill 0
 rtail taill 0 500
 

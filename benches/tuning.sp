@@ -4,11 +4,12 @@ Tuning curves of the eight clusters
 
 .include netlist/coil.spice
 .include benches/core_fixture.inc
-.param vctrl=0.6 c0v=0 c1v=0 c2v=0
+.param vctrl=0.6 c0v=0 c1v=0 c2v=0 push=0
 .csparam supply={vdd}
 
 vdd vdd 0 {vdd}
 vpd pd 0 0
+ipush tailg 0 {push}
 
 * control voltage through the loop filter's source impedance
 vct vct 0 {vctrl}
@@ -25,18 +26,21 @@ vk k 0 0
 rk0 k k0 1k
 rk1 k k1 1k
 
-* seeded kick into one side of the tank
-ikick tp 0 pwl(0 0 0.1n 50u 0.2n 0)
+* kick into one side of the tank, large enough that a slow start still
+* leaves settled cycles
+ikick tp 0 pwl(0 0 0.1n 1m 0.2n 0)
 
 .option method=trap
 .control
-save v(tp) v(tn)
+save v(tp) v(tn) i(vdd)
 let half = supply/2
 let points = vector(4)
 let points[0] = half - 0.25
 let points[1] = half + 0.25
 let points[2] = half - 0.05
 let points[3] = half + 0.05
+
+* eight codes at the window edges and around the centre
 let code = 0
 while code lt 8
   let bit0 = code - 2*floor(code/2)
@@ -50,13 +54,28 @@ while code lt 8
     let vpoint = points[index]
     alterparam vctrl = $&vpoint
     reset
-    tran 12p 110n 0 12p
+    tran 12p 150n 0 12p
     let vd = v(tp) - v(tn)
     wrdata tune_c{$&code}_p{$&index}.dat vd
     echo "tuning point code $&code vctrl $&vpoint"
     let index = index + 1
   end
   let code = code + 1
+end
+
+* tail current pushing at code 3 and the window centre
+alterparam c0v = 1
+alterparam c1v = 1
+alterparam c2v = 0
+alterparam vctrl = $&half
+foreach pull 0 20n
+  alterparam push = $pull
+  reset
+  tran 12p 150n 0 12p
+  let vd = v(tp) - v(tn)
+  wrdata tune_push_{$pull}.dat vd
+  meas tran icore avg i(vdd) from=100n to=150n
+  print icore > tune_icore_{$pull}.txt
 end
 .endc
 .end

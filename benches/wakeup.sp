@@ -1,25 +1,25 @@
 Wake-up of the core from power-down
 * The tank is started by a seeded random current sized from the tank's own
 * noise (4kT/Rp over the 6.25 GHz band of an 80 ps sample), not by a kick.
+* Two starts are taken: code 0 with VCTRL at VL and code 7 with VCTRL at VH.
 
 .include netlist/coil.spice
 .include benches/core_fixture.inc
+.param vctrl=0.3 cv=0
 .csparam supply={vdd}
 
 vdd vdd 0 {vdd}
 vpd pdsrc 0 pwl(0 {vdd} 200n {vdd} 200.1n 0)
 rpd pdsrc pd 1k
-vct vct 0 {vdd/2}
+vct vct 0 {vctrl}
 rct vct vc 10k
 cct vc 0 100p
 
-* code 3, FSK 00
-vc0 c0s 0 {vdd}
-rc0 c0s c0 1k
-vc1 c1s 0 {vdd}
-rc1 c1s c1 1k
-vc2 c2s 0 0
-rc2 c2s c2 1k
+* all code bits equal, FSK 00
+vc c 0 {cv*vdd}
+rc0 c c0 1k
+rc1 c c1 1k
+rc2 c c2 1k
 vk k 0 0
 rk k k0 1k
 rk1 k k1 1k
@@ -31,9 +31,25 @@ rnoise nz tp 1meg
 .option method=trap
 .control
 save v(tp) v(tn)
+let low_threshold = 0.25*supply
+let high_threshold = 0.75*supply
+
+* code 0 at VL
+alterparam cv = 0
+alterparam vctrl = $&low_threshold
+reset
 tran 80p 2.6u 0 80p
 let vd = v(tp) - v(tn)
 linearize vd
-wrdata wake.dat vd
+wrdata wake_c0.dat vd
+
+* code 7 at VH
+alterparam cv = 1
+alterparam vctrl = $&high_threshold
+reset
+tran 80p 2.6u 0 80p
+let vd = v(tp) - v(tn)
+linearize vd
+wrdata wake_c7.dat vd
 .endc
 .end

@@ -10,6 +10,9 @@ C {iopin.sym} -300 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 40 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -300 80 0 0 {name=p3 lab=PD}
 C {opin.sym} -300 120 0 0 {name=p4 lab=TAILG}
+C {opin.sym} -300 160 0 0 {name=p5 lab=VARP}
+C {opin.sym} -300 200 0 0 {name=p6 lab=VARN}
+C {opin.sym} -300 240 0 0 {name=p7 lab=BYP}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPI w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=PDB}
 C {lab_pin.sym} -20 0 0 1 {name=l2 lab=PD}
@@ -116,185 +119,197 @@ C {lab_pin.sym} 1280 360 0 1 {name=l68 lab=PDB}
 C {lab_pin.sym} 1320 390 0 0 {name=l69 lab=NM}
 C {lab_pin.sym} 1320 360 0 0 {name=l70 lab=VSS}
 T {opens MN3's drain in power-down} 1280 405 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 540 0 0 {name=MPD w=10u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 540 0 0 {name=MPD w=15u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l71 lab=DIODE}
 C {lab_pin.sym} -20 540 0 1 {name=l72 lab=DIODE}
 C {lab_pin.sym} 20 510 0 0 {name=l73 lab=VDD}
 C {lab_pin.sym} 20 540 0 0 {name=l74 lab=VDD}
 T {one finger of the tail device, 1:38} -20 585 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/rppd.sym} 260 540 0 0 {name=RF w=0.5u l=10u b=37 body=VSS m=1 model=rppd spiceprefix=X}
-C {lab_pin.sym} 260 510 0 0 {name=l75 lab=DIODE}
-C {lab_pin.sym} 260 570 0 0 {name=l76 lab=TAILG}
-T {about 200 kohm} 240 585 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 520 540 0 0 {name=CF w=110u l=110u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 520 510 0 0 {name=l77 lab=VDD}
-C {lab_pin.sym} 520 570 0 0 {name=l78 lab=TAILG}
-T {about 18 pF to VDD, corner near 45 kHz} 500 585 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 540 0 0 {name=MNB w=10u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 510 0 0 {name=l79 lab=DIODE}
-C {lab_pin.sym} 760 540 0 1 {name=l80 lab=BYP}
-C {lab_pin.sym} 800 570 0 0 {name=l81 lab=TAILG}
-C {lab_pin.sym} 800 540 0 0 {name=l82 lab=VSS}
-T {passes the low end of the swing, 40 ns with CF} 760 585 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 540 0 0 {name=MPB w=10u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 570 0 0 {name=l83 lab=DIODE}
-C {lab_pin.sym} 1020 540 0 1 {name=l84 lab=BYPB}
-C {lab_pin.sym} 1060 510 0 0 {name=l85 lab=TAILG}
-C {lab_pin.sym} 1060 540 0 0 {name=l86 lab=VDD}
-T {passes the high end of the swing} 1020 585 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 540 0 0 {name=MNBK w=60u l=1u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 540 0 0 {name=MP3 w=5u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 570 0 0 {name=l75 lab=VARP}
+C {lab_pin.sym} 240 540 0 1 {name=l76 lab=VP}
+C {lab_pin.sym} 280 510 0 0 {name=l77 lab=VDD}
+C {lab_pin.sym} 280 540 0 0 {name=l78 lab=VDD}
+T {half of MP2, about 6 uA into the varactor replica, off with VP at VDD in power-down} 240 585 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 540 0 0 {name=MN4 w=2.5u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 510 0 0 {name=l79 lab=VARN}
+C {lab_pin.sym} 500 540 0 1 {name=l80 lab=VN}
+C {lab_pin.sym} 540 570 0 0 {name=l81 lab=VSS}
+C {lab_pin.sym} 540 540 0 0 {name=l82 lab=VSS}
+T {half of MN1, takes the replica current back out of the divider tap} 500 585 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/rppd.sym} 780 540 0 0 {name=RF w=0.5u l=10u b=37 body=VSS m=1 model=rppd spiceprefix=X}
+C {lab_pin.sym} 780 510 0 0 {name=l83 lab=DIODE}
+C {lab_pin.sym} 780 570 0 0 {name=l84 lab=TAILG}
+T {about 200 kohm} 760 585 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 1040 540 0 0 {name=CF w=110u l=110u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1040 510 0 0 {name=l85 lab=VDD}
+C {lab_pin.sym} 1040 570 0 0 {name=l86 lab=TAILG}
+T {about 18 pF to VDD, corner near 45 kHz} 1020 585 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 540 0 0 {name=MNB w=10u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 510 0 0 {name=l87 lab=DIODE}
-C {lab_pin.sym} 1280 540 0 1 {name=l88 lab=VN}
-C {lab_pin.sym} 1320 570 0 0 {name=l89 lab=NBS}
+C {lab_pin.sym} 1280 540 0 1 {name=l88 lab=BYP}
+C {lab_pin.sym} 1320 570 0 0 {name=l89 lab=TAILG}
 C {lab_pin.sym} 1320 540 0 0 {name=l90 lab=VSS}
-T {twelve copies of MN1, three times MN3} 1280 585 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=MNBS w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 690 0 0 {name=l91 lab=NBS}
-C {lab_pin.sym} -20 720 0 1 {name=l92 lab=BST}
-C {lab_pin.sym} 20 750 0 0 {name=l93 lab=VSS}
-C {lab_pin.sym} 20 720 0 0 {name=l94 lab=VSS}
-T {source switch, full gate drive keeps the ratio} -20 765 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 720 0 0 {name=MPBK w=30u l=1u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 750 0 0 {name=l95 lab=DIODE}
-C {lab_pin.sym} 240 720 0 1 {name=l96 lab=DIODE}
-C {lab_pin.sym} 280 690 0 0 {name=l97 lab=NBV}
-C {lab_pin.sym} 280 720 0 0 {name=l98 lab=VDD}
-T {three fingers of the tail device} 240 765 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 720 0 0 {name=MPBS w=8u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 750 0 0 {name=l99 lab=NBV}
-C {lab_pin.sym} 500 720 0 1 {name=l100 lab=BSTB}
-C {lab_pin.sym} 540 690 0 0 {name=l101 lab=VDD}
-C {lab_pin.sym} 540 720 0 0 {name=l102 lab=VDD}
+T {passes the low end of the swing, 40 ns with CF} 1280 585 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 720 0 0 {name=MPB w=10u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 750 0 0 {name=l91 lab=DIODE}
+C {lab_pin.sym} -20 720 0 1 {name=l92 lab=BYPB}
+C {lab_pin.sym} 20 690 0 0 {name=l93 lab=TAILG}
+C {lab_pin.sym} 20 720 0 0 {name=l94 lab=VDD}
+T {passes the high end of the swing} -20 765 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 720 0 0 {name=MNBK w=60u l=1u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 690 0 0 {name=l95 lab=DIODE}
+C {lab_pin.sym} 240 720 0 1 {name=l96 lab=VN}
+C {lab_pin.sym} 280 750 0 0 {name=l97 lab=NBS}
+C {lab_pin.sym} 280 720 0 0 {name=l98 lab=VSS}
+T {twelve copies of MN1, three times MN3} 240 765 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 720 0 0 {name=MNBS w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 690 0 0 {name=l99 lab=NBS}
+C {lab_pin.sym} 500 720 0 1 {name=l100 lab=BST}
+C {lab_pin.sym} 540 750 0 0 {name=l101 lab=VSS}
+C {lab_pin.sym} 540 720 0 0 {name=l102 lab=VSS}
 T {source switch, full gate drive keeps the ratio} 500 765 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 720 0 0 {name=MPT w=1.5u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 750 0 0 {name=l103 lab=TC}
-C {lab_pin.sym} 760 720 0 1 {name=l104 lab=VP}
-C {lab_pin.sym} 800 690 0 0 {name=l105 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 720 0 0 {name=MPBK w=45u l=1u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 750 0 0 {name=l103 lab=DIODE}
+C {lab_pin.sym} 760 720 0 1 {name=l104 lab=DIODE}
+C {lab_pin.sym} 800 690 0 0 {name=l105 lab=NBV}
 C {lab_pin.sym} 800 720 0 0 {name=l106 lab=VDD}
-T {about 2 uA from the mirror} 760 765 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 1040 720 0 0 {name=CT w=26u l=26u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1040 690 0 0 {name=l107 lab=TC}
-C {lab_pin.sym} 1040 750 0 0 {name=l108 lab=VSS}
-T {about 1 pF} 1020 765 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 720 0 0 {name=MNTR w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 690 0 0 {name=l109 lab=TC}
-C {lab_pin.sym} 1280 720 0 1 {name=l110 lab=PD}
-C {lab_pin.sym} 1320 750 0 0 {name=l111 lab=VSS}
-C {lab_pin.sym} 1320 720 0 0 {name=l112 lab=VSS}
-T {timer reset in power-down} 1280 765 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MPE1 w=0.15u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 930 0 0 {name=l113 lab=NE1}
-C {lab_pin.sym} -20 900 0 1 {name=l114 lab=PD}
-C {lab_pin.sym} 20 870 0 0 {name=l115 lab=VDD}
-C {lab_pin.sym} 20 900 0 0 {name=l116 lab=VDD}
-T {weak pull-up sets a low threshold on TC} -20 945 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 900 0 0 {name=MPE2 w=0.15u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 930 0 0 {name=l117 lab=BE}
-C {lab_pin.sym} 240 900 0 1 {name=l118 lab=TC}
-C {lab_pin.sym} 280 870 0 0 {name=l119 lab=NE1}
-C {lab_pin.sym} 280 900 0 0 {name=l120 lab=VDD}
-T {weak pull-up sets a low threshold on TC} 240 945 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 900 0 0 {name=MNE1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 870 0 0 {name=l121 lab=BE}
-C {lab_pin.sym} 500 900 0 1 {name=l122 lab=TC}
-C {lab_pin.sym} 540 930 0 0 {name=l123 lab=VSS}
-C {lab_pin.sym} 540 900 0 0 {name=l124 lab=VSS}
-T {strong pull-down} 500 945 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 900 0 0 {name=MNE2 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 870 0 0 {name=l125 lab=BE}
-C {lab_pin.sym} 760 900 0 1 {name=l126 lab=PD}
-C {lab_pin.sym} 800 930 0 0 {name=l127 lab=VSS}
-C {lab_pin.sym} 800 900 0 0 {name=l128 lab=VSS}
-T {boost off in power-down} 760 945 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 900 0 0 {name=MPE3 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 930 0 0 {name=l129 lab=BSTB}
-C {lab_pin.sym} 1020 900 0 1 {name=l130 lab=BE}
-C {lab_pin.sym} 1060 870 0 0 {name=l131 lab=VDD}
-C {lab_pin.sym} 1060 900 0 0 {name=l132 lab=VDD}
-T {sharpens the slow edge of BE} 1020 945 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 900 0 0 {name=MNE3 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 870 0 0 {name=l133 lab=BSTB}
-C {lab_pin.sym} 1280 900 0 1 {name=l134 lab=BE}
+T {three fingers of the tail device} 760 765 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 720 0 0 {name=MPBS w=8u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 750 0 0 {name=l107 lab=NBV}
+C {lab_pin.sym} 1020 720 0 1 {name=l108 lab=BSTB}
+C {lab_pin.sym} 1060 690 0 0 {name=l109 lab=VDD}
+C {lab_pin.sym} 1060 720 0 0 {name=l110 lab=VDD}
+T {source switch, full gate drive keeps the ratio} 1020 765 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 720 0 0 {name=MPT w=1.5u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 750 0 0 {name=l111 lab=TC}
+C {lab_pin.sym} 1280 720 0 1 {name=l112 lab=VP}
+C {lab_pin.sym} 1320 690 0 0 {name=l113 lab=VDD}
+C {lab_pin.sym} 1320 720 0 0 {name=l114 lab=VDD}
+T {about 2 uA from the mirror} 1280 765 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=CT w=26u l=26u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 0 870 0 0 {name=l115 lab=TC}
+C {lab_pin.sym} 0 930 0 0 {name=l116 lab=VSS}
+T {about 1 pF} -20 945 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 900 0 0 {name=MNTR w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 870 0 0 {name=l117 lab=TC}
+C {lab_pin.sym} 240 900 0 1 {name=l118 lab=PD}
+C {lab_pin.sym} 280 930 0 0 {name=l119 lab=VSS}
+C {lab_pin.sym} 280 900 0 0 {name=l120 lab=VSS}
+T {timer reset in power-down} 240 945 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 900 0 0 {name=MPE1 w=0.15u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 930 0 0 {name=l121 lab=NE1}
+C {lab_pin.sym} 500 900 0 1 {name=l122 lab=PD}
+C {lab_pin.sym} 540 870 0 0 {name=l123 lab=VDD}
+C {lab_pin.sym} 540 900 0 0 {name=l124 lab=VDD}
+T {weak pull-up sets a low threshold on TC} 500 945 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 900 0 0 {name=MPE2 w=0.15u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 930 0 0 {name=l125 lab=BE}
+C {lab_pin.sym} 760 900 0 1 {name=l126 lab=TC}
+C {lab_pin.sym} 800 870 0 0 {name=l127 lab=NE1}
+C {lab_pin.sym} 800 900 0 0 {name=l128 lab=VDD}
+T {weak pull-up sets a low threshold on TC} 760 945 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 900 0 0 {name=MNE1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 870 0 0 {name=l129 lab=BE}
+C {lab_pin.sym} 1020 900 0 1 {name=l130 lab=TC}
+C {lab_pin.sym} 1060 930 0 0 {name=l131 lab=VSS}
+C {lab_pin.sym} 1060 900 0 0 {name=l132 lab=VSS}
+T {strong pull-down} 1020 945 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 900 0 0 {name=MNE2 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 870 0 0 {name=l133 lab=BE}
+C {lab_pin.sym} 1280 900 0 1 {name=l134 lab=PD}
 C {lab_pin.sym} 1320 930 0 0 {name=l135 lab=VSS}
 C {lab_pin.sym} 1320 900 0 0 {name=l136 lab=VSS}
-T {sharpens the slow edge of BE} 1280 945 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1080 0 0 {name=MPE4 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1110 0 0 {name=l137 lab=BST}
-C {lab_pin.sym} -20 1080 0 1 {name=l138 lab=BSTB}
+T {boost off in power-down} 1280 945 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1080 0 0 {name=MPE3 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1110 0 0 {name=l137 lab=BSTB}
+C {lab_pin.sym} -20 1080 0 1 {name=l138 lab=BE}
 C {lab_pin.sym} 20 1050 0 0 {name=l139 lab=VDD}
 C {lab_pin.sym} 20 1080 0 0 {name=l140 lab=VDD}
-T {both boost switches open within a gate delay} -20 1125 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1080 0 0 {name=MNE4 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 1050 0 0 {name=l141 lab=BST}
-C {lab_pin.sym} 240 1080 0 1 {name=l142 lab=BSTB}
+T {sharpens the slow edge of BE} -20 1125 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1080 0 0 {name=MNE3 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 1050 0 0 {name=l141 lab=BSTB}
+C {lab_pin.sym} 240 1080 0 1 {name=l142 lab=BE}
 C {lab_pin.sym} 280 1110 0 0 {name=l143 lab=VSS}
 C {lab_pin.sym} 280 1080 0 0 {name=l144 lab=VSS}
-T {both boost switches open within a gate delay} 240 1125 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1080 0 0 {name=MPY1 w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 1110 0 0 {name=l145 lab=NY1}
-C {lab_pin.sym} 500 1080 0 1 {name=l146 lab=PD}
+T {sharpens the slow edge of BE} 240 1125 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1080 0 0 {name=MPE4 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 1110 0 0 {name=l145 lab=BST}
+C {lab_pin.sym} 500 1080 0 1 {name=l146 lab=BSTB}
 C {lab_pin.sym} 540 1050 0 0 {name=l147 lab=VDD}
 C {lab_pin.sym} 540 1080 0 0 {name=l148 lab=VDD}
-T {NOR of TC and PD} 500 1125 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 1080 0 0 {name=MPY2 w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 1110 0 0 {name=l149 lab=BY}
-C {lab_pin.sym} 760 1080 0 1 {name=l150 lab=TC}
-C {lab_pin.sym} 800 1050 0 0 {name=l151 lab=NY1}
-C {lab_pin.sym} 800 1080 0 0 {name=l152 lab=VDD}
-T {NOR of TC and PD} 760 1125 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1080 0 0 {name=MNY1 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 1050 0 0 {name=l153 lab=BY}
-C {lab_pin.sym} 1020 1080 0 1 {name=l154 lab=TC}
-C {lab_pin.sym} 1060 1110 0 0 {name=l155 lab=VSS}
-C {lab_pin.sym} 1060 1080 0 0 {name=l156 lab=VSS}
+T {both boost switches open within a gate delay} 500 1125 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1080 0 0 {name=MNE4 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 1050 0 0 {name=l149 lab=BST}
+C {lab_pin.sym} 760 1080 0 1 {name=l150 lab=BSTB}
+C {lab_pin.sym} 800 1110 0 0 {name=l151 lab=VSS}
+C {lab_pin.sym} 800 1080 0 0 {name=l152 lab=VSS}
+T {both boost switches open within a gate delay} 760 1125 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1080 0 0 {name=MPY1 w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 1110 0 0 {name=l153 lab=NY1}
+C {lab_pin.sym} 1020 1080 0 1 {name=l154 lab=PD}
+C {lab_pin.sym} 1060 1050 0 0 {name=l155 lab=VDD}
+C {lab_pin.sym} 1060 1080 0 0 {name=l156 lab=VDD}
 T {NOR of TC and PD} 1020 1125 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1080 0 0 {name=MNY2 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 1050 0 0 {name=l157 lab=BY}
-C {lab_pin.sym} 1280 1080 0 1 {name=l158 lab=PD}
-C {lab_pin.sym} 1320 1110 0 0 {name=l159 lab=VSS}
-C {lab_pin.sym} 1320 1080 0 0 {name=l160 lab=VSS}
-T {bypass off in power-down} 1280 1125 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1260 0 0 {name=MPY3 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1290 0 0 {name=l161 lab=BYPB}
-C {lab_pin.sym} -20 1260 0 1 {name=l162 lab=BY}
-C {lab_pin.sym} 20 1230 0 0 {name=l163 lab=VDD}
-C {lab_pin.sym} 20 1260 0 0 {name=l164 lab=VDD}
-T {sharpens the slow edge of BY} -20 1305 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1260 0 0 {name=MNY3 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 1230 0 0 {name=l165 lab=BYPB}
-C {lab_pin.sym} 240 1260 0 1 {name=l166 lab=BY}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1080 0 0 {name=MPY2 w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 1110 0 0 {name=l157 lab=BY}
+C {lab_pin.sym} 1280 1080 0 1 {name=l158 lab=TC}
+C {lab_pin.sym} 1320 1050 0 0 {name=l159 lab=NY1}
+C {lab_pin.sym} 1320 1080 0 0 {name=l160 lab=VDD}
+T {NOR of TC and PD} 1280 1125 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1260 0 0 {name=MNY1 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1230 0 0 {name=l161 lab=BY}
+C {lab_pin.sym} -20 1260 0 1 {name=l162 lab=TC}
+C {lab_pin.sym} 20 1290 0 0 {name=l163 lab=VSS}
+C {lab_pin.sym} 20 1260 0 0 {name=l164 lab=VSS}
+T {NOR of TC and PD} -20 1305 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1260 0 0 {name=MNY2 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 1230 0 0 {name=l165 lab=BY}
+C {lab_pin.sym} 240 1260 0 1 {name=l166 lab=PD}
 C {lab_pin.sym} 280 1290 0 0 {name=l167 lab=VSS}
 C {lab_pin.sym} 280 1260 0 0 {name=l168 lab=VSS}
-T {sharpens the slow edge of BY} 240 1305 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1260 0 0 {name=MPY4 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 1290 0 0 {name=l169 lab=BYP}
-C {lab_pin.sym} 500 1260 0 1 {name=l170 lab=BYPB}
+T {bypass off in power-down} 240 1305 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1260 0 0 {name=MPY3 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 1290 0 0 {name=l169 lab=BYPB}
+C {lab_pin.sym} 500 1260 0 1 {name=l170 lab=BY}
 C {lab_pin.sym} 540 1230 0 0 {name=l171 lab=VDD}
 C {lab_pin.sym} 540 1260 0 0 {name=l172 lab=VDD}
-T {drives MNB} 500 1305 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 1260 0 0 {name=MNY4 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 1230 0 0 {name=l173 lab=BYP}
-C {lab_pin.sym} 760 1260 0 1 {name=l174 lab=BYPB}
+T {sharpens the slow edge of BY} 500 1305 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1260 0 0 {name=MNY3 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 1230 0 0 {name=l173 lab=BYPB}
+C {lab_pin.sym} 760 1260 0 1 {name=l174 lab=BY}
 C {lab_pin.sym} 800 1290 0 0 {name=l175 lab=VSS}
 C {lab_pin.sym} 800 1260 0 0 {name=l176 lab=VSS}
-T {drives MNB} 760 1305 0 0 0.16 0.16 {layer=8}
-C {capa.sym} 1040 1260 0 0 {name=CWV value=5f}
-C {lab_pin.sym} 1040 1230 0 0 {name=l177 lab=VN}
-C {lab_pin.sym} 1040 1290 0 0 {name=l178 lab=VSS}
-T {estimated wire load} 1020 1305 0 0 0.16 0.16 {layer=8}
-C {capa.sym} 1300 1260 0 0 {name=CWP value=5f}
-C {lab_pin.sym} 1300 1230 0 0 {name=l179 lab=VP}
-C {lab_pin.sym} 1300 1290 0 0 {name=l180 lab=VSS}
-T {estimated wire load} 1280 1305 0 0 0.16 0.16 {layer=8}
-C {capa.sym} 0 1440 0 0 {name=CWD value=10f}
-C {lab_pin.sym} 0 1410 0 0 {name=l181 lab=DIODE}
-C {lab_pin.sym} 0 1470 0 0 {name=l182 lab=VSS}
+T {sharpens the slow edge of BY} 760 1305 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1260 0 0 {name=MPY4 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 1290 0 0 {name=l177 lab=BYP}
+C {lab_pin.sym} 1020 1260 0 1 {name=l178 lab=BYPB}
+C {lab_pin.sym} 1060 1230 0 0 {name=l179 lab=VDD}
+C {lab_pin.sym} 1060 1260 0 0 {name=l180 lab=VDD}
+T {drives MNB} 1020 1305 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1260 0 0 {name=MNY4 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 1230 0 0 {name=l181 lab=BYP}
+C {lab_pin.sym} 1280 1260 0 1 {name=l182 lab=BYPB}
+C {lab_pin.sym} 1320 1290 0 0 {name=l183 lab=VSS}
+C {lab_pin.sym} 1320 1260 0 0 {name=l184 lab=VSS}
+T {drives MNB} 1280 1305 0 0 0.16 0.16 {layer=8}
+C {capa.sym} 0 1440 0 0 {name=CWV value=5f}
+C {lab_pin.sym} 0 1410 0 0 {name=l185 lab=VN}
+C {lab_pin.sym} 0 1470 0 0 {name=l186 lab=VSS}
 T {estimated wire load} -20 1485 0 0 0.16 0.16 {layer=8}
-C {capa.sym} 260 1440 0 0 {name=CWT value=20f}
-C {lab_pin.sym} 260 1410 0 0 {name=l183 lab=TAILG}
-C {lab_pin.sym} 260 1470 0 0 {name=l184 lab=VSS}
+C {capa.sym} 260 1440 0 0 {name=CWP value=5f}
+C {lab_pin.sym} 260 1410 0 0 {name=l187 lab=VP}
+C {lab_pin.sym} 260 1470 0 0 {name=l188 lab=VSS}
 T {estimated wire load} 240 1485 0 0 0.16 0.16 {layer=8}
-C {capa.sym} 520 1440 0 0 {name=CWC value=5f}
-C {lab_pin.sym} 520 1410 0 0 {name=l185 lab=TC}
-C {lab_pin.sym} 520 1470 0 0 {name=l186 lab=VSS}
+C {capa.sym} 520 1440 0 0 {name=CWD value=10f}
+C {lab_pin.sym} 520 1410 0 0 {name=l189 lab=DIODE}
+C {lab_pin.sym} 520 1470 0 0 {name=l190 lab=VSS}
 T {estimated wire load} 500 1485 0 0 0.16 0.16 {layer=8}
+C {capa.sym} 780 1440 0 0 {name=CWT value=20f}
+C {lab_pin.sym} 780 1410 0 0 {name=l191 lab=TAILG}
+C {lab_pin.sym} 780 1470 0 0 {name=l192 lab=VSS}
+T {estimated wire load} 760 1485 0 0 0.16 0.16 {layer=8}
+C {capa.sym} 1040 1440 0 0 {name=CWC value=5f}
+C {lab_pin.sym} 1040 1410 0 0 {name=l193 lab=TC}
+C {lab_pin.sym} 1040 1470 0 0 {name=l194 lab=VSS}
+T {estimated wire load} 1020 1485 0 0 0.16 0.16 {layer=8}

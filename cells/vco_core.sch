@@ -18,12 +18,15 @@ C {ipin.sym} -300 320 0 0 {name=p9 lab=BANK1}
 C {ipin.sym} -300 360 0 0 {name=p10 lab=BANK2}
 C {ipin.sym} -300 400 0 0 {name=p11 lab=FSK0}
 C {ipin.sym} -300 440 0 0 {name=p12 lab=FSK1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MT w=380u l=1u ng=38 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {ipin.sym} -300 480 0 0 {name=p13 lab=VARP}
+C {ipin.sym} -300 520 0 0 {name=p14 lab=VARN}
+C {ipin.sym} -300 560 0 0 {name=p15 lab=BYP}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MT w=570u l=1u ng=38 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=VT}
 C {lab_pin.sym} -20 0 0 1 {name=l2 lab=TAILG}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-T {tail, 38 fingers of the bias diode for 1.7 mA at tt, L for low flicker pushing} -20 45 0 0 0.16 0.16 {layer=8}
+T {tail, 38 fingers of the bias diode for 1.7 mA at tt, L for low flicker pushing, wide for headroom at 1.08 V} -20 45 0 0 0.16 0.16 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 260 0 0 0 {name=CT w=40u l=40u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 260 -30 0 0 {name=l5 lab=VT}
 C {lab_pin.sym} 260 30 0 0 {name=l6 lab=VSS}
@@ -52,23 +55,23 @@ C {lab_pin.sym} 1280 0 0 1 {name=l20 lab=TP}
 C {lab_pin.sym} 1320 30 0 0 {name=l21 lab=VSS}
 C {lab_pin.sym} 1320 0 0 0 {name=l22 lab=VSS}
 T {NMOS pair, second side} 1280 45 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 0 180 0 0 {name=CF1 w=30.3u l=30.3u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 180 0 0 {name=CF1 w=27.2u l=27.2u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 0 150 0 0 {name=l23 lab=TP}
 C {lab_pin.sym} 0 210 0 0 {name=l24 lab=TN}
-T {fixed tank capacitance, half with each plate orientation} -20 225 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 260 180 0 0 {name=CF2 w=30.3u l=30.3u m=1 model=cap_cmim spiceprefix=X}
+T {fixed tank capacitance, trimmed to centre the band} -20 225 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 260 180 0 0 {name=CF2 w=27.2u l=27.2u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 260 150 0 0 {name=l25 lab=TN}
 C {lab_pin.sym} 260 210 0 0 {name=l26 lab=TP}
 T {fixed tank capacitance, mirrored plates} 240 225 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 520 180 0 0 {name=CB0P w=16.5u l=16.5u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 180 0 0 {name=CB0P w=20.9u l=20.9u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 520 150 0 0 {name=l27 lab=TP}
 C {lab_pin.sym} 520 210 0 0 {name=l28 lab=S0P}
-T {bank LSB, 0.41 pF a side, 0.2 pF differential when on, a 6 MHz step} 500 225 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 780 180 0 0 {name=CB0N w=16.5u l=16.5u m=1 model=cap_cmim spiceprefix=X}
+T {bank LSB, 0.64 pF a side, 0.32 pF differential when on, a 9 MHz step at code 7} 500 225 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 780 180 0 0 {name=CB0N w=20.9u l=20.9u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 780 150 0 0 {name=l29 lab=TN}
 C {lab_pin.sym} 780 210 0 0 {name=l30 lab=S0N}
 T {bank LSB, second side} 760 225 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 180 0 0 {name=MS0 w=24u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 180 0 0 {name=MS0 w=40u l=0.13u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 150 0 0 {name=l31 lab=S0P}
 C {lab_pin.sym} 1020 180 0 1 {name=l32 lab=BANK0}
 C {lab_pin.sym} 1060 210 0 0 {name=l33 lab=S0N}
@@ -98,15 +101,15 @@ C {lab_pin.sym} 500 360 0 1 {name=l48 lab=BANK0}
 C {lab_pin.sym} 540 330 0 0 {name=l49 lab=VDD}
 C {lab_pin.sym} 540 360 0 0 {name=l50 lab=VDD}
 T {lifts the switch node to VDD when off} 500 405 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 780 360 0 0 {name=CB1P w=23.4u l=23.4u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 780 360 0 0 {name=CB1P w=29.6u l=29.6u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 780 330 0 0 {name=l51 lab=TP}
 C {lab_pin.sym} 780 390 0 0 {name=l52 lab=S1P}
-T {bank bit 1, 0.82 pF a side} 760 405 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 1040 360 0 0 {name=CB1N w=23.4u l=23.4u m=1 model=cap_cmim spiceprefix=X}
+T {bank bit 1, twice the LSB} 760 405 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 1040 360 0 0 {name=CB1N w=29.6u l=29.6u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1040 330 0 0 {name=l53 lab=TN}
 C {lab_pin.sym} 1040 390 0 0 {name=l54 lab=S1N}
 T {bank bit 1, second side} 1020 405 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 360 0 0 {name=MS1 w=48u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 360 0 0 {name=MS1 w=80u l=0.13u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 330 0 0 {name=l55 lab=S1P}
 C {lab_pin.sym} 1280 360 0 1 {name=l56 lab=BANK1}
 C {lab_pin.sym} 1320 390 0 0 {name=l57 lab=S1N}
@@ -136,15 +139,15 @@ C {lab_pin.sym} 760 540 0 1 {name=l72 lab=BANK1}
 C {lab_pin.sym} 800 510 0 0 {name=l73 lab=VDD}
 C {lab_pin.sym} 800 540 0 0 {name=l74 lab=VDD}
 T {pull-up when off} 760 585 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 1040 540 0 0 {name=CB2P w=33u l=33u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 540 0 0 {name=CB2P w=41.9u l=41.9u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1040 510 0 0 {name=l75 lab=TP}
 C {lab_pin.sym} 1040 570 0 0 {name=l76 lab=S2P}
-T {bank bit 2, 1.64 pF a side} 1020 585 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 1300 540 0 0 {name=CB2N w=33u l=33u m=1 model=cap_cmim spiceprefix=X}
+T {bank bit 2, four times the LSB} 1020 585 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 1300 540 0 0 {name=CB2N w=41.9u l=41.9u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1300 510 0 0 {name=l77 lab=TN}
 C {lab_pin.sym} 1300 570 0 0 {name=l78 lab=S2N}
 T {bank bit 2, second side} 1280 585 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=MS2 w=96u l=0.13u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=MS2 w=160u l=0.13u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 690 0 0 {name=l79 lab=S2P}
 C {lab_pin.sym} -20 720 0 1 {name=l80 lab=BANK2}
 C {lab_pin.sym} 20 750 0 0 {name=l81 lab=S2N}
@@ -250,115 +253,271 @@ C {lab_pin.sym} -20 1260 0 1 {name=l144 lab=FSK1}
 C {lab_pin.sym} 20 1230 0 0 {name=l145 lab=VDD}
 C {lab_pin.sym} 20 1260 0 0 {name=l146 lab=VDD}
 T {pull-up when off} -20 1305 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 260 1260 0 0 {name=CCPA w=40u l=40u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 260 1260 0 0 {name=CCPA w=44u l=44u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 260 1230 0 0 {name=l147 lab=TP}
 C {lab_pin.sym} 260 1290 0 0 {name=l148 lab=GPA}
-T {varactor coupling, 2.4 pF a side for each half, so the varactor sets the series value} 240 1305 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 520 1260 0 0 {name=CCPB w=40u l=40u m=1 model=cap_cmim spiceprefix=X}
+T {coupling, 2.9 pF, over three times the half's largest capacitance} 240 1305 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 520 1260 0 0 {name=CCPB w=44u l=44u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 520 1230 0 0 {name=l149 lab=TP}
 C {lab_pin.sym} 520 1290 0 0 {name=l150 lab=GPB}
 T {coupling of the second half} 500 1305 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 780 1260 0 0 {name=CCNA w=40u l=40u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 780 1260 0 0 {name=CCNA w=44u l=44u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 780 1230 0 0 {name=l151 lab=TN}
 C {lab_pin.sym} 780 1290 0 0 {name=l152 lab=GNA}
 T {coupling, second side} 760 1305 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 1040 1260 0 0 {name=CCNB w=40u l=40u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 1260 0 0 {name=CCNB w=44u l=44u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1040 1230 0 0 {name=l153 lab=TN}
 C {lab_pin.sym} 1040 1290 0 0 {name=l154 lab=GNB}
 T {coupling, second side, second half} 1020 1305 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1260 0 0 {name=MVPA w=120u l=0.5u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1260 0 0 {name=MVPA w=144u l=0.5u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 1230 0 0 {name=l155 lab=VCTRL}
 C {lab_pin.sym} 1280 1260 0 1 {name=l156 lab=GPA}
 C {lab_pin.sym} 1320 1290 0 0 {name=l157 lab=VCTRL}
 C {lab_pin.sym} 1320 1260 0 0 {name=l158 lab=VSS}
-T {inversion-mode varactor half, 0.77 pF at full inversion, sized for Kvco above 15 MHz/V at fast_hot} 1280 1305 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1440 0 0 {name=MVPB w=120u l=0.5u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {inversion-mode varactor half, 0.9 pF at full inversion, sets Kvco at code 7} 1280 1305 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1440 0 0 {name=MVPB w=144u l=0.5u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1410 0 0 {name=l159 lab=VCTRL}
 C {lab_pin.sym} -20 1440 0 1 {name=l160 lab=GPB}
 C {lab_pin.sym} 20 1470 0 0 {name=l161 lab=VCTRL}
 C {lab_pin.sym} 20 1440 0 0 {name=l162 lab=VSS}
-T {second half, its gate biased lower so the two C-V edges spread the tuning curve} -20 1485 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1440 0 0 {name=MVNA w=120u l=0.5u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {second half} -20 1485 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1440 0 0 {name=MVNA w=144u l=0.5u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 1410 0 0 {name=l163 lab=VCTRL}
 C {lab_pin.sym} 240 1440 0 1 {name=l164 lab=GNA}
 C {lab_pin.sym} 280 1470 0 0 {name=l165 lab=VCTRL}
 C {lab_pin.sym} 280 1440 0 0 {name=l166 lab=VSS}
 T {varactor half, second side} 240 1485 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1440 0 0 {name=MVNB w=120u l=0.5u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1440 0 0 {name=MVNB w=144u l=0.5u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1410 0 0 {name=l167 lab=VCTRL}
 C {lab_pin.sym} 500 1440 0 1 {name=l168 lab=GNB}
 C {lab_pin.sym} 540 1470 0 0 {name=l169 lab=VCTRL}
 C {lab_pin.sym} 540 1440 0 0 {name=l170 lab=VSS}
 T {varactor half, second side} 500 1485 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/rppd.sym} 780 1440 0 0 {name=RVPA w=0.5u l=27u b=0 body=VSS m=1 model=rppd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 780 1440 0 0 {name=RVPA w=0.5u l=24u b=0 body=VSS m=1 model=rppd spiceprefix=X}
 C {lab_pin.sym} 780 1410 0 0 {name=l171 lab=GPA}
-C {lab_pin.sym} 780 1470 0 0 {name=l172 lab=VBH}
-T {gate bias, 15 kohm, under the 20 kohm noise bound} 760 1485 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/rppd.sym} 1040 1440 0 0 {name=RVPB w=0.5u l=27u b=0 body=VSS m=1 model=rppd spiceprefix=X}
+C {lab_pin.sym} 780 1470 0 0 {name=l172 lab=VB}
+T {gate bias, 13 kohm, under the 20 kohm noise bound} 760 1485 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/rppd.sym} 1040 1440 0 0 {name=RVPB w=0.5u l=24u b=0 body=VSS m=1 model=rppd spiceprefix=X}
 C {lab_pin.sym} 1040 1410 0 0 {name=l173 lab=GPB}
-C {lab_pin.sym} 1040 1470 0 0 {name=l174 lab=VBL}
-T {gate bias of the lower half} 1020 1485 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/rppd.sym} 1300 1440 0 0 {name=RVNA w=0.5u l=27u b=0 body=VSS m=1 model=rppd spiceprefix=X}
+C {lab_pin.sym} 1040 1470 0 0 {name=l174 lab=VB}
+T {gate bias of the second half} 1020 1485 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/rppd.sym} 1300 1440 0 0 {name=RVNA w=0.5u l=24u b=0 body=VSS m=1 model=rppd spiceprefix=X}
 C {lab_pin.sym} 1300 1410 0 0 {name=l175 lab=GNA}
-C {lab_pin.sym} 1300 1470 0 0 {name=l176 lab=VBH}
+C {lab_pin.sym} 1300 1470 0 0 {name=l176 lab=VB}
 T {gate bias, second side} 1280 1485 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/rppd.sym} 0 1620 0 0 {name=RVNB w=0.5u l=27u b=0 body=VSS m=1 model=rppd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 0 1620 0 0 {name=RVNB w=0.5u l=24u b=0 body=VSS m=1 model=rppd spiceprefix=X}
 C {lab_pin.sym} 0 1590 0 0 {name=l177 lab=GNB}
-C {lab_pin.sym} 0 1650 0 0 {name=l178 lab=VBL}
-T {gate bias, second side, lower half} -20 1665 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 1620 0 0 {name=MBS w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 1650 0 0 {name=l179 lab=VBT}
-C {lab_pin.sym} 240 1620 0 1 {name=l180 lab=PD}
-C {lab_pin.sym} 280 1590 0 0 {name=l181 lab=VDD}
-C {lab_pin.sym} 280 1620 0 0 {name=l182 lab=VDD}
-T {PD switch of the varactor bias reference} 240 1665 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/rppd.sym} 520 1620 0 0 {name=RB1 w=0.5u l=56u b=0 body=VSS m=1 model=rppd spiceprefix=X}
-C {lab_pin.sym} 520 1590 0 0 {name=l183 lab=VBT}
-C {lab_pin.sym} 520 1650 0 0 {name=l184 lab=VMID}
-T {upper half of the VDD/2 divider, 30 kohm, 20 uA} 500 1665 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/rppd.sym} 780 1620 0 0 {name=RB2 w=0.5u l=42u b=0 body=VSS m=1 model=rppd spiceprefix=X}
-C {lab_pin.sym} 780 1590 0 0 {name=l185 lab=VMID}
-C {lab_pin.sym} 780 1650 0 0 {name=l186 lab=VSS}
-T {lower half, shorter because the replica current also flows here} 760 1665 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/rppd.sym} 1040 1620 0 0 {name=RB3 w=0.5u l=40u b=0 body=VSS m=1 model=rppd spiceprefix=X}
-C {lab_pin.sym} 1040 1590 0 0 {name=l187 lab=VBT}
-C {lab_pin.sym} 1040 1650 0 0 {name=l188 lab=VBH}
-T {replica feed, 7 uA at tt; a current source here starves at 1.08 V} 1020 1665 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/rppd.sym} 1300 1620 0 0 {name=RD1 w=0.5u l=22u b=0 body=VSS m=1 model=rppd spiceprefix=X}
-C {lab_pin.sym} 1300 1590 0 0 {name=l189 lab=VBH}
-C {lab_pin.sym} 1300 1650 0 0 {name=l190 lab=VBM}
-T {11 kohm, puts the upper half's edge 0.1 V above the middle} 1280 1665 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/rppd.sym} 0 1800 0 0 {name=RD2 w=0.5u l=22u b=0 body=VSS m=1 model=rppd spiceprefix=X}
-C {lab_pin.sym} 0 1770 0 0 {name=l191 lab=VBM}
-C {lab_pin.sym} 0 1830 0 0 {name=l192 lab=VBL}
-T {11 kohm, the lower half's edge 0.1 V below the middle} -20 1845 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1800 0 0 {name=MBR w=40u l=0.5u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 1770 0 0 {name=l193 lab=VBL}
-C {lab_pin.sym} 240 1800 0 1 {name=l194 lab=VBL}
-C {lab_pin.sym} 280 1830 0 0 {name=l195 lab=VMID}
-C {lab_pin.sym} 280 1800 0 0 {name=l196 lab=VSS}
-T {replica of the varactor near its C-V edge, body at ground as in the varactor} 240 1845 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 520 1800 0 0 {name=CBH w=40u l=40u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 520 1770 0 0 {name=l197 lab=VBH}
-C {lab_pin.sym} 520 1830 0 0 {name=l198 lab=VSS}
-T {bypass of the upper varactor bias, 2.4 pF} 500 1845 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 780 1800 0 0 {name=CBL w=40u l=40u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 780 1770 0 0 {name=l199 lab=VBL}
-C {lab_pin.sym} 780 1830 0 0 {name=l200 lab=VSS}
-T {bypass of the lower varactor bias} 760 1845 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 1040 1800 0 0 {name=CBM w=40u l=40u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1040 1770 0 0 {name=l201 lab=VMID}
-C {lab_pin.sym} 1040 1830 0 0 {name=l202 lab=VSS}
-T {bypass of the divider tap} 1020 1845 0 0 0.16 0.16 {layer=8}
-C {capa.sym} 1300 1800 0 0 {name=CWTP value=20f}
-C {lab_pin.sym} 1300 1770 0 0 {name=l203 lab=TP}
-C {lab_pin.sym} 1300 1830 0 0 {name=l204 lab=VSS}
-T {estimated wire load} 1280 1845 0 0 0.16 0.16 {layer=8}
-C {capa.sym} 0 1980 0 0 {name=CWTN value=20f}
-C {lab_pin.sym} 0 1950 0 0 {name=l205 lab=TN}
-C {lab_pin.sym} 0 2010 0 0 {name=l206 lab=VSS}
-T {estimated wire load} -20 2025 0 0 0.16 0.16 {layer=8}
-C {capa.sym} 260 1980 0 0 {name=CWVT value=30f}
-C {lab_pin.sym} 260 1950 0 0 {name=l207 lab=VT}
-C {lab_pin.sym} 260 2010 0 0 {name=l208 lab=VSS}
-T {estimated wire load} 240 2025 0 0 0.16 0.16 {layer=8}
+C {lab_pin.sym} 0 1650 0 0 {name=l178 lab=VB}
+T {gate bias, second side, second half} -20 1665 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 260 1620 0 0 {name=CC0P w=11u l=11u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 260 1590 0 0 {name=l179 lab=TP}
+C {lab_pin.sym} 260 1650 0 0 {name=l180 lab=G0P}
+T {coupling of the LSB unit, over three times its largest capacitance} 240 1665 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 520 1620 0 0 {name=CC0N w=11u l=11u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 520 1590 0 0 {name=l181 lab=TN}
+C {lab_pin.sym} 520 1650 0 0 {name=l182 lab=G0N}
+T {second side} 500 1665 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1620 0 0 {name=MV0P w=9u l=0.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 1590 0 0 {name=l183 lab=VCTRL}
+C {lab_pin.sym} 760 1620 0 1 {name=l184 lab=G0P}
+C {lab_pin.sym} 800 1650 0 0 {name=l185 lab=VCTRL}
+C {lab_pin.sym} 800 1620 0 0 {name=l186 lab=VSS}
+T {LSB unit, 6% of a half, active with bank bit 0} 760 1665 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1620 0 0 {name=MV0N w=9u l=0.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 1590 0 0 {name=l187 lab=VCTRL}
+C {lab_pin.sym} 1020 1620 0 1 {name=l188 lab=G0N}
+C {lab_pin.sym} 1060 1650 0 0 {name=l189 lab=VCTRL}
+C {lab_pin.sym} 1060 1620 0 0 {name=l190 lab=VSS}
+T {second side} 1020 1665 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/rppd.sym} 1300 1620 0 0 {name=RV0P w=0.5u l=38u b=0 body=VSS m=1 model=rppd spiceprefix=X}
+C {lab_pin.sym} 1300 1590 0 0 {name=l191 lab=G0P}
+C {lab_pin.sym} 1300 1650 0 0 {name=l192 lab=VS0}
+T {20 kohm, its noise reaches only the unit's share of Kvco} 1280 1665 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/rppd.sym} 0 1800 0 0 {name=RV0N w=0.5u l=38u b=0 body=VSS m=1 model=rppd spiceprefix=X}
+C {lab_pin.sym} 0 1770 0 0 {name=l193 lab=G0N}
+C {lab_pin.sym} 0 1830 0 0 {name=l194 lab=VS0}
+T {second side} -20 1845 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 260 1800 0 0 {name=CC1P w=15u l=15u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 260 1770 0 0 {name=l195 lab=TP}
+C {lab_pin.sym} 260 1830 0 0 {name=l196 lab=G1P}
+T {coupling of the bit 1 unit} 240 1845 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 520 1800 0 0 {name=CC1N w=15u l=15u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 520 1770 0 0 {name=l197 lab=TN}
+C {lab_pin.sym} 520 1830 0 0 {name=l198 lab=G1N}
+T {second side} 500 1845 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1800 0 0 {name=MV1P w=18u l=0.5u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 1770 0 0 {name=l199 lab=VCTRL}
+C {lab_pin.sym} 760 1800 0 1 {name=l200 lab=G1P}
+C {lab_pin.sym} 800 1830 0 0 {name=l201 lab=VCTRL}
+C {lab_pin.sym} 800 1800 0 0 {name=l202 lab=VSS}
+T {bit 1 unit, twice the LSB unit} 760 1845 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1800 0 0 {name=MV1N w=18u l=0.5u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 1770 0 0 {name=l203 lab=VCTRL}
+C {lab_pin.sym} 1020 1800 0 1 {name=l204 lab=G1N}
+C {lab_pin.sym} 1060 1830 0 0 {name=l205 lab=VCTRL}
+C {lab_pin.sym} 1060 1800 0 0 {name=l206 lab=VSS}
+T {second side} 1020 1845 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/rppd.sym} 1300 1800 0 0 {name=RV1P w=0.5u l=38u b=0 body=VSS m=1 model=rppd spiceprefix=X}
+C {lab_pin.sym} 1300 1770 0 0 {name=l207 lab=G1P}
+C {lab_pin.sym} 1300 1830 0 0 {name=l208 lab=VS1}
+T {20 kohm gate bias} 1280 1845 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/rppd.sym} 0 1980 0 0 {name=RV1N w=0.5u l=38u b=0 body=VSS m=1 model=rppd spiceprefix=X}
+C {lab_pin.sym} 0 1950 0 0 {name=l209 lab=G1N}
+C {lab_pin.sym} 0 2010 0 0 {name=l210 lab=VS1}
+T {second side} -20 2025 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 260 1980 0 0 {name=CC2P w=21.5u l=21.5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 260 1950 0 0 {name=l211 lab=TP}
+C {lab_pin.sym} 260 2010 0 0 {name=l212 lab=G2P}
+T {coupling of the bit 2 unit} 240 2025 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 520 1980 0 0 {name=CC2N w=21.5u l=21.5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 520 1950 0 0 {name=l213 lab=TN}
+C {lab_pin.sym} 520 2010 0 0 {name=l214 lab=G2N}
+T {second side} 500 2025 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1980 0 0 {name=MV2P w=36u l=0.5u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 1950 0 0 {name=l215 lab=VCTRL}
+C {lab_pin.sym} 760 1980 0 1 {name=l216 lab=G2P}
+C {lab_pin.sym} 800 2010 0 0 {name=l217 lab=VCTRL}
+C {lab_pin.sym} 800 1980 0 0 {name=l218 lab=VSS}
+T {bit 2 unit, four times the LSB unit} 760 2025 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1980 0 0 {name=MV2N w=36u l=0.5u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 1950 0 0 {name=l219 lab=VCTRL}
+C {lab_pin.sym} 1020 1980 0 1 {name=l220 lab=G2N}
+C {lab_pin.sym} 1060 2010 0 0 {name=l221 lab=VCTRL}
+C {lab_pin.sym} 1060 1980 0 0 {name=l222 lab=VSS}
+T {second side} 1020 2025 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/rppd.sym} 1300 1980 0 0 {name=RV2P w=0.5u l=38u b=0 body=VSS m=1 model=rppd spiceprefix=X}
+C {lab_pin.sym} 1300 1950 0 0 {name=l223 lab=G2P}
+C {lab_pin.sym} 1300 2010 0 0 {name=l224 lab=VS2}
+T {20 kohm gate bias} 1280 2025 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/rppd.sym} 0 2160 0 0 {name=RV2N w=0.5u l=38u b=0 body=VSS m=1 model=rppd spiceprefix=X}
+C {lab_pin.sym} 0 2130 0 0 {name=l225 lab=G2N}
+C {lab_pin.sym} 0 2190 0 0 {name=l226 lab=VS2}
+T {second side} -20 2205 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 2160 0 0 {name=MIP0 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 2190 0 0 {name=l227 lab=BB0}
+C {lab_pin.sym} 240 2160 0 1 {name=l228 lab=BANK0}
+C {lab_pin.sym} 280 2130 0 0 {name=l229 lab=VDD}
+C {lab_pin.sym} 280 2160 0 0 {name=l230 lab=VDD}
+T {local inverter, logic only} 240 2205 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 2160 0 0 {name=MIN0 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 2130 0 0 {name=l231 lab=BB0}
+C {lab_pin.sym} 500 2160 0 1 {name=l232 lab=BANK0}
+C {lab_pin.sym} 540 2190 0 0 {name=l233 lab=VSS}
+C {lab_pin.sym} 540 2160 0 0 {name=l234 lab=VSS}
+T {local inverter} 500 2205 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 2160 0 0 {name=MWP0 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 2190 0 0 {name=l235 lab=VS0}
+C {lab_pin.sym} 760 2160 0 1 {name=l236 lab=BB0}
+C {lab_pin.sym} 800 2130 0 0 {name=l237 lab=VB}
+C {lab_pin.sym} 800 2160 0 0 {name=l238 lab=VDD}
+T {passes VB, carries no DC current} 760 2205 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2160 0 0 {name=MWN0 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 2130 0 0 {name=l239 lab=VS0}
+C {lab_pin.sym} 1020 2160 0 1 {name=l240 lab=BB0}
+C {lab_pin.sym} 1060 2190 0 0 {name=l241 lab=VSS}
+C {lab_pin.sym} 1060 2160 0 0 {name=l242 lab=VSS}
+T {parks the unit's gates at ground, below its C-V edge} 1020 2205 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 2160 0 0 {name=MIP1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 2190 0 0 {name=l243 lab=BB1}
+C {lab_pin.sym} 1280 2160 0 1 {name=l244 lab=BANK1}
+C {lab_pin.sym} 1320 2130 0 0 {name=l245 lab=VDD}
+C {lab_pin.sym} 1320 2160 0 0 {name=l246 lab=VDD}
+T {local inverter} 1280 2205 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2340 0 0 {name=MIN1 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2310 0 0 {name=l247 lab=BB1}
+C {lab_pin.sym} -20 2340 0 1 {name=l248 lab=BANK1}
+C {lab_pin.sym} 20 2370 0 0 {name=l249 lab=VSS}
+C {lab_pin.sym} 20 2340 0 0 {name=l250 lab=VSS}
+T {local inverter} -20 2385 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 2340 0 0 {name=MWP1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 2370 0 0 {name=l251 lab=VS1}
+C {lab_pin.sym} 240 2340 0 1 {name=l252 lab=BB1}
+C {lab_pin.sym} 280 2310 0 0 {name=l253 lab=VB}
+C {lab_pin.sym} 280 2340 0 0 {name=l254 lab=VDD}
+T {passes VB} 240 2385 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 2340 0 0 {name=MWN1 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 2310 0 0 {name=l255 lab=VS1}
+C {lab_pin.sym} 500 2340 0 1 {name=l256 lab=BB1}
+C {lab_pin.sym} 540 2370 0 0 {name=l257 lab=VSS}
+C {lab_pin.sym} 540 2340 0 0 {name=l258 lab=VSS}
+T {parks the unit} 500 2385 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 2340 0 0 {name=MIP2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 2370 0 0 {name=l259 lab=BB2}
+C {lab_pin.sym} 760 2340 0 1 {name=l260 lab=BANK2}
+C {lab_pin.sym} 800 2310 0 0 {name=l261 lab=VDD}
+C {lab_pin.sym} 800 2340 0 0 {name=l262 lab=VDD}
+T {local inverter} 760 2385 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2340 0 0 {name=MIN2 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 2310 0 0 {name=l263 lab=BB2}
+C {lab_pin.sym} 1020 2340 0 1 {name=l264 lab=BANK2}
+C {lab_pin.sym} 1060 2370 0 0 {name=l265 lab=VSS}
+C {lab_pin.sym} 1060 2340 0 0 {name=l266 lab=VSS}
+T {local inverter} 1020 2385 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 2340 0 0 {name=MWP2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 2370 0 0 {name=l267 lab=VS2}
+C {lab_pin.sym} 1280 2340 0 1 {name=l268 lab=BB2}
+C {lab_pin.sym} 1320 2310 0 0 {name=l269 lab=VB}
+C {lab_pin.sym} 1320 2340 0 0 {name=l270 lab=VDD}
+T {passes VB} 1280 2385 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2520 0 0 {name=MWN2 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2490 0 0 {name=l271 lab=VS2}
+C {lab_pin.sym} -20 2520 0 1 {name=l272 lab=BB2}
+C {lab_pin.sym} 20 2550 0 0 {name=l273 lab=VSS}
+C {lab_pin.sym} 20 2520 0 0 {name=l274 lab=VSS}
+T {parks the unit} -20 2565 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 2520 0 0 {name=MBS w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 2550 0 0 {name=l275 lab=VBT}
+C {lab_pin.sym} 240 2520 0 1 {name=l276 lab=PD}
+C {lab_pin.sym} 280 2490 0 0 {name=l277 lab=VDD}
+C {lab_pin.sym} 280 2520 0 0 {name=l278 lab=VDD}
+T {PD switch of the divider} 240 2565 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/rppd.sym} 520 2520 0 0 {name=RB1 w=0.5u l=44.5u b=0 body=VSS m=1 model=rppd spiceprefix=X}
+C {lab_pin.sym} 520 2490 0 0 {name=l279 lab=VBT}
+C {lab_pin.sym} 520 2550 0 0 {name=l280 lab=VARN}
+T {upper half of the VDD/2 divider, 23 kohm, shorter to offset the net sink of VARN} 500 2565 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/rppd.sym} 780 2520 0 0 {name=RB2 w=0.5u l=47.5u b=0 body=VSS m=1 model=rppd spiceprefix=X}
+C {lab_pin.sym} 780 2490 0 0 {name=l281 lab=VARN}
+C {lab_pin.sym} 780 2550 0 0 {name=l282 lab=VSS}
+T {lower half, 24.7 kohm} 760 2565 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2520 0 0 {name=MBR w=150u l=0.5u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 2490 0 0 {name=l283 lab=VARP}
+C {lab_pin.sym} 1020 2520 0 1 {name=l284 lab=VARP}
+C {lab_pin.sym} 1060 2550 0 0 {name=l285 lab=VARN}
+C {lab_pin.sym} 1060 2520 0 0 {name=l286 lab=VSS}
+T {varactor replica, body at ground as in the varactor, density puts the edge below the window centre} 1020 2565 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/rhigh.sym} 1300 2520 0 0 {name=RBF w=0.5u l=370u b=0 body=VSS m=1 model=rhigh spiceprefix=X}
+C {lab_pin.sym} 1300 2490 0 0 {name=l287 lab=VARP}
+C {lab_pin.sym} 1300 2550 0 0 {name=l288 lab=VB}
+T {1 Mohm, with CBF an 8 kHz low-pass that keeps the bias noise off 160 kHz} 1280 2565 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 0 2700 0 0 {name=CBF w=116u l=116u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 0 2670 0 0 {name=l289 lab=VB}
+C {lab_pin.sym} 0 2730 0 0 {name=l290 lab=VSS}
+T {20 pF filter capacitor} -20 2745 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 2700 0 0 {name=MFN w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 2670 0 0 {name=l291 lab=VARP}
+C {lab_pin.sym} 240 2700 0 1 {name=l292 lab=BYP}
+C {lab_pin.sym} 280 2730 0 0 {name=l293 lab=VB}
+C {lab_pin.sym} 280 2700 0 0 {name=l294 lab=VSS}
+T {shorts the filter while the bias cell's bypass runs after PD falls} 240 2745 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 2700 0 0 {name=MFP w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 2730 0 0 {name=l295 lab=VARP}
+C {lab_pin.sym} 500 2700 0 1 {name=l296 lab=BYPB}
+C {lab_pin.sym} 540 2670 0 0 {name=l297 lab=VB}
+C {lab_pin.sym} 540 2700 0 0 {name=l298 lab=VDD}
+T {PMOS half of the bypass, VB sits near 0.85 V} 500 2745 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 2700 0 0 {name=MBI w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 2730 0 0 {name=l299 lab=BYPB}
+C {lab_pin.sym} 760 2700 0 1 {name=l300 lab=BYP}
+C {lab_pin.sym} 800 2670 0 0 {name=l301 lab=VDD}
+C {lab_pin.sym} 800 2700 0 0 {name=l302 lab=VDD}
+T {local inverter for the bypass} 760 2745 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2700 0 0 {name=MBJ w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 2670 0 0 {name=l303 lab=BYPB}
+C {lab_pin.sym} 1020 2700 0 1 {name=l304 lab=BYP}
+C {lab_pin.sym} 1060 2730 0 0 {name=l305 lab=VSS}
+C {lab_pin.sym} 1060 2700 0 0 {name=l306 lab=VSS}
+T {local inverter for the bypass} 1020 2745 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 1300 2700 0 0 {name=CBM w=40u l=40u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1300 2670 0 0 {name=l307 lab=VARN}
+C {lab_pin.sym} 1300 2730 0 0 {name=l308 lab=VSS}
+T {bypass of the divider tap} 1280 2745 0 0 0.16 0.16 {layer=8}

@@ -8,9 +8,9 @@ generator="tools/schgen.py from cells/vco_core.devices"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 240 {}
+B 4 -80 -20 80 300 {}
 T {@symname} -70 -40 0 0 0.3 0.3 {}
-T {@name} -70 245 0 0 0.3 0.3 {}
+T {@name} -70 305 0 0 0.3 0.3 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=VDD dir=inout}
 L 4 -100 0 -80 0 {}
 T {VDD} -75 -6 0 0 0.2 0.2 {}
@@ -47,3 +47,12 @@ T {FSK0} -75 194 0 0 0.2 0.2 {}
 B 5 -102.5 217.5 -97.5 222.5 {name=FSK1 dir=in}
 L 4 -100 220 -80 220 {}
 T {FSK1} -75 214 0 0 0.2 0.2 {}
+B 5 -102.5 237.5 -97.5 242.5 {name=VARP dir=in}
+L 4 -100 240 -80 240 {}
+T {VARP} -75 234 0 0 0.2 0.2 {}
+B 5 -102.5 257.5 -97.5 262.5 {name=VARN dir=in}
+L 4 -100 260 -80 260 {}
+T {VARN} -75 254 0 0 0.2 0.2 {}
+B 5 -102.5 277.5 -97.5 282.5 {name=BYP dir=in}
+L 4 -100 280 -80 280 {}
+T {BYP} -75 274 0 0 0.2 0.2 {}

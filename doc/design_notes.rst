@@ -84,6 +84,67 @@ FSK step too small
    off capacitance lies in series with the capacitor. The capacitors are
    now 7.9 fF a side, which gives 96 kHz.
 
+Band, Kvco and the crossings
+----------------------------
+
+The figures in this section come from the schematic, from single-point
+transients of the tuning bench's fixture run by hand at each corner (150 ns,
+frequency read over the settled cycles), unless a signoff run is named.
+
+rppd term kept
+   With the varactor bias held by ideal sources, the rppd corner alone still
+   moved code 3 at tt from 400.05 MHz (bcs) to 406.98 MHz (wcs). The tail
+   current follows the constant-gm resistor (1.92, 1.73 and 1.57 mA) and the
+   carrier is pushed by about -20 MHz/mA, mostly through the pairs'
+   capacitance, because the varactor bias moved the pushing by only 10%. A
+   tail current free of the resistor corner needs a reference without rppd,
+   and a MOS reference would add its shift to the MOS corners, which already
+   set the band's ends. The term stays, so the band is sized for 372 to
+   449 MHz at tt, and the tuning bench prints the pushing
+   (``signoff sim signoff/fariq.toml tuning --corner tt``: -20.2 MHz/mA at
+   1.80 mA).
+
+Split varactor on a supply-independent bias (band and Kvco, attempt 5)
+   The varactor now has one gate bias, VDD/2 from a resistor ratio plus the
+   V_GS of a replica of the varactor at a current from the constant-gm
+   reference, and units of 9, 18 and 36 um a side that are active with the
+   bank bits and parked at ground otherwise. The first cut read Kvco of
+   30.6 to 31.1 MHz/V at tt, 27.8 to 35.4 at slow_cold and 26.2 to 26.9 at
+   fast_hot, so the units flatten the codes and the bias tracks the
+   corners, but its band of 385 to 470 MHz at tt was high and the
+   crossings scaled it by 0.916 and 1.078.
+
+Divider tap pulled by the replica (attempt 6)
+   With the fixed capacitor enlarged the band was 367.6 to 449.6 MHz at tt,
+   but at slow_cold the overlaps of codes 5 to 7 were -0.34 and -1.15 MHz.
+   The replica current flowed into the VDD/2 tap and held it 43 mV low at
+   slow_cold, so the varactor edge sat 0.19 V below the window centre and
+   the clusters lost their upper halves. The bias cell now returns the
+   replica current from the tap through a matched sink (VARN), and the
+   divider ratio absorbs the remaining 20 mV.
+
+Small swing at slow_cold (attempt 7)
+   Kvco then reached 61 MHz/V at code 0 at slow_cold. The amplitude there was
+   0.31 V, because the tail had 0.19 V across it and carried 1.06 mA, and a
+   small swing barely widens the varactor's C-V edge. Doubling the bank
+   switches or shortening the varactor changed the amplitude by under 10%.
+   The tail was made 1.5 times wider at the same current, which lifts the
+   amplitude at code 0 to 0.37 V, and the replica was widened to 150 um,
+   which puts the edge about 0.14 V below the window centre. Kvco was then
+   22.2 to 37.1 MHz/V over the three corners, within 1.22 to 1 over the
+   codes at each corner, and the overlaps were at least 0.78 MHz at
+   slow_cold and 0.67 MHz at the fast crossing with cap_cmim wcs.
+
+Smaller bank steps (attempt 8, met)
+   The top-code overlaps are set by the steps, which grow with f cubed while
+   the units hold Kvco flat. The bank was made 5% smaller and the fixed
+   capacitor re-centred, which gives 371.7 to 450.5 MHz at tt, 398.7 MHz
+   at the bottom of the slow crossing with cap_cmim bcs and rppd wcs, and
+   413.3 MHz at the top of the fast crossing with cap_cmim wcs and rppd bcs.
+   The smallest overlaps (1.4 to 1.9 MHz at slow_cold and at the fast
+   crossings) stay below the 2 MHz that the budget aims at, because a
+   wider cluster would lift Kvco at code 7 at slow_cold above 40 MHz/V.
+
 Bias and power-on reset
 -----------------------
 

@@ -153,3 +153,78 @@ Second review
        so the varactor bias starts settled.
      - ``tuning`` bench. *To come*: the model takes its curves from the same
        bench.
+
+Review of the first landing
+---------------------------
+
+The first schematic was run at every locked corner and at the crossings of
+the MOS, cap_cmim and rppd corners, and the revised plan was reviewed once
+more for faults in the budgets and in the corner coverage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 12
+     - The band misses at the crossings: 354.9 to 397.3 MHz at ff, 1.32 V,
+       85 C with cap_cmim wcs and rppd bcs, and 414.0 to 473.3 MHz at ss,
+       1.08 V, 0 C with cap_cmim bcs and rppd wcs.
+     - high
+     - The rppd term, measured as tail pushing, stays and is printed by the
+       tuning bench. The band spans 371.7 to 450.5 MHz at tt on the
+       schematic, and the fixed capacitor is trimmed after extraction.
+     - ``vco_core`` configuration: band_low, band_high and cluster_overlap
+       on the extracted core at tt and the four crossings.
+   * - 13
+     - Kvco spreads from 15.7 MHz/V at fast_hot to 34.4 MHz/V at slow_cold,
+       because the varactor's gate-bias replica is fed through a resistor
+       from VDD.
+     - high
+     - The replica is fed from the constant-gm reference and its current is
+       taken back out of the VDD/2 tap, so the gate bias is VDD/2 from a
+       resistor ratio plus a replica V_GS.
+     - kvco_low and kvco_high at every corner; ``make crossings``.
+   * - 14
+     - Over a wider band Kvco follows f cubed, so code 7 at slow_cold passes
+       40 MHz/V once the clusters are wide enough at fast_hot.
+     - high
+     - Varactor units of 9, 18 and 36 um a side switched with the bank
+       bits, coupling capacitors at least three times the varactor's
+       largest capacitance.
+     - kvco_high at slow_cold and kvco_low at fast_hot; cluster_overlap at
+       the crossings.
+   * - 15
+     - The phase-noise estimate was taken at code 3 and VDD/2, 388.6 to
+       415.3 MHz, not at the carrier.
+     - medium
+     - The phase_noise bench finds the code and VCTRL of 402 MHz and of
+       405 MHz, estimates both, prints both carriers and reports the worse.
+     - phase_noise row at every corner and at 0 and 85 C; ``make
+       crossings`` at the two slow crossings with cap_cmim bcs, where
+       402 MHz falls on code 0.
+   * - 16
+     - A frequency was read before the amplitude settled (385.70 MHz from
+       60 ns against 387.54 MHz settled).
+     - medium
+     - Frequencies are read only over cycles within 1% of the final
+       amplitude, and a record with fewer than 12 such cycles fails.
+     - ``tests/test_measure.py``: a growing envelope, a settled chirp and
+       records too short.
+   * - 17
+     - Wake-up was taken from code 3, not from the slowest start.
+     - medium
+     - The wakeup bench starts from code 0 with VCTRL at VL and from code 7
+       with VCTRL at VH and reports the slower.
+     - wakeup row at every corner, 0 and 85 C.
+   * - 18
+     - Run one after another, the configurations pass 60 minutes with the
+       extracted core.
+     - medium
+     - ``make test`` runs the three configurations side by side on the
+       8 cores.
+     - The clean-clone CI run and its recorded time.

@@ -12,8 +12,8 @@ xpor VDD VSS RSTB por
 xrstbuf RSTN RSTB VDD VSS sg13g2_buf_1
 
 * core, bias and quadrature filter
-xbias VDD VSS PDI TAILG bias
-xcore VDD VSS TP TN TAILG VCTRL PDI BANK0 BANK1 BANK2 FSKD0 FSKD1 vco_core
+xbias VDD VSS PDI TAILG VARP VARN BYP bias
+xcore VDD VSS TP TN TAILG VCTRL PDI BANK0 BANK1 BANK2 FSKD0 FSKD1 VARP VARN BYP vco_core
 xppf TP TN OUT_IP OUT_IN OUT_QP OUT_QN VSS ppf
 xcoil TP TN coil
 

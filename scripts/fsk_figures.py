@@ -7,7 +7,6 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
-SETTLED = 60e-9
 TARGET = 403.5e6
 
 
@@ -26,7 +25,7 @@ def main():
             table[code] = {}
             for state in range(4):
                 times, values = measure.read_columns(folder / f"fsk_c{code}_s{state}.dat")
-                table[code][state] = measure.frequency(times, values, start=SETTLED)
+                table[code][state] = measure.frequency(times, values)
         code = min(table, key=lambda c: abs(table[c][0] - TARGET))
         steps = deviations(table[code])
     except measure.MeasureError as error:

@@ -69,13 +69,30 @@ def rising_crossings(times, values, level=0.0):
     return found
 
 
-def frequency(times, values, start=0.0, least_cycles=8):
-    """Mean frequency from rising zero crossings after start."""
-    crossings = [t for t in rising_crossings(times, values) if t >= start]
-    if len(crossings) < least_cycles + 1:
-        raise MeasureError(f"only {len(crossings)} rising crossings after {start:g} s, "
-                           f"need {least_cycles + 1}: not oscillating")
-    return (len(crossings) - 1) / (crossings[-1] - crossings[0])
+def frequency(times, values, share=0.01, least_cycles=12, final_cycles=5):
+    """Mean frequency over the cycles whose amplitude lies within share of the final one.
+
+    The final amplitude is the mean of the last final_cycles cycles. Reading
+    starts after the last cycle outside the band, so a growing or decaying
+    envelope is never read.
+    """
+    crossings = rising_crossings(times, values)
+    cycles = cycle_amplitudes(times, values)
+    if len(cycles) < final_cycles:
+        raise MeasureError(f"only {len(cycles)} cycles: not oscillating")
+    final = sum(a for _, a in cycles[-final_cycles:]) / final_cycles
+    if not final > 0.0:
+        raise MeasureError("zero final amplitude")
+    first = 0
+    for index, (_, amplitude) in enumerate(cycles):
+        if abs(amplitude - final) > share * final:
+            first = index + 1
+    settled = len(cycles) - first
+    if settled < least_cycles:
+        raise MeasureError(f"only {settled} cycles within {share:.0%} of the final amplitude, "
+                           f"need {least_cycles}: not settled")
+    edges = crossings[first:]
+    return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
 def cycle_amplitudes(times, values):

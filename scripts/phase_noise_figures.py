@@ -11,12 +11,13 @@ sys.path.insert(0, str(HERE))
 import measure  # noqa: E402
 
 OFFSET = 160e3
-SETTLED = 60e-9
 KVCO_STEP = 0.1
 PAIRS = ("xmn1", "xmn2", "xmp1", "xmp2")
 TAIL = "xmt"
 TANK_BLOCKS = ("xcore", "xcoil", "xppf")
 COMMUTATION = (2 / math.pi) ** 2
+CARRIERS = (402, 405)
+CARRIER_TOLERANCE_MHZ = 0.5
 
 
 def read_printed(path):
@@ -146,57 +147,64 @@ def tank_rp(noise_path, impedance_path, temperature, frequency):
     return 4 * measure.BOLTZMANN * temperature / (power * admittance_squared), 1 / conductance
 
 
-def estimate(folder, coil, temperature):
-    times, values = measure.read_columns(folder / "pn_centre.dat")
-    f0 = measure.frequency(times, values, start=SETTLED)
+def estimate(folder, coil, temperature, prefix):
+    """The estimate and its terms at one carrier, from the files named prefix_*."""
+    def path(name):
+        return folder / f"{prefix}_{name}"
+
+    times, values = measure.read_columns(path("centre.dat"))
+    f0 = measure.frequency(times, values)
     amplitude = measure.final_amplitude(times, values)
-    low = measure.frequency(*measure.read_columns(folder / "pn_low.dat"), start=SETTLED)
-    high = measure.frequency(*measure.read_columns(folder / "pn_high.dat"), start=SETTLED)
+    low = measure.frequency(*measure.read_columns(path("low.dat")))
+    high = measure.frequency(*measure.read_columns(path("high.dat")))
     kvco = (high - low) / KVCO_STEP
-    pushed = measure.frequency(*measure.read_columns(folder / "pn_push.dat"), start=SETTLED)
-    current = -one_value(folder / "pn_icore_centre.txt", "icore")
-    current_pushed = -one_value(folder / "pn_icore_push.txt", "icore")
+    pushed = measure.frequency(*measure.read_columns(path("push.dat")))
+    current = -one_value(path("icore_centre.txt"), "icore")
+    current_pushed = -one_value(path("icore_push.txt"), "icore")
     if current_pushed == current:
         raise measure.MeasureError("the pull on the tail gate moved no current")
     pushing = (pushed - f0) / (current_pushed - current)
+    point = read_printed(path("point.txt"))
 
-    balance = read_printed(folder / "pn_noise_f0.txt")
+    balance = read_printed(path("noise_f0.txt"))
     pairs, _, tank = split_noise(device_totals(balance))
     if not tank > 0:
         raise measure.MeasureError("no tank noise at the balance point")
     excess = 1 + pairs / tank
-    low_offset = read_printed(folder / "pn_noise_low.txt")
+    low_offset = read_printed(path("noise_low.txt"))
     pairs_low, _, _ = split_noise(device_totals(low_offset))
     white_low = white_of_pairs(low_offset)
     if not white_low > 0:
         raise measure.MeasureError("no white channel noise of the pairs at the low offset")
     corner = low_offset["frequency"] * max(pairs_low / white_low - 1, 0.0)
 
-    rp, rp_ac = tank_rp(folder / "pn_tank.dat", folder / "pn_tank_z.dat", temperature, f0)
+    rp, rp_ac = tank_rp(path("tank.dat"), path("tank_z.dat"), temperature, f0)
     series_l, series_r = coil
     coil_q = 2 * math.pi * f0 * series_l / series_r
     inductance = series_l * (1 + 1 / coil_q ** 2)
 
-    tail_low = one_value(folder / "pn_tail_low.txt", "onoise_spectrum") ** 2
-    tail_2f0 = one_value(folder / "pn_tail_2f0.txt", "onoise_spectrum") ** 2
+    tail_low = one_value(path("tail_low.txt"), "onoise_spectrum") ** 2
+    tail_2f0 = one_value(path("tail_2f0.txt"), "onoise_spectrum") ** 2
     excess_tail = COMMUTATION * tail_2f0 / (4 * measure.BOLTZMANN * temperature / rp)
-    vbh = one_value(folder / "pn_vbh.txt", "onoise_spectrum") ** 2
-    gate = one_value(folder / "pn_gpa.txt", "onoise_spectrum") ** 2
-    vctrl = one_value(folder / "pn_vctrl.txt", "onoise_spectrum") ** 2
+    bias = one_value(path("vbias.txt"), "onoise_spectrum") ** 2
+    gate = one_value(path("gpa.txt"), "onoise_spectrum") ** 2
+    vctrl = one_value(path("vctrl.txt"), "onoise_spectrum") ** 2
 
     leeson = measure.leeson_dbc(OFFSET, f0, amplitude, rp, inductance, excess + excess_tail,
                                 corner, temperature)
     terms = {
         "term_push_dbc": measure.fm_dbc(OFFSET, pushing, math.sqrt(tail_low)),
-        "term_bias_dbc": measure.fm_dbc(OFFSET, kvco, math.sqrt(vbh)),
-        "term_gate_dbc": measure.fm_dbc(OFFSET, kvco / 2, math.sqrt(max(gate - vbh, 0.0))),
+        "term_bias_dbc": measure.fm_dbc(OFFSET, kvco, math.sqrt(bias)),
+        "term_gate_dbc": measure.fm_dbc(OFFSET, kvco / 2, math.sqrt(max(gate - bias, 0.0))),
         "term_vctrl_dbc": measure.fm_dbc(OFFSET, kvco, math.sqrt(vctrl)),
     }
     total = measure.add_dbc(leeson, *terms.values())
     figures = {
-        "pn_160k_dbc": total,
+        "pn_dbc": total,
         "leeson_dbc": leeson,
         "f0_mhz": f0 / 1e6,
+        "code": point.get("code", float("nan")),
+        "vctrl_v": point.get("vctrl", float("nan")),
         "amplitude_v": amplitude,
         "rp_ohm": rp,
         "rp_ac_ohm": rp_ac,
@@ -210,6 +218,14 @@ def estimate(folder, coil, temperature):
     return figures
 
 
+def worst(estimates):
+    """The carrier whose estimate is highest, with its figure."""
+    if not estimates:
+        raise measure.MeasureError("no carrier estimated")
+    carrier = max(estimates, key=lambda name: estimates[name]["pn_dbc"])
+    return carrier, estimates[carrier]["pn_dbc"]
+
+
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
@@ -217,12 +233,21 @@ def main():
             raise measure.MeasureError("SIGNOFF_TEMP is not set")
         temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
         coil = coil_values(HERE.parent / "netlist" / "coil.spice")
-        figures = estimate(folder, coil, temperature)
+        estimates = {}
+        for carrier in CARRIERS:
+            figures = estimate(folder, coil, temperature, f"pn_{carrier}e6")
+            if abs(figures["f0_mhz"] - carrier) > CARRIER_TOLERANCE_MHZ:
+                raise measure.MeasureError(f"carrier {figures['f0_mhz']:.3f} MHz is not {carrier} MHz")
+            estimates[carrier] = figures
+        carrier, total = worst(estimates)
     except (measure.MeasureError, ValueError) as error:
         print(f"phase_noise_figures: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
+    for name in estimates:
+        for key, value in estimates[name].items():
+            print(f"{key}_{name} = {value:.4g}")
+    print(f"worst_carrier_mhz = {carrier}")
+    print(f"pn_160k_dbc = {total:.4g}")
     return 0
 
 

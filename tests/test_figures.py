@@ -10,6 +10,7 @@ import fsk_figures  # noqa: E402
 import iq_figures  # noqa: E402
 import measure  # noqa: E402
 import phase_noise_figures as pn  # noqa: E402
+import tuning_figures  # noqa: E402
 
 
 def raises(function, *args):
@@ -118,3 +119,73 @@ def test_spice_numbers():
     assert pn.spice_number("10.8") == 10.8
     assert pn.spice_number("1meg") == 1e6
     raises(pn.spice_number, "n22")
+
+
+def write_sine(path, frequency, length=60e-9):
+    step = 1 / 403.5e6 / 200
+    lines = [f"{index * step:.6e} {0.4 * math.sin(2 * math.pi * frequency * index * step):.6e}"
+             for index in range(int(length / step))]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_pushing_slope_and_sign():
+    # 0.1 mA more current lowers the carrier by 2 MHz: -20 MHz/mA
+    with tempfile.TemporaryDirectory() as folder:
+        folder = pathlib.Path(folder)
+        write_sine(folder / "tune_push_0.dat", 403e6)
+        write_sine(folder / "tune_push_20n.dat", 401e6)
+        (folder / "tune_icore_0.txt").write_text("icore = -1.70e-03\n")
+        (folder / "tune_icore_20n.txt").write_text("icore = -1.80e-03\n")
+        slope, current = tuning_figures.pushing(folder)
+        assert abs(slope / 1e9 + 20) < 0.1, slope
+        assert abs(current - 1.7e-3) < 1e-9
+        (folder / "tune_icore_20n.txt").write_text("icore = -1.60e-03\n")
+        slope, _ = tuning_figures.pushing(folder)
+        assert abs(slope / 1e9 - 20) < 0.1, slope
+
+
+def test_pushing_refuses_missing_and_garbled():
+    with tempfile.TemporaryDirectory() as folder:
+        folder = pathlib.Path(folder)
+        write_sine(folder / "tune_push_0.dat", 403e6)
+        write_sine(folder / "tune_push_20n.dat", 401e6)
+        (folder / "tune_icore_0.txt").write_text("icore = -1.70e-03\n")
+        raises(tuning_figures.pushing, folder)
+        (folder / "tune_icore_20n.txt").write_text("icore = garbage\n")
+        raises(tuning_figures.pushing, folder)
+        (folder / "tune_icore_20n.txt").write_text("icore = -1.70e-03\n")
+        raises(tuning_figures.pushing, folder)
+
+
+def test_phase_noise_takes_the_worse_carrier_in_both_orders():
+    assert pn.worst({402: {"pn_dbc": -103.0}, 405: {"pn_dbc": -101.5}}) == (405, -101.5)
+    assert pn.worst({402: {"pn_dbc": -101.5}, 405: {"pn_dbc": -103.0}}) == (402, -101.5)
+    raises(pn.worst, {})
+
+
+def write_wake(path, tau, length=1.2e-6):
+    step = 80e-12
+    release = 200e-9
+    lines = []
+    for index in range(int(length / step)):
+        time = index * step
+        grown = 0.0 if time < release else 1 - math.exp(-(time - release) / tau)
+        lines.append(f"{time:.6e} {0.5 * grown * math.sin(2 * math.pi * 403.5e6 * time):.6e}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_wakeup_takes_the_slower_start_in_both_orders():
+    import wakeup_figures
+    with tempfile.TemporaryDirectory() as folder:
+        folder = pathlib.Path(folder)
+        write_wake(folder / "wake_c0.dat", 100e-9)
+        write_wake(folder / "wake_c7.dat", 50e-9)
+        results, worst = wakeup_figures.slowest(folder)
+        assert worst == "c0"
+        assert abs(results["c0"][0] - 100e-9 * math.log(10)) < 5e-9, results
+        write_wake(folder / "wake_c0.dat", 50e-9)
+        write_wake(folder / "wake_c7.dat", 100e-9)
+        _, worst = wakeup_figures.slowest(folder)
+        assert worst == "c7"
+        (folder / "wake_c7.dat").unlink()
+        raises(lambda f: wakeup_figures.slowest(f), folder)

@@ -36,8 +36,47 @@ def raises(function, *args, **kwargs):
 def test_frequency_of_known_sine():
     for frequency in (F0, 2 * F0, F0 / 2):
         times, values = sine(frequency, length=80e-9)
-        found = measure.frequency(times, values, start=10e-9)
+        found = measure.frequency(times, values)
         assert abs(found / frequency - 1) < 1e-5, (found, frequency)
+
+
+def test_frequency_skips_a_growing_envelope():
+    # the frequency is pulled 2% low while the amplitude grows, as at start-up
+    tau = 8e-9
+    times, values = [], []
+    phase = 0.0
+    for index in range(int(120e-9 / STEP)):
+        time = index * STEP
+        pull = math.exp(-time / tau)
+        phase += 2 * math.pi * F0 * (1 - 0.02 * pull) * STEP
+        times.append(time)
+        values.append(0.5 * (1 - pull) * math.sin(phase))
+    found = measure.frequency(times, values)
+    assert abs(found / F0 - 1) < 2e-4, found
+    crossings = measure.rising_crossings(times, values)
+    everything = (len(crossings) - 1) / (crossings[-1] - crossings[0])
+    assert abs(everything / F0 - 1) > 5e-4, everything
+
+
+def test_frequency_of_a_settled_chirp():
+    # a linear chirp reads its mean frequency over the whole record
+    rate = 2e6 / 100e-9
+    times, values = [], []
+    for index in range(int(100e-9 / STEP)):
+        time = index * STEP
+        times.append(time)
+        values.append(0.4 * math.sin(2 * math.pi * (F0 * time + rate * time * time / 2) + 0.3))
+    found = measure.frequency(times, values)
+    assert abs(found - (F0 + 1e6)) < 0.05e6, found
+
+
+def test_frequency_refuses_an_unsettled_record():
+    # an envelope still growing at the end leaves too few settled cycles
+    envelope = lambda t: 1 - math.exp(-t / 30e-9)
+    times, values = sine(F0, length=60e-9, envelope=envelope)
+    raises(measure.frequency, times, values)
+    times, values = sine(F0, length=20e-9)
+    raises(measure.frequency, times, values)
 
 
 def test_rising_crossings_take_the_rising_edge():
@@ -163,5 +202,5 @@ wrdata {folder / 'lc.dat'} v(a)
                              cwd=folder, timeout=120)
         assert run.returncode == 0, run.stderr
         times, values = measure.read_columns(folder / "lc.dat")
-    found = measure.frequency(times, values, start=5e-9)
+    found = measure.frequency(times, values)
     assert abs(found / expected - 1) < 2e-4, (found, expected)

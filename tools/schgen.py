@@ -9,7 +9,7 @@ Table lines:
     title Short cell title
     port NAME in|out|inout
     NAME KIND NET... key=value ...   # reason for the size
-KIND is nmos, pmos (pins d g s b), rppd (p m, body= defaults to VSS),
+KIND is nmos, pmos (pins d g s b), rppd or rhigh (p m, body= defaults to VSS),
 cmim (top bottom) or wire (a b, value=, an estimated wire load).
 """
 import pathlib
@@ -22,6 +22,8 @@ KINDS = {
              "model=sg13_lv_pmos spiceprefix=X", ("w", "l", "ng")),
     "rppd": ("sg13g2_pr/rppd.sym", [("P", 0, -30), ("M", 0, 30)],
              "model=rppd spiceprefix=X", ("w", "l", "b")),
+    "rhigh": ("sg13g2_pr/rhigh.sym", [("P", 0, -30), ("M", 0, 30)],
+              "model=rhigh spiceprefix=X", ("w", "l", "b")),
     "cmim": ("sg13g2_pr/cap_cmim.sym", [("c0", 0, -30), ("c1", 0, 30)],
              "model=cap_cmim spiceprefix=X", ("w", "l")),
     "wire": ("capa.sym", [("p", 0, -30), ("m", 0, 30)], "", ("value",)),
@@ -82,7 +84,7 @@ def attributes(name, kind, params):
         return f"name={name} value={params['value']}"
     if kind in ("nmos", "pmos"):
         params.setdefault("m", "1")
-    if kind == "rppd":
+    if kind in ("rppd", "rhigh"):
         params.setdefault("body", "VSS")
         params.setdefault("m", "1")
     if kind == "cmim":
