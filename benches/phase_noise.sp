@@ -35,7 +35,7 @@ rk1 k k1 1k
 vrs vrs 0 {vdd}
 vrg vrg 0 0.6 ac 1
 vrd vrd 0 0.35
-xrep rd vrg vrs vrs sg13_lv_pmos w=570u l=1u ng=38
+xrep rd vrg vrs vrs sg13_lv_pmos w=855u l=1.5u ng=38
 rrep rd vrd 1 noisy=0
 
 * kick into one side of the tank
@@ -111,49 +111,88 @@ foreach target 402e6 405e6
   end
   echo "search: $target on code $code"
 
-  * secant search of the control voltage inside the window
-  let bit0 = $code - 2*floor($code/2)
-  let bit1 = floor($code/2) - 2*floor($code/4)
-  let bit2 = floor($code/4)
-  alterparam c0v = $&bit0
-  alterparam c1v = $&bit1
-  alterparam c2v = $&bit2
-  set vone = $half
-  set fone = $fcentre
-  let second = $half + 0.1
-  if $fcentre gt $target
-    let second = $half - 0.1
-  end
-  set vtwo = "$&second"
-  set vpoint = $half
-  set pass = 0
-  set searching = 1
-  while $searching gt 0
-    alterparam vctrl = $vtwo
-    reset
-    tran 12p 150n 0 12p
-    let vd = v(tp) - v(tn)
-    meas tran tfirst when vd=0 rise=1 td=100n
-    meas tran tlast when vd=0 rise=13 td=100n
-    let ftwo = 12/(tlast - tfirst)
-    echo "search: $target at vctrl $vtwo"
-    let slope = (ftwo - $fone)/($vtwo - $vone)
-    let vnext = $vtwo + ($target - ftwo)/slope
-    if vnext lt $low_edge
-      let vnext = $low_edge
+  * secant search of the control voltage inside the window; a carrier that
+  * the code cannot reach stops the search at a window edge, and the next
+  * code towards the carrier is tried from its centre
+  set moves = 0
+  set finding = 1
+  while $finding gt 0
+    let bit0 = $code - 2*floor($code/2)
+    let bit1 = floor($code/2) - 2*floor($code/4)
+    let bit2 = floor($code/4)
+    alterparam c0v = $&bit0
+    alterparam c1v = $&bit1
+    alterparam c2v = $&bit2
+    set vone = $half
+    set fone = $fcentre
+    let second = $half + 0.1
+    if $fcentre gt $target
+      let second = $half - 0.1
     end
-    if vnext gt $high_edge
-      let vnext = $high_edge
+    set vtwo = "$&second"
+    set vpoint = $half
+    set fpoint = $fcentre
+    set pass = 0
+    set searching = 1
+    while $searching gt 0
+      alterparam vctrl = $vtwo
+      reset
+      tran 12p 150n 0 12p
+      let vd = v(tp) - v(tn)
+      meas tran tfirst when vd=0 rise=1 td=100n
+      meas tran tlast when vd=0 rise=13 td=100n
+      let ftwo = 12/(tlast - tfirst)
+      echo "search: $target at vctrl $vtwo"
+      let slope = (ftwo - $fone)/($vtwo - $vone)
+      let vnext = $vtwo + ($target - ftwo)/slope
+      if vnext lt $low_edge
+        let vnext = $low_edge
+      end
+      if vnext gt $high_edge
+        let vnext = $high_edge
+      end
+      let miss = abs(ftwo - $target)
+      let count = $pass + 1
+      let stuck = abs(vnext - $vtwo)
+      set vpoint = $vtwo
+      set fpoint = "$&ftwo"
+      set vone = $vtwo
+      set fone = "$&ftwo"
+      set vtwo = "$&vnext"
+      set pass = "$&count"
+      if miss lt 0.05e6 or count gt 4 or stuck lt 1e-4
+        set searching = 0
+      end
     end
-    let miss = abs(ftwo - $target)
-    let count = $pass + 1
-    set vpoint = $vtwo
-    set vone = $vtwo
-    set fone = "$&ftwo"
-    set vtwo = "$&vnext"
-    set pass = "$&count"
-    if miss lt 0.05e6 or count gt 4
-      set searching = 0
+
+    * move to the next code when the carrier was out of reach
+    let missed = abs($fpoint - $target)
+    let step = 1
+    if $fpoint gt $target
+      let step = -1
+    end
+    let next = $code + step
+    set finding = 0
+    if missed gt 0.3e6 and $moves lt 2 and next ge 0 and next le 7
+      set code = "$&next"
+      let bit0 = $code - 2*floor($code/2)
+      let bit1 = floor($code/2) - 2*floor($code/4)
+      let bit2 = floor($code/4)
+      alterparam c0v = $&bit0
+      alterparam c1v = $&bit1
+      alterparam c2v = $&bit2
+      alterparam vctrl = $half
+      reset
+      tran 12p 150n 0 12p
+      let vd = v(tp) - v(tn)
+      meas tran tfirst when vd=0 rise=1 td=100n
+      meas tran tlast when vd=0 rise=13 td=100n
+      let here = 12/(tlast - tfirst)
+      set fcentre = "$&here"
+      let count = $moves + 1
+      set moves = "$&count"
+      set finding = 1
+      echo "search: $target out of reach, code $code at the centre"
     end
   end
   echo "carrier $target: code $code vctrl $vpoint"

@@ -12,7 +12,7 @@ xpdbuf pd pdin vdd 0 sg13g2_buf_1
 * bias with copies of the core's tail and varactor replica as loads
 vbias vdd vddb 0
 xbias vddb 0 pd tailg varp varn byp bias
-xtail taild tailg vdd vdd sg13_lv_pmos w=570u l=1u ng=38
+xtail taild tailg vdd vdd sg13_lv_pmos w=855u l=1.5u ng=38
 xrep varp varp varn 0 sg13_lv_nmos w=150u l=0.5u ng=30
 rtop vdd varn 24k
 rbot varn 0 24k

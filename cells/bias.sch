@@ -119,7 +119,7 @@ C {lab_pin.sym} 1280 360 0 1 {name=l68 lab=PDB}
 C {lab_pin.sym} 1320 390 0 0 {name=l69 lab=NM}
 C {lab_pin.sym} 1320 360 0 0 {name=l70 lab=VSS}
 T {opens MN3's drain in power-down} 1280 405 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 540 0 0 {name=MPD w=15u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 540 0 0 {name=MPD w=22.5u l=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l71 lab=DIODE}
 C {lab_pin.sym} -20 540 0 1 {name=l72 lab=DIODE}
 C {lab_pin.sym} 20 510 0 0 {name=l73 lab=VDD}
@@ -169,7 +169,7 @@ C {lab_pin.sym} 500 720 0 1 {name=l100 lab=BST}
 C {lab_pin.sym} 540 750 0 0 {name=l101 lab=VSS}
 C {lab_pin.sym} 540 720 0 0 {name=l102 lab=VSS}
 T {source switch, full gate drive keeps the ratio} 500 765 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 720 0 0 {name=MPBK w=45u l=1u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 720 0 0 {name=MPBK w=67.5u l=1.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 750 0 0 {name=l103 lab=DIODE}
 C {lab_pin.sym} 760 720 0 1 {name=l104 lab=DIODE}
 C {lab_pin.sym} 800 690 0 0 {name=l105 lab=NBV}

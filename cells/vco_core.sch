@@ -21,12 +21,12 @@ C {ipin.sym} -300 440 0 0 {name=p12 lab=FSK1}
 C {ipin.sym} -300 480 0 0 {name=p13 lab=VARP}
 C {ipin.sym} -300 520 0 0 {name=p14 lab=VARN}
 C {ipin.sym} -300 560 0 0 {name=p15 lab=BYP}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MT w=570u l=1u ng=38 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MT w=855u l=1.5u ng=38 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=VT}
 C {lab_pin.sym} -20 0 0 1 {name=l2 lab=TAILG}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-T {tail, 38 fingers of the bias diode for 1.7 mA at tt, L for low flicker pushing, wide for headroom at 1.08 V} -20 45 0 0 0.16 0.16 {layer=8}
+T {tail, 38 fingers of the bias diode for 1.7 mA at tt, wide for headroom at 1.08 V, long for its flicker noise through the pushing} -20 45 0 0 0.16 0.16 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 260 0 0 0 {name=CT w=40u l=40u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 260 -30 0 0 {name=l5 lab=VT}
 C {lab_pin.sym} 260 30 0 0 {name=l6 lab=VSS}

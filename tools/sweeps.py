@@ -1,0 +1,223 @@
+#!/usr/bin/env python3
+"""Corner crossings and comparator offsets"""
+import argparse
+import datetime
+import pathlib
+import statistics
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import measure  # noqa: E402
+
+SCRATCH = ROOT / "signoff" / "sweeps.toml"
+OUT = ROOT / "build" / "sweeps"
+
+# Crossings that the locked corners do not contain
+CROSSINGS = {
+    "slow_hot": dict(process="ss", vdd=1.08, temp=85, res="wcs", cap="wcs", hbt="wcs"),
+    "fast_hot_low": dict(process="ff", vdd=1.08, temp=85, res="bcs", cap="bcs", hbt="bcs"),
+    "fast_cold": dict(process="ff", vdd=1.32, temp=0, res="bcs", cap="bcs", hbt="bcs"),
+    "slow_cold_passive_fast": dict(process="ss", vdd=1.08, temp=0, res="bcs", cap="bcs", hbt="bcs"),
+    "fast_hot_passive_slow": dict(process="ff", vdd=1.32, temp=85, res="wcs", cap="wcs", hbt="wcs"),
+    "slow_cold_cap_bcs_res_wcs": dict(process="ss", vdd=1.08, temp=0, res="wcs", cap="bcs", hbt="bcs"),
+    "slow_cold_cap_bcs_res_bcs": dict(process="ss", vdd=1.08, temp=0, res="bcs", cap="bcs", hbt="bcs"),
+}
+MOS_CROSSINGS = ["slow_hot", "fast_hot_low", "fast_cold"]
+PASSIVE_CROSSINGS = ["slow_cold_passive_fast", "fast_hot_passive_slow"]
+BAND_CROSSINGS = ["slow_cold_cap_bcs_res_wcs", "slow_cold_cap_bcs_res_bcs"]
+
+# Bench, corners, and the figures that go into the table
+PLAN = [
+    ("tuning", MOS_CROSSINGS,
+     ["band_low_mhz", "band_high_mhz", "overlap_min_mhz", "kvco_min_mhz_v", "kvco_max_mhz_v",
+      "pushing_mhz_ma"]),
+    ("wakeup", MOS_CROSSINGS, ["settle_us"]),
+    ("startup", MOS_CROSSINGS + PASSIVE_CROSSINGS, ["settle_us", "por_misses"]),
+    ("comparator", MOS_CROSSINGS + PASSIVE_CROSSINGS,
+     ["trip_h_mv", "trip_l_mv", "hyst_mv", "delay_ps", "vh_ratio", "vl_ratio"]),
+    ("iq", MOS_CROSSINGS + PASSIVE_CROSSINGS, ["error_deg"]),
+    ("phase_noise", BAND_CROSSINGS, ["pn_160k_dbc", "worst_carrier_mhz", "code_402"]),
+]
+
+OFFSET_ROWS = """
+[[spec]]
+name = "offset_above"
+figure = "offset.trip_h_mv"
+max = 100
+unit = "mV"
+samples = 20
+stretch = true
+corners = ["tt", "slow_cold"]
+reason = "recorded for the datasheet, untrimmed"
+about = "trip of strongarm_n against VH"
+
+[[spec]]
+name = "offset_below"
+figure = "offset.trip_l_mv"
+max = 100
+unit = "mV"
+samples = 20
+stretch = true
+corners = ["tt", "slow_cold"]
+reason = "recorded for the datasheet, untrimmed"
+about = "trip of strongarm_p against VL"
+"""
+
+
+def write_scratch(extra):
+    SCRATCH.write_text("# Written by tools/sweeps.py for one sweep; not committed\n"
+                       'include = "signoff/fariq.toml"\n' + extra)
+
+
+def crossing_corners():
+    text = ""
+    for name, corner in CROSSINGS.items():
+        text += f'\n[[corner]]\nname = "{name}"\n'
+        for key, value in corner.items():
+            text += f'{key} = "{value}"\n' if isinstance(value, str) else f"{key} = {value}\n"
+    return text
+
+
+def run(bench, corners, cores, extra=()):
+    """signoff sim of one bench at the given corners, into its own folder."""
+    out = OUT / bench
+    command = ["signoff", "sim", str(SCRATCH.relative_to(ROOT)), bench, "--corner", ",".join(corners),
+               "-j", str(cores), "--out", str(out.relative_to(ROOT)), *extra]
+    print("sweeps: " + " ".join(command), flush=True)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (OUT / f"{bench}.log").write_text(result.stdout + result.stderr)
+    print(result.stdout.strip().splitlines()[-1] if result.stdout.strip() else "sweeps: no output",
+          flush=True)
+    return out, command
+
+
+def figures_of(folder):
+    """Every 'name = value' printed by a run's deck and post script."""
+    values = {}
+    for log in ("run.log", "post.log"):
+        path = folder / log
+        if path.is_file():
+            try:
+                values.update(dict(measure.read_printed(path)))
+            except measure.MeasureError:
+                pass
+    return values
+
+
+def run_folders(out, bench, corner):
+    base = out / "spec" / bench
+    return sorted(p for p in base.glob(f"{corner}*") if p.is_dir()) if base.is_dir() else []
+
+
+def crossings(cores):
+    write_scratch(crossing_corners())
+    OUT.mkdir(parents=True, exist_ok=True)
+    lines = []
+    commands = []
+    for bench, corners, names in PLAN:
+        out, command = run(bench, corners, cores)
+        commands.append(" ".join(command))
+        for corner in corners:
+            folders = run_folders(out, bench, corner)
+            if not folders:
+                lines.append((bench, corner, "", "no run", "failed"))
+                continue
+            for folder in folders:
+                values = figures_of(folder)
+                where = folder.name
+                shown = [f"{name} {values[name]:.4g}" for name in names if name in values]
+                missing = [name for name in names if name not in values]
+                status = "ran" if not missing else "missing " + ", ".join(missing)
+                lines.append((bench, corner, where, ", ".join(shown), status))
+    SCRATCH.unlink()
+    return lines, commands
+
+
+def offsets(cores):
+    write_scratch(OFFSET_ROWS)
+    OUT.mkdir(parents=True, exist_ok=True)
+    out, command = run("offset", ["tt", "slow_cold"], cores, ["--samples", "20"])
+    SCRATCH.unlink()
+    table = out / "spec" / "values.csv"
+    if not table.is_file():
+        raise SystemExit(f"sweeps: {table} missing")
+    return offset_samples(table.read_text()), " ".join(command)
+
+
+def offset_samples(text):
+    """Offset samples by (row, corner) from a values.csv of the offset rows."""
+    lines = text.splitlines()
+    if not lines or not lines[0].startswith("row,where,value"):
+        raise ValueError("values.csv: no header")
+    samples = {}
+    for line in lines[1:]:
+        fields = line.split(",")
+        if len(fields) < 3:
+            raise ValueError(f"values.csv: short line '{line}'")
+        row, where, value = fields[:3]
+        if row in ("offset_above", "offset_below") and " sample " in where:
+            corner = where.split(" sample ")[0]
+            samples.setdefault((row, corner), []).append(float(value))
+    if not samples:
+        raise ValueError("values.csv: no offset samples")
+    return samples
+
+
+def offset_table(samples):
+    """Mean, sigma, 3 sigma and range of each row and corner, in mV."""
+    rows = []
+    for (row, corner), values in sorted(samples.items()):
+        if len(values) < 2:
+            raise ValueError(f"{row} at {corner}: {len(values)} samples")
+        mean = statistics.mean(values)
+        sigma = statistics.stdev(values)
+        rows.append((row, corner, len(values), mean, sigma, 3 * sigma, min(values), max(values)))
+    return rows
+
+
+def rst_table(header, rows):
+    widths = [max(len(str(x)) for x in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * w for w in widths)
+    out = [rule, "  ".join(str(h).ljust(w) for h, w in zip(header, widths)), rule]
+    out += ["  ".join(str(c).ljust(w) for c, w in zip(row, widths)) for row in rows]
+    out.append(rule)
+    return "\n".join(out)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("sweep", choices=["crossings", "offsets"])
+    parser.add_argument("-j", type=int, default=6)
+    args = parser.parse_args(argv)
+    today = datetime.date.today().isoformat()
+    if args.sweep == "crossings":
+        lines, commands = crossings(args.j)
+        corners = [[name] + [str(v) for v in c.values()] for name, c in CROSSINGS.items()]
+        text = ["Corner crossings", "================", "",
+                f"Written by ``make crossings`` (tools/sweeps.py) on {today}, from the schematic",
+                "netlists of build/ unless a configuration's layout says otherwise. The runs were:", ""]
+        text += [f"    {c}" for c in commands]
+        text += ["", rst_table(["Crossing", "MOS", "VDD", "Temp", "rppd", "cap_cmim", "HBT"], corners), "",
+                 rst_table(["Bench", "Corner", "Run", "Figures", "Status"],
+                           [(b, c, w or "-", f or "-", s) for b, c, w, f, s in lines]), ""]
+        (ROOT / "doc" / "crossings.rst").write_text("\n".join(text))
+        print("sweeps: wrote doc/crossings.rst")
+        return 0 if all(line[4] == "ran" for line in lines) else 1
+    samples, command = offsets(args.j)
+    rows = offset_table(samples)
+    text = ["Comparator offsets", "==================", "",
+            f"Written by ``make offsets`` (tools/sweeps.py) on {today}, from the schematic. The run was:", "",
+            f"    {command}", "",
+            rst_table(["Row", "Corner", "Samples", "Mean (mV)", "Sigma (mV)", "3 sigma (mV)", "Least",
+                       "Greatest"],
+                      [(r, c, n, f"{m:.2f}", f"{s:.2f}", f"{t:.2f}", f"{a:.2f}", f"{b:.2f}")
+                       for r, c, n, m, s, t, a, b in rows]), ""]
+    (ROOT / "doc" / "comparator_offsets.rst").write_text("\n".join(text))
+    print("sweeps: wrote doc/comparator_offsets.rst")
+    return 0 if len(rows) == 4 and all(r[2] == 20 for r in rows) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
