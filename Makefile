@@ -10,13 +10,14 @@ LEAVES := vco_core bias ppf window_ref strongarm_n strongarm_p por
 SCHEMATICS := $(LEAVES:%=cells/%.sch)
 NETLISTS := $(LEAVES:%=build/%.spice)
 
-.PHONY: all netlists schematics test sim-top signoff clean
+.PHONY: all netlists schematics test sim-top signoff clean crossings offsets
 .PRECIOUS: cells/%.sch cells/%.sym
 
-all: netlists rtl logic
+all: netlists rtl logic layout extracted
 
 include mk/logic.mk
 include mk/layout.mk
+include mk/kit_rules.mk
 
 # Write schematics from device tables
 schematics: $(SCHEMATICS)
@@ -47,15 +48,34 @@ build/fariq_mapped.spice: netlist/fariq.spice
 sim-top: all
 	signoff sim signoff/fariq.toml top --corner tt
 
-# Sign off every configuration, then the project's own tests
-signoff: all
-	signoff run signoff/fariq.toml
+# Sign off every configuration side by side, then the project's own tests
+# The whole-macro configuration takes most of the cores, because its
+# whole-circuit bench is the longest run.
+CORES_fariq := 5
+CORES_vco_core := 2
+CORES_ppf := 1
 
-test: all
-	signoff run signoff/fariq.toml
+signoff: all
+	@mkdir -p build/logs
+	@pids=""; for config in fariq vco_core ppf; do \
+	  case $$config in fariq) cores=$(CORES_fariq);; vco_core) cores=$(CORES_vco_core);; *) cores=$(CORES_ppf);; esac; \
+	  echo "signoff run -j $$cores signoff/$$config.toml > build/logs/$$config.log"; \
+	  signoff run -j $$cores signoff/$$config.toml > build/logs/$$config.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in ppf vco_core fariq; do echo "==== signoff/$$config.toml"; cat build/logs/$$config.log; done; \
+	exit $$status
+
+test: signoff kit-rules
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	$(PYTHON) tests/run_tests.py
+
+# Sweeps outside CI, each writing its table in doc/
+crossings: all
+	$(PYTHON) tools/sweeps.py crossings -j 6
+
+offsets: all
+	$(PYTHON) tools/sweeps.py offsets -j 6
 
 clean:
 	rm -rf build

@@ -55,11 +55,11 @@ C {lab_pin.sym} 1280 0 0 1 {name=l20 lab=TP}
 C {lab_pin.sym} 1320 30 0 0 {name=l21 lab=VSS}
 C {lab_pin.sym} 1320 0 0 0 {name=l22 lab=VSS}
 T {NMOS pair, second side} 1280 45 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 0 180 0 0 {name=CF1 w=27.2u l=27.2u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 180 0 0 {name=CF1 w=27.3u l=27.3u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 0 150 0 0 {name=l23 lab=TP}
 C {lab_pin.sym} 0 210 0 0 {name=l24 lab=TN}
-T {fixed tank capacitance, trimmed to centre the band} -20 225 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 260 180 0 0 {name=CF2 w=27.2u l=27.2u m=1 model=cap_cmim spiceprefix=X}
+T {fixed tank capacitance, trimmed on the extracted band to hold the crossings margins} -20 225 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 260 180 0 0 {name=CF2 w=27.3u l=27.3u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 260 150 0 0 {name=l25 lab=TN}
 C {lab_pin.sym} 260 210 0 0 {name=l26 lab=TP}
 T {fixed tank capacitance, mirrored plates} 240 225 0 0 0.16 0.16 {layer=8}
@@ -492,7 +492,7 @@ T {1 Mohm, with CBF an 8 kHz low-pass that keeps the bias noise off 160 kHz} 128
 C {sg13g2_pr/cap_cmim.sym} 0 2700 0 0 {name=CBF w=116u l=116u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 0 2670 0 0 {name=l289 lab=VB}
 C {lab_pin.sym} 0 2730 0 0 {name=l290 lab=VSS}
-T {20 pF filter capacitor} -20 2745 0 0 0.16 0.16 {layer=8}
+T {20 pF filter capacitor, drawn as four 58 um squares for MIM.g} -20 2745 0 0 0.16 0.16 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 2700 0 0 {name=MFN w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 2670 0 0 {name=l291 lab=VARP}
 C {lab_pin.sym} 240 2700 0 1 {name=l292 lab=BYP}

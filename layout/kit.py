@@ -193,7 +193,8 @@ def via_stack(layout, cell, bottom, top, x1, y1, x2, y2):
 
 def label(layout, cell, metal, text, x, y, pin_box=None):
     """A port's text on a metal's text layer at (x, y) um, and its pin shape if a box is given."""
-    cell.shapes(layer(layout, metal, "text")).insert(db.DText(text, db.DTrans(x, y)))
+    # floats, because DTrans(int, int) reads as a rotation code and a mirror flag
+    cell.shapes(layer(layout, metal, "text")).insert(db.DText(text, db.DTrans(float(x), float(y))))
     if pin_box is not None:
         rect(layout, cell, metal, *pin_box, purpose="pin")
 

@@ -7,7 +7,7 @@ export KLAYOUT_PATH
 DRAWN := vco_core ppf
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: layout
+.PHONY: layout extracted
 
 layout: $(LAYOUTS)
 
@@ -15,3 +15,18 @@ layout: $(LAYOUTS)
 build/gds/%.gds: layout/%.py layout/kit.py cells/%.devices
 	@mkdir -p build/gds
 	$(PYTHON_EXE) layout/$*.py cells/$*.devices $@
+
+# Extract the core and merge its fingers
+# Magic writes every finger as a device of its own, and the kit's MOS model
+# then counts each finger's edge capacitance apart, about 5% more gate
+# capacitance than the same device with ng. The merged netlist is what the
+# configurations simulate.
+extracted: build/extracted/vco_core_merged.spice
+
+build/extracted/vco_core_merged.spice: build/gds/vco_core.gds build/vco_core.spice tools/merge_fingers.py
+	@mkdir -p build/extracted
+	@printf '%s\n' '# Written by make: vco_core without its extracted key, for Magic'"'"'s own netlist' \
+	  'include = "signoff/vco_core.limits.toml"' '[library]' 'cells = ["vco_core"]' \
+	  'layout = "build/gds/{cell}.gds"' 'schematic = "build/{cell}.spice"' > build/extract_vco_core.toml
+	signoff extract build/extract_vco_core.toml vco_core
+	$(PYTHON) tools/merge_fingers.py build/extracted/vco_core.spice $@

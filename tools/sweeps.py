@@ -111,6 +111,26 @@ def run_folders(out, bench, corner):
     return sorted(p for p in base.glob(f"{corner}*") if p.is_dir()) if base.is_dir() else []
 
 
+def summarise(bench, corner, folders, names):
+    """Table lines of one bench at one corner; mismatch samples give their worst."""
+    samples = [folder for folder in folders if "_sample_" in folder.name]
+    single = [folder for folder in folders if folder not in samples]
+    lines = []
+    for folder in single:
+        values = figures_of(folder)
+        shown = [f"{name} {values[name]:.4g}" for name in names if name in values]
+        missing = [name for name in names if name not in values]
+        lines.append((bench, corner, folder.name, ", ".join(shown),
+                      "ran" if not missing else "missing " + ", ".join(missing)))
+    if samples:
+        values = [figures_of(folder) for folder in samples]
+        complete = [v for v in values if all(name in v for name in names)]
+        shown = [f"{name} {max(v[name] for v in complete):.4g} worst" for name in names] if complete else []
+        status = "ran" if len(complete) == len(samples) else f"missing in {len(samples) - len(complete)} samples"
+        lines.append((bench, corner, f"{len(samples)} samples", ", ".join(shown), status))
+    return lines
+
+
 def crossings(cores):
     write_scratch(crossing_corners())
     OUT.mkdir(parents=True, exist_ok=True)
@@ -124,13 +144,7 @@ def crossings(cores):
             if not folders:
                 lines.append((bench, corner, "", "no run", "failed"))
                 continue
-            for folder in folders:
-                values = figures_of(folder)
-                where = folder.name
-                shown = [f"{name} {values[name]:.4g}" for name in names if name in values]
-                missing = [name for name in names if name not in values]
-                status = "ran" if not missing else "missing " + ", ".join(missing)
-                lines.append((bench, corner, where, ", ".join(shown), status))
+            lines += summarise(bench, corner, folders, names)
     SCRATCH.unlink()
     return lines, commands
 
