@@ -72,7 +72,7 @@ test: signoff kit-rules
 
 # Sweeps outside CI, each writing its table in doc/
 crossings: all
-	$(PYTHON) tools/sweeps.py crossings -j 6
+	$(PYTHON) tools/sweeps.py crossings
 
 offsets: all
 	$(PYTHON) tools/sweeps.py offsets -j 6

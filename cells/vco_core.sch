@@ -177,11 +177,11 @@ C {lab_pin.sym} 1020 720 0 1 {name=l96 lab=BANK2}
 C {lab_pin.sym} 1060 690 0 0 {name=l97 lab=VDD}
 C {lab_pin.sym} 1060 720 0 0 {name=l98 lab=VDD}
 T {pull-up when off} 1020 765 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 1300 720 0 0 {name=CK0P w=2.3u l=2.3u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 720 0 0 {name=CK0P w=2.7u l=2.7u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1300 690 0 0 {name=l99 lab=TP}
 C {lab_pin.sym} 1300 750 0 0 {name=l100 lab=K0P}
-T {FSK bit 0, 7.9 fF a side, enlarged for the switch's off capacitance} 1280 765 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=CK0N w=2.3u l=2.3u m=1 model=cap_cmim spiceprefix=X}
+T {FSK bit 0, 11 fF a side, enlarged for the switch node's off capacitance and wiring} 1280 765 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=CK0N w=2.7u l=2.7u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 0 870 0 0 {name=l101 lab=TN}
 C {lab_pin.sym} 0 930 0 0 {name=l102 lab=K0N}
 T {FSK bit 0, second side} -20 945 0 0 0.16 0.16 {layer=8}
@@ -215,11 +215,11 @@ C {lab_pin.sym} 1280 900 0 1 {name=l120 lab=FSK0}
 C {lab_pin.sym} 1320 870 0 0 {name=l121 lab=VDD}
 C {lab_pin.sym} 1320 900 0 0 {name=l122 lab=VDD}
 T {pull-up when off} 1280 945 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 0 1080 0 0 {name=CK1P w=2.3u l=2.3u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1080 0 0 {name=CK1P w=2.7u l=2.7u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 0 1050 0 0 {name=l123 lab=TP}
 C {lab_pin.sym} 0 1110 0 0 {name=l124 lab=K1P}
-T {FSK bit 1, 7.9 fF a side} -20 1125 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 260 1080 0 0 {name=CK1N w=2.3u l=2.3u m=1 model=cap_cmim spiceprefix=X}
+T {FSK bit 1, 11 fF a side} -20 1125 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 260 1080 0 0 {name=CK1N w=2.7u l=2.7u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 260 1050 0 0 {name=l125 lab=TN}
 C {lab_pin.sym} 260 1110 0 0 {name=l126 lab=K1N}
 T {FSK bit 1, second side} 240 1125 0 0 0.16 0.16 {layer=8}

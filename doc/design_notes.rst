@@ -145,6 +145,42 @@ Smaller bank steps (attempt 8, met)
    crossings) stay below the 2 MHz that the budget aims at, because a
    wider cluster would lift Kvco at code 7 at slow_cold above 40 MHz/V.
 
+Kvco after the bias filter (attempt 9, met)
+   Once the gate bias was filtered (see the varactor bias noise below), Kvco
+   at code 7 at slow_cold rose from 37.1 to 39.7 MHz/V, because the gates no
+   longer sat on the replica node, which the carrier's rectified swing had
+   pulled. The always-active varactor halves went from 150 to 144 um, which
+   gives 38.0 MHz/V there, 22.4 MHz/V at code 0 at fast_hot, and overlaps
+   between codes 6 and 7 of 2.3, 1.5 and 2.3 MHz at tt, slow_cold and
+   fast_hot and 0.85 MHz at the fast crossing with cap_cmim wcs and rppd bcs.
+
+Varactor bias noise (phase_noise)
+   With the new bias the phase-noise bench
+   (``signoff sim signoff/fariq.toml phase_noise --corner tt``) read
+   -99.3 dBc/Hz at 0 C, above the -100 dBc/Hz limit. The varactor-bias term
+   was -101.8 dBc/Hz, because the gate bias carried 47 nV/sqrt(Hz) at
+   160 kHz, mostly the flicker noise of the bias cell's PMOS copy that feeds
+   the replica and of the NMOS sink. The gate bias now passes a 1 Mohm rhigh
+   and a 20 pF capacitor (8 kHz), which a transmission gate shorts while the
+   bias cell's start-up bypass runs, so the wake-up is not slowed. The noise
+   fell to 6.9 nV/sqrt(Hz) and the term to -119 dBc/Hz, and the same run read
+   -102.7 dBc/Hz.
+
+Tail flicker at fast_hot (phase_noise)
+   At fast_hot and 0 C the estimate was -100.6 dBc/Hz, with the tail's
+   flicker noise through the pushing at -103.7 dBc/Hz. The wider tail kept
+   its current noise, which for a fixed current and overdrive only falls with
+   gate length. The tail is now 855/1.5 um at the same W/L, the bias diode and
+   boost follow it, and the term fell to -107.7 dBc/Hz, for -101.9 dBc/Hz at
+   fast_hot and 0 C.
+
+Carrier out of reach of the first code (phase_noise)
+   At slow_cold and 85 C, 405 MHz lay 0.7 MHz above the top of code 3, whose
+   centre was within 4 MHz of it, so the secant search stopped on the window
+   edge and then divided by zero. The search now stops when the control
+   voltage stays on an edge and moves to the next code towards the carrier,
+   up to twice.
+
 Bias and power-on reset
 -----------------------
 
@@ -209,6 +245,79 @@ Gate leakage
    Thin-oxide gate leakage is about 4 to 8 nA/um^2 at 1.32 V and fast_hot.
    A 0.15/20 um pull-down alone drew 24 nA and is now 2 um long, and long
    devices must sit at a reduced gate voltage.
+
+Layout and extraction
+---------------------
+
+The layouts are drawn by ``layout/vco_core.py`` and ``layout/ppf.py``. The
+figures here come from the extracted netlists.
+
+Filter resistors' middle nodes loaded (iq_phase, ppf)
+   The first drawn filter read 2.95 degrees against 0.31 degrees on the
+   schematic. Nested Metal1 links 0.3 um apart put up to 4.6 fF on the
+   middle nodes of the split resistors and coupled the TP-to-IP and
+   TN-to-IN middle nodes by 3.6 fF, and the input buses coupled the common
+   mode more to TN than to TP. The links are now thin and 2 um apart on
+   Metal4 and Metal2, the right half repeats the left half four places on,
+   and ``signoff run signoff/ppf.toml`` reads 1.07 to 1.67 degrees over the
+   20 samples. About 0.4 degrees of that is the rppd model itself, which puts
+   half of each segment's body capacitance on its ends.
+
+Ideal wire loads refused by LVS
+   The estimated wire loads of the drawn cells are ideal capacitors, which
+   LVS cannot find in a layout, so both cells lost them once drawn.
+
+Tank nodes shorted to VSS (vco_core)
+   At the first extraction TP, TN and VSS were one net, because both pair
+   rows reached the shared buses on Metal2 and their plates overlapped. While
+   the short stood, Magic's netlist writer ran for over 25 minutes, so a hung
+   extraction here points to a short. The PMOS row now reaches the buses on
+   Metal4. A TopMetal1 riser under the TP trunk shorted the varactor bias to
+   TP in the same way, and the trunks now stop at the lowest bank capacitor.
+
+Tail too far from a tie (LU.a)
+   With 22.5 um fingers the tail's far side lay beyond the n-well tie
+   distance. It is now ringed by n-well ties.
+
+FSK plate under the trunk
+   The FSK bit 1 bottom plate ran under the TP trunk and took 10 fF from TP,
+   more than its own 7.9 fF capacitor. The bottom-plate wires now stay out
+   from under the trunks, which left 1.3 fF, and the bank nodes 4 to 8.5 fF.
+
+Filter capacitor over the MIM area limit (MIM.g)
+   CBF of 116 um a side exceeds the 5625 um2 that one MIM may have. It is
+   drawn as four 58 um squares in parallel, which LVS merges.
+
+Extracted fingers counted one by one
+   Magic writes every finger as a device of its own, and the kit's MOS
+   subcircuit then gives each finger its own edge capacitance: one NMOS of
+   20 fingers of 10/1 um had 1.635 pF of gate capacitance as 20 devices and
+   1.559 pF as one device with ng = 20. The core at tt read 398.10 MHz as
+   extracted and 404.62 MHz with its fingers merged, against 404.68 MHz on
+   the schematic, and the 451 separate fingers made the tuning bench take
+   about 75 minutes a corner, beyond the 30-minute time-out. The kit's model
+   expects the extractor to merge fingers, so ``make extracted`` merges
+   parallel fingers into ng devices with their total junction areas
+   (``tools/merge_fingers.py``), and both configurations simulate that
+   netlist. Magic puts the whole junction area of the VCTRL net on one
+   varactor finger and none on the others, and the kit's subcircuit then
+   supplies default areas for those, which the merge avoids as well.
+
+Fixed capacitor trim
+   On the extracted core (``signoff run signoff/vco_core.toml``) the band
+   was 372.9 to 448.9 MHz at tt, 399.1 MHz at the bottom of the slow
+   crossing with cap_cmim bcs and rppd wcs and 413.2 MHz at the top of the
+   fast crossing with cap_cmim wcs and rppd bcs. The wiring added about
+   330 fF to each tank node and narrowed the band more than it lowered it,
+   so the bottom margin fell 0.4 MHz below the schematic's. CF1 and CF2
+   went from 27.2 to 27.3 um a side to restore it.
+
+Wake-up step at the slow hot crossing
+   The wakeup bench stopped with "timestep too small" where PD falls at ss,
+   1.08 V and 85 C (``make crossings``), with trapezoidal or Gear
+   integration, a tighter reltol or a slower PD edge. A maximum step of
+   40 ps instead of 80 ps runs through, so the bench uses it at every
+   corner.
 
 Logic and benches
 -----------------

@@ -28,17 +28,17 @@ MOS_CROSSINGS = ["slow_hot", "fast_hot_low", "fast_cold"]
 PASSIVE_CROSSINGS = ["slow_cold_passive_fast", "fast_hot_passive_slow"]
 BAND_CROSSINGS = ["slow_cold_cap_bcs_res_wcs", "slow_cold_cap_bcs_res_bcs"]
 
-# Bench, corners, and the figures that go into the table
+# Bench, corners, its share of the cores and the figures that go into the table
 PLAN = [
-    ("tuning", MOS_CROSSINGS,
+    ("tuning", MOS_CROSSINGS, 3,
      ["band_low_mhz", "band_high_mhz", "overlap_min_mhz", "kvco_min_mhz_v", "kvco_max_mhz_v",
       "pushing_mhz_ma"]),
-    ("wakeup", MOS_CROSSINGS, ["settle_us"]),
-    ("startup", MOS_CROSSINGS + PASSIVE_CROSSINGS, ["settle_us", "por_misses"]),
-    ("comparator", MOS_CROSSINGS + PASSIVE_CROSSINGS,
+    ("wakeup", MOS_CROSSINGS, 2, ["settle_us"]),
+    ("startup", MOS_CROSSINGS + PASSIVE_CROSSINGS, 1, ["settle_us", "por_misses"]),
+    ("comparator", MOS_CROSSINGS + PASSIVE_CROSSINGS, 3,
      ["trip_h_mv", "trip_l_mv", "hyst_mv", "delay_ps", "vh_ratio", "vl_ratio"]),
-    ("iq", MOS_CROSSINGS + PASSIVE_CROSSINGS, ["error_deg"]),
-    ("phase_noise", BAND_CROSSINGS, ["pn_160k_dbc", "worst_carrier_mhz", "code_402"]),
+    ("iq", MOS_CROSSINGS + PASSIVE_CROSSINGS, 1, ["error_deg"]),
+    ("phase_noise", BAND_CROSSINGS, 2, ["pn_160k_dbc", "worst_carrier_mhz", "code_402", "code_405"]),
 ]
 
 OFFSET_ROWS = """
@@ -80,17 +80,29 @@ def crossing_corners():
     return text
 
 
-def run(bench, corners, cores, extra=()):
-    """signoff sim of one bench at the given corners, into its own folder."""
+def command_of(bench, corners, cores, extra=()):
     out = OUT / bench
-    command = ["signoff", "sim", str(SCRATCH.relative_to(ROOT)), bench, "--corner", ",".join(corners),
-               "-j", str(cores), "--out", str(out.relative_to(ROOT)), *extra]
-    print("sweeps: " + " ".join(command), flush=True)
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (OUT / f"{bench}.log").write_text(result.stdout + result.stderr)
-    print(result.stdout.strip().splitlines()[-1] if result.stdout.strip() else "sweeps: no output",
-          flush=True)
-    return out, command
+    return out, ["signoff", "sim", str(SCRATCH.relative_to(ROOT)), bench, "--corner", ",".join(corners),
+                 "-j", str(cores), "--out", str(out.relative_to(ROOT)), *extra]
+
+
+def run_all(jobs):
+    """Run signoff sim for every (bench, corners, cores, extra) at once; their folders and commands."""
+    started = []
+    for bench, corners, cores, extra in jobs:
+        out, command = command_of(bench, corners, cores, extra)
+        print("sweeps: " + " ".join(command), flush=True)
+        log = open(OUT / f"{bench}.log", "w")
+        started.append((bench, out, command, subprocess.Popen(command, cwd=ROOT, stdout=log,
+                                                                stderr=subprocess.STDOUT), log))
+    results = {}
+    for bench, out, command, process, log in started:
+        process.wait()
+        log.close()
+        lines = (OUT / f"{bench}.log").read_text().strip().splitlines()
+        print(f"sweeps: {bench}: " + (lines[-1] if lines else "no output"), flush=True)
+        results[bench] = (out, command)
+    return results
 
 
 def figures_of(folder):
@@ -131,14 +143,13 @@ def summarise(bench, corner, folders, names):
     return lines
 
 
-def crossings(cores):
+def crossings():
     write_scratch(crossing_corners())
     OUT.mkdir(parents=True, exist_ok=True)
+    results = run_all([(bench, corners, share, ()) for bench, corners, share, _ in PLAN])
     lines = []
-    commands = []
-    for bench, corners, names in PLAN:
-        out, command = run(bench, corners, cores)
-        commands.append(" ".join(command))
+    for bench, corners, _, names in PLAN:
+        out, _ = results[bench]
         for corner in corners:
             folders = run_folders(out, bench, corner)
             if not folders:
@@ -146,13 +157,14 @@ def crossings(cores):
                 continue
             lines += summarise(bench, corner, folders, names)
     SCRATCH.unlink()
-    return lines, commands
+    return lines, [" ".join(results[bench][1]) for bench, _, _, _ in PLAN]
 
 
 def offsets(cores):
     write_scratch(OFFSET_ROWS)
     OUT.mkdir(parents=True, exist_ok=True)
-    out, command = run("offset", ["tt", "slow_cold"], cores, ["--samples", "20"])
+    results = run_all([("offset", ["tt", "slow_cold"], cores, ("--samples", "20"))])
+    out, command = results["offset"]
     SCRATCH.unlink()
     table = out / "spec" / "values.csv"
     if not table.is_file():
@@ -203,15 +215,17 @@ def rst_table(header, rows):
 def main(argv):
     parser = argparse.ArgumentParser()
     parser.add_argument("sweep", choices=["crossings", "offsets"])
-    parser.add_argument("-j", type=int, default=6)
+    parser.add_argument("-j", type=int, default=6, help="cores of the offset run")
     args = parser.parse_args(argv)
     today = datetime.date.today().isoformat()
     if args.sweep == "crossings":
-        lines, commands = crossings(args.j)
+        lines, commands = crossings()
         corners = [[name] + [str(v) for v in c.values()] for name, c in CROSSINGS.items()]
         text = ["Corner crossings", "================", "",
-                f"Written by ``make crossings`` (tools/sweeps.py) on {today}, from the schematic",
-                "netlists of build/ unless a configuration's layout says otherwise. The runs were:", ""]
+                f"Written by ``make crossings`` (tools/sweeps.py) on {today}. The runs use the",
+                "configuration signoff/fariq.toml with the crossings added as corners, so vco_core and",
+                "ppf are their extracted layouts and the other blocks their schematics. A bench with",
+                "mismatch samples gives the worst of its samples. The runs were:", ""]
         text += [f"    {c}" for c in commands]
         text += ["", rst_table(["Crossing", "MOS", "VDD", "Temp", "rppd", "cap_cmim", "HBT"], corners), "",
                  rst_table(["Bench", "Corner", "Run", "Figures", "Status"],
