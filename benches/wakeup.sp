@@ -28,9 +28,9 @@ rk1 k k1 1k
 vnoise nz 0 dc 0 trrandom(2 80p 0 0.58)
 rnoise nz tp 1meg
 
-* The step is held to 40 ps, because at ss, 1.08 V and 85 C an 80 ps step
-* stops with 'timestep too small' where PD falls.
-.option method=trap
+* A 1 Tohm shunt on every node lets the step pass where PD falls at ss,
+* 1.08 V and 85 C, which otherwise stops with 'timestep too small'.
+.option method=trap rshunt=1e12
 .control
 save v(tp) v(tn)
 let low_threshold = 0.25*supply
@@ -40,7 +40,7 @@ let high_threshold = 0.75*supply
 alterparam cv = 0
 alterparam vctrl = $&low_threshold
 reset
-tran 80p 1.8u 0 40p
+tran 80p 2.6u 0 80p
 let vd = v(tp) - v(tn)
 linearize vd
 wrdata wake_c0.dat vd
@@ -49,7 +49,7 @@ wrdata wake_c0.dat vd
 alterparam cv = 1
 alterparam vctrl = $&high_threshold
 reset
-tran 80p 1.8u 0 40p
+tran 80p 2.6u 0 80p
 let vd = v(tp) - v(tn)
 linearize vd
 wrdata wake_c7.dat vd

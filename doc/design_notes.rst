@@ -316,8 +316,9 @@ Wake-up step at the slow hot crossing
    The wakeup bench stopped with "timestep too small" where PD falls at ss,
    1.08 V and 85 C (``make crossings``), with trapezoidal or Gear
    integration, a tighter reltol or a slower PD edge. A maximum step of
-   40 ps instead of 80 ps runs through, so the bench uses it at every
-   corner.
+   40 ps, a gmin of 1e-10 or a 1 Tohm shunt on every node each ran through
+   with the same settling (0.339 us from code 0 at VL). The bench keeps its
+   80 ps step and uses the shunt at every corner, which costs the least.
 
 Logic and benches
 -----------------

@@ -63,9 +63,9 @@ First review
      - medium
      - Ladder of 14 + 28 + 14 units, one reversal then stop, designed
        overlap.
-     - ``tuning`` bench (cluster_overlap). *To come*: the 20-sample
-       comparator offset run at slow_cold for the datasheet and the logic
-       bench case of a gap.
+     - ``tuning`` bench (cluster_overlap) and ``make offsets``
+       (doc/comparator_offsets.rst, below). *To come*: the logic bench case
+       of a gap.
    * - 7
      - At 30 points a cycle trapezoidal integration reads 0.37% slow and
        Gear-2 reads 5.6 MHz slow.
@@ -228,3 +228,20 @@ more for faults in the budgets and in the corner coverage.
      - ``make test`` runs the three configurations side by side on the
        8 cores.
      - The clean-clone CI run and its recorded time.
+
+Comparator offset against the cluster overlap
+---------------------------------------------
+
+``make offsets`` gives untrimmed offsets with a sigma of 9.9 mV (VH) and
+7.5 mV (VL) at tt and 8.2 mV and 6.1 mV at slow_cold, so 3 sigma is at most
+29.6 mV. Times the largest Kvco of the corner runs (38 MHz/V, code 7 at
+slow_cold) that is 1.1 MHz, more than the smallest overlap on the extracted
+core in CI (0.77 MHz at ff, 1.32 V, 85 C with cap_cmim wcs and rppd bcs) and
+far more than the 0.07 MHz of the slow hot crossing in doc/crossings.rst.
+The cluster window lies 20 mV inside the comparator window at every supply,
+however, so only the 9.6 mV beyond that margin narrows a cluster, which at
+38 MHz/V is 0.37 MHz. That fits inside every overlap of the CI corners and
+crossings but not the slow hot crossing's, where a 3 sigma comparator can
+open a gap of up to 0.3 MHz that the one-reversal rule of cal_fsm then has
+to end.
+

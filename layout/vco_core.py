@@ -490,6 +490,10 @@ class FloorPlan:
             self.stack("Metal1", "Metal5", x1, gate.bottom - 0.3, x2, gate.top + 0.3)
             self.span(sign, self.outer - 1.0, pad[0], gate.bottom - 0.3, gate.top + 0.3, "Metal5")
 
+            # Name the gate net, which the phase-noise bench probes
+            kit.label(sheet.layout, sheet.top, "Metal1", var[1][1], sign * (pad[0] + pad[1]) / 2,
+                      (gate.bottom + gate.top) / 2)
+
             # Gate resistor above the varactor, in one or two straight segments
             length = size_of(res, "l")
             segments = 1 if length + 1.0 <= lane else 2

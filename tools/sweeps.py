@@ -92,6 +92,7 @@ def run_all(jobs):
     for bench, corners, cores, extra in jobs:
         out, command = command_of(bench, corners, cores, extra)
         print("sweeps: " + " ".join(command), flush=True)
+        (OUT / f"{bench}.command").write_text(" ".join(command) + "\n")
         log = open(OUT / f"{bench}.log", "w")
         started.append((bench, out, command, subprocess.Popen(command, cwd=ROOT, stdout=log,
                                                                 stderr=subprocess.STDOUT), log))
@@ -143,21 +144,28 @@ def summarise(bench, corner, folders, names):
     return lines
 
 
-def crossings():
+def crossings(benches):
+    """Run the chosen benches at their crossings, then tabulate every bench's latest run."""
+    unknown = set(benches) - {bench for bench, _, _, _ in PLAN}
+    if unknown:
+        raise SystemExit(f"sweeps: no crossing bench {', '.join(sorted(unknown))}")
     write_scratch(crossing_corners())
     OUT.mkdir(parents=True, exist_ok=True)
-    results = run_all([(bench, corners, share, ()) for bench, corners, share, _ in PLAN])
+    run_all([(bench, corners, share, ()) for bench, corners, share, _ in PLAN if bench in benches])
     lines = []
+    commands = []
     for bench, corners, _, names in PLAN:
-        out, _ = results[bench]
+        out = OUT / bench
+        command = OUT / f"{bench}.command"
+        commands.append(command.read_text().strip() if command.is_file() else f"{bench}: never run")
         for corner in corners:
             folders = run_folders(out, bench, corner)
             if not folders:
                 lines.append((bench, corner, "", "no run", "failed"))
                 continue
             lines += summarise(bench, corner, folders, names)
-    SCRATCH.unlink()
-    return lines, [" ".join(results[bench][1]) for bench, _, _, _ in PLAN]
+    SCRATCH.unlink(missing_ok=True)
+    return lines, commands
 
 
 def offsets(cores):
@@ -165,7 +173,7 @@ def offsets(cores):
     OUT.mkdir(parents=True, exist_ok=True)
     results = run_all([("offset", ["tt", "slow_cold"], cores, ("--samples", "20"))])
     out, command = results["offset"]
-    SCRATCH.unlink()
+    SCRATCH.unlink(missing_ok=True)
     table = out / "spec" / "values.csv"
     if not table.is_file():
         raise SystemExit(f"sweeps: {table} missing")
@@ -216,16 +224,19 @@ def main(argv):
     parser = argparse.ArgumentParser()
     parser.add_argument("sweep", choices=["crossings", "offsets"])
     parser.add_argument("-j", type=int, default=6, help="cores of the offset run")
+    parser.add_argument("--benches", default=",".join(bench for bench, _, _, _ in PLAN),
+                        help="crossing benches to run again; the others keep their last run")
     args = parser.parse_args(argv)
     today = datetime.date.today().isoformat()
     if args.sweep == "crossings":
-        lines, commands = crossings()
+        lines, commands = crossings(args.benches.split(","))
         corners = [[name] + [str(v) for v in c.values()] for name, c in CROSSINGS.items()]
         text = ["Corner crossings", "================", "",
                 f"Written by ``make crossings`` (tools/sweeps.py) on {today}. The runs use the",
                 "configuration signoff/fariq.toml with the crossings added as corners, so vco_core and",
                 "ppf are their extracted layouts and the other blocks their schematics. A bench with",
-                "mismatch samples gives the worst of its samples. The runs were:", ""]
+                "mismatch samples gives the worst of its samples. Each bench's table lines come from",
+                "the latest of these runs:", ""]
         text += [f"    {c}" for c in commands]
         text += ["", rst_table(["Crossing", "MOS", "VDD", "Temp", "rppd", "cap_cmim", "HBT"], corners), "",
                  rst_table(["Bench", "Corner", "Run", "Figures", "Status"],
