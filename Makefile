@@ -51,7 +51,7 @@ sim-top: all
 # Sign off every configuration side by side, then the project's own tests
 # The whole-macro configuration takes most of the cores, because its
 # whole-circuit bench is the longest run.
-CORES_fariq := 5
+CORES_fariq := 6
 CORES_vco_core := 2
 CORES_ppf := 1
 

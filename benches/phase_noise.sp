@@ -38,8 +38,10 @@ vrd vrd 0 0.35
 xrep rd vrg vrs vrs sg13_lv_pmos w=855u l=1.5u ng=38
 rrep rd vrd 1 noisy=0
 
-* kick into one side of the tank
-ikick tp 0 pwl(0 0 0.1n 1m 0.2n 0)
+* kick across the tank, 3 pC (30 mA for 0.1 ns) into about 6.7 pF or
+* 0.45 V differential, near the final amplitude, so that every corner leaves
+* at least 20 cycles within 1% of its final amplitude in 100 ns
+ikick tn tp pwl(0 0 0.1n 30m 0.2n 0)
 
 .option method=trap
 .control
@@ -73,10 +75,10 @@ foreach target 402e6 405e6
     alterparam c2v = $&bit2
     alterparam vctrl = $half
     reset
-    tran 12p 150n 0 12p
+    tran 12p 100n 0 12p
     let vd = v(tp) - v(tn)
-    meas tran tfirst when vd=0 rise=1 td=100n
-    meas tran tlast when vd=0 rise=13 td=100n
+    meas tran tfirst when vd=0 rise=1 td=60n
+    meas tran tlast when vd=0 rise=13 td=60n
     let here = 12/(tlast - tfirst)
     echo "search: code $code at the centre"
     let step = 0
@@ -137,10 +139,10 @@ foreach target 402e6 405e6
     while $searching gt 0
       alterparam vctrl = $vtwo
       reset
-      tran 12p 150n 0 12p
+      tran 12p 100n 0 12p
       let vd = v(tp) - v(tn)
-      meas tran tfirst when vd=0 rise=1 td=100n
-      meas tran tlast when vd=0 rise=13 td=100n
+      meas tran tfirst when vd=0 rise=1 td=60n
+      meas tran tlast when vd=0 rise=13 td=60n
       let ftwo = 12/(tlast - tfirst)
       echo "search: $target at vctrl $vtwo"
       let slope = (ftwo - $fone)/($vtwo - $vone)
@@ -183,10 +185,10 @@ foreach target 402e6 405e6
       alterparam c2v = $&bit2
       alterparam vctrl = $half
       reset
-      tran 12p 150n 0 12p
+      tran 12p 100n 0 12p
       let vd = v(tp) - v(tn)
-      meas tran tfirst when vd=0 rise=1 td=100n
-      meas tran tlast when vd=0 rise=13 td=100n
+      meas tran tfirst when vd=0 rise=1 td=60n
+      meas tran tlast when vd=0 rise=13 td=60n
       let here = 12/(tlast - tfirst)
       set fcentre = "$&here"
       let count = $moves + 1
@@ -209,13 +211,13 @@ foreach target 402e6 405e6
   alter vrd dc = vtail
 
   * amplitude and frequency at the carrier
-  tran 12p 150n 0 12p
+  tran 12p 100n 0 12p
   let vd = v(tp) - v(tn)
   wrdata pn_{$target}_centre.dat vd
-  meas tran icore avg i(vdd) from=100n to=150n
+  meas tran icore avg i(vdd) from=60n to=100n
   print icore > pn_{$target}_icore_centre.txt
-  meas tran tfirst when vd=0 rise=1 td=100n
-  meas tran tlast when vd=0 rise=13 td=100n
+  meas tran tfirst when vd=0 rise=1 td=60n
+  meas tran tlast when vd=0 rise=13 td=60n
   let fnoise = 12/(tlast - tfirst)
   let fdouble = 2*fnoise
   set fnoise = "$&fnoise"
@@ -225,13 +227,13 @@ foreach target 402e6 405e6
   let vlow = $vpoint - 0.05
   alterparam vctrl = $&vlow
   reset
-  tran 12p 150n 0 12p
+  tran 12p 100n 0 12p
   let vd = v(tp) - v(tn)
   wrdata pn_{$target}_low.dat vd
   let vhigh = $vpoint + 0.05
   alterparam vctrl = $&vhigh
   reset
-  tran 12p 150n 0 12p
+  tran 12p 100n 0 12p
   let vd = v(tp) - v(tn)
   wrdata pn_{$target}_high.dat vd
 
@@ -239,10 +241,10 @@ foreach target 402e6 405e6
   alterparam vctrl = $vpoint
   alterparam push = 20n
   reset
-  tran 12p 150n 0 12p
+  tran 12p 100n 0 12p
   let vd = v(tp) - v(tn)
   wrdata pn_{$target}_push.dat vd
-  meas tran icore avg i(vdd) from=100n to=150n
+  meas tran icore avg i(vdd) from=60n to=100n
   print icore > pn_{$target}_icore_push.txt
   alterparam push = 0
   reset

@@ -43,10 +43,10 @@ set pd_text = "$&pd_ua"
 alterparam release = 600n
 alterparam clocked = 1
 reset
-tran 100p 2.2u 0 80p
-meas tran active avg i(vsup) from=1.3u to=2.1u
-meas tran swing pp v(tp) from=1.3u to=2.1u
-meas tran clock_high max v(xdut.cmpclk) from=1.3u to=2.1u
+tran 100p 1.65u 0 80p
+meas tran active avg i(vsup) from=1.2u to=1.6u
+meas tran swing pp v(tp) from=1.2u to=1.6u
+meas tran clock_high max v(xdut.cmpclk) from=1.2u to=1.6u
 echo "tank_swing_v = $&swing"
 echo "comparator_clock_v = $&clock_high"
 let active_ma = -active*1e3

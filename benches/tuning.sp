@@ -26,9 +26,10 @@ vk k 0 0
 rk0 k k0 1k
 rk1 k k1 1k
 
-* kick into one side of the tank, large enough that a slow start still
-* leaves settled cycles
-ikick tp 0 pwl(0 0 0.1n 1m 0.2n 0)
+* kick across the tank, 3 pC (30 mA for 0.1 ns) into about 6.7 pF or
+* 0.45 V differential, near the final amplitude, so that every corner leaves
+* at least 20 cycles within 1% of its final amplitude in 100 ns
+ikick tn tp pwl(0 0 0.1n 30m 0.2n 0)
 
 .option method=trap
 .control
@@ -54,7 +55,7 @@ while code lt 8
     let vpoint = points[index]
     alterparam vctrl = $&vpoint
     reset
-    tran 12p 150n 0 12p
+    tran 12p 100n 0 12p
     let vd = v(tp) - v(tn)
     wrdata tune_c{$&code}_p{$&index}.dat vd
     echo "tuning point code $&code vctrl $&vpoint"
@@ -71,10 +72,10 @@ alterparam vctrl = $&half
 foreach pull 0 20n
   alterparam push = $pull
   reset
-  tran 12p 150n 0 12p
+  tran 12p 100n 0 12p
   let vd = v(tp) - v(tn)
   wrdata tune_push_{$pull}.dat vd
-  meas tran icore avg i(vdd) from=100n to=150n
+  meas tran icore avg i(vdd) from=60n to=100n
   print icore > tune_icore_{$pull}.txt
 end
 .endc

@@ -40,7 +40,7 @@ let high_threshold = 0.75*supply
 alterparam cv = 0
 alterparam vctrl = $&low_threshold
 reset
-tran 80p 2.6u 0 80p
+tran 80p 2.3u 0 80p
 let vd = v(tp) - v(tn)
 linearize vd
 wrdata wake_c0.dat vd
@@ -49,7 +49,7 @@ wrdata wake_c0.dat vd
 alterparam cv = 1
 alterparam vctrl = $&high_threshold
 reset
-tran 80p 2.6u 0 80p
+tran 80p 2.3u 0 80p
 let vd = v(tp) - v(tn)
 linearize vd
 wrdata wake_c7.dat vd

@@ -320,6 +320,38 @@ Wake-up step at the slow hot crossing
    with the same settling (0.339 us from code 0 at VL). The bench keeps its
    80 ps step and uses the shunt at every corner, which costs the least.
 
+Pair devices not found in the extracted core (phase_noise)
+   The first CI run with the extracted core (3854 s, SIGNOFF FAIL) measured
+   no phase-noise figure at any corner: the estimate found the pair devices
+   by their schematic names (xmn1 to xmp2), and the extracted netlist
+   numbers its devices (x2, x6, x14, x30). The estimate now reads the core's
+   netlist in the run folder and sorts the devices by their nets (gate on
+   one tank node, drain or source on the other; tail gate on TAILG), so
+   both netlists give the same roles. With it, ``signoff sim
+   signoff/fariq.toml phase_noise --corner tt`` on the extracted core gave
+   -102.9 dBc/Hz at 0 C and -103.1 dBc/Hz at 85 C, the worse carrier
+   405 MHz at 0 C, against -102.7 to -103.0 on the schematic.
+
+CI over its hour
+   The same run took 64 minutes on 8 cores against 60: the whole-circuit
+   bench holds three cores for over half an hour, and the other benches of
+   the whole-macro configuration queued on the rest. The tuning and
+   phase-noise transients started from a 0.1 pC kick into one tank node and
+   needed up to 87 ns to settle within 1% (code 0 at the slow hot
+   crossing), so they ran 150 ns. A 3 pC kick across the tank starts near
+   the final amplitude: at slow_cold, code 0 at VL settled after 34.5 ns
+   against 61.7 ns, and the frequency read over 100 ns differed from the
+   150 ns reading by 0.04 MHz (371.888 against 371.849 MHz; fast_hot and
+   code 7 within 0.01 MHz). Both benches now run 100 ns transients. The
+   wake-up transients end 2.1 us after PD falls, against 2.4 us, which
+   still leaves 0.1 us past the 2 us limit for the final amplitude, and the
+   supply bench averages the active current over 0.4 us (20 comparator
+   clock periods, 1.2 to 1.6 us) against 0.8 us, inside the same stretch
+   of calibration. ``make test`` gives the whole-macro configuration 6
+   cores, and its benches are listed longest first. On the extracted core
+   at tt the whole-circuit bench took 36.5 minutes with its 80 ps maximum
+   step and 35.1 minutes with 160 ps, so the step stays.
+
 Logic and benches
 -----------------
 

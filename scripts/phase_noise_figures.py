@@ -12,8 +12,7 @@ import measure  # noqa: E402
 
 OFFSET = 160e3
 KVCO_STEP = 0.1
-PAIRS = ("xmn1", "xmn2", "xmp1", "xmp2")
-TAIL = "xmt"
+CORE_CELL = "vco_core"
 TANK_BLOCKS = ("xcore", "xcoil", "xppf")
 COMMUTATION = (2 / math.pi) ** 2
 CARRIERS = (402, 405)
@@ -55,26 +54,76 @@ def instance_path(name):
     return [part.lower() for part in parts[1:]]
 
 
-def split_noise(totals):
+def core_roles(cells_path):
+    """Names of the cross-coupled pair devices and of the tail device in vco_core.
+
+    The roles come from the nets, so that the schematic's names (xmn1) and the
+    renumbered devices of an extracted netlist (x2) are sorted alike: a pair
+    device has its gate on TP or TN and its drain or source (an extracted
+    netlist may swap them) on the other, the tail has its gate on TAILG.
+    """
+    path = pathlib.Path(cells_path)
+    if not path.is_file():
+        raise measure.MeasureError(f"{path}: missing")
+    lines = []
+    for line in path.read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    pairs, tail, inside, found = set(), set(), False, False
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and words[1].lower() == CORE_CELL:
+            inside = found = True
+            continue
+        if head == ".ends":
+            inside = False
+            continue
+        if not inside or not head.startswith("x") or len(words) < 6:
+            continue
+        nets = [word.lower() for word in words[1:5]]
+        model = words[5].lower()
+        if model not in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            continue
+        drain, gate, source = nets[0], nets[1], nets[2]
+        other = {"tp": "tn", "tn": "tp"}.get(gate)
+        if other is not None and other in (drain, source):
+            pairs.add(head)
+        elif gate == "tailg" and model == "sg13_lv_pmos":
+            tail.add(head)
+    if not found:
+        raise measure.MeasureError(f"{path}: no subcircuit {CORE_CELL}")
+    if len(pairs) < 4 or not tail:
+        raise measure.MeasureError(f"{path}: {len(pairs)} pair devices and {len(tail)} tail devices in {CORE_CELL}")
+    return pairs, tail
+
+
+def split_noise(totals, roles):
+    pairs_set, tail_set = roles
     pairs = tail = tank = 0.0
     for name, power in totals.items():
         path = instance_path(name)
         if not path:
             continue
-        if path[0] == "xcore" and len(path) > 1 and path[1] in PAIRS:
+        if path[0] == "xcore" and len(path) > 1 and path[1] in pairs_set:
             pairs += power
-        elif path[0] == "xcore" and len(path) > 1 and path[1] == TAIL:
+        elif path[0] == "xcore" and len(path) > 1 and path[1] in tail_set:
             tail += power
         elif path[0] in TANK_BLOCKS:
             tank += power
     return pairs, tail, tank
 
 
-def white_of_pairs(values):
+def white_of_pairs(values, roles):
+    pairs_set = roles[0]
     white = 0.0
     for name, value in values.items():
         path = instance_path(name) if name.startswith("onoise_") else []
-        if len(path) > 2 and path[0] == "xcore" and path[1] in PAIRS and name.endswith("_idid"):
+        if len(path) > 2 and path[0] == "xcore" and path[1] in pairs_set and name.endswith("_idid"):
             white += value ** 2
     return white
 
@@ -147,7 +196,7 @@ def tank_rp(noise_path, impedance_path, temperature, frequency):
     return 4 * measure.BOLTZMANN * temperature / (power * admittance_squared), 1 / conductance
 
 
-def estimate(folder, coil, temperature, prefix):
+def estimate(folder, coil, temperature, prefix, roles):
     """The estimate and its terms at one carrier, from the files named prefix_*."""
     def path(name):
         return folder / f"{prefix}_{name}"
@@ -167,13 +216,13 @@ def estimate(folder, coil, temperature, prefix):
     point = read_printed(path("point.txt"))
 
     balance = read_printed(path("noise_f0.txt"))
-    pairs, _, tank = split_noise(device_totals(balance))
+    pairs, _, tank = split_noise(device_totals(balance), roles)
     if not tank > 0:
         raise measure.MeasureError("no tank noise at the balance point")
     excess = 1 + pairs / tank
     low_offset = read_printed(path("noise_low.txt"))
-    pairs_low, _, _ = split_noise(device_totals(low_offset))
-    white_low = white_of_pairs(low_offset)
+    pairs_low, _, _ = split_noise(device_totals(low_offset), roles)
+    white_low = white_of_pairs(low_offset, roles)
     if not white_low > 0:
         raise measure.MeasureError("no white channel noise of the pairs at the low offset")
     corner = low_offset["frequency"] * max(pairs_low / white_low - 1, 0.0)
@@ -233,9 +282,10 @@ def main():
             raise measure.MeasureError("SIGNOFF_TEMP is not set")
         temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
         coil = coil_values(HERE.parent / "netlist" / "coil.spice")
+        roles = core_roles(folder / "cells.spice")
         estimates = {}
         for carrier in CARRIERS:
-            figures = estimate(folder, coil, temperature, f"pn_{carrier}e6")
+            figures = estimate(folder, coil, temperature, f"pn_{carrier}e6", roles)
             if abs(figures["f0_mhz"] - carrier) > CARRIER_TOLERANCE_MHZ:
                 raise measure.MeasureError(f"carrier {figures['f0_mhz']:.3f} MHz is not {carrier} MHz")
             estimates[carrier] = figures

@@ -5,12 +5,16 @@ import sys
 import tempfile
 
 HERE = pathlib.Path(__file__).resolve().parent
+CASES = HERE / "cases"
 sys.path.insert(0, str(HERE.parent / "scripts"))
 import fsk_figures  # noqa: E402
 import iq_figures  # noqa: E402
 import measure  # noqa: E402
 import phase_noise_figures as pn  # noqa: E402
 import tuning_figures  # noqa: E402
+
+
+SCHEMATIC_ROLES = ({"xmn1", "xmn2", "xmp1", "xmp2"}, {"xmt"})
 
 
 def raises(function, *args):
@@ -74,7 +78,7 @@ def test_device_totals_skip_sub_sources():
     }
     totals = pn.device_totals(values)
     assert set(totals) == {"onoise_n.xcore.xmn1.nsg13_lv_nmos", "onoise_r.xcoil.r1"}
-    pairs, tail, tank = pn.split_noise(totals)
+    pairs, tail, tank = pn.split_noise(totals, SCHEMATIC_ROLES)
     assert (pairs, tail, tank) == (4.0, 0.0, 1.0)
     values["onoise_spectrum"] = 3.0
     raises(pn.device_totals, values)
@@ -87,7 +91,35 @@ def test_split_noise_sorts_pairs_tail_and_tank():
         "onoise_n.xppf.xr0.nr1": 2.0,
         "onoise_rct": 11.0,
     }
-    assert pn.split_noise(totals) == (3.0, 7.0, 2.0)
+    assert pn.split_noise(totals, SCHEMATIC_ROLES) == (3.0, 7.0, 2.0)
+    # the same names with the roles swapped move the powers with them
+    assert pn.split_noise(totals, ({"xmt"}, {"xmp2"})) == (7.0, 3.0, 2.0)
+
+
+def test_core_roles_from_nets_in_both_namings():
+    assert pn.core_roles(CASES / "pn_roles_schematic.spice") == SCHEMATIC_ROLES
+    pairs, tail = pn.core_roles(CASES / "pn_roles_extracted.spice")
+    assert pairs == {"x2", "x6", "x14", "x30"} and tail == {"x8"}
+
+
+def test_core_roles_fail_on_missing_or_short_netlists():
+    raises(pn.core_roles, CASES / "no_such_file.spice")
+    with tempfile.TemporaryDirectory() as folder:
+        path = pathlib.Path(folder) / "cells.spice"
+        path.write_text(".subckt ppf a b\n.ends\n")
+        raises(pn.core_roles, path)
+        text = (CASES / "pn_roles_extracted.spice").read_text()
+        path.write_text(text.replace("X14 TN TP VSS VSS", "X14 TN TNX VSS VSS"))
+        raises(pn.core_roles, path)
+
+
+def test_white_of_pairs_reads_only_pair_channel_noise():
+    values = {
+        "onoise_n.xcore.x2.nsg13_lv_nmos_idid": 3.0,
+        "onoise_n.xcore.x2.nsg13_lv_nmos_flicker": 5.0,
+        "onoise_n.xcore.x8.nsg13_lv_pmos_idid": 7.0,
+    }
+    assert pn.white_of_pairs(values, ({"x2"}, {"x8"})) == 9.0
 
 
 def test_tank_rp_of_a_parallel_rlc():

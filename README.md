@@ -2,7 +2,7 @@
 
 FARIQ is a duty-cycled quadrature LC VCO hard macro for the transmitter of a medical-implant radio in the 402 to 405 MHz band. It is built in IHP SG13G2 on the 1.2 V sg13_lv devices and holds over 1.08 to 1.32 V and 0 to 85 C. It wakes from power-down in well under a microsecond, selects its own frequency cluster at the first wake-up, and keeps the cluster code through power-down, so later wake-ups land at once.
 
-A complementary cross-coupled pair drives an external 22.4 nH coil. A binary cap_cmim bank selects one of eight overlapping clusters, and a split MOS varactor, AC-coupled to the tank and biased through rppd, tunes within the cluster. A single-stage RC poly-phase filter in its quadrature-exact drive gives I and Q. Two StrongARM comparators watch VCTRL against a 0.25 VDD to 0.75 VDD window, and the state machine cal_fsm steps the code until VCTRL sits inside it.
+A complementary cross-coupled pair drives an external 22.4 nH coil. A binary cap_cmim bank selects one of eight overlapping clusters, and an inversion-mode MOS varactor, AC-coupled to the tank and biased through rppd, tunes within the cluster. Varactor units of 1, 2 and 4 weights switch with the bank bits, so Kvco stays within about 1.2 to 1 over the eight codes. The varactor gate bias is VDD/2 from a resistor ratio plus the V_GS of a replica varactor fed from the constant-gm reference, filtered at 8 kHz, so the C-V edge follows the window over supply, temperature and process. A single-stage RC poly-phase filter in its quadrature-exact drive gives I and Q. Two StrongARM comparators watch VCTRL against a 0.25 VDD to 0.75 VDD window, and the state machine cal_fsm steps the code until VCTRL sits inside it.
 
 ```
                VCTRL ─────────┬──────────────────────────┐
@@ -37,6 +37,23 @@ A complementary cross-coupled pair drives an external 22.4 nH coil. A binary cap
 After power-on reset the code is 3 and DONE is low. When PD falls, the bias starts with its filter bypassed and the tail gate boosted, and the core oscillates within a few hundred nanoseconds. cal_fsm waits 128 clock cycles and then decides from two consecutive comparator samples: both above VH step the code up, both below VL step it down. It waits 64 cycles after every decision. Two consecutive in-window decisions end the calibration, and so do a code at 0 or 7 still out of the window and a second change of direction. DONE is then set and the comparator clock stops.
 
 A later wake-up makes one decision after the 128-cycle wait and stores it. The step is applied on the first clock cycle of the next wake-up, before the core oscillates, so CODE never changes while the loop may be locked. PD reaches cal_fsm through a two-flop synchroniser that PD forces asynchronously, because CAL_CLK stops together with PD.
+
+The clusters span 371.7 to 450.5 MHz at tt on the schematic, so every code lands 402 to 405 MHz inside the 0.5 V window at every corner and at the crossings of the MOS, cap_cmim and rppd corners, with at least 2 MHz to spare on the extracted core. The frequency still moves with the rppd corner, because the tail current follows the constant-gm resistor and the carrier is pushed by about -20 MHz/mA, and the band is sized for that.
+
+## Layout
+
+vco_core and ppf are drawn by the KLayout scripts `layout/vco_core.py` and `layout/ppf.py`, which place the kit's PCells with the sizes of the device tables and draw the wiring by coordinates. `make layout` writes `build/gds/vco_core.gds` and `build/gds/ppf.gds`, and `make extracted` extracts the core with Magic and merges its fingers into ng devices, as the kit's MOS model expects (`tools/merge_fingers.py`).
+
+| Cell | Size | Floor plan |
+|---|---|---|
+| vco_core | 298 x 341 um | Vertical axis with the TP side on the left. Between the 10 um TP and TN trunks, from the bottom up: the NMOS pair row (A B B A with two dummy fingers at each end, inside a substrate-tie ring), the PMOS pair row in its own n-well on VT, the tail in an n-well ringed by ties, the tail capacitor and the fixed capacitors. Outside each trunk, a column of coupling capacitors with their varactors, gate resistors and bias lines, and below them the bank and FSK capacitors. Each bank switch is two mirrored halves. TP and TN reach the coil on TopMetal2 at the top edge. |
+| ppf | 63 x 53 um | The four 3 kohm resistors split in two segments each, in one row in the order dummy A B C D D C B A dummy, and the four 130 fF capacitors in a 2 x 2 group above them. The outputs leave on equal straight Metal2 wires to the top edge. |
+
+![vco_core layout](doc/images/vco_core_layout.png)
+
+![ppf layout](doc/images/ppf_layout.png)
+
+The pictures are written by `python3 tools/layout_png.py build/gds/vco_core.gds build/gds/ppf.gds` from the layouts of this commit. Besides the kit's DRC, the project measures two of the kit's rules on both layouts with its own scripts (`make kit-rules`): every N+ area outside an n-well within 20 um of a substrate tie (LU.b, `scripts/check_lub.py`) and the space beside wide metal (`scripts/check_wide_space.py`).
 
 ## Results
 
@@ -75,21 +92,28 @@ Run the whole-circuit bench at tt (about half an hour on one core):
 
     make sim-top
 
-Run what CI runs (the build, `signoff run` on every configuration, the pending list and the project's own tests):
+Run what CI runs (the build, `signoff run` on the three configurations side by side, the kit-rule scripts, the pending list and the project's own tests):
 
     make test
 
-`make` alone writes the schematics from their device tables (`tools/schgen.py`), netlists them with xschem into `build/`, compiles cal_fsm for d_cosim and maps it to kit cells with Yosys. Nothing in `build/` is committed.
+`make test` gives signoff/fariq.toml 6 cores, signoff/vco_core.toml 2 and signoff/ppf.toml 1, and prints each configuration's log when all three have ended. `make` alone writes the schematics from their device tables (`tools/schgen.py`), netlists them with xschem into `build/`, compiles cal_fsm for d_cosim, maps it to kit cells with Yosys, draws the two layouts and extracts the core. Nothing in `build/` is committed.
+
+Two sweeps run outside CI and write their tables in `doc/`, failures included:
+
+    make crossings    # each block's shortest bench at the crossings of the corners (doc/crossings.rst)
+    make offsets      # untrimmed comparator offsets over 20 fixed-seed samples (doc/comparator_offsets.rst)
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells | One device table, schematic and symbol for each leaf cell. The schematics and symbols are written by `tools/schgen.py`. |
+| layout | The KLayout scripts of the drawn cells and their shared helpers. |
 | netlist | The hand-written top level, the coil model and the d_cosim wrapper of cal_fsm. |
 | rtl | cal_fsm in SystemVerilog, its d_cosim wrapper and a directed Icarus testbench. |
 | benches | ngspice decks, one for each group of rows. |
-| scripts | The measurements that the benches' post steps run. |
-| tests | Tests of the measurements (`tests/run_tests.py`). |
-| signoff | The configuration, the locked limits and the pending list. |
-| doc | The design review table and the design notes. |
+| scripts | The measurements that the benches' post steps run, and the two kit-rule scripts. |
+| tools | The schematic writer, the finger merge, the sweeps, the layout pictures and the results tables. |
+| tests | Tests of the measurements and tools (`tests/run_tests.py`), the planted faults (`tests/faults/`) and the generator of the kit-rule test layouts (`tests/cases/`). |
+| signoff | The three configurations, the locked limits and the pending list. |
+| doc | The design review table, the design notes, the crossings and comparator-offset tables, and the layout pictures. |
