@@ -48,20 +48,25 @@ build/fariq_mapped.spice: netlist/fariq.spice
 sim-top: all
 	signoff sim signoff/fariq.toml top --corner tt
 
-# Sign off every configuration side by side, then the project's own tests
-# The whole-macro configuration takes most of the cores, because its
-# whole-circuit bench is the longest run.
-CORES_fariq := 6
-CORES_vco_core := 2
-CORES_ppf := 1
+# Sign off every configuration side by side, then the project's own tests.
+# signoff starts a configuration's runs in the order of its rows, so the
+# whole-macro configuration takes 7 of the 8 cores: its three whole-circuit
+# runs hold three of them for about 40 minutes, and the supply runs, whose
+# rows come late, must still find free cores early. ppf (a few minutes) and
+# then vco_core share the other 2.
+CORES_fariq := 7
+CORES_drawn := 2
 
 signoff: all
 	@mkdir -p build/logs
-	@pids=""; for config in fariq vco_core ppf; do \
-	  case $$config in fariq) cores=$(CORES_fariq);; vco_core) cores=$(CORES_vco_core);; *) cores=$(CORES_ppf);; esac; \
-	  echo "signoff run -j $$cores signoff/$$config.toml > build/logs/$$config.log"; \
-	  signoff run -j $$cores signoff/$$config.toml > build/logs/$$config.log 2>&1 & pids="$$pids $$!"; \
-	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	@echo "signoff run -j $(CORES_fariq) signoff/fariq.toml > build/logs/fariq.log"
+	@echo "signoff run -j $(CORES_drawn) signoff/ppf.toml > build/logs/ppf.log, then signoff/vco_core.toml > build/logs/vco_core.log"
+	@signoff run -j $(CORES_fariq) signoff/fariq.toml > build/logs/fariq.log 2>&1 & fariq=$$!; \
+	{ status=0; \
+	  signoff run -j $(CORES_drawn) signoff/ppf.toml > build/logs/ppf.log 2>&1 || status=1; \
+	  signoff run -j $(CORES_drawn) signoff/vco_core.toml > build/logs/vco_core.log 2>&1 || status=1; \
+	  exit $$status; } & drawn=$$!; \
+	status=0; wait $$fariq || status=1; wait $$drawn || status=1; \
 	for config in ppf vco_core fariq; do echo "==== signoff/$$config.toml"; cat build/logs/$$config.log; done; \
 	exit $$status
 

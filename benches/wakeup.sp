@@ -1,6 +1,6 @@
 Wake-up of the core from power-down
 * The tank is started by a seeded random current sized from the tank's own
-* noise (4kT/Rp over the 6.25 GHz band of an 80 ps sample), not by a kick.
+* noise (4kT/Rp over the 1.25 GHz band of a 400 ps sample), not by a kick.
 * Two starts are taken: code 0 with VCTRL at VL and code 7 with VCTRL at VH.
 
 .include netlist/coil.spice
@@ -24,8 +24,12 @@ vk k 0 0
 rk k k0 1k
 rk1 k k1 1k
 
-* tank noise, 0.58 uA rms
-vnoise nz 0 dc 0 trrandom(2 80p 0 0.58)
+* tank noise, 0.26 uA rms: the density of 0.58 uA over 6.25 GHz, in a band
+* that still holds the carrier. Each new sample is a breakpoint, which
+* restarts the step small, so samples far apart keep the run short, and the
+* 50 ps delay keeps them off the PD edge at 200 ns, where a sample on the
+* edge stopped the run with 'timestep too small' at tt and fast_hot.
+vnoise nz 0 dc 0 trrandom(2 400p 50p 0.26)
 rnoise nz tp 1meg
 
 * A 1 Tohm shunt on every node lets the step pass where PD falls at ss,

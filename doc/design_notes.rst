@@ -319,6 +319,8 @@ Wake-up step at the slow hot crossing
    40 ps, a gmin of 1e-10 or a 1 Tohm shunt on every node each ran through
    with the same settling (0.339 us from code 0 at VL). The bench keeps its
    80 ps step and uses the shunt at every corner, which costs the least.
+   With the tank noise sampled every 400 ps the same stop came back where a
+   sample fell on the PD edge (see "CI over its hour").
 
 Pair devices not found in the extracted core (phase_noise)
    The first CI run with the extracted core (3854 s, SIGNOFF FAIL) measured
@@ -333,24 +335,45 @@ Pair devices not found in the extracted core (phase_noise)
    405 MHz at 0 C, against -102.7 to -103.0 on the schematic.
 
 CI over its hour
-   The same run took 64 minutes on 8 cores against 60: the whole-circuit
-   bench holds three cores for over half an hour, and the other benches of
-   the whole-macro configuration queued on the rest. The tuning and
-   phase-noise transients started from a 0.1 pC kick into one tank node and
-   needed up to 87 ns to settle within 1% (code 0 at the slow hot
-   crossing), so they ran 150 ns. A 3 pC kick across the tank starts near
-   the final amplitude: at slow_cold, code 0 at VL settled after 34.5 ns
-   against 61.7 ns, and the frequency read over 100 ns differed from the
-   150 ns reading by 0.04 MHz (371.888 against 371.849 MHz; fast_hot and
-   code 7 within 0.01 MHz). Both benches now run 100 ns transients. The
-   wake-up transients end 2.1 us after PD falls, against 2.4 us, which
-   still leaves 0.1 us past the 2 us limit for the final amplitude, and the
-   supply bench averages the active current over 0.4 us (20 comparator
-   clock periods, 1.2 to 1.6 us) against 0.8 us, inside the same stretch
-   of calibration. ``make test`` gives the whole-macro configuration 6
-   cores, and its benches are listed longest first. On the extracted core
-   at tt the whole-circuit bench took 36.5 minutes with its 80 ps maximum
-   step and 35.1 minutes with 160 ps, so the step stays.
+   The same run took 64 minutes on 8 cores against 60. signoff starts a
+   configuration's runs in the order of its rows, so the three
+   whole-circuit runs (36 to 43 minutes each on the extracted core, under
+   the load of the other runs) started first and the supply runs, whose
+   rows come late, started only after 43 minutes and ran 17 to 19 minutes.
+   Four changes, each measured with ``signoff sim`` on the extracted core:
+
+   - The tuning and phase-noise transients started from a 0.1 pC kick into
+     one tank node and needed up to 87 ns to settle within 1% (code 0 at
+     the slow hot crossing), so they ran 150 ns. A 3 pC kick across the
+     tank starts near the final amplitude: at slow_cold, code 0 at VL
+     settled after 34.5 ns against 61.7 ns, and the frequency read over
+     100 ns differed from the 150 ns reading by 0.04 MHz (371.888 against
+     371.849 MHz; fast_hot and code 7 within 0.01 MHz). Both benches now
+     run 100 ns transients.
+   - The wake-up bench's tank noise was sampled every 80 ps. Every sample
+     is a breakpoint after which ngspice restarts with a small step, so one
+     run took about 9.5 minutes. Sampled every 400 ps with the same density
+     near the carrier (0.26 uA rms over 1.25 GHz against 0.58 uA over
+     6.25 GHz) it takes about 4 minutes, and at tt code 0 at VL settled
+     after 0.198 us against 0.202 us. A sample that fell on the PD edge at
+     200 ns stopped the run with "timestep too small" at tt and at fast_hot
+     and 85 C, so the samples are delayed by 50 ps. The transients end
+     2.1 us after PD falls, against 2.4 us, which still leaves 0.1 us past
+     the 2 us limit for the final amplitude.
+   - The supply bench averages the active current over 0.4 us (20
+     comparator clock periods, 1.2 to 1.6 us) against 0.8 us, inside the
+     same stretch of calibration. Its steps sit at the 80 ps limit (21,667
+     points in 1.65 us at tt) and each costs about 40 ms with the mapped
+     logic, so the run still takes about 17 minutes, and a looser
+     truncation-error tolerance (trtol = 28) saved under 5%.
+   - ``make test`` gives the whole-macro configuration 7 cores, and ppf
+     and then vco_core the other 2, so the supply runs find free cores
+     while the whole-circuit runs still hold theirs.
+
+   The whole-circuit bench stays as it was: at tt it took 36.5 minutes
+   with its 80 ps maximum step and 35.1 minutes with 160 ps, and with
+   trtol = 28 it had not finished after 33 minutes when it was stopped, so
+   its steps are set by the circuit and not by the limits.
 
 Logic and benches
 -----------------
