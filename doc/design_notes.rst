@@ -288,6 +288,17 @@ Filter capacitor over the MIM area limit (MIM.g)
    CBF of 116 um a side exceeds the 5625 um2 that one MIM may have. It is
    drawn as four 58 um squares in parallel, which LVS merges.
 
+Filter capacitors without a common centroid (iq_phase, ppf)
+   The four filter capacitors were single 131 fF MIM squares in a 2 x 2
+   group, symmetric about its centre, so a gradient across the group
+   separated their centroids. Each is now two 65.6 fF units (C0A and C0B to
+   C3A and C3B) in a 2 x 4 array, IP QP QN IN up the left column and
+   IN QN QP IP up the right, so every pair shares the array's centre. The
+   bottom-plate wires are equalised to 29.4 to 30.7 um with stubs. On the
+   extracted filter, ``signoff run -j 2 signoff/ppf.toml`` read 0.79 to 1.14
+   degrees over its 20 samples at tt (SIGNOFF PASS), against 1.07 to 1.67
+   degrees with the 2 x 2 group.
+
 Extracted fingers counted one by one
    Magic writes every finger as a device of its own, and the kit's MOS
    subcircuit then gives each finger its own edge capacitance: one NMOS of

@@ -14,8 +14,14 @@ ORDER = "ABCDDCBA"  # places 1 to 8; places 0 and 9 are dummies
 # neighbours' links differ by 4 places at most.
 LETTERS = {"A": "R0", "C": "R1", "D": "R2", "B": "R3"}
 OUTPUT_PLACES = {"A": 1, "C": 3, "D": 5, "B": 7}
-# Capacitor of each output place: column, row, and the side of its bottom-plate tab
-CORNERS = {1: (0, 0, -1), 3: (0, 1, 1), 5: (1, 0, -1), 7: (1, 1, 1)}
+# Capacitor units, two a capacitor, by (column, row): the place of the output
+# wire of their bottom plate. The two units of each capacitor lie diagonally
+# opposite, so the four capacitors share the array's centre; the right column
+# repeats the left one with IN, QN and TP in place of IP, QP and TN.
+UNITS = {
+    (0, 0): 1, (0, 1): 3, (0, 2): 7, (0, 3): 5,  # IP QP QN IN
+    (1, 0): 5, (1, 1): 7, (1, 2): 3, (1, 3): 1,  # IN QN QP IP
+}
 COMMON_MODE = ("RHN", "RHP")  # left half, right half
 LINK_METALS = {"A": "Metal4", "B": "Metal4", "C": "Metal2", "D": "Metal2"}  # long links on the lighter metal
 
@@ -25,10 +31,12 @@ TRACK = 0.6  # output wire width (Metal2)
 PAD = 1.0  # via stacks on the resistor pads
 LINK = 0.4  # series link width
 BUS = 0.5  # input bus width (Metal3)
-INPUT_LEVEL = 12.6  # bottom of the TN and TP buses
-COMMON_LEVEL = 15.1  # bottom of the common-mode bus
-CAP_Y = 18.0  # bottom of the lower capacitors' MIM
-CAP_PITCH = 12.0  # capacitor rows
+BUS_LEVELS = {"TN": 12.6, "TP": 14.2, "CM": 15.8}  # bottom of each Metal3 bus; a via stack fits between two
+CAP_Y = 18.0  # bottom of the lowest row's MIM
+CAP_PITCH = 10.8  # capacitor rows: a gap of 3 um between bottom plates holds two Metal4 tracks
+FAR = 0.6  # width of the Metal4 tracks from the upper rows to the far output wires
+STRIP_X = 7.2  # first TopMetal1 strip of a column, from the column's centre
+STRIP_PITCH = 3.4  # TopMetal1 strips, clear of the input pads' Metal4 risers
 RH_SEGMENTS = 4
 RH_PITCH = 1.5
 RH_X = 0.5  # first segment of RHN; RHP lies HALF further on
@@ -102,52 +110,87 @@ def main(argv):
         nets[OUTPUT_PLACES[letter]] = output
         nets[sum(pair(letter)) - OUTPUT_PLACES[letter]] = source
 
-    # Input buses on Metal3: TN (left half) and TP (right half) on the lower
-    # level, the common mode above them across both halves
+    # Input buses on Metal3, one level a net, each across the whole cell
     taps = {}
 
     def tap(net, x):
-        level = COMMON_LEVEL if net == "CM" else INPUT_LEVEL
-        taps.setdefault((level, net), []).append(x)
-        return level
+        taps.setdefault(net, []).append(x)
+        return BUS_LEVELS[net]
 
-    # Capacitors: the one whose bottom plate is the output of each odd place
-    capacitors = {d[1][1]: name for name, d in devices.items() if d[0] == "cmim"}
-    cap_w = max(kit.um(devices[name][2]["w"]) for name in capacitors.values())
-    top_edge = CAP_Y + CAP_PITCH + cap_w + 3.0
-    outputs, inputs = [], []
-    for place, (column, cap_row, side) in CORNERS.items():
-        net = nets[place]
-        device = devices[capacitors[net]]
-        x0 = centre(2 + 4 * column) - kit.um(device[2]["w"]) / 2
-        instance = kit.place_device(layout, top, device, x0, CAP_Y + cap_row * CAP_PITCH)
-        plate = kit.boxes(layout, instance, "Metal5")[0]
-        roof = kit.boxes(layout, instance, "TopMetal1")[0]
+    # Capacitor units: 2 columns of 4 rows at places 2 and 6, between the output wires
+    units = {}
+    for name, device in sorted(devices.items()):
+        if device[0] == "cmim":
+            units.setdefault(device[1][1], []).append(name)
+    for place, net in nets.items():
+        if place % 2 and len(units.get(net, ())) != 2:
+            raise SystemExit(f"ppf.py: output {net} needs two capacitor units, the table gives {units.get(net)}")
+    unit_w = {kit.um(devices[name][2]["w"]) for names in units.values() for name in names}
+    if len(unit_w) != 1:
+        raise SystemExit("ppf.py: the capacitor units must be equal for the common-centroid array")
+    unit_w = unit_w.pop()
+    top_edge = CAP_Y + 3 * CAP_PITCH + unit_w + 3.0
+    outputs = []
+    for place in (1, 3, 5, 7):
         # Output wire from the segment's top pad to the top edge
         x, pad = centre(place), pads[place][1]
         stack("Metal1", "Metal2", x - PAD / 2, pad.bottom, x + PAD / 2, pad.bottom + PAD)
         rect("Metal2", x - TRACK / 2, pad.bottom, x + TRACK / 2, top_edge)
-        outputs.append((net, x))
-        # Bottom plate tab onto the wire, at the capacitor's mid-height
-        y_mid = plate.center().y
-        stack("Metal2", "Metal5", x - PAD / 2, y_mid - PAD / 2, x + PAD / 2, y_mid + PAD / 2)
-        edge = plate.left if side < 0 else plate.right
-        rect("Metal5", x, y_mid - PAD / 2, edge - side * 0.5, y_mid + PAD / 2)
+        outputs.append((nets[place], x))
+    # Far tracks: all four as long as the longest, the short ones running on past their wire
+    far_length = max(abs(centre(place) - centre(2 + 4 * column)) - (unit_w / 2 - 1.0)
+                     for (column, row), place in UNITS.items() if row >= 2)
+    taken = {}
+    for (column, row), place in UNITS.items():
+        net = nets[place]
+        device = devices[units[net][row // 2]]  # the first unit in the lower rows, the second in the upper
+        xc = centre(2 + 4 * column)
+        y0 = CAP_Y + row * CAP_PITCH
+        instance = kit.place_device(layout, top, device, xc - unit_w / 2, y0)
+        mim = kit.boxes(layout, instance, "MIM")[0]
+        plate = kit.boxes(layout, instance, "Metal5")[0]
+        roof = kit.boxes(layout, instance, "TopMetal1")[0]
+        x = centre(place)
+        side = 1 if x > xc else -1
+        if row < 2:
+            # Bottom plate: a Metal5 tab onto the neighbouring output wire, low on the plate
+            y1 = mim.bottom + 0.5
+            stack("Metal2", "Metal5", x - PAD / 2, y1, x + PAD / 2, y1 + PAD)
+            edge = plate.left if side < 0 else plate.right
+            rect("Metal5", x, y1, edge - side * 0.5, y1 + PAD)
+        else:
+            # Bottom plate: down into the gap below the row, then a Metal4 track to the far
+            # wire; the left column takes the upper track of the gap, the right one the lower
+            gap_top = plate.bottom
+            gap_bottom = gap_top - (CAP_PITCH - (plate.height()))
+            yc = gap_top - 0.8 if column == 0 else gap_bottom + 0.8
+            xt = (mim.right - 1.0) if side > 0 else (mim.left + 1.0)
+            rect("Metal5", xt - PAD / 2, yc - PAD / 2, xt + PAD / 2, gap_top + 0.5)
+            stack("Metal4", "Metal5", xt - PAD / 2, yc - PAD / 2, xt + PAD / 2, yc + PAD / 2)
+            stack("Metal2", "Metal4", x - PAD / 2, yc - PAD / 2, x + PAD / 2, yc + PAD / 2)
+            end = xt + side * far_length
+            for other in (1, 3, 5, 7):  # a track running on stops short of the next wire
+                if other != place and abs(end - centre(other)) < 0.8:
+                    end = centre(other) - side * 0.8
+            end = max(end, x + PAD / 2) if side > 0 else min(end, x - PAD / 2)
+            rect("Metal4", xt, yc - FAR / 2, end, yc + FAR / 2)
+            taken[net] = abs(end - xt)
         # Top plate to its bus on TopMetal1
         source = device[1][0]
-        if cap_row == 0:
-            # straight down, away from the output wire
-            xt = roof.right - 1.0 - TM1
-            y_bus = tap(source, xt + TM1 / 2) + BUS / 2
-            rect("TopMetal1", xt, y_bus - TM1 / 2, xt + TM1, roof.bottom + 0.3)
+        if row == 0:
+            # straight down, on the side away from the output wire
+            xs = roof.right - 0.3 - TM1
+            y_bus = tap(source, xs + TM1 / 2) + BUS / 2
+            rect("TopMetal1", xs, y_bus - TM1 / 2, xs + TM1, roof.bottom + 0.3)
         else:
-            # out of the lower right corner, down to the bus and up to the top edge
-            xt = roof.right + 3.0
-            y_bus = tap(source, xt + TM1 / 2) + BUS / 2
-            rect("TopMetal1", roof.right - 0.3, roof.bottom, xt + TM1, roof.bottom + TM1)
-            rect("TopMetal1", xt, y_bus - TM1 / 2, xt + TM1, top_edge)
-            inputs.append((source, xt + TM1 / 2))
-        stack("Metal3", "TopMetal1", xt, y_bus - TM1 / 2, xt + TM1, y_bus + TM1 / 2)
+            # out of the top right corner to a strip of its own right of the column; the
+            # strips of higher rows lie further out, so no strip crosses another row's exit
+            xs = xc + STRIP_X + (row - 1) * STRIP_PITCH
+            y_bus = tap(source, xs + TM1 / 2) + BUS / 2
+            rect("TopMetal1", roof.right - 0.3, roof.top - TM1, xs + TM1, roof.top)
+            rect("TopMetal1", xs, y_bus - TM1 / 2, xs + TM1, roof.top)
+        stack("Metal3", "TopMetal1", xs, y_bus - TM1 / 2, xs + TM1, y_bus + TM1 / 2)
+    print("ppf: far tracks " + ", ".join(f"{net} {length:.2f}" for net, length in sorted(taken.items())) + " um")
 
     # Input pads of the row: up on Metal4 to their bus
     for place in (2, 4, 6, 8):
@@ -180,16 +223,21 @@ def main(argv):
             rect("Metal2", x - 0.5, level - 0.25, x + 0.5, pad.top)
             stack("Metal2", "Metal3", x - 0.5, level - 0.25, x + 0.5, level + BUS + 0.25)
 
-    # The buses; the common mode spans both input buses, so it couples alike to each
+    # The buses, each across all the taps; TN runs on to the left edge and TP to the
+    # right edge, where their ports are
+    left_edge_bus, right_edge_bus = left_edge + 0.2, right_edge - 0.2
     span = [min(min(xs) for xs in taps.values()) - 0.5, max(max(xs) for xs in taps.values()) + 0.5]
-    for (level, net), xs in taps.items():
-        x1, x2 = (span if net == "CM" else (min(xs) - 0.5, max(xs) + 0.5))
+    for net, xs in taps.items():
+        level = BUS_LEVELS[net]
+        x1 = left_edge_bus if net == "TN" else span[0]
+        x2 = right_edge_bus if net == "TP" else span[1]
         rect("Metal3", x1, level, x2, level + BUS)
 
-    # Ports: TP and TN on TopMetal1, the outputs on Metal2, all at the top edge
-    for net, x in inputs:
-        kit.label(layout, top, "TopMetal1", net, x, top_edge - 1.0,
-                  (x - TM1 / 2, top_edge - TM1, x + TM1 / 2, top_edge))
+    # Ports: TN and TP on Metal3 at the side edges, the outputs on Metal2 at the top edge
+    for net, x in (("TN", left_edge_bus + 0.5), ("TP", right_edge_bus - 0.5)):
+        level = BUS_LEVELS[net]
+        kit.label(layout, top, "Metal3", net, x, level + BUS / 2,
+                  (x - 0.5, level, x + 0.5, level + BUS))
     for net, x in outputs:
         kit.label(layout, top, "Metal2", net, x, top_edge - 0.5,
                   (x - TRACK / 2, top_edge - 1.0, x + TRACK / 2, top_edge))
