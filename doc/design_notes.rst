@@ -314,6 +314,21 @@ Extracted fingers counted one by one
    varactor finger and none on the others, and the kit's subcircuit then
    supplies default areas for those, which the merge avoids as well.
 
+FSK steps unequal on the extracted core (fsk_high, stretch)
+   The fsk bench on the extracted core at slow_cold (``signoff sim
+   signoff/fariq.toml fsk --corner slow_cold``) read code 3 at 412.27 MHz
+   with one-bit steps of 113.8 kHz (bit 0 alone), 134.6 kHz (bit 1 alone),
+   123.2 kHz (bit 0 with bit 1 on) and 102.4 kHz (bit 1 with bit 0 on),
+   against 111.7 kHz for both bits on the schematic, so fsk_high missed its
+   stretch limit of 120 kHz. The same run with a 4 ps step and a 3 pC kick
+   across the tank read 102.38 and 134.73 kHz, so the spread is not the
+   integration. The bit-1 switch nodes K1P and K1N run on Metal5 1.9 um from
+   the bank bit-0 node and 2.8 um from the bit-0 FSK node for about 60 um,
+   which couples 1.75 fF and 1.49 fF; an off node that swings with the tank
+   then raises or lowers its neighbour's step. With every coupling of the
+   four FSK nodes to another signal node moved to VSS in the extracted
+   netlist, the same bench read 103.14 and 104.97 kHz.
+
 Fixed capacitor trim
    On the extracted core (``signoff run signoff/vco_core.toml``) the band
    was 372.9 to 448.9 MHz at tt, 399.1 MHz at the bottom of the slow
