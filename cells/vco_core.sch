@@ -55,19 +55,19 @@ C {lab_pin.sym} 1280 0 0 1 {name=l20 lab=TP}
 C {lab_pin.sym} 1320 30 0 0 {name=l21 lab=VSS}
 C {lab_pin.sym} 1320 0 0 0 {name=l22 lab=VSS}
 T {NMOS pair, second side} 1280 45 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 0 180 0 0 {name=CF1 w=27.3u l=27.3u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 180 0 0 {name=CF1 w=27.7u l=27.7u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 0 150 0 0 {name=l23 lab=TP}
 C {lab_pin.sym} 0 210 0 0 {name=l24 lab=TN}
-T {fixed tank capacitance, trimmed on the extracted band to hold the crossings margins} -20 225 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 260 180 0 0 {name=CF2 w=27.3u l=27.3u m=1 model=cap_cmim spiceprefix=X}
+T {fixed tank capacitance, trimmed on the extracted band to centre the crossings margins} -20 225 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 260 180 0 0 {name=CF2 w=27.7u l=27.7u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 260 150 0 0 {name=l25 lab=TN}
 C {lab_pin.sym} 260 210 0 0 {name=l26 lab=TP}
 T {fixed tank capacitance, mirrored plates} 240 225 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 520 180 0 0 {name=CB0P w=20.9u l=20.9u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 180 0 0 {name=CB0P w=20.7u l=20.7u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 520 150 0 0 {name=l27 lab=TP}
 C {lab_pin.sym} 520 210 0 0 {name=l28 lab=S0P}
 T {bank LSB, 0.64 pF a side, 0.32 pF differential when on, a 9 MHz step at code 7} 500 225 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 780 180 0 0 {name=CB0N w=20.9u l=20.9u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 780 180 0 0 {name=CB0N w=20.7u l=20.7u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 780 150 0 0 {name=l29 lab=TN}
 C {lab_pin.sym} 780 210 0 0 {name=l30 lab=S0N}
 T {bank LSB, second side} 760 225 0 0 0.16 0.16 {layer=8}
@@ -101,11 +101,11 @@ C {lab_pin.sym} 500 360 0 1 {name=l48 lab=BANK0}
 C {lab_pin.sym} 540 330 0 0 {name=l49 lab=VDD}
 C {lab_pin.sym} 540 360 0 0 {name=l50 lab=VDD}
 T {lifts the switch node to VDD when off} 500 405 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 780 360 0 0 {name=CB1P w=29.6u l=29.6u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 780 360 0 0 {name=CB1P w=29.15u l=29.15u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 780 330 0 0 {name=l51 lab=TP}
 C {lab_pin.sym} 780 390 0 0 {name=l52 lab=S1P}
-T {bank bit 1, twice the LSB} 760 405 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 1040 360 0 0 {name=CB1N w=29.6u l=29.6u m=1 model=cap_cmim spiceprefix=X}
+T {bank bit 1, 1.98 times the LSB area: its extracted step was 2.05 LSB steps} 760 405 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 1040 360 0 0 {name=CB1N w=29.15u l=29.15u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1040 330 0 0 {name=l53 lab=TN}
 C {lab_pin.sym} 1040 390 0 0 {name=l54 lab=S1N}
 T {bank bit 1, second side} 1020 405 0 0 0.16 0.16 {layer=8}
@@ -139,11 +139,11 @@ C {lab_pin.sym} 760 540 0 1 {name=l72 lab=BANK1}
 C {lab_pin.sym} 800 510 0 0 {name=l73 lab=VDD}
 C {lab_pin.sym} 800 540 0 0 {name=l74 lab=VDD}
 T {pull-up when off} 760 585 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 1040 540 0 0 {name=CB2P w=41.9u l=41.9u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 540 0 0 {name=CB2P w=41.45u l=41.45u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1040 510 0 0 {name=l75 lab=TP}
 C {lab_pin.sym} 1040 570 0 0 {name=l76 lab=S2P}
-T {bank bit 2, four times the LSB} 1020 585 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 1300 540 0 0 {name=CB2N w=41.9u l=41.9u m=1 model=cap_cmim spiceprefix=X}
+T {bank bit 2, 4.01 times the LSB area, trimmed with bit 1 on the extracted steps} 1020 585 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 1300 540 0 0 {name=CB2N w=41.45u l=41.45u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1300 510 0 0 {name=l77 lab=TN}
 C {lab_pin.sym} 1300 570 0 0 {name=l78 lab=S2N}
 T {bank bit 2, second side} 1280 585 0 0 0.16 0.16 {layer=8}
@@ -177,11 +177,11 @@ C {lab_pin.sym} 1020 720 0 1 {name=l96 lab=BANK2}
 C {lab_pin.sym} 1060 690 0 0 {name=l97 lab=VDD}
 C {lab_pin.sym} 1060 720 0 0 {name=l98 lab=VDD}
 T {pull-up when off} 1020 765 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 1300 720 0 0 {name=CK0P w=2.7u l=2.7u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 720 0 0 {name=CK0P w=2.9u l=2.9u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1300 690 0 0 {name=l99 lab=TP}
 C {lab_pin.sym} 1300 750 0 0 {name=l100 lab=K0P}
-T {FSK bit 0, 11 fF a side, enlarged for the switch node's off capacitance and wiring} 1280 765 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=CK0N w=2.7u l=2.7u m=1 model=cap_cmim spiceprefix=X}
+T {FSK bit 0, 12.6 fF a side: about 23 fF of wiring, shield and junction on each switch node lie in series when off} 1280 765 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=CK0N w=2.9u l=2.9u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 0 870 0 0 {name=l101 lab=TN}
 C {lab_pin.sym} 0 930 0 0 {name=l102 lab=K0N}
 T {FSK bit 0, second side} -20 945 0 0 0.16 0.16 {layer=8}
@@ -215,11 +215,11 @@ C {lab_pin.sym} 1280 900 0 1 {name=l120 lab=FSK0}
 C {lab_pin.sym} 1320 870 0 0 {name=l121 lab=VDD}
 C {lab_pin.sym} 1320 900 0 0 {name=l122 lab=VDD}
 T {pull-up when off} 1280 945 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 0 1080 0 0 {name=CK1P w=2.7u l=2.7u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1080 0 0 {name=CK1P w=2.9u l=2.9u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 0 1050 0 0 {name=l123 lab=TP}
 C {lab_pin.sym} 0 1110 0 0 {name=l124 lab=K1P}
-T {FSK bit 1, 11 fF a side} -20 1125 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 260 1080 0 0 {name=CK1N w=2.7u l=2.7u m=1 model=cap_cmim spiceprefix=X}
+T {FSK bit 1, 12.6 fF a side} -20 1125 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 260 1080 0 0 {name=CK1N w=2.9u l=2.9u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 260 1050 0 0 {name=l125 lab=TN}
 C {lab_pin.sym} 260 1110 0 0 {name=l126 lab=K1N}
 T {FSK bit 1, second side} 240 1125 0 0 0.16 0.16 {layer=8}

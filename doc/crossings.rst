@@ -29,15 +29,15 @@ slow_cold_cap_bcs_res_bcs  ss   1.08  0     bcs   bcs       bcs
 ===========  =========================  =================================  =================================================================================================================================  ======
 Bench        Corner                     Run                                Figures                                                                                                                            Status
 ===========  =========================  =================================  =================================================================================================================================  ======
-tuning       slow_hot                   slow_hot                           band_low_mhz 364.6, band_high_mhz 448.5, overlap_min_mhz 0.039, kvco_min_mhz_v 23.79, kvco_max_mhz_v 28.45, pushing_mhz_ma -16.32  ran   
-tuning       fast_hot_low               fast_hot_low                       band_low_mhz 369.3, band_high_mhz 436.4, overlap_min_mhz 2.664, kvco_min_mhz_v 24.42, kvco_max_mhz_v 27.43, pushing_mhz_ma -15.73  ran   
-tuning       fast_cold                  fast_cold                          band_low_mhz 372.4, band_high_mhz 438.2, overlap_min_mhz 3.649, kvco_min_mhz_v 26.09, kvco_max_mhz_v 26.96, pushing_mhz_ma -20.68  ran   
-wakeup       slow_hot                   slow_hot_temp_0                    settle_us 0.3882                                                                                                                   ran   
-wakeup       slow_hot                   slow_hot_temp_85                   settle_us 0.346                                                                                                                    ran   
-wakeup       fast_hot_low               fast_hot_low_temp_0                settle_us 0.1784                                                                                                                   ran   
+tuning       slow_hot                   slow_hot                           band_low_mhz 364.3, band_high_mhz 445.5, overlap_min_mhz 0.437, kvco_min_mhz_v 23.71, kvco_max_mhz_v 28.07, pushing_mhz_ma -15.54  ran   
+tuning       fast_hot_low               fast_hot_low                       band_low_mhz 369, band_high_mhz 434.1, overlap_min_mhz 2.822, kvco_min_mhz_v 24.36, kvco_max_mhz_v 27.11, pushing_mhz_ma -15.41    ran   
+tuning       fast_cold                  fast_cold                          band_low_mhz 372.1, band_high_mhz 436, overlap_min_mhz 3.898, kvco_min_mhz_v 26.04, kvco_max_mhz_v 26.72, pushing_mhz_ma -20.05    ran   
+wakeup       slow_hot                   slow_hot_temp_0                    settle_us 0.3884                                                                                                                   ran   
+wakeup       slow_hot                   slow_hot_temp_85                   settle_us 0.3461                                                                                                                   ran   
+wakeup       fast_hot_low               fast_hot_low_temp_0                settle_us 0.176                                                                                                                    ran   
 wakeup       fast_hot_low               fast_hot_low_temp_85               settle_us 0.154                                                                                                                    ran   
 wakeup       fast_cold                  fast_cold_temp_0                   settle_us 0.1364                                                                                                                   ran   
-wakeup       fast_cold                  fast_cold_temp_85                  settle_us 0.1269                                                                                                                   ran   
+wakeup       fast_cold                  fast_cold_temp_85                  settle_us 0.127                                                                                                                    ran   
 startup      slow_hot                   slow_hot                           settle_us 0.2643, por_misses 0                                                                                                     ran   
 startup      fast_hot_low               fast_hot_low                       settle_us 0.1315, por_misses 0                                                                                                     ran   
 startup      fast_cold                  fast_cold                          settle_us 0.1259, por_misses 0                                                                                                     ran   
@@ -54,7 +54,7 @@ iq           fast_cold                  20 samples                         error
 iq           slow_cold_passive_fast     20 samples                         error_deg 1.123 worst                                                                                                              ran   
 iq           fast_hot_passive_slow      20 samples                         error_deg 1.13 worst                                                                                                               ran   
 phase_noise  slow_cold_cap_bcs_res_wcs  slow_cold_cap_bcs_res_wcs_temp_0   pn_160k_dbc -103.4, worst_carrier_mhz 405, code_402 0, code_405 0                                                                  ran   
-phase_noise  slow_cold_cap_bcs_res_wcs  slow_cold_cap_bcs_res_wcs_temp_85  pn_160k_dbc -103.3, worst_carrier_mhz 402, code_402 1, code_405 1                                                                  ran   
-phase_noise  slow_cold_cap_bcs_res_bcs  slow_cold_cap_bcs_res_bcs_temp_0   pn_160k_dbc -104.7, worst_carrier_mhz 402, code_402 0, code_405 0                                                                  ran   
+phase_noise  slow_cold_cap_bcs_res_wcs  slow_cold_cap_bcs_res_wcs_temp_85  pn_160k_dbc -103.4, worst_carrier_mhz 402, code_402 1, code_405 1                                                                  ran   
+phase_noise  slow_cold_cap_bcs_res_bcs  slow_cold_cap_bcs_res_bcs_temp_0   pn_160k_dbc -104.8, worst_carrier_mhz 402, code_402 0, code_405 0                                                                  ran   
 phase_noise  slow_cold_cap_bcs_res_bcs  slow_cold_cap_bcs_res_bcs_temp_85  pn_160k_dbc -103.9, worst_carrier_mhz 405, code_402 1, code_405 2                                                                  ran   
 ===========  =========================  =================================  =================================================================================================================================  ======

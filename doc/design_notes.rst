@@ -314,21 +314,6 @@ Extracted fingers counted one by one
    varactor finger and none on the others, and the kit's subcircuit then
    supplies default areas for those, which the merge avoids as well.
 
-FSK steps unequal on the extracted core (fsk_high, stretch)
-   The fsk bench on the extracted core at slow_cold (``signoff sim
-   signoff/fariq.toml fsk --corner slow_cold``) read code 3 at 412.27 MHz
-   with one-bit steps of 113.8 kHz (bit 0 alone), 134.6 kHz (bit 1 alone),
-   123.2 kHz (bit 0 with bit 1 on) and 102.4 kHz (bit 1 with bit 0 on),
-   against 111.7 kHz for both bits on the schematic, so fsk_high missed its
-   stretch limit of 120 kHz. The same run with a 4 ps step and a 3 pC kick
-   across the tank read 102.38 and 134.73 kHz, so the spread is not the
-   integration. The bit-1 switch nodes K1P and K1N run on Metal5 1.9 um from
-   the bank bit-0 node and 2.8 um from the bit-0 FSK node for about 60 um,
-   which couples 1.75 fF and 1.49 fF; an off node that swings with the tank
-   then raises or lowers its neighbour's step. With every coupling of the
-   four FSK nodes to another signal node moved to VSS in the extracted
-   netlist, the same bench read 103.14 and 104.97 kHz.
-
 Fixed capacitor trim
    On the extracted core (``signoff run signoff/vco_core.toml``) the band
    was 372.9 to 448.9 MHz at tt, 399.1 MHz at the bottom of the slow
@@ -400,6 +385,58 @@ CI over its hour
    with its 80 ps maximum step and 35.1 minutes with 160 ps, and with
    trtol = 28 it had not finished after 33 minutes when it was stopped, so
    its steps are set by the circuit and not by the limits.
+
+FSK steps unequal on the extracted core (fsk_high, stretch)
+   The fsk bench on the extracted core at slow_cold (``signoff sim
+   signoff/fariq.toml fsk --corner slow_cold``) read code 3 at 412.27 MHz
+   with one-bit steps of 113.8 kHz (bit 0 alone), 134.6 kHz (bit 1 alone),
+   123.2 kHz (bit 0 with bit 1 on) and 102.4 kHz (bit 1 with bit 0 on),
+   against 111.7 kHz for both bits on the schematic, so fsk_high missed its
+   stretch limit of 120 kHz. The same run with a 4 ps step and a 3 pC kick
+   across the tank read 102.38 and 134.73 kHz, so the spread is not the
+   integration. The bit-1 switch nodes K1P and K1N run on Metal5 1.9 um from
+   the bank bit-0 node and 2.8 um from the bit-0 FSK node for about 60 um,
+   which couples 1.75 fF and 1.49 fF; an off node that swings with the tank
+   then raises or lowers its neighbour's step. With every coupling of the
+   four FSK nodes to another signal node moved to VSS in the extracted
+   netlist, the same bench read 103.14 and 104.97 kHz.
+
+   Each FSK stair now has a 0.4 um Metal5 shield on VSS 0.8 um to each side
+   along its vertical run. The extraction then gave 0.32 fF between the
+   FSK nodes and under 0.2 fF to the bank nodes, but each switch node gained
+   about 5 fF to VSS (20.1 to 22.6 fF of wiring), so the steps fell to
+   69.9 to 73.5 kHz at tt, 86.2 to 89.0 kHz at slow_cold and 56.9 to
+   60.0 kHz at fast_hot (``signoff sim signoff/fariq.toml fsk --corner
+   tt,slow_cold,fast_hot -j 3``), below fsk_low's 60 kHz at fast_hot. The
+   capacitors went from 2.7 to 2.9 um a side, about 1.2 times the step, and
+   the same run read 86.1 to 89.2 kHz at tt, 105.3 to 108.9 kHz at
+   slow_cold and 69.4 to 73.2 kHz at fast_hot, both stretch limits met. The
+   two bits still differ by about 4%, because the bit-1 stair is 6 um
+   longer. After the bank retune of the next note the same run read 84.9
+   to 88.8 kHz at tt, 104.3 to 108.5 kHz at slow_cold and 68.7 to
+   73.1 kHz at fast_hot.
+
+Cluster gap at the slow hot crossing (cluster_overlap, make crossings)
+   The FSK shields added about 1.5 fF beside the bank bit-0 node, and the
+   tuning bench at ss, 1.08 V, 85 C with rppd, cap_cmim and HBT wcs
+   (``python3 tools/sweeps.py crossings --benches tuning``) read a gap of
+   0.022 MHz between codes 5 and 6, where it had read an overlap of
+   0.039 MHz. At that crossing the comparator window is 0.54 V wide and every
+   overlap was under 2.2 MHz: 0.40 MHz between codes 3 and 4, 0.20 MHz
+   between codes 6 and 7, and the bit-1 step was 2.05 times the bit-0 step
+   on the extracted core. CB0 went from 20.9 to 20.7 um a side, CB1 from
+   29.6 to 29.15 um and CB2 from 41.9 to 41.45 um, each reduction chosen
+   from the measured steps so that the three smallest overlaps come out
+   equal, and CF1 and CF2 went from 27.3 to 27.7 um to move the band down
+   by about 2 MHz and keep the margins of the band crossings. The same
+   sweep then read overlaps of 0.44 to 2.17 MHz at the slow hot crossing,
+   and ``signoff run -j 5 signoff/vco_core.toml`` read 372.2 to 445.7 MHz
+   at tt, a band bottom of 398.3 MHz at ss, 1.08 V, 0 C with cap_cmim bcs
+   and rppd wcs, a band top of 410.4 MHz at ff, 1.32 V, 85 C with cap_cmim
+   wcs and rppd bcs, and overlaps of at least 1.03 MHz (SIGNOFF PASS). At
+   27.7 um the kit's MIM cell draws its TopMetal1 roof to the plate's
+   edge, so the cross links of CF1 and CF2 now keep their space from the
+   roof that is drawn and not from a fixed inset.
 
 Logic and benches
 -----------------

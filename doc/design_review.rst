@@ -235,16 +235,17 @@ Comparator offset against the cluster overlap
 ``make offsets`` gives untrimmed offsets with a sigma of 9.9 mV (VH) and
 7.5 mV (VL) at tt and 8.2 mV and 6.1 mV at slow_cold, so 3 sigma is at most
 29.6 mV. Times the largest Kvco of the CI run (35.5 MHz/V, slow_cold) that
-is 1.05 MHz, more than the smallest overlap on the extracted core in CI
-(0.78 MHz at ff, 1.32 V, 85 C with cap_cmim wcs and rppd bcs, vco_core
-configuration) and far more than the 0.04 MHz of the slow hot crossing in
-doc/crossings.rst. The cluster window lies 20 mV inside the comparator
-window at every supply, however, so only the 9.6 mV beyond that margin
-narrows a cluster: 0.34 MHz at 35.5 MHz/V, and 0.45 MHz at the steepest
-slope seen near a window edge (46.8 MHz/V, code 0 near VL at ss, 1.08 V,
-0 C with cap_cmim bcs and rppd wcs, printed by the phase-noise bench of
-``make crossings``). That fits inside every overlap of the CI corners and
-of the other crossings, but not the slow hot crossing's: there Kvco at the
-centre is at most 28.5 MHz/V, and a 3 sigma comparator can open a gap of
-about 0.24 MHz, more where the slope at the edge is steeper, which the
-one-reversal rule of cal_fsm then has to end.
+is 1.05 MHz, about the smallest overlap on the extracted core in
+``signoff run -j 5 signoff/vco_core.toml`` (1.03 MHz at ff, 1.32 V, 85 C
+with cap_cmim wcs and rppd bcs) and more than the 0.44 MHz of the slow hot
+crossing in doc/crossings.rst. The cluster window lies 20 mV inside the
+comparator window at every supply, however, so only the 9.6 mV beyond that
+margin narrows a cluster: 0.34 MHz at 35.5 MHz/V, and 0.46 MHz at the
+steepest slope seen near a window edge (47.5 MHz/V, code 0 near VL at ss,
+1.08 V, 0 C with cap_cmim bcs and rppd wcs, printed by the phase-noise
+bench of ``make crossings``). That fits inside every overlap of the CI
+corners and of the other crossings. At the slow hot crossing Kvco at the
+centre is at most 28.1 MHz/V, which gives 0.27 MHz against its 0.44 MHz;
+only where the slope at a window edge is 46 MHz/V or more could a 3 sigma
+comparator open a gap there, which the one-reversal rule of cal_fsm then
+has to end.

@@ -20,6 +20,8 @@ TRUNK = 10.0  # TP and TN trunks (TopMetal1 and TopMetal2)
 CF_GAP = 6.0  # between the fixed capacitors, for their cross links
 SWITCH_GAP = 2.0  # between the halves of a bank switch, for the gate riser
 MIM_AREA = 5000.0  # largest MIM square drawn, under the 5625 um2 of MIM.g
+SHIELD = (0.8, 0.4)  # VSS shield beside each FSK stair: space and width on Metal5
+ARM_CLEAR = 0.6  # a shield's end to a crossing Metal5 arm
 
 
 class Block:
@@ -386,7 +388,8 @@ class FloorPlan:
         for name, sign, level in (("CF1", -1, 1), ("CF2", 1, -1)):
             other_roof = caps["CF2" if name == "CF1" else "CF1"][0]
             y1, y2 = sorted((middle + level * 1.0, middle + level * 7.0))
-            near = sign * (CF_GAP / 2 - 1.4)  # TopMetal1 space to its own roof
+            own_roof = caps[name][0]
+            near = own_roof.right + 1.7 if sign < 0 else own_roof.left - 1.7  # TopMetal1 space to its own roof
             far = -sign * (CF_GAP / 2 - 1.3)  # Metal5 space to the other plate
             self.rect("Metal5", sign * CF_GAP / 2, y1, far, y2)
             self.stack("Metal5", "TopMetal1", near, y1, far, y2)
@@ -660,6 +663,23 @@ class FloorPlan:
                 self.span(sign, self.inner - 0.6, stair[0], middle - wire / 2, middle + wire / 2, "Metal5")
                 self.span(sign, stair[0], stair[1], middle - wire / 2, lines["P"][1], "Metal5")
                 self.span(sign, stair[1], feed - 1.0, lines["P"][0], lines["P"][1], "Metal5")
+
+            # The FSK nodes take a step of a few fF: a VSS shield on each side of their
+            # stairs keeps the neighbouring bank and FSK nodes, which swing with the
+            # tank when off, from coupling into them. The outer shield starts above
+            # the arm to the capacitor, the inner one stops below the arm to the feed.
+            if cap.startswith("CK"):
+                space, width = SHIELD
+                outer = (stair[1] + space, stair[1] + space + width,
+                         middle + wire / 2 + ARM_CLEAR, lines["P"][1])
+                inner = (stair[0] - space - width, stair[0] - space,
+                         middle - wire / 2, lines["P"][0] - ARM_CLEAR)
+                for sign in (-1, 1):
+                    for near, far, y1, y2 in (outer, inner):
+                        self.span(sign, near, far, y1, y2, "Metal5")
+                        x1, x2 = sorted((sign * near, sign * far))
+                        self.stack("Metal4", "Metal5", x1, y1, x2, y1 + 0.6)
+                        self.drop("VSS", x1, x2, y1, "Metal4")
 
             # Control line down to its track, rail onto the VSS spine
             x = 1.5 + 1.2 * index
