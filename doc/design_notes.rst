@@ -386,6 +386,10 @@ CI over its hour
    trtol = 28 it had not finished after 33 minutes when it was stopped, so
    its steps are set by the circuit and not by the limits.
 
+   With these changes the clean-clone CI run of df2d545 took 42.4 minutes
+   and that of 8b11b51 45.9 minutes, with the whole-circuit runs at 33.8 to
+   40.1 and 35.2 to 41.9 minutes, close under their 45-minute budget.
+
 FSK steps unequal on the extracted core (fsk_high, stretch)
    The fsk bench on the extracted core at slow_cold (``signoff sim
    signoff/fariq.toml fsk --corner slow_cold``) read code 3 at 412.27 MHz

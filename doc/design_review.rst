@@ -177,7 +177,9 @@ more for faults in the budgets and in the corner coverage.
      - high
      - The rppd term, measured as tail pushing, stays and is printed by the
        tuning bench. The band spans 371.7 to 450.5 MHz at tt on the
-       schematic, and the fixed capacitor is trimmed after extraction.
+       schematic; after extraction the fixed and bank capacitors are
+       trimmed, for 372.2 to 445.7 MHz at tt on the extracted core
+       (design notes, "Cluster gap at the slow hot crossing").
      - ``vco_core`` configuration: band_low, band_high and cluster_overlap
        on the extracted core at tt and the four crossings.
    * - 13
@@ -227,20 +229,23 @@ more for faults in the budgets and in the corner coverage.
      - medium
      - ``make test`` runs the three configurations side by side on the
        8 cores.
-     - The clean-clone CI run and its recorded time.
+     - The clean-clone CI run of 8b11b51: 45.9 minutes on 8 cores, the
+       whole-circuit bench 35.2 (slow_cold), 41.0 (tt) and 41.9 minutes
+       (fast_hot) on the extracted core, under the 45-minute budget.
 
 Comparator offset against the cluster overlap
 ---------------------------------------------
 
 ``make offsets`` gives untrimmed offsets with a sigma of 9.9 mV (VH) and
 7.5 mV (VL) at tt and 8.2 mV and 6.1 mV at slow_cold, so 3 sigma is at most
-29.6 mV. Times the largest Kvco of the CI run (35.5 MHz/V, slow_cold) that
-is 1.05 MHz, about the smallest overlap on the extracted core in
+29.6 mV. Times the largest Kvco of the clean-clone CI run of 8b11b51
+(34.9 MHz/V, slow_cold) that is 1.03 MHz, as much as the smallest overlap
+on the extracted core in
 ``signoff run -j 5 signoff/vco_core.toml`` (1.03 MHz at ff, 1.32 V, 85 C
 with cap_cmim wcs and rppd bcs) and more than the 0.44 MHz of the slow hot
 crossing in doc/crossings.rst. The cluster window lies 20 mV inside the
 comparator window at every supply, however, so only the 9.6 mV beyond that
-margin narrows a cluster: 0.34 MHz at 35.5 MHz/V, and 0.46 MHz at the
+margin narrows a cluster: 0.34 MHz at 34.9 MHz/V, and 0.46 MHz at the
 steepest slope seen near a window edge (47.5 MHz/V, code 0 near VL at ss,
 1.08 V, 0 C with cap_cmim bcs and rppd wcs, printed by the phase-noise
 bench of ``make crossings``). That fits inside every overlap of the CI

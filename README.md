@@ -38,7 +38,7 @@ After power-on reset the code is 3 and DONE is low. When PD falls, the bias star
 
 A later wake-up makes one decision after the 128-cycle wait and stores it. The step is applied on the first clock cycle of the next wake-up, before the core oscillates, so CODE never changes while the loop may be locked. PD reaches cal_fsm through a two-flop synchroniser that PD forces asynchronously, because CAL_CLK stops together with PD.
 
-The clusters span 371.7 to 450.5 MHz at tt on the schematic, so every code lands 402 to 405 MHz inside the 0.5 V window at every corner and at the crossings of the MOS, cap_cmim and rppd corners, with at least 2 MHz to spare on the extracted core. The frequency still moves with the rppd corner, because the tail current follows the constant-gm resistor and the carrier is pushed by about -20 MHz/mA, and the band is sized for that.
+The clusters span 372.2 to 445.7 MHz at tt on the extracted core, so 402 to 405 MHz lies inside the band at every corner and at the crossings of the MOS, cap_cmim and rppd corners, with at least 2 MHz to spare, and neighbouring clusters overlap by at least 1.03 MHz at the locked corners and crossings and 0.44 MHz at the slow hot crossing (doc/crossings.rst). The frequency still moves with the rppd corner, because the tail current follows the constant-gm resistor and the carrier is pushed by about -20 MHz/mA, and the band is sized for that.
 
 ## Layout
 
@@ -57,30 +57,57 @@ The pictures are written by `python3 tools/layout_png.py build/gds/vco_core.gds 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) and was printed by one run of `make test` on a clean clone, that is `signoff run signoff/fariq.toml`, which ended `SIGNOFF OPEN`. Only documents changed after that run. The bench column names the deck in `benches/` that made each figure. The corners are tt (1.20 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 85 C). A dash marks a row that the specification binds at fewer corners, and two figures are 0 C / 85 C.
+Every figure below was printed by one run of `make test` on a clean clone of commit 8b11b51, which took 45.9 minutes on 8 cores and ended `SIGNOFF PASS` for ppf and vco_core and `SIGNOFF OPEN` for fariq, open only on the rows of the model, the logic bench and the flow, which are not built yet. Only documents changed after that run. The tables are written by `python3 tools/results_table.py` from each configuration's `spec/values.csv`.
 
-| Row | Limit | Unit | tt | slow_cold | fast_hot | Bench |
+The Netlist column says what was simulated. In signoff/vco_core.toml and signoff/ppf.toml, "layout" is the extracted cell. In the whole-macro configuration every bench simulates vco_core and ppf as their extracted layouts and the other blocks (bias, window_ref, the comparators, por and the logic mapped to kit cells) from their schematics; signoff labels these runs "schematic" because they hold blocks that are not drawn. The corners are tt (1.20 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 85 C); the drawn core also runs at the four crossings of cap_cmim and rppd named in its header. A dash marks a row that the specification binds at fewer corners, two figures are 0 C / 85 C, and a sampled row gives its worst sample.
+
+Whole macro (signoff/fariq.toml):
+
+| Row | Limit | Unit | tt | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|---|
-| function_typ | at most 0 |  | 0 | — | — | top |
-| function | at most 0 |  | 0 | 0 | 0 | top |
-| phase_noise | at most -100 | dBc/Hz | -103.1 / -103.5 | -103.7 / -103.3 | -101.9 / -103.1 | phase_noise |
-| phase_noise_stretch | at most -105 (stretch) | dBc/Hz | missed, same figure | missed, same figure | missed, same figure | phase_noise |
-| band_low | at most 402 | MHz | 383.9 | 385.7 | 372.8 | tuning |
-| band_high | at least 405 | MHz | 433.6 | 450.6 | 412.6 | tuning |
-| cluster_overlap | at least 0 | MHz | 3.814 | 4.101 | 2.619 | tuning |
-| kvco_low | at least 15 | MHz/V | 23.12 | 30.71 | 15.72 | tuning |
-| kvco_high | at most 40 | MHz/V | 27.27 | 34.39 | 18.75 | tuning |
-| wakeup | at most 2.0 | us | 0.1555 / 0.1448 | 0.2884 / 0.2465 | 0.1054 / 0.1038 | wakeup |
-| bias_startup | at most 1.0 | us | 0.138 | 0.283 | 0.08902 | startup |
-| por_startup | at most 0 |  | 0 | 0 | 0 | startup |
-| iq_phase | at most 4 | deg | 0.3111 (worst of 20 samples) | — | — | iq |
-| active_current | at most 2.2 | mA | 1.798 | — | — | supply |
-| pd_current | at most 2 | uA | — | — | 1.399 | supply |
-| fsk_low | at least 60 (stretch) | kHz | 98.5 | 111.7 | 79.16 | fsk |
-| fsk_high | at most 120 (stretch) | kHz | 100.3 | 111.7 | 79.18 | fsk |
-| cosim_sequences | at most 0 |  | 0 | — | — | cosim |
+| function_typ | at most 0 |  | 0 | — | — | schematic |
+| function | at most 0 |  | 0 | 0 | 0 | schematic |
+| phase_noise | at most -100 | dBc/Hz | -102.9 / -103.1 | -103.3 / -103.3 | -101.9 / -102.5 | schematic |
+| phase_noise_stretch | at most -105 (stretch) | dBc/Hz | -102.9 / -103.1 | -103.3 / -103.3 | -101.9 / -102.5 | schematic |
+| band_low | at most 402 | MHz | 371.9 | 371.2 | 363.7 | schematic |
+| band_high | at least 405 | MHz | 445.2 | 462.8 | 423.9 | schematic |
+| cluster_overlap | at least 0 | MHz | 2.307 | 1.58 | 2.424 | schematic |
+| kvco_low | at least 15 | MHz/V | 26.21 | 30.61 | 21.4 | schematic |
+| kvco_high | at most 40 | MHz/V | 28.17 | 34.93 | 22.53 | schematic |
+| wakeup | at most 2 | us | 0.2033 / 0.1848 | 0.3884 / 0.3461 | 0.1364 / 0.127 | schematic |
+| bias_startup | at most 1 | us | 0.156 | 0.3171 | 0.1032 | schematic |
+| por_startup | at most 0 |  | 0 | 0 | 0 | schematic |
+| iq_phase | at most 4 | deg | 1.109 (worst of 20) | — | — | schematic |
+| active_current | at most 2.2 | mA | 1.827 | — | — | schematic |
+| pd_current | at most 2 | uA | — | — | 1.424 | schematic |
+| fsk_low | at least 60 (stretch) | kHz | 84.88 | 104.3 | 68.7 | schematic |
+| fsk_high | at most 120 (stretch) | kHz | 88.79 | 108.5 | 73.14 | schematic |
+| model_agreement | at most 1 | MHz | — | — | — | not run |
+| channels | at most 0 |  | — | — | — | not run |
+| logic_bench | at most 0 |  | — | — | — | not run |
+| logic_reset | at most 0 |  | — | — | — | not run |
+| flow_drc | at most 0 |  | — | — | — | not run |
+| flow_setup | at least 0 | ns | — | — | — | not run |
+| flow_hold | at least 0 | ns | — | — | — | not run |
+| cosim_sequences | at most 0 |  | 0 | — | — | schematic |
 
-Phase noise and wake-up are given at 0 C and 85 C for each corner. The phase-noise figure is an estimate: Leeson's form with Rp, F and the flicker corner from `.noise` at the balance point, the amplitude from a transient, and the added terms for tail current pushing, tail noise near 2 f0 (without the shunting of the tail capacitor, so an upper bound), the varactor bias and VCTRL. Junction areas come from the kit's MOS subcircuit, which computes them from w and ng, and every cell carries estimated wire loads, labelled in its schematic. The comparators' offsets are not trimmed and are not yet characterised.
+Drawn core (signoff/vco_core.toml, tuning bench):
+
+| Row | Limit | Unit | tt | fast_hot_cap_wcs_res_bcs | fast_hot_cap_wcs_res_wcs | slow_cold_cap_bcs_res_wcs | slow_cold_cap_bcs_res_bcs | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| band_low | at most 402 | MHz | 372.2 | 345.6 | 350.2 | 398.3 | 394.2 | layout |
+| band_high | at least 405 | MHz | 445.7 | 410.4 | 418.2 | 483.5 | 472.9 | layout |
+| cluster_overlap | at least 0 | MHz | 2.314 | 1.027 | 1.133 | 3.522 | 3.434 | layout |
+
+Drawn filter (signoff/ppf.toml, iq bench):
+
+| Row | Limit | Unit | tt | slow_cold | fast_hot | Netlist |
+|---|---|---|---|---|---|---|
+| iq_phase | at most 4 | deg | 1.143 (worst of 20) | — | — | layout |
+
+The phase-noise figure is an estimate at the worse of the carriers 402 and 405 MHz, each reached by the code and VCTRL that the bench finds at that corner and temperature: Leeson's form with Rp, F and the flicker corner from `.noise` at the balance point, the amplitude from a transient, and the added terms for tail current pushing, tail noise near 2 f0 (without the shunting of the tail capacitor, so an upper bound), the varactor bias and VCTRL. The stretch row phase_noise_stretch (at most -105 dBc/Hz) is missed at every corner and stands in `signoff/pending`; both FSK stretch rows are met. In that run the whole-circuit bench took 35.2 (slow_cold), 41.0 (tt) and 41.9 minutes (fast_hot) with the extracted core.
+
+Outside CI, `make crossings` runs each block's shortest bench at the crossings of the corners (doc/crossings.rst, with the extracted core and filter), and `make offsets` the untrimmed comparator offsets over 20 fixed-seed samples on the schematic (doc/comparator_offsets.rst: sigma of 9.9 mV and 7.5 mV at tt). doc/design_review.rst compares those offsets with the cluster overlaps.
 
 Rows not met, and every part of the specification not built yet, stand in `signoff/pending` with their reasons and best figures.
 
@@ -88,7 +115,7 @@ Rows not met, and every part of the specification not built yet, stand in `signo
 
 The project needs the `signoff` command (installed on the project's machines under /opt/signoff), ngspice with OSDI and XSPICE d_cosim, xschem, Icarus Verilog, Yosys and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a `signoff run` that ends with `SIGNOFF PASS` is signed off. Until every part is built it ends with `SIGNOFF OPEN`, and the open items are those in `signoff/pending`.
 
-Run the whole-circuit bench at tt (about half an hour on one core):
+Run the whole-circuit bench at tt (about 36 minutes on one core with the extracted core):
 
     make sim-top
 
