@@ -66,7 +66,7 @@ T {fixed tank capacitance, mirrored plates} 240 225 0 0 0.16 0.16 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 520 180 0 0 {name=CB0P w=20.7u l=20.7u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 520 150 0 0 {name=l27 lab=TP}
 C {lab_pin.sym} 520 210 0 0 {name=l28 lab=S0P}
-T {bank LSB, 0.64 pF a side, 0.32 pF differential when on, a 9 MHz step at code 7} 500 225 0 0 0.16 0.16 {layer=8}
+T {bank LSB, 0.64 pF a side, 0.32 pF differential when on: a 10 MHz step from code 6 to 7 at tt, extracted} 500 225 0 0 0.16 0.16 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 780 180 0 0 {name=CB0N w=20.7u l=20.7u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 780 150 0 0 {name=l29 lab=TN}
 C {lab_pin.sym} 780 210 0 0 {name=l30 lab=S0N}

@@ -422,7 +422,7 @@ FSK steps unequal on the extracted core (fsk_high, stretch)
 
 Cluster gap at the slow hot crossing (cluster_overlap, make crossings)
    The FSK shields added about 1.5 fF beside the bank bit-0 node, and the
-   tuning bench at ss, 1.08 V, 85 C with rppd, cap_cmim and HBT wcs
+   tuning bench on the extracted core at ss, 1.08 V, 85 C with rppd, cap_cmim and HBT wcs
    (``python3 tools/sweeps.py crossings --benches tuning``) read a gap of
    0.022 MHz between codes 5 and 6, where it had read an overlap of
    0.039 MHz. At that crossing the comparator window is 0.54 V wide and every

@@ -38,7 +38,7 @@ After power-on reset the code is 3 and DONE is low. When PD falls, the bias star
 
 A later wake-up makes one decision after the 128-cycle wait and stores it. The step is applied on the first clock cycle of the next wake-up, before the core oscillates, so CODE never changes while the loop may be locked. PD reaches cal_fsm through a two-flop synchroniser that PD forces asynchronously, because CAL_CLK stops together with PD.
 
-The clusters span 372.2 to 445.7 MHz at tt on the extracted core, so 402 to 405 MHz lies inside the band at every corner and at the crossings of the MOS, cap_cmim and rppd corners, with at least 2 MHz to spare, and neighbouring clusters overlap by at least 1.03 MHz at the locked corners and crossings and 0.44 MHz at the slow hot crossing (doc/crossings.rst). The frequency still moves with the rppd corner, because the tail current follows the constant-gm resistor and the carrier is pushed by about -20 MHz/mA, and the band is sized for that.
+The clusters span 372.2 to 445.7 MHz at tt on the extracted core (signoff/vco_core.toml in the clean-clone CI run of 8b11b51, see Results), so 402 to 405 MHz lies inside the band at every corner and at the crossings of the MOS, cap_cmim and rppd corners, with at least 2 MHz to spare, and neighbouring clusters overlap by at least 1.03 MHz at the locked corners and crossings and 0.44 MHz at the slow hot crossing (doc/crossings.rst). The frequency still moves with the rppd corner, because the tail current follows the constant-gm resistor and the carrier is pushed by about -20 MHz/mA, and the band is sized for that.
 
 ## Layout
 
