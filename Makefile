@@ -18,6 +18,7 @@ all: netlists rtl logic layout extracted
 include mk/logic.mk
 include mk/layout.mk
 include mk/kit_rules.mk
+include mk/flow.mk
 
 # Write schematics from device tables
 schematics: $(SCHEMATICS)

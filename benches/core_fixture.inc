@@ -7,6 +7,7 @@
 .include build/bias.spice
 .include build/vco_core.spice
 .include build/ppf.spice
+.include netlist/switch_drivers.spice
 
 xpdbuf pdi pd vdd 0 sg13g2_buf_2
 xbias vdd 0 pdi tailg varp varn byp bias
@@ -14,12 +15,8 @@ xcore vdd 0 tp tn tailg vc pdi bank0 bank1 bank2 fskd0 fskd1 varp varn byp vco_c
 xcoil tp tn coil
 xppf tp tn ip in qp qn 0 ppf
 
-* switch drivers as in the macro
-xbank0 bank0 c0 vdd 0 sg13g2_inv_1
-xbank1 bank1 c1 vdd 0 sg13g2_inv_1
-xbank2 bank2 c2 vdd 0 sg13g2_inv_2
-xfsk0 fskd0 k0 vdd 0 sg13g2_buf_1
-xfsk1 fskd1 k1 vdd 0 sg13g2_buf_1
+* switch drivers of the macro
+xdrivers vdd 0 c0 c1 c2 k0 k1 bank0 bank1 bank2 fskd0 fskd1 switch_drivers
 
 * PPF taps, each loaded as the specification states
 cip ip 0 38f

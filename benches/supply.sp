@@ -6,6 +6,7 @@ Supply current of the macro
 * from an operating point.
 
 .include netlist/coil.spice
+.include netlist/switch_drivers.spice
 .include build/fariq_mapped.spice
 .include build/cal_fsm_cells.spice
 .param release=1 clocked=0

@@ -6,6 +6,7 @@ Whole FARIQ macro with cal_fsm through d_cosim
 * VH and stores one step, which the next wake-up applies at its start.
 
 .include netlist/coil.spice
+.include netlist/switch_drivers.spice
 .include netlist/fariq.spice
 .include netlist/cal_fsm_cosim.spice
 .model cal_fsm_image d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal_fsm.vvp"] delay=10p

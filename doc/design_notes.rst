@@ -442,6 +442,50 @@ Cluster gap at the slow hot crossing (cluster_overlap, make crossings)
    edge, so the cross links of CF1 and CF2 now keep their space from the
    roof that is drawn and not from a fixed inset.
 
+Real-number model
+-----------------
+
+The model bench (``benches/model.py``) fits ``model/fariq.sv`` to the
+extracted core at each corner and closes a loop around it. The figures here
+come from ``signoff sim signoff/fariq.toml model --corner tt``, run by hand.
+
+Cubic varactor curve (model_agreement, attempt 1)
+   The first model gave each code the tank capacitance at VL and its fall
+   to VH, and a cubic varactor curve shared by every code, fitted at code 3
+   at one third and two thirds of the window. It missed the transistors by
+   0.53 MHz at code 6, x = 0.75 and 0 C, and by 0.37 MHz at code 1,
+   x = 0.5: the varactor's edge saturates near VH (the fitted share is 0.50
+   at one third of the window and 0.92 at two thirds), which a cubic
+   through four points cannot follow. The curve is now a tanh edge with a
+   fitted centre and width, the shape of an inversion-mode varactor's C-V
+   curve, and the largest error at the three check points fell to
+   0.16 MHz.
+
+Points not settled at 85 C
+   At 40 ns, ten of the 85 C points at tt had only 9 to 11 cycles within 1%
+   of their final amplitude, where the frequency reading needs 12. Such a
+   point runs again for 60 ns, which costs less than running every point
+   longer. A first retry length of 100 ns read about 0.05 MHz lower than
+   the 40 ns points beside it, because the frequency still drifts slowly
+   after the kick.
+
+Drivers outside the simulated netlist
+   The bank drivers were instances in ``netlist/fariq.spice`` and again in
+   the core fixture, so a fault in the macro's drivers could not reach the
+   benches that run on the fixture. They are now one subcircuit,
+   ``switch_drivers`` in ``netlist/switch_drivers.spice``, used by both.
+   With bits 1 and 2 exchanged there (``tests/faults/bank_bits_exchanged.patch``),
+   code 4 falls below code 3 and the model bench stops after the eight 0 C
+   points at VL, which leaves the channels row without a figure.
+
+Temperature step between wake-ups
+   From 0 to 85 C the clusters fall by about 10 MHz at tt, more than one
+   code step. The first wake-up at 85 C after a calibration at 0 C
+   therefore ends with VCTRL at the rail, stores one step up, and the next
+   wake-up lands the channel on the next code. The loop bench allows a
+   channel two wake-ups and prints how many needed the second
+   (second_wakeups).
+
 Logic and benches
 -----------------
 

@@ -4,8 +4,7 @@ Design review
 The plan was reviewed before design by reviewers who had no part in it, and
 again after a second reading of the plan and the specification. Each finding
 below gives the failing case, its severity, the fix and the test or run that
-covers it. A run marked *to come* is not built yet and stands in
-``signoff/pending``.
+covers it.
 
 First review
 ------------
@@ -32,8 +31,9 @@ First review
      - high
      - Decisions only at the end of a wait, DONE after two in-window
        decisions, and the clock rule of the Ports table.
-     - *To come*: the model bench with a real loop at the reference clock
-       (channels row) and the logic bench.
+     - ``model`` bench, whose loop runs cal_fsm on the reference clock
+       from VCTRL at 0 and at VDD/2 (channels row), and the ``logic`` bench
+       cases at 1 MHz and 50 MHz.
    * - 3
      - PD did not reach cal_fsm, so a PD pulse or a clock running through
        power-down lets it sample powered-down comparators.
@@ -41,8 +41,8 @@ First review
      - PD through a kit buffer and a two-flop synchroniser. While PD is high
        CODE and DONE hold, counters clear and the comparators are ignored.
      - ``cosim`` bench (PD pulses with the clock stopped) and ``top`` bench
-       (PD pulses before and after DONE). *To come*: the logic bench cases
-       with the clock running, between samples and on the DONE cycle.
+       (PD pulses before and after DONE), and the ``logic`` bench cases of
+       PD in a wait and in a step, with the clock running and stopped.
    * - 4
      - A power-on reset that senses only dV/dt misses a 1 ms ramp, so the
        flops start random and calibration may never run.
@@ -54,8 +54,9 @@ First review
        needs VCTRL outside the window.
      - medium
      - One decision after each later wake-up, at most one step.
-     - ``top`` bench (a later wake-up with VCTRL above VH). *To come*: the
-       model bench landing all channels at 0 and 85 C.
+     - ``top`` bench (a later wake-up with VCTRL above VH) and the
+       ``model`` bench landing all ten channels at 0 and 85 C (channels
+       row).
    * - 6
      - At 1.08 V a 15 + 26 + 15 ladder left 0.7 mV between the comparator
        window and the tuning window, so offset opens gaps and the code can
@@ -64,8 +65,8 @@ First review
      - Ladder of 14 + 28 + 14 units, one reversal then stop, designed
        overlap.
      - ``tuning`` bench (cluster_overlap) and ``make offsets``
-       (doc/comparator_offsets.rst, below). *To come*: the logic bench case
-       of a gap.
+       (doc/comparator_offsets.rst, below), and the ``logic`` bench case of
+       a gap.
    * - 7
      - At 30 points a cycle trapezoidal integration reads 0.37% slow and
        Gear-2 reads 5.6 MHz slow.
@@ -134,15 +135,16 @@ Second review
        while the power-on reset releases. The README's Ports table states it
        and every bench that ramps the supply does so.
      - ``top``, ``startup`` and ``supply`` benches ramp VDD with PD high.
-       *To come*: the datasheet statement.
+       doc/datasheet.rst (Power-up and power-down) states the rule.
    * - 3
      - After DONE a later wake-up steps the code at cycle 128 while the loop
        is locked and the transmitter may be sending, so the carrier jumps by
        about 5 MHz.
      - high
      - A later wake-up stores its decision, and the step is applied on the
-       first clock cycle of the next wake-up, before the core oscillates.
-       CODE is constant through a later wake-up.
+       first clock cycle of the next wake-up (the third CAL_CLK edge), while
+       the loop is still acquiring. CODE is constant through a later
+       wake-up.
      - ``cosim`` bench and ``top`` bench, which check CODE through a later
        wake-up and the step at the start of the next one.
    * - 4
@@ -151,8 +153,8 @@ Second review
      - medium
      - Every tuning point is its own transient from a fresh operating point,
        so the varactor bias starts settled.
-     - ``tuning`` bench. *To come*: the model takes its curves from the same
-       bench.
+     - ``tuning`` bench, and the ``model`` bench, whose every fit point is
+       its own transient in the same way.
 
 Review of the first landing
 ---------------------------
@@ -243,8 +245,8 @@ Comparator offset against the cluster overlap
 on the extracted core in
 ``signoff run -j 5 signoff/vco_core.toml`` (1.03 MHz at ff, 1.32 V, 85 C
 with cap_cmim wcs and rppd bcs) and more than the 0.44 MHz of the slow hot
-crossing in doc/crossings.rst. The cluster window lies 20 mV inside the
-comparator window at every supply, however, so only the 9.6 mV beyond that
+crossing in doc/crossings.rst. The cluster window lies at least 20 mV inside
+the comparator window at every supply (0.25 (VDD - 1 V)), however, so only the 9.6 mV beyond that
 margin narrows a cluster: 0.34 MHz at 34.9 MHz/V, and 0.46 MHz at the
 steepest slope seen near a window edge (47.5 MHz/V, code 0 near VL at ss,
 1.08 V, 0 C with cap_cmim bcs and rppd wcs, printed by the phase-noise

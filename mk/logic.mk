@@ -39,3 +39,12 @@ build/cal_fsm_cells.json: $(LOGIC_RTL) tools/logic_synth.ys build/logic_typ.lib
 
 build/cal_fsm_cells.spice: build/cal_fsm_cells.json tools/logic_spice.py $(LOGIC_SPICE)
 	$(PYTHON) tools/logic_spice.py $< $(LOGIC_SPICE) $@
+
+# Run the cal_fsm bench and reset test on the model
+.PHONY: logic-bench
+
+logic-bench:
+	@mkdir -p build/logic_bench
+	SIGNOFF_DIR=build/logic_bench $(PYTHON) benches/logic.py | tee build/logic_bench/logic.log
+	@grep -q '^failures = 0$$' build/logic_bench/logic.log
+	@grep -q '^reset_unknowns = 0$$' build/logic_bench/logic.log

@@ -1,6 +1,8 @@
 * FARIQ top level
-* Hand-written. The calibration logic is the subcircuit cal_fsm_logic from
-* netlist/cal_fsm_cosim.spice (Icarus through d_cosim). make writes the copy
+* Hand-written. The switch drivers are the subcircuit switch_drivers from
+* netlist/switch_drivers.spice, and the calibration logic is the subcircuit
+* cal_fsm_logic from netlist/cal_fsm_cosim.spice (Icarus through d_cosim).
+* make writes the copy
 * build/fariq_mapped.spice with the Yosys-mapped kit cells in its place.
 
 .subckt fariq VDD VSS PD VCTRL FSK0 FSK1 CAL_CLK OUT_IP OUT_IN OUT_QP OUT_QN
@@ -17,14 +19,9 @@ xcore VDD VSS TP TN TAILG VCTRL PDI BANK0 BANK1 BANK2 FSKD0 FSKD1 VARP VARN BYP 
 xppf TP TN OUT_IP OUT_IN OUT_QP OUT_QN VSS ppf
 xcoil TP TN coil
 
-* bank switch drivers, a switch closes for a code bit of 0
-xbank0 BANK0 CODEI0 VDD VSS sg13g2_inv_1
-xbank1 BANK1 CODEI1 VDD VSS sg13g2_inv_1
-xbank2 BANK2 CODEI2 VDD VSS sg13g2_inv_2
-
-* FSK switch drivers
-xfsk0 FSKD0 FSK0 VDD VSS sg13g2_buf_1
-xfsk1 FSKD1 FSK1 VDD VSS sg13g2_buf_1
+* bank and FSK switch drivers
+xdrivers VDD VSS CODEI0 CODEI1 CODEI2 FSK0 FSK1 BANK0 BANK1 BANK2 FSKD0 FSKD1
++ switch_drivers
 
 * window and comparators
 xwin VDD VSS PDI VH VL window_ref

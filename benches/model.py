@@ -1,0 +1,393 @@
+#!/usr/bin/env python3
+"""Model bench: fit the real-number model to the transistors and close its loop."""
+import math
+import os
+import pathlib
+import shutil
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import measure  # noqa: E402
+
+L_TANK = 23.2e-9
+TEMPERATURES = (0.0, 85.0)
+SHAPE_CODE = 3
+SHAPE_POINTS = (1.0 / 3.0, 2.0 / 3.0)
+FSK_BOTH = 3
+
+# Checks away from every fit point: (code, temperature, position in the window)
+CHECKS = ((1, 0.0, 0.5), (4, 85.0, 0.25), (6, 0.0, 0.75))
+
+# Transients of the points and of the retry for a point that has not settled
+POINT_NS = 50
+RETRY_NS = 70
+WAKE_RELEASE_NS = 20
+WAKE_NS = 800
+
+# Growth from 10% to 90% of the final amplitude in a van der Pol envelope
+# takes ln(99 / (1 / 0.81 - 1)) / 2 growth time constants.
+GROWTH_SPAN = math.log(99.0 / (1.0 / 0.81 - 1.0)) / 2.0
+
+
+class BenchError(Exception):
+    pass
+
+
+def capacitance(frequency):
+    """Tank capacitance that resonates with L_TANK at frequency."""
+    return 1.0 / (4.0 * math.pi ** 2 * L_TANK * frequency ** 2)
+
+
+def window_vctrl(supply, position):
+    """VCTRL at a position from 0 (VL) to 1 (VH) in the comparator window."""
+    return supply * (0.25 + 0.5 * position)
+
+
+class Point:
+    def __init__(self, name, code, temperature, position, fsk=0):
+        self.name = name
+        self.code = code
+        self.temperature = temperature
+        self.position = position
+        self.fsk = fsk
+        self.frequency = None
+
+
+def plan():
+    """Fit points first, 0 C edges leading so that a broken bank shows early."""
+    points = []
+    for temperature in TEMPERATURES:
+        for code in range(8):
+            for position in (0.0, 1.0):
+                points.append(Point(f"edge_c{code}_x{position:.0f}_t{temperature:.0f}",
+                                    code, temperature, position))
+    for temperature in TEMPERATURES:
+        for index, position in enumerate(SHAPE_POINTS):
+            points.append(Point(f"shape_{index}_t{temperature:.0f}", SHAPE_CODE, temperature, position))
+        points.append(Point(f"fsk_t{temperature:.0f}", SHAPE_CODE, temperature, SHAPE_POINTS[0], FSK_BOTH))
+    for index, (code, temperature, position) in enumerate(CHECKS):
+        points.append(Point(f"check_{index}", code, temperature, position))
+    return points
+
+
+def fixture():
+    """The core fixture, with the blocks from signoff's netlist in place of build/."""
+    lines = []
+    for line in (ROOT / "benches" / "core_fixture.inc").read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            if words[1].startswith("build/"):
+                continue
+            line = f".include {ROOT / words[1]}"
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def deck_head(title, header, netlist):
+    stdcells = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
+        "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    netlist_dir = ROOT / "netlist"
+    return f"""{title}
+.include {header}
+.include {netlist}
+.include {stdcells}
+.include {netlist_dir / 'coil.spice'}
+{fixture()}
+.param vctrl=0.6 c0v=0 c1v=0 c2v=0 kv=0
+.csparam supply={{vdd}}
+vdd vdd 0 {{vdd}}
+vct vct 0 {{vctrl}}
+rct vct vc 10k
+cct vc 0 100p
+vc0 c0s 0 {{c0v*vdd}}
+rc0 c0s c0 1k
+vc1 c1s 0 {{c1v*vdd}}
+rc1 c1s c1 1k
+vc2 c2s 0 {{c2v*vdd}}
+rc2 c2s c2 1k
+vk k 0 {{kv*vdd}}
+rk0 k k0 1k
+rk1 k k1 1k
+"""
+
+
+def points_deck(points, supply, header, netlist, length_ns):
+    """One transient per point, each from its own operating point."""
+    lines = [deck_head("Model bench points", header, netlist)]
+    lines.append("vpd pd 0 0")
+    lines.append("* kick across the tank, as in the tuning bench")
+    lines.append("ikick tn tp pwl(0 0 0.1n 30m 0.2n 0)")
+    lines.append(".option method=trap")
+    lines.append(".control")
+    lines.append("save v(tp) v(tn)")
+    for point in points:
+        bits = [(point.code >> bit) & 1 for bit in range(3)]
+        lines.append(f"alterparam c0v = {bits[0]}")
+        lines.append(f"alterparam c1v = {bits[1]}")
+        lines.append(f"alterparam c2v = {bits[2]}")
+        lines.append(f"alterparam kv = {1 if point.fsk else 0}")
+        lines.append(f"alterparam vctrl = {window_vctrl(supply, point.position):.6f}")
+        lines.append("reset")
+        lines.append(f"option temp = {point.temperature:g}")
+        lines.append(f"tran 12p {length_ns}n 0 12p")
+        lines.append("let vd = v(tp) - v(tn)")
+        lines.append(f"wrdata {point.name}.dat vd")
+        lines.append(f"echo \"model point {point.name}\"")
+    lines.append(".endc")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def wake_deck(supply, header, netlist):
+    """Code 0 at VL at 0 C, the slowest start, released from power-down."""
+    lines = [deck_head("Model bench wake-up", header, netlist)]
+    release = WAKE_RELEASE_NS
+    lines.append(f"vpd pdsrc 0 pwl(0 {{vdd}} {release}n {{vdd}} {release}.1n 0)")
+    lines.append("rpd pdsrc pd 1k")
+    lines.append("* tank noise as in the wakeup bench")
+    lines.append("vnoise nz 0 dc 0 trrandom(2 400p 50p 0.26)")
+    lines.append("rnoise nz tp 1meg")
+    lines.append(".option method=trap rshunt=1e12")
+    lines.append(".control")
+    lines.append("save v(tp) v(tn)")
+    lines.append(f"alterparam vctrl = {window_vctrl(supply, 0.0):.6f}")
+    lines.append("reset")
+    lines.append("option temp = 0")
+    lines.append(f"tran 80p {WAKE_NS}n 0 80p")
+    lines.append("let vd = v(tp) - v(tn)")
+    lines.append("linearize vd")
+    lines.append("wrdata wake.dat vd")
+    lines.append(".endc")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def run_ngspice(folder, name, text):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    print(f"model: running ngspice on {deck.name}", flush=True)
+    with open(folder / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        tail = (folder / f"{name}.log").read_text(errors="replace").splitlines()[-5:]
+        for line in tail:
+            print(f"model: {line}")
+        raise BenchError(f"ngspice failed on {deck.name} (exit {result.returncode})")
+
+
+def simulate(folder, points, supply, header, netlist, name):
+    """Frequencies of the points; a point that has not settled runs again, longer."""
+    run_ngspice(folder, name, points_deck(points, supply, header, netlist, POINT_NS))
+    retry = []
+    for point in points:
+        try:
+            point.frequency = measure.frequency(*measure.read_columns(folder / f"{point.name}.dat"))
+        except measure.MeasureError as error:
+            print(f"model: {point.name} at {POINT_NS} ns: {error}; running {RETRY_NS} ns")
+            retry.append(point)
+    if retry:
+        run_ngspice(folder, name + "_retry", points_deck(retry, supply, header, netlist, RETRY_NS))
+        for point in retry:
+            point.frequency = measure.frequency(*measure.read_columns(folder / f"{point.name}.dat"))
+    for point in points:
+        print(f"model: {point.name} code {point.code} {point.temperature:g} C "
+              f"x {point.position:.3f} fsk {point.fsk}: {point.frequency / 1e6:.4f} MHz")
+
+
+def check_order(points, temperature):
+    """The clusters must rise with the code, as cal_fsm's search assumes."""
+    edges = {(p.code, p.position): p.frequency for p in points
+             if p.name.startswith("edge_") and p.temperature == temperature}
+    positions = sorted({position for _, position in edges})
+    if not positions or sorted(edges) != [(code, x) for code in range(8) for x in positions]:
+        raise BenchError(f"edge points at {temperature:g} C do not cover the eight codes")
+    for code in range(7):
+        for position in positions:
+            if not edges[(code + 1, position)] > edges[(code, position)]:
+                raise BenchError(
+                    f"code {code + 1} lies at or below code {code} at x = {position:.0f} and "
+                    f"{temperature:g} C ({edges[(code + 1, position)] / 1e6:.3f} against "
+                    f"{edges[(code, position)] / 1e6:.3f} MHz): the clusters do not rise with the code")
+
+
+def shape(x, centre, width):
+    """Share of the varactor swing at x: a tanh edge, 0 at x = 0 and 1 at x = 1."""
+    bottom = math.tanh(-centre / width)
+    top = math.tanh((1.0 - centre) / width)
+    return (math.tanh((x - centre) / width) - bottom) / (top - bottom)
+
+
+def fit_shape(s1, s2):
+    """Centre and width of the tanh edge through s(1/3) = s1 and s(2/3) = s2.
+
+    A coarse grid finds the basin and a shrinking pattern search refines it.
+    """
+    if not 0.0 < s1 < s2 < 1.0:
+        raise BenchError(f"varactor shares {s1:.4f} and {s2:.4f} do not rise inside 0 to 1")
+
+    def error(centre, width):
+        try:
+            return ((shape(SHAPE_POINTS[0], centre, width) - s1) ** 2
+                    + (shape(SHAPE_POINTS[1], centre, width) - s2) ** 2)
+        except ZeroDivisionError:
+            return math.inf
+
+    best = min((error(c / 50.0, w / 100.0), c / 50.0, w / 100.0)
+               for c in range(-50, 101) for w in range(2, 301))
+    _, centre, width = best
+    step = 0.01
+    while step > 1e-7:
+        moved = False
+        for dc, dw in ((step, 0), (-step, 0), (0, step), (0, -step)):
+            if width + dw <= 0:
+                continue
+            trial = error(centre + dc, width + dw)
+            if trial < best[0]:
+                best = (trial, centre + dc, width + dw)
+                _, centre, width = best
+                moved = True
+        if not moved:
+            step /= 2.0
+    if best[0] > 1e-8:
+        raise BenchError(f"no tanh edge passes through {s1:.4f} and {s2:.4f}")
+    return centre, width
+
+
+def fit(points, wake):
+    """Model parameters as (name, index, hot, value) rows."""
+    by_name = {point.name: point for point in points}
+    rows = []
+    for hot, temperature in enumerate(TEMPERATURES):
+        tag = f"t{temperature:.0f}"
+        low = [capacitance(by_name[f"edge_c{code}_x0_{tag}"].frequency) for code in range(8)]
+        high = [capacitance(by_name[f"edge_c{code}_x1_{tag}"].frequency) for code in range(8)]
+        for code in range(8):
+            rows.append(("c_low", code, hot, low[code]))
+            rows.append(("c_swing", code, hot, low[code] - high[code]))
+        swing = low[SHAPE_CODE] - high[SHAPE_CODE]
+        s1, s2 = ((low[SHAPE_CODE] - capacitance(by_name[f"shape_{index}_{tag}"].frequency)) / swing
+                  for index in range(2))
+        centre, width = fit_shape(s1, s2)
+        rows.append(("shape_centre", 0, hot, centre))
+        rows.append(("shape_width", 0, hot, width))
+        fsk_step = (capacitance(by_name[f"fsk_{tag}"].frequency)
+                    - capacitance(by_name[f"shape_0_{tag}"].frequency)) / 2.0
+        rows.append(("c_fsk", 0, hot, fsk_step))
+    delay, growth, final = wake
+    rows.append(("wake_delay_ns", 0, 0, delay * 1e9))
+    rows.append(("growth_ns", 0, 0, growth * 1e9))
+    rows.append(("final_amplitude", 0, 0, final))
+    return rows
+
+
+def wake_parameters(folder):
+    """Delay to 10% of the final amplitude, growth time constant and final amplitude."""
+    times, values = measure.read_columns(folder / "wake.dat")
+    cycles = measure.cycle_amplitudes(times, values)
+    final = measure.final_amplitude(times, values)
+    release = WAKE_RELEASE_NS * 1e-9
+    t10 = next((t for t, a in cycles if t > release and a >= 0.1 * final), None)
+    t90 = next((t for t, a in cycles if t > release and a >= 0.9 * final), None)
+    if t10 is None or t90 is None or not t90 > t10:
+        raise BenchError("wake-up: the amplitude never passes 10% and then 90% of its final value")
+    return t10 - release, (t90 - t10) / GROWTH_SPAN, final
+
+
+def run_model(folder, rows, checks, supply):
+    """Write the parameters, compile the model and its loop, and run it."""
+    params = folder / "fariq_params.txt"
+    params.write_text("".join(f"{name} {index} {hot} {value:.9e}\n" for name, index, hot, value in rows))
+    check_file = folder / "check_points.txt"
+    check_file.write_text("".join(
+        f"{p.code} {p.temperature:g} {window_vctrl(supply, p.position):.6f} 0\n" for p in checks))
+    sources = [ROOT / "rtl" / "cal_fsm.sv", ROOT / "model" / "fariq.sv", ROOT / "model" / "fariq_loop_tb.sv"]
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise BenchError(f"{tool} not found")
+    print("model: compiling the model and its loop", flush=True)
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-o", "loop.vvp"] + [str(s) for s in sources],
+                   cwd=folder, check=True)
+    print("model: running the loop", flush=True)
+    result = subprocess.run(["vvp", "-n", "loop.vvp", f"+fariq_params={params.name}",
+                             f"+points={check_file.name}", f"+supply={supply}"],
+                            cwd=folder, capture_output=True, text=True)
+    (folder / "loop.log").write_text(result.stdout + result.stderr)
+    print(result.stdout, end="")
+    if result.returncode != 0:
+        raise BenchError(f"vvp exit {result.returncode}: {result.stderr.strip()}")
+    return result.stdout
+
+
+def read_loop(text, count):
+    """Model frequencies at the check points and the missed channels."""
+    frequencies = {}
+    missed = None
+    for line in text.splitlines():
+        words = line.split()
+        try:
+            if line.startswith("point ") and len(words) == 5 and words[2] == "frequency_hz":
+                frequencies[int(words[1])] = float(words[4])
+            elif line.startswith("channels_missed = "):
+                missed = int(words[2])
+        except (ValueError, IndexError):
+            raise BenchError(f"the loop printed an unreadable line: {line}") from None
+    if sorted(frequencies) != list(range(count)):
+        raise BenchError(f"the loop printed check points {sorted(frequencies)}, expected {count}")
+    if missed is None:
+        raise BenchError("the loop printed no channels_missed")
+    return [frequencies[index] for index in range(count)], missed
+
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        supply = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"model: missing or bad signoff setting: {error}", file=sys.stderr)
+        return 1
+
+    try:
+        points = plan()
+        first = [p for p in points if p.name.startswith("edge_")
+                 and p.temperature == TEMPERATURES[0] and p.position == 0.0]
+        rest = [p for p in points if p not in first]
+
+        # Stop early on a bank whose clusters do not rise with the code
+        simulate(folder, first, supply, header, netlist, "points_first")
+        check_order(first, TEMPERATURES[0])
+        simulate(folder, rest, supply, header, netlist, "points_rest")
+        for temperature in TEMPERATURES:
+            check_order(points, temperature)
+
+        run_ngspice(folder, "wake", wake_deck(supply, header, netlist))
+        wake = wake_parameters(folder)
+        print(f"model: wake-up delay {wake[0] * 1e9:.1f} ns, growth {wake[1] * 1e9:.1f} ns, "
+              f"final amplitude {wake[2]:.4f} V")
+
+        rows = fit(points, wake)
+        checks = [p for p in points if p.name.startswith("check_")]
+        loop_text = run_model(folder, rows, checks, supply)
+        model_frequencies, missed = read_loop(loop_text, len(checks))
+    except (BenchError, measure.MeasureError, subprocess.CalledProcessError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    errors = []
+    for point, model_frequency in zip(checks, model_frequencies):
+        error = (model_frequency - point.frequency) / 1e6
+        errors.append(abs(error))
+        print(f"check code {point.code} at {point.temperature:g} C, x {point.position:.2f}: "
+              f"transistors {point.frequency / 1e6:.4f} MHz, model {model_frequency / 1e6:.4f} MHz, "
+              f"error {error:+.4f} MHz")
+    print(f"freq_error_mhz = {max(errors):.4f}")
+    print(f"channels_missed = {missed}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

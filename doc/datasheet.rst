@@ -1,0 +1,643 @@
+FARIQ datasheet
+===============
+
+FARIQ is a quadrature LC VCO hard macro for the transmitter of a
+medical-implant radio in the 402 to 405 MHz band. It is built in IHP SG13G2
+on the 1.2 V sg13_lv devices and operates from 1.08 to 1.32 V over 0 to
+85 C. The macro is duty-cycled. It wakes from power-down in under 0.4 us,
+chooses its own frequency cluster during the first wake-up and keeps the
+cluster code through power-down, so your frequency loop finds the carrier
+within reach of VCTRL at every later wake-up.
+
+A complementary cross-coupled pair drives a 22.4 nH coil between TP and TN.
+A 3-bit capacitor bank selects one of eight overlapping frequency clusters,
+and an AC-coupled MOS varactor tunes within the cluster from VCTRL. A
+single-stage RC poly-phase filter (ppf) delivers I and Q. Two StrongARM
+comparators compare VCTRL with a window of VDD/4 to 3 VDD/4, and the
+calibration state machine cal_fsm steps the cluster code until VCTRL lies
+inside the window. Two FSK inputs lower the frequency in small steps for
+modulation.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V. VDD must stay on in power-down, because CODE and
+       DONE are held by the logic.
+   * - PD
+     - in
+     - Power-down, active high. See the sequencing rules below.
+   * - VCTRL
+     - in
+     - Control voltage from your loop filter. The frequency rises with
+       VCTRL.
+   * - FSK0, FSK1
+     - in
+     - Each asserted bit lowers the frequency by one deviation step.
+   * - CAL_CLK
+     - in
+     - Calibration clock, 1 to 50 MHz.
+   * - OUT_IP, OUT_IN, OUT_QP, OUT_QN
+     - out
+     - Poly-phase filter outputs. Q lags I by 90 degrees. Each output is
+       specified for a 38 fF load.
+   * - CODE0, CODE1, CODE2
+     - out
+     - Cluster code. Code 0 is the lowest frequency.
+   * - DONE
+     - out
+     - High once the first calibration after power-on has ended. Cleared
+       only by the power-on reset.
+   * - TP, TN
+     - inout
+     - Tank nodes. The coil is connected between them. Its model in
+       ``netlist/coil.spice`` is 22.4 nH with 10.8 ohm in series, a Q of
+       5.2 at 400 MHz.
+
+Power-up and power-down
+-----------------------
+
+The macro has its own power-on reset, which sets the code to 3 and clears
+DONE. You must follow two rules:
+
+- Hold PD high while VDD ramps up, until VDD has reached 1.08 V and for
+  5 us more. The power-on reset releases during this time, and at
+  slow_cold it releases 4.3 us after the end of a 0.4 us ramp (Design
+  notes, doc/design_notes.rst, "Whole circuit idle at slow_cold").
+- Hold CAL_CLK low whenever PD is high.
+
+To enter power-down, raise PD. You can stop CAL_CLK at the same edge,
+because PD forces the synchroniser inside cal_fsm asynchronously. In
+power-down the core and the bias are off, the comparators are not clocked,
+CODE and DONE are held, and the wait counters of cal_fsm are cleared.
+
+A supply dip that trips the power-on reset clears DONE and returns CODE to
+3, and the next wake-up calibrates again from code 3. The start-up bench
+checks that the reset fires for supply ramps of 1 us and 1 ms and for a
+dip to 0.4 V for 10 us.
+
+Operation
+---------
+
+When PD falls, the bias starts with its filter bypassed and the tail gate
+boosted, and the core oscillates within a few hundred nanoseconds (see
+`Wake-up`_). Your loop then pulls VCTRL to the carrier. Once DONE is high
+the code can change only on the third CAL_CLK edge of a wake-up, so the
+carrier never jumps while the loop may be locked.
+
+Calibration
+~~~~~~~~~~~
+
+cal_fsm samples both comparators on every rising CAL_CLK edge while it
+calibrates. A decision is taken from the last two samples:
+
+- both above the upper edge (VCTRL above 3 VDD/4) step the code up,
+- both below the lower edge (VCTRL below VDD/4) step the code down,
+- anything else is an in-window decision.
+
+The first calibration after power-on starts at code 3 and ends, setting
+DONE, in one of three ways:
+
+- two consecutive in-window decisions,
+- a decision that would step below code 0 or above code 7 (the code stays),
+- a second change of direction. The first reversal steps back as usual, so
+  one reversal is allowed.
+
+After DONE is set the comparator clock stops until the next wake-up.
+
+Every later wake-up makes one decision, after the same 128-cycle wait,
+stores it and stops the comparator clock. The stored step is applied on the
+first active clock cycle of the next wake-up, and a step that would leave
+the range 0 to 7 is dropped. If PD rises before the first calibration has ended, the next
+wake-up continues it from the code reached, after a fresh 128-cycle wait.
+The count of reversals is kept across such wake-ups, but the two in-window
+decisions must fall within one wake-up.
+
+.. list-table:: Calibration timing, counted in rising CAL_CLK edges after PD falls
+   :header-rows: 1
+   :widths: 46 26 28
+
+   * - Event
+     - Edge
+     - At 50 MHz
+   * - Synchroniser released
+     - 2nd
+     - 20 to 40 ns
+   * - Stored step applied (later wake-ups)
+     - 3rd
+     - 40 to 60 ns
+   * - First decision
+     - 130th (128 cycles after release)
+     - 2.58 to 2.60 us
+   * - Each further decision
+     - 64 edges after the previous one
+     - 1.28 us later
+
+Choose CAL_CLK so that 128 cycles cover the wake-up and the acquisition of
+your loop, and 64 cycles cover the loop's settling after a code step. At
+50 MHz the stored step lands before the amplitude has settled at any corner
+(0.127 us at the fastest, see `Wake-up`_). With a slower clock it lands
+later, up to 3 us after PD falls at 1 MHz, so your loop must tolerate a code
+step within the first three CAL_CLK cycles of a wake-up.
+
+The timing above follows ``rtl/cal_fsm.sv`` and its directed testbench
+``rtl/tb/cal_fsm_tb.sv``.
+
+Characteristics
+---------------
+
+Unless a table says otherwise, the figures come from one run of ``make
+test`` on a clean clone of commit 8b11b51 (the README's Results), in the
+whole-macro configuration ``signoff/fariq.toml``. In it every bench
+simulates vco_core and ppf as their extracted layouts and the other blocks
+(bias, window_ref, the comparators, por and the logic mapped to kit cells)
+from their schematics. The clean-clone CI run of cf5ea10, whose changes
+after 8b11b51 touch only comments and documents, printed the same figures in
+``build/signoff/*/spec/values.csv``. The limits are the specification's
+(``signoff/fariq.limits.toml``).
+
+.. list-table:: Corners
+   :header-rows: 1
+   :widths: 20 12 12 12 44
+
+   * - Corner
+     - MOS
+     - VDD (V)
+     - Temp (C)
+     - rppd, cap_cmim, HBT
+   * - tt
+     - tt
+     - 1.20
+     - 27
+     - typical
+   * - slow_cold
+     - ss
+     - 1.08
+     - 0
+     - wcs
+   * - fast_hot
+     - ff
+     - 1.32
+     - 85
+     - bcs
+
+The phase-noise and wake-up benches run each corner at 0 C and at 85 C
+instead of its own temperature, and give two figures as 0 C / 85 C.
+
+Whole macro
+~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 8 16 16 16
+
+   * - Figure
+     - Specification
+     - Unit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Phase noise at 160 kHz, worse of 402 and 405 MHz (estimate)
+     - at most -100
+     - dBc/Hz
+     - -102.9 / -103.1
+     - -103.3 / -103.3
+     - -101.9 / -102.5
+   * - Lowest frequency of any code inside the tuning window
+     - at most 402
+     - MHz
+     - 371.9
+     - 371.2
+     - 363.7
+   * - Highest frequency of any code inside the tuning window
+     - at least 405
+     - MHz
+     - 445.2
+     - 462.8
+     - 423.9
+   * - Smallest overlap of adjacent clusters
+     - at least 0
+     - MHz
+     - 2.307
+     - 1.58
+     - 2.424
+   * - Smallest Kvco at the cluster centres
+     - at least 15
+     - MHz/V
+     - 26.21
+     - 30.61
+     - 21.4
+   * - Largest Kvco at the cluster centres
+     - at most 40
+     - MHz/V
+     - 28.17
+     - 34.93
+     - 22.53
+   * - Wake-up, amplitude within 10% after PD falls
+     - at most 2
+     - us
+     - 0.2033 / 0.1848
+     - 0.3884 / 0.3461
+     - 0.1364 / 0.127
+   * - Tail bias settled within 10% after PD falls
+     - at most 1
+     - us
+     - 0.156
+     - 0.3171
+     - 0.1032
+   * - Supply ramps of 1 us and 1 ms and a dip to 0.4 V without a reset
+       pulse
+     - at most 0
+     -
+     - 0
+     - 0
+     - 0
+   * - I/Q phase error, worst of 20 mismatch samples
+     - at most 4
+     - deg
+     - 1.109
+     - —
+     - —
+   * - Supply current, oscillating, comparators clocked at 50 MHz
+     - at most 2.2
+     - mA
+     - 1.827
+     - —
+     - —
+   * - Supply current in power-down, logic included
+     - at most 2
+     - uA
+     - —
+     - —
+     - 1.424
+   * - Smallest FSK step of one bit
+     - at least 60 (stretch)
+     - kHz
+     - 84.88
+     - 104.3
+     - 68.7
+   * - Largest FSK step of one bit
+     - at most 120 (stretch)
+     - kHz
+     - 88.79
+     - 108.5
+     - 73.14
+   * - Whole-circuit run with cal_fsm, missed expectations
+     - at most 0
+     -
+     - 0
+     - 0
+     - 0
+
+A dash marks a corner at which the specification does not ask for the
+figure. The tuning window is VDD/2 plus and minus 0.25 V, and the
+comparator window is VDD/4 to 3 VDD/4, so the tuning window lies
+0.25 (VDD - 1 V) inside the comparator window, 20 mV at 1.08 V. Kvco is
+read over VDD/2 plus and minus 50 mV. The FSK steps are taken at the code nearest 403.5 MHz. The
+power-down current is measured with CAL_CLK held low. The phase-noise
+stretch limit of -105 dBc/Hz is missed at every corner.
+
+The tuning bench also prints the supply current of the core with its bias
+at code 3 and the window centre, and the tail current pushing, which is the
+frequency change per change of that current when the tail gate is pulled.
+These come from the run folder ``build/signoff/fariq/spec/tuning`` of the
+clean-clone CI run of cf5ea10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 16 16 16
+
+   * - Figure
+     - Unit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Supply current of core and bias, code 3
+     - mA
+     - 1.792
+     - 1.200
+     - 2.714
+   * - Tail current pushing
+     - MHz/mA
+     - -19.68
+     - -16.69
+     - -13.38
+
+Tuning curves
+~~~~~~~~~~~~~
+
+.. figure:: images/tuning_curves.png
+
+   Frequency of each code at VCTRL = VDD/2 - 0.25, - 0.05, + 0.05 and
+   + 0.25 V, from the tuning bench of the clean-clone CI run of cf5ea10,
+   with vco_core and ppf extracted and the other blocks from their
+   schematics. The shaded band is 402 to 405 MHz.
+
+Drawn core at the corner crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The band moves with the cap_cmim and rppd corners as well as with the MOS
+corner, because the tail current follows the constant-gm resistor. The
+configuration ``signoff/vco_core.toml`` runs the tuning bench on the
+extracted core at tt and at four crossings, in the clean-clone CI run of
+8b11b51 (the same figures in the run of cf5ea10).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Corner
+     - Lowest (MHz)
+     - Highest (MHz)
+     - Smallest overlap (MHz)
+   * - tt
+     - 372.2
+     - 445.7
+     - 2.314
+   * - ff, 1.32 V, 85 C, cap_cmim wcs, rppd bcs
+     - 345.6
+     - 410.4
+     - 1.027
+   * - ff, 1.32 V, 85 C, cap_cmim wcs, rppd wcs
+     - 350.2
+     - 418.2
+     - 1.133
+   * - ss, 1.08 V, 0 C, cap_cmim bcs, rppd wcs
+     - 398.3
+     - 483.5
+     - 3.522
+   * - ss, 1.08 V, 0 C, cap_cmim bcs, rppd bcs
+     - 394.2
+     - 472.9
+     - 3.434
+
+``make crossings`` runs each block's shortest bench at further crossings of
+the MOS, cap_cmim and rppd corners, with vco_core and ppf extracted. Its
+tables are in Corner crossings (doc/crossings.rst), written on 2026-12-25,
+and the tuning bench there gives the following at the three MOS crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14 24
+
+   * - Crossing
+     - Lowest (MHz)
+     - Highest (MHz)
+     - Smallest overlap (MHz)
+     - Kvco (MHz/V)
+   * - slow_hot (ss, 1.08 V, 85 C, wcs)
+     - 364.3
+     - 445.5
+     - 0.437
+     - 23.71 to 28.07
+   * - fast_hot_low (ff, 1.08 V, 85 C, bcs)
+     - 369
+     - 434.1
+     - 2.822
+     - 24.36 to 27.11
+   * - fast_cold (ff, 1.32 V, 0 C, bcs)
+     - 372.1
+     - 436
+     - 3.898
+     - 26.04 to 26.72
+
+At the crossings the worst I/Q phase error is 1.13 degrees over 20 samples
+(ff, 1.32 V, 85 C with the passives wcs), the slowest bias start-up is
+0.2643 us (slow_hot), and the phase-noise estimate is -103.4 to
+-104.8 dBc/Hz at the two slow crossings with cap_cmim bcs, where 402 MHz
+falls on code 0 or 1. The wake-up bench at fast_hot_low settles in 0.176 us
+at 0 C and 0.154 us at 85 C.
+
+Quadrature filter
+~~~~~~~~~~~~~~~~~
+
+The configuration ``signoff/ppf.toml`` runs the I/Q bench with the
+extracted filter on the schematic core. Over 20 mismatch samples at tt the
+phase error is 0.7886 to 1.1435 degrees in the clean-clone CI run of
+cf5ea10 (worst 1.143 degrees in the run of 8b11b51), against at most
+4 degrees. With the extracted core as well, in the whole-macro
+configuration, the same run reads 0.8907 to 1.109 degrees.
+
+Phase noise
+~~~~~~~~~~~
+
+The phase-noise figure is an estimate at 160 kHz from the carrier, taken at
+402 MHz and at 405 MHz with the code and VCTRL that the bench finds at each
+corner and temperature, and the worse of the two is reported. It is
+Leeson's form, with the tank's parallel resistance, the excess-noise factor
+of the pairs and the flicker corner taken from ``.noise`` at the balance
+point and the amplitude from a transient, to which four FM terms are added
+(``scripts/phase_noise_figures.py``).
+
+The table splits the estimate into its terms. The Leeson part is divided
+into the tank's own noise, the excess of the pairs, the tail noise near
+2 f0 and the flicker share, in the proportions in which the estimate adds
+them. The flicker share is the whole white noise raised by the flicker
+corner of the pairs (811 to 1277 kHz), which is why it dominates. The tail
+term near 2 f0 leaves out the shunting of the tail capacitor and is an upper
+bound. The terms were computed by ``tools/datasheet_plots.py`` from the
+phase_noise ``post.log`` files of the clean-clone CI run of cf5ea10, whose
+totals equal those of the run of 8b11b51. All values are in dBc/Hz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 8 7 7 7 7 7 7 8 7
+
+   * - Corner, temperature
+     - Carrier (MHz)
+     - Total
+     - Tank
+     - Active pairs
+     - Flicker
+     - Tail near 2 f0
+     - Tail pushing
+     - Varactor bias
+     - Varactor gate resistors
+     - VCTRL
+   * - tt, 0 C
+     - 405
+     - -102.9
+     - -120.5
+     - -116.3
+     - -104.3
+     - -116.2
+     - -113.1
+     - -121.0
+     - -120.5
+     - -117.6
+   * - tt, 85 C
+     - 402
+     - -103.1
+     - -120.5
+     - -116.4
+     - -104.3
+     - -116.4
+     - -114.6
+     - -122.8
+     - -121.7
+     - -118.9
+   * - slow_cold, 0 C
+     - 405
+     - -103.3
+     - -118.6
+     - -115.5
+     - -104.7
+     - -116.0
+     - -126.9
+     - -120.9
+     - -117.5
+     - -115.1
+   * - slow_cold, 85 C
+     - 405
+     - -103.3
+     - -118.6
+     - -115.6
+     - -104.6
+     - -115.8
+     - -121.2
+     - -121.9
+     - -118.5
+     - -116.1
+   * - fast_hot, 0 C
+     - 405
+     - -101.9
+     - -121.9
+     - -116.9
+     - -104.0
+     - -116.1
+     - -107.8
+     - -121.3
+     - -122.6
+     - -119.2
+   * - fast_hot, 85 C
+     - 402
+     - -102.5
+     - -121.7
+     - -116.8
+     - -103.9
+     - -116.3
+     - -110.8
+     - -121.2
+     - -122.9
+     - -119.6
+
+The VCTRL term is the noise of the bench's 10 kohm source resistance
+behind 100 pF. In your transmitter the noise of the loop filter takes its
+place.
+
+.. figure:: images/phase_noise_breakdown.png
+
+   The same terms as bars, from the clean-clone CI run of cf5ea10 with
+   vco_core and ppf extracted and the other blocks from their schematics.
+
+Wake-up
+~~~~~~~
+
+The wake-up bench releases PD at 200 ns from two starts, code 0 with VCTRL
+at VDD/4 and code 7 with VCTRL at 3 VDD/4, and reports the slower. A seeded
+random current sized from the tank's own noise starts the oscillation.
+
+.. figure:: images/wakeup.png
+
+   Differential tank voltage after PD falls at tt, 1.20 V and 0 C, from
+   the wakeup bench of the clean-clone CI run of cf5ea10, with vco_core and
+   ppf extracted and the other blocks from their schematics. The shaded
+   bands are the final amplitude plus and minus 10%. The amplitude settles
+   0.2033 us after PD falls from code 0 and 0.1911 us from code 7.
+
+Comparator offsets
+~~~~~~~~~~~~~~~~~~
+
+The comparators are not trimmed. ``make offsets`` measures the trip point of
+each comparator against its own reference tap over 20 fixed-seed mismatch
+samples on the schematic. The figures below are those of Comparator offsets
+(doc/comparator_offsets.rst), written by that run on 2026-12-25. The offset
+is VCTRL at the trip, averaged over a rising and a falling ramp, minus the
+tap voltage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 16 16 16
+
+   * - Comparator
+     - Corner
+     - Mean (mV)
+     - Sigma (mV)
+     - 3 sigma (mV)
+   * - strongarm_n, upper edge
+     - tt
+     - 3.46
+     - 9.87
+     - 29.61
+   * - strongarm_n, upper edge
+     - slow_cold
+     - 1.56
+     - 8.20
+     - 24.59
+   * - strongarm_p, lower edge
+     - tt
+     - -5.19
+     - 7.54
+     - 22.61
+   * - strongarm_p, lower edge
+     - slow_cold
+     - -3.39
+     - 6.08
+     - 18.23
+
+An offset moves the edge at which cal_fsm steps the code, and only the part
+beyond the margin between the two windows narrows a cluster. Design review
+(doc/design_review.rst), "Comparator offset against the cluster overlap",
+compares these offsets with the cluster overlaps.
+
+Layout
+~~~~~~
+
+Only vco_core (298 x 341 um) and ppf (63 x 70 um) are drawn. The pictures
+are written by ``tools/layout_png.py`` from ``build/gds/vco_core.gds`` and
+``build/gds/ppf.gds``.
+
+.. figure:: images/vco_core_layout.png
+
+   vco_core layout.
+
+.. figure:: images/ppf_layout.png
+
+   ppf layout.
+
+Real-number model
+~~~~~~~~~~~~~~~~~
+
+The figures of the real-number model and of its agreement with the
+transistors (model.freq_error_mhz and model.channels_missed) are not yet
+run.
+
+Logic bench and reset test
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures of the self-checking cal_fsm bench and of its reset test are
+not yet run.
+
+Physical design of cal_fsm
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures of the OpenROAD flow of cal_fsm are not yet run.
+
+Regenerating the plots
+----------------------
+
+The three plots are written from the run folder of the whole-macro
+configuration, with the name of the run that made it, for example::
+
+    python3 tools/datasheet_plots.py build/signoff/fariq --run "clean-clone CI run of cf5ea10"
+
+The script stops with a message and draws nothing when a file or a figure
+it needs is missing or does not agree with the sums printed beside it.

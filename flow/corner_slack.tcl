@@ -1,0 +1,10 @@
+# Worst slack at each corner
+
+# Write one line per corner and check, in ns, beside the stage's metrics
+set report [open $::env(REPORTS_DIR)/6_corner_slack.rpt w]
+puts $report "corner check worst_slack_ns"
+foreach corner $::env(CORNERS) {
+    puts $report [format "%s setup %.4f" $corner [worst_slack -max -corner $corner]]
+    puts $report [format "%s hold %.4f" $corner [worst_slack -min -corner $corner]]
+}
+close $report

@@ -36,9 +36,23 @@ A complementary cross-coupled pair drives an external 22.4 nH coil. A binary cap
 
 After power-on reset the code is 3 and DONE is low. When PD falls, the bias starts with its filter bypassed and the tail gate boosted, and the core oscillates within a few hundred nanoseconds. cal_fsm waits 128 clock cycles and then decides from two consecutive comparator samples: both above VH step the code up, both below VL step it down. It waits 64 cycles after every decision. Two consecutive in-window decisions end the calibration, and so do a code at 0 or 7 still out of the window and a second change of direction. DONE is then set and the comparator clock stops.
 
-A later wake-up makes one decision after the 128-cycle wait and stores it. The step is applied on the first clock cycle of the next wake-up, before the core oscillates, so CODE never changes while the loop may be locked. PD reaches cal_fsm through a two-flop synchroniser that PD forces asynchronously, because CAL_CLK stops together with PD.
+A later wake-up makes one decision after the 128-cycle wait and stores it. The step is applied on the first clock cycle of the next wake-up (the third CAL_CLK edge after PD falls), while the loop is still acquiring, so CODE never changes while the loop may be locked. PD reaches cal_fsm through a two-flop synchroniser that PD forces asynchronously, because CAL_CLK stops together with PD.
 
 The clusters span 372.2 to 445.7 MHz at tt on the extracted core (signoff/vco_core.toml in the clean-clone CI run of 8b11b51, see Results), so 402 to 405 MHz lies inside the band at every corner and at the crossings of the MOS, cap_cmim and rppd corners, with at least 2 MHz to spare, and neighbouring clusters overlap by at least 1.03 MHz at the locked corners and crossings and 0.44 MHz at the slow hot crossing (doc/crossings.rst). The frequency still moves with the rppd corner, because the tail current follows the constant-gm resistor and the carrier is pushed by about -20 MHz/mA, and the band is sized for that.
+
+## Model
+
+`model/fariq.sv` is a real-number SystemVerilog model of the macro with the macro's ports, VCTRL and VDD as reals, and three ports of its own: `temperature` (in, C), `frequency` (out, Hz) and `amplitude` (out, V). It contains cal_fsm's RTL, the two comparators as ideal thresholds at VDD/4 and 3 VDD/4 sampled on the falling CAL_CLK edge, and the power-on reset. The tank is the coil's parallel-equivalent 23.2 nH with a capacitance
+
+C = C_low(code, T) - C_swing(code, T) s(x) + n_FSK C_FSK(T),   s(x) = [tanh((x - x_c)/w) - tanh(-x_c/w)] / [tanh((1 - x_c)/w) - tanh(-x_c/w)]
+
+where x is 0 at VL and 1 at VH, n_FSK is the number of asserted FSK bits, and every parameter is interpolated linearly between its values at 0 and 85 C. The frequency is 1 / (2 pi sqrt(L C)). After PD falls the amplitude follows a van der Pol envelope that reaches 10% of its final value after the wake-up delay, and the quadrature outputs toggle from then on. The defaults are the fit at tt, typed in; `+fariq_params=FILE` loads another fit.
+
+The `model` bench (`benches/model.py`) fits the model at each corner. It simulates the core fixture of the tuning bench through signoff's netlist (extracted core and filter), every point from its own operating point: all eight codes at VL and VH at 0 and 85 C, code 3 at a third and two thirds of the window for the varactor edge, one FSK point at each temperature and one wake-up from code 0 at VL. It then compares the model with three transistor points at other codes and VCTRL (model.freq_error_mhz), and closes a charge-pump loop around the model (400 uA into 12 kohm and 350 pF with 2 pF across, then 2 kohm into 20 pF at VCTRL, crossover near 150 kHz, divider 128 or 129, reference f/N near 3.14 MHz, which is also CAL_CLK). From VCTRL at 0 and at VDD/2 the loop calibrates once at 0 C on 403.35 MHz and then wakes the macro on each of the ten channels from 402.15 to 404.85 MHz at 0 and then 85 C. A channel is landed when the last 16 reference cycles of a wake-up of 200 cycles all see the frequency within 1 ppm and VCTRL inside the comparator window. A channel may take two wake-ups, because a later wake-up stores its step for the next one (model.channels_missed counts the rest).
+
+## Logic
+
+`benches/logic.py` runs two Icarus testbenches around the model with its default parameters: `benches/logic_tb.sv`, a self-checking bench of cal_fsm's cases (logic.failures), and `benches/logic_reset_tb.sv`, which fails on any unknown output after reset (logic.reset_unknowns). `flow/run_flow.py` takes cal_fsm through the stock OpenROAD-flow-scripts flow on ihp-sg13g2 with its slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, a 50 MHz clock and a 5% derate, and prints the routing violations and the worst setup and hold slack (`make flow`). Its outputs stay in `build/flow/`.
 
 ## Layout
 
@@ -113,7 +127,7 @@ Rows not met, and every part of the specification not built yet, stand in `signo
 
 ## Building and testing
 
-The project needs the `signoff` command (installed on the project's machines under /opt/signoff), ngspice with OSDI and XSPICE d_cosim, xschem, Icarus Verilog, Yosys and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a `signoff run` that ends with `SIGNOFF PASS` is signed off. Until every part is built it ends with `SIGNOFF OPEN`, and the open items are those in `signoff/pending`.
+The project needs the `signoff` command (installed on the project's machines under /opt/signoff), ngspice with OSDI and XSPICE d_cosim, xschem, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), KLayout, the IHP SG13G2 PDK under `$PDK_ROOT`, and the Python package matplotlib for the datasheet plots (`.ci/run` installs it with pip where it is missing). Only a `signoff run` that ends with `SIGNOFF PASS` is signed off. Until every part is built it ends with `SIGNOFF OPEN`, and the open items are those in `signoff/pending`.
 
 Run the whole-circuit bench at tt (about 36 minutes on one core with the extracted core):
 
@@ -136,11 +150,13 @@ Two sweeps run outside CI and write their tables in `doc/`, failures included:
 |---|---|
 | cells | One device table, schematic and symbol for each leaf cell. The schematics and symbols are written by `tools/schgen.py`. |
 | layout | The KLayout scripts of the drawn cells and their shared helpers. |
-| netlist | The hand-written top level, the coil model and the d_cosim wrapper of cal_fsm. |
+| netlist | The hand-written top level, the switch drivers, the coil model and the d_cosim wrapper of cal_fsm. |
+| model | The real-number model of the macro and its loop testbench. |
+| flow | The OpenROAD-flow-scripts configuration of cal_fsm, its constraints and the flow script. |
 | rtl | cal_fsm in SystemVerilog, its d_cosim wrapper and a directed Icarus testbench. |
-| benches | ngspice decks, one for each group of rows. |
+| benches | ngspice decks, one for each group of rows, the model bench and the logic testbenches. |
 | scripts | The measurements that the benches' post steps run, and the two kit-rule scripts. |
-| tools | The schematic writer, the finger merge, the sweeps, the layout pictures and the results tables. |
+| tools | The schematic writer, the finger merge, the sweeps, the layout pictures, the datasheet plots and the results tables. |
 | tests | Tests of the measurements and tools (`tests/run_tests.py`), the planted faults (`tests/faults/`) and the generator of the kit-rule test layouts (`tests/cases/`). |
 | signoff | The three configurations, the locked limits and the pending list. |
-| doc | The design review table, the design notes, the crossings and comparator-offset tables, and the layout pictures. |
+| doc | The datasheet, the design review table, the design notes, the crossings and comparator-offset tables, and the pictures. |
