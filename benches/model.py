@@ -56,7 +56,7 @@ class Point:
 
 
 def plan():
-    """Fit points first, 0 C edges leading so that a broken bank shows early."""
+    """Fit points first, then the checks."""
     points = []
     for temperature in TEMPERATURES:
         for code in range(8):
@@ -353,16 +353,15 @@ def main():
 
     try:
         points = plan()
-        first = [p for p in points if p.name.startswith("edge_")
-                 and p.temperature == TEMPERATURES[0] and p.position == 0.0]
-        rest = [p for p in points if p not in first]
+        simulate(folder, points, supply, header, netlist, "points")
 
-        # Stop early on a bank whose clusters do not rise with the code
-        simulate(folder, first, supply, header, netlist, "points_first")
-        check_order(first, TEMPERATURES[0])
-        simulate(folder, rest, supply, header, netlist, "points_rest")
+        # Report a bank whose clusters do not rise with the code, then go on:
+        # the loop shows what cal_fsm makes of it
         for temperature in TEMPERATURES:
-            check_order(points, temperature)
+            try:
+                check_order(points, temperature)
+            except BenchError as error:
+                print(f"model: warning: {error}")
 
         run_ngspice(folder, "wake", wake_deck(supply, header, netlist))
         wake = wake_parameters(folder)

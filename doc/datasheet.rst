@@ -616,20 +616,142 @@ are written by ``tools/layout_png.py`` from ``build/gds/vco_core.gds`` and
 Real-number model
 ~~~~~~~~~~~~~~~~~
 
-The figures of the real-number model and of its agreement with the
-transistors (model.freq_error_mhz and model.channels_missed) are not yet
-run.
+``model/fariq.sv`` models the macro in SystemVerilog with ``real`` values,
+for a frequency loop to be built around it. It has the macro's ports, with
+VDD, VSS and VCTRL as reals, and three ports of its own: ``temperature``
+(in, C), ``frequency`` (out, Hz) and ``amplitude`` (out, differential peak
+volts). TP and TN have no port, because the coil is part of the model.
+The outputs toggle as square waves at the tank frequency, Q a quarter
+period after I, from the time the amplitude reaches 10% of its final value
+after PD falls. The model contains cal_fsm's RTL, the comparators as
+thresholds at VDD/4 and 3 VDD/4 sampled on the falling CAL_CLK edge (the
+parameters OFFSET_HIGH and OFFSET_LOW shift them), and a power-on reset at
+0.875 V rising and 0.775 V falling.
+
+The tank capacitance with the coil's parallel-equivalent 23.2 nH is
+
+.. math::
+
+   C = C_{low}(code, T) - C_{swing}(code, T)\,s(x) + n_{FSK}\,C_{FSK}(T),
+   \qquad f = \frac{1}{2\pi\sqrt{L C}}
+
+where x runs from 0 at VL to 1 at VH, s(x) is a tanh edge through 0 at VL
+and 1 at VH with a fitted centre and width, and every parameter is
+interpolated linearly between its fits at 0 and 85 C. The default
+parameters are the fit at tt. To use another corner's fit, pass the
+``fariq_params.txt`` of that corner's model run with
+``+fariq_params=FILE``.
+
+The ``model`` bench fits the parameters at each corner from transient runs
+of the extracted core with its bias and filter (the tuning bench's
+fixture), each from its own operating point, then compares the model with
+three further transistor points, and closes a charge-pump loop around the
+model with CAL_CLK as the reference (about 3.14 MHz, divider 128 or 129).
+From VCTRL at 0 and at VDD/2 the loop calibrates once at 0 C on
+403.35 MHz and then wakes on each of the ten channels from 402.15 to
+404.85 MHz at 0 C and then at 85 C. A channel is landed when the last 16
+of 200 reference cycles all see the frequency within 1 ppm and VCTRL
+inside the comparator window. The clusters fall by about 10 MHz from 0 to
+85 C, so the first wake-up at 85 C stores a step and the next one lands;
+the table counts these second wake-ups.
+
+.. list-table:: Model bench, clean-clone CI run of 7e5f09b (model against the extracted core, bias from its schematic)
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Largest model error at the three check points (MHz), specification at most 1
+     - 0.168
+     - 0.175
+     - 0.212
+   * - Channels missed of 40 (two starts, ten channels, 0 and 85 C), specification 0
+     - 0
+     - 0
+     - 0
+   * - Channels that needed a second wake-up
+     - 2
+     - 2
+     - 2
+   * - Code at the end of the calibration at 403.35 MHz, 0 C
+     - 3
+     - 3
+     - 4
+   * - Wake-up delay to 10% amplitude, code 0 at VL, 0 C (ns)
+     - 183.4
+     - 358.3
+     - 108.9
+   * - FSK capacitance of one bit, 0 C (fF)
+     - 2.91
+     - 3.38
+     - 2.54
 
 Logic bench and reset test
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The figures of the self-checking cal_fsm bench and of its reset test are
-not yet run.
+``benches/logic.py`` runs two Icarus testbenches around the model with its
+default parameters. In the clean-clone CI run of 7e5f09b the cal_fsm bench
+(``benches/logic_tb.sv``) passed every case with no failure
+(logic.failures = 0), and the reset test (``benches/logic_reset_tb.sv``)
+found no unknown output after reset (logic.reset_unknowns = 0).
+
+.. list-table:: Cases of the cal_fsm bench
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Case
+     - What it checks
+   * - below_window_at_code_0, above_window_at_code_7
+     - VCTRL beyond the window walks the code to 0 or 7, where it stays with
+       DONE.
+   * - pd_mid_wait, pd_between_samples, pd_after_step, pd_before_done
+     - PD in a wait, around a decision, after a step and before DONE, each
+       with CAL_CLK running and stopped: CODE and DONE hold, and the wait
+       restarts on release.
+   * - cal_clk_stopped_in_calibration
+     - Nothing changes while CAL_CLK stops, and calibration goes on when it
+       runs again.
+   * - reversal_limit
+     - A second change of direction ends calibration with DONE.
+   * - gap_between_clusters
+     - Comparator offsets that leave no code with VCTRL in the window end
+       calibration after one reversal, without cycling.
+   * - later_wakeup_stores_step
+     - A later wake-up stores its step, keeps CODE, and the next wake-up
+       applies it on its third CAL_CLK edge.
+   * - cal_clk_50mhz, cal_clk_1mhz
+     - A full calibration at both ends of the clock range.
+
+The planted fault ``tests/faults/no_reversal_limit.patch`` removes the
+reversal limit, and the bench fails on it.
 
 Physical design of cal_fsm
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The figures of the OpenROAD flow of cal_fsm are not yet run.
+``flow/run_flow.py`` takes cal_fsm through the stock OpenROAD-flow-scripts
+flow on ihp-sg13g2 with a 50 MHz clock and a 5% timing derate, at the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. In the
+clean-clone CI run of 7e5f09b it gave 118 cells (2050 um2 of cell area) on
+a 142 x 146 um die, and detailed routing ended with no violation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - slow
+     - fast
+     - Specification
+   * - Worst setup slack (ns)
+     - 8.444
+     - 9.403
+     - at least 0
+   * - Worst hold slack (ns)
+     - 0.394
+     - 0.134
+     - at least 0
 
 Regenerating the plots
 ----------------------

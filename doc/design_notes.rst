@@ -475,8 +475,33 @@ Drivers outside the simulated netlist
    benches that run on the fixture. They are now one subcircuit,
    ``switch_drivers`` in ``netlist/switch_drivers.spice``, used by both.
    With bits 1 and 2 exchanged there (``tests/faults/bank_bits_exchanged.patch``),
-   code 4 falls below code 3 and the model bench stops after the eight 0 C
-   points at VL, which leaves the channels row without a figure.
+   code 4 falls below code 3.
+
+Fault caught only by a stopped bench (bank_bits_exchanged)
+   The model bench first stopped as soon as the eight 0 C points at VL
+   showed clusters out of order, to keep the fault's reruns short. In the
+   clean-clone CI run of 7e5f09b signoff did not count that as caught,
+   because the channels row had no figure rather than a failing one. The
+   bench now prints a warning for clusters out of order and runs on, so the
+   loop lands what cal_fsm can reach and channels_missed counts the rest.
+
+Model flops unknown after power-up (logic_reset)
+   The model's power-on reset started low at time zero and PD went straight
+   to cal_fsm, so neither gave the flops' asynchronous clear and set an
+   edge, and the reset test (``benches/logic_reset_tb.sv``) found CODE,
+   DONE and cmp_en unknown after a ramp from 0 V (19 unknowns). The model
+   now asserts its reset once just after time zero and passes PD through a
+   copy that changes after time zero, as the macro's buffer does, and the
+   count is 0. A code that is still unknown when the core starts stops the
+   run at once, where it used to give an infinite frequency and stall the
+   simulation.
+
+VCTRL below ground in the loop
+   With the faulted bank the loop held VCTRL at the lower rail, and the
+   filter read -0.19 V there: the pump node was clamped at the rails after
+   each step, but the charge that drove it beyond went on into the other
+   filter capacitors. The pump now injects no charge that would drive its
+   node beyond a rail, and VCTRL stays within 4 mV of it.
 
 Temperature step between wake-ups
    From 0 to 85 C the clusters fall by about 10 MHz at tt, more than one

@@ -43,7 +43,8 @@ module fariq #(
     localparam real POR_PULSE_NS = 1.0;
 
     // Tank capacitance at VL and its fall from VL to VH, per code, at 0 and
-    // 85 C (farads). The defaults are the model bench's fit at tt.
+    // 85 C (farads). The defaults below are the model bench's fit at tt in
+    // the clean-clone CI run of 7e5f09b, typed in.
     real c_low   [0:7][0:1];
     real c_swing [0:7][0:1];
 
@@ -70,15 +71,15 @@ module fariq #(
     // Load the design values, then any fitted set named by +fariq_params=FILE
     initial begin
         static real design_c_low [0:7][0:1] = '{
-            '{7.7947e-12, 8.2227e-12}, '{7.4967e-12, 7.9231e-12},
-            '{7.1939e-12, 7.6171e-12}, '{6.9015e-12, 7.3202e-12},
-            '{6.5883e-12, 6.9993e-12}, '{6.3046e-12, 6.7087e-12},
-            '{6.0151e-12, 6.4102e-12}, '{5.7347e-12, 6.1223e-12}};
+            '{7.7950e-12, 8.2225e-12}, '{7.4971e-12, 7.9230e-12},
+            '{7.1944e-12, 7.6170e-12}, '{6.9019e-12, 7.3199e-12},
+            '{6.5887e-12, 6.9991e-12}, '{6.3050e-12, 6.7090e-12},
+            '{6.0155e-12, 6.4105e-12}, '{5.7353e-12, 6.1225e-12}};
         static real design_c_swing [0:7][0:1] = '{
-            '{0.4902e-12, 0.4613e-12}, '{0.4718e-12, 0.4457e-12},
-            '{0.4537e-12, 0.4305e-12}, '{0.4362e-12, 0.4155e-12},
-            '{0.4189e-12, 0.4004e-12}, '{0.4022e-12, 0.3854e-12},
-            '{0.3870e-12, 0.3713e-12}, '{0.3698e-12, 0.3572e-12}};
+            '{0.4909e-12, 0.4612e-12}, '{0.4726e-12, 0.4456e-12},
+            '{0.4545e-12, 0.4306e-12}, '{0.4369e-12, 0.4150e-12},
+            '{0.4196e-12, 0.3999e-12}, '{0.4034e-12, 0.3854e-12},
+            '{0.3874e-12, 0.3713e-12}, '{0.3704e-12, 0.3571e-12}};
         string path;
 
         for (int index = 0; index < 8; index++)
@@ -86,9 +87,9 @@ module fariq #(
                 c_low[index][hot]   = design_c_low[index][hot];
                 c_swing[index][hot] = design_c_swing[index][hot];
             end
-        shape_centre = '{0.2998, 0.2853};
-        shape_width  = '{0.3032, 0.3842};
-        c_fsk  = '{2.906e-15, 2.900e-15};
+        shape_centre = '{0.3014, 0.2834};
+        shape_width  = '{0.3042, 0.3859};
+        c_fsk  = '{2.907e-15, 2.899e-15};
         wake_delay_ns   = 183.4;
         growth_ns       = 6.91;
         final_amplitude = 0.5523;

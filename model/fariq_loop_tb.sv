@@ -110,6 +110,10 @@ module fariq_loop_tb;
             collect_charge();
             b = charge / C2;
             charge = 0.0;
+
+            // The pump cannot drive its node beyond the rails
+            if ((v2 <= 0.0 && b < 0.0) || (v2 >= vdd && b > 0.0))
+                b = 0.0;
             x0 = v1;
             x1 = v2 + b;
             x2 = v3;
