@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Model bench: fit the real-number model to the transistors and close its loop."""
+import concurrent.futures
 import math
 import os
 import pathlib
@@ -24,6 +25,12 @@ CHECKS = ((1, 0.0, 0.5), (4, 85.0, 0.25), (6, 0.0, 0.75))
 POINT_NS = 50
 RETRY_NS = 70
 WAKE_RELEASE_NS = 20
+
+# Two single-threaded ngspice processes share the points, because the
+# fault check gives each corner's run only part of the machine. The
+# wake-up, about three points long, runs beside them.
+WORKERS = 2
+WAKE_POINTS = 4
 WAKE_NS = 800
 
 # Growth from 10% to 90% of the final amplitude in a van der Pol envelope
@@ -53,6 +60,7 @@ class Point:
         self.position = position
         self.fsk = fsk
         self.frequency = None
+        self.folder = None
 
 
 def plan():
@@ -178,20 +186,45 @@ def run_ngspice(folder, name, text):
         raise BenchError(f"ngspice failed on {deck.name} (exit {result.returncode})")
 
 
-def simulate(folder, points, supply, header, netlist, name):
-    """Frequencies of the points; a point that has not settled runs again, longer."""
-    run_ngspice(folder, name, points_deck(points, supply, header, netlist, POINT_NS))
+def run_parallel(jobs):
+    """Run (folder, name, deck) jobs in WORKERS ngspice processes, one folder each."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        for future in [pool.submit(run_ngspice, *job) for job in jobs]:
+            future.result()
+
+
+def simulate(folder, points, supply, header, netlist):
+    """Frequencies of the points, and the wake-up record in folder.
+
+    The points are shared between the workers, the one that also runs the
+    wake-up taking fewer. A point that has not settled runs again, longer.
+    """
+    workers = [folder / f"worker_{index}" for index in range(WORKERS)]
+    for worker in workers:
+        worker.mkdir(exist_ok=True)
+    share = [[] for _ in workers]
+    for index, point in enumerate(points):
+        share[index % WORKERS if index < len(points) - WAKE_POINTS else 0].append(point)
+    for worker, group in zip(workers, share):
+        for point in group:
+            point.folder = worker
+    jobs = [(worker, "points", points_deck(group, supply, header, netlist, POINT_NS))
+            for worker, group in zip(workers, share)]
+    run_parallel(jobs + [(folder, "wake", wake_deck(supply, header, netlist))])
+
     retry = []
     for point in points:
         try:
-            point.frequency = measure.frequency(*measure.read_columns(folder / f"{point.name}.dat"))
+            point.frequency = measure.frequency(*measure.read_columns(point.folder / f"{point.name}.dat"))
         except measure.MeasureError as error:
             print(f"model: {point.name} at {POINT_NS} ns: {error}; running {RETRY_NS} ns")
             retry.append(point)
     if retry:
-        run_ngspice(folder, name + "_retry", points_deck(retry, supply, header, netlist, RETRY_NS))
+        groups = [retry[index::WORKERS] for index in range(WORKERS)]
+        run_parallel([(worker, "retry", points_deck(group, supply, header, netlist, RETRY_NS))
+                      for worker, group in zip(workers, groups) if group])
         for point in retry:
-            point.frequency = measure.frequency(*measure.read_columns(folder / f"{point.name}.dat"))
+            point.frequency = measure.frequency(*measure.read_columns(point.folder / f"{point.name}.dat"))
     for point in points:
         print(f"model: {point.name} code {point.code} {point.temperature:g} C "
               f"x {point.position:.3f} fsk {point.fsk}: {point.frequency / 1e6:.4f} MHz")
@@ -353,7 +386,7 @@ def main():
 
     try:
         points = plan()
-        simulate(folder, points, supply, header, netlist, "points")
+        simulate(folder, points, supply, header, netlist)
 
         # Report a bank whose clusters do not rise with the code, then go on:
         # the loop shows what cal_fsm makes of it
@@ -363,7 +396,6 @@ def main():
             except BenchError as error:
                 print(f"model: warning: {error}")
 
-        run_ngspice(folder, "wake", wake_deck(supply, header, netlist))
         wake = wake_parameters(folder)
         print(f"model: wake-up delay {wake[0] * 1e9:.1f} ns, growth {wake[1] * 1e9:.1f} ns, "
               f"final amplitude {wake[2]:.4f} V")

@@ -496,6 +496,15 @@ Model flops unknown after power-up (logic_reset)
    run at once, where it used to give an infinite frequency and stall the
    simulation.
 
+CI over its hour with the model fault
+   The clean-clone CI run of 75fee8d passed every check but took
+   61.0 minutes. The spec rows ended after 43.2 minutes, and the fault
+   check then gave each of its three faults two of the seven cores, so the
+   three model runs of the faulted bank ran two and then one, 9 minutes
+   each. The model bench now shares its points between two
+   single-threaded ngspice processes, each in a folder of its own, with the
+   wake-up run beside them.
+
 VCTRL below ground in the loop
    With the faulted bank the loop held VCTRL at the lower rail, and the
    filter read -0.19 V there: the pump node was clamped at the rails after
