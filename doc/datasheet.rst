@@ -155,13 +155,11 @@ Characteristics
 ---------------
 
 Unless a table says otherwise, the figures come from one run of ``make
-test`` on a clean clone of commit 8b11b51 (the README's Results), in the
+test`` on a clean clone of commit 9b68a1b (the README's Results), in the
 whole-macro configuration ``signoff/fariq.toml``. In it every bench
 simulates vco_core and ppf as their extracted layouts and the other blocks
 (bias, window_ref, the comparators, por and the logic mapped to kit cells)
-from their schematics. The clean-clone CI run of cf5ea10, whose changes
-after 8b11b51 touch only comments and documents, printed the same figures in
-``build/signoff/*/spec/values.csv``. The limits are the specification's
+from their schematics. The limits are the specification's
 (``signoff/fariq.limits.toml``).
 
 .. list-table:: Corners
@@ -309,7 +307,7 @@ The tuning bench also prints the supply current of the core with its bias
 at code 3 and the window centre, and the tail current pushing, which is the
 frequency change per change of that current when the tail gate is pulled.
 These come from the run folder ``build/signoff/fariq/spec/tuning`` of the
-clean-clone CI run of cf5ea10.
+clean-clone CI run of 9b68a1b.
 
 .. list-table::
    :header-rows: 1
@@ -337,7 +335,7 @@ Tuning curves
 .. figure:: images/tuning_curves.png
 
    Frequency of each code at VCTRL = VDD/2 - 0.25, - 0.05, + 0.05 and
-   + 0.25 V, from the tuning bench of the clean-clone CI run of cf5ea10,
+   + 0.25 V, from the tuning bench of the clean-clone CI run of 9b68a1b,
    with vco_core and ppf extracted and the other blocks from their
    schematics. The shaded band is 402 to 405 MHz.
 
@@ -348,7 +346,7 @@ The band moves with the cap_cmim and rppd corners as well as with the MOS
 corner, because the tail current follows the constant-gm resistor. The
 configuration ``signoff/vco_core.toml`` runs the tuning bench on the
 extracted core at tt and at four crossings, in the clean-clone CI run of
-8b11b51 (the same figures in the run of cf5ea10).
+9b68a1b.
 
 .. list-table::
    :header-rows: 1
@@ -422,7 +420,7 @@ Quadrature filter
 The configuration ``signoff/ppf.toml`` runs the I/Q bench with the
 extracted filter on the schematic core. Over 20 mismatch samples at tt the
 phase error is 0.7886 to 1.1435 degrees in the clean-clone CI run of
-cf5ea10 (worst 1.143 degrees in the run of 8b11b51), against at most
+9b68a1b, against at most
 4 degrees. With the extracted core as well, in the whole-macro
 configuration, the same run reads 0.8907 to 1.109 degrees.
 
@@ -444,8 +442,8 @@ them. The flicker share is the whole white noise raised by the flicker
 corner of the pairs (811 to 1277 kHz), which is why it dominates. The tail
 term near 2 f0 leaves out the shunting of the tail capacitor and is an upper
 bound. The terms were computed by ``tools/datasheet_plots.py`` from the
-phase_noise ``post.log`` files of the clean-clone CI run of cf5ea10, whose
-totals equal those of the run of 8b11b51. All values are in dBc/Hz.
+phase_noise ``post.log`` files of the clean-clone CI run of 9b68a1b. All
+values are in dBc/Hz.
 
 .. list-table::
    :header-rows: 1
@@ -535,7 +533,7 @@ place.
 
 .. figure:: images/phase_noise_breakdown.png
 
-   The same terms as bars, from the clean-clone CI run of cf5ea10 with
+   The same terms as bars, from the clean-clone CI run of 9b68a1b with
    vco_core and ppf extracted and the other blocks from their schematics.
 
 Wake-up
@@ -548,7 +546,7 @@ random current sized from the tank's own noise starts the oscillation.
 .. figure:: images/wakeup.png
 
    Differential tank voltage after PD falls at tt, 1.20 V and 0 C, from
-   the wakeup bench of the clean-clone CI run of cf5ea10, with vco_core and
+   the wakeup bench of the clean-clone CI run of 9b68a1b, with vco_core and
    ppf extracted and the other blocks from their schematics. The shaded
    bands are the final amplitude plus and minus 10%. The amplitude settles
    0.2033 us after PD falls from code 0 and 0.1911 us from code 7.
@@ -655,7 +653,7 @@ inside the comparator window. The clusters fall by about 10 MHz from 0 to
 85 C, so the first wake-up at 85 C stores a step and the next one lands;
 the table counts these second wake-ups.
 
-.. list-table:: Model bench, clean-clone CI run of 7e5f09b (model against the extracted core, bias from its schematic)
+.. list-table:: Model bench, clean-clone CI run of 9b68a1b (model against the extracted core, bias from its schematic)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -692,7 +690,7 @@ Logic bench and reset test
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``benches/logic.py`` runs two Icarus testbenches around the model with its
-default parameters. In the clean-clone CI run of 7e5f09b the cal_fsm bench
+default parameters. In the clean-clone CI run of 9b68a1b the cal_fsm bench
 (``benches/logic_tb.sv``) passed every case with no failure
 (logic.failures = 0), and the reset test (``benches/logic_reset_tb.sv``)
 found no unknown output after reset (logic.reset_unknowns = 0).
@@ -733,7 +731,7 @@ Physical design of cal_fsm
 ``flow/run_flow.py`` takes cal_fsm through the stock OpenROAD-flow-scripts
 flow on ihp-sg13g2 with a 50 MHz clock and a 5% timing derate, at the slow
 (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. In the
-clean-clone CI run of 7e5f09b it gave 118 cells (2050 um2 of cell area) on
+clean-clone CI run of 9b68a1b it gave 118 cells (2050 um2 of cell area) on
 a 142 x 146 um die, and detailed routing ended with no violation.
 
 .. list-table::
@@ -759,7 +757,7 @@ Regenerating the plots
 The three plots are written from the run folder of the whole-macro
 configuration, with the name of the run that made it, for example::
 
-    python3 tools/datasheet_plots.py build/signoff/fariq --run "clean-clone CI run of cf5ea10"
+    python3 tools/datasheet_plots.py build/signoff/fariq --run "clean-clone CI run of 9b68a1b"
 
 The script stops with a message and draws nothing when a file or a figure
 it needs is missing or does not agree with the sums printed beside it.

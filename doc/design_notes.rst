@@ -503,7 +503,8 @@ CI over its hour with the model fault
    three model runs of the faulted bank ran two and then one, 9 minutes
    each. The model bench now shares its points between two
    single-threaded ngspice processes, each in a folder of its own, with the
-   wake-up run beside them.
+   wake-up run beside them. It then took 5.0 to 5.7 minutes per corner,
+   and the clean-clone CI run of 9b68a1b 49.2 minutes.
 
 VCTRL below ground in the loop
    With the faulted bank the loop held VCTRL at the lower rail, and the

@@ -231,8 +231,9 @@ more for faults in the budgets and in the corner coverage.
      - medium
      - ``make test`` runs the three configurations side by side on the
        8 cores.
-     - The clean-clone CI run of 8b11b51: 45.9 minutes on 8 cores, the
-       whole-circuit bench 35.2 (slow_cold), 41.0 (tt) and 41.9 minutes
+     - The clean-clone CI run of 9b68a1b: 49.2 minutes on 8 cores with
+       the model, logic and flow benches and their faults, the
+       whole-circuit bench 28.7 (slow_cold), 33.9 (tt) and 34.1 minutes
        (fast_hot) on the extracted core, under the 45-minute budget.
 
 Comparator offset against the cluster overlap

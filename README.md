@@ -38,7 +38,7 @@ After power-on reset the code is 3 and DONE is low. When PD falls, the bias star
 
 A later wake-up makes one decision after the 128-cycle wait and stores it. The step is applied on the first clock cycle of the next wake-up (the third CAL_CLK edge after PD falls), while the loop is still acquiring, so CODE never changes while the loop may be locked. PD reaches cal_fsm through a two-flop synchroniser that PD forces asynchronously, because CAL_CLK stops together with PD.
 
-The clusters span 372.2 to 445.7 MHz at tt on the extracted core (signoff/vco_core.toml in the clean-clone CI run of 8b11b51, see Results), so 402 to 405 MHz lies inside the band at every corner and at the crossings of the MOS, cap_cmim and rppd corners, with at least 2 MHz to spare, and neighbouring clusters overlap by at least 1.03 MHz at the locked corners and crossings and 0.44 MHz at the slow hot crossing (doc/crossings.rst). The frequency still moves with the rppd corner, because the tail current follows the constant-gm resistor and the carrier is pushed by about -20 MHz/mA, and the band is sized for that.
+The clusters span 372.2 to 445.7 MHz at tt on the extracted core (signoff/vco_core.toml in the clean-clone CI run of 9b68a1b, see Results), so 402 to 405 MHz lies inside the band at every corner and at the crossings of the MOS, cap_cmim and rppd corners, with at least 2 MHz to spare, and neighbouring clusters overlap by at least 1.03 MHz at the locked corners and crossings and 0.44 MHz at the slow hot crossing (doc/crossings.rst). The frequency still moves with the rppd corner, because the tail current follows the constant-gm resistor and the carrier is pushed by about -20 MHz/mA, and the band is sized for that.
 
 ## Model
 
@@ -71,9 +71,9 @@ The pictures are written by `python3 tools/layout_png.py build/gds/vco_core.gds 
 
 ## Results
 
-Every figure below was printed by one run of `make test` on a clean clone of commit 8b11b51, which took 45.9 minutes on 8 cores and ended `SIGNOFF PASS` for ppf and vco_core and `SIGNOFF OPEN` for fariq, open only on the rows of the model, the logic bench and the flow, which are not built yet. Only documents changed after that run. The tables are written by `python3 tools/results_table.py` from each configuration's `spec/values.csv`.
+Every figure below was printed by one run of `make test` on a clean clone of commit 9b68a1b, which took 49.2 minutes on 8 cores and ended `SIGNOFF PASS` for all three configurations, with the three planted faults of signoff/fariq.toml and the layout fault of signoff/vco_core.toml caught. Only documents changed after that run. The tables are written by `python3 tools/results_table.py` from each configuration's `spec/values.csv`.
 
-The Netlist column says what was simulated. In signoff/vco_core.toml and signoff/ppf.toml, "layout" is the extracted cell. In the whole-macro configuration every bench simulates vco_core and ppf as their extracted layouts and the other blocks (bias, window_ref, the comparators, por and the logic mapped to kit cells) from their schematics; signoff labels these runs "schematic" because they hold blocks that are not drawn. The corners are tt (1.20 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 85 C); the drawn core also runs at the four crossings of cap_cmim and rppd named in its header. A dash marks a row that the specification binds at fewer corners, two figures are 0 C / 85 C, and a sampled row gives its worst sample.
+The Netlist column says what was simulated. In signoff/vco_core.toml and signoff/ppf.toml, "layout" is the extracted cell. In the whole-macro configuration every bench simulates vco_core and ppf as their extracted layouts and the other blocks (bias, window_ref, the comparators, por and the logic mapped to kit cells) from their schematics; signoff labels these runs "schematic" because they hold blocks that are not drawn. The model rows compare the real-number model with the extracted core and filter and the schematic bias. "configured" marks the logic bench and the flow, which simulate no SPICE netlist. The corners are tt (1.20 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 85 C); the drawn core also runs at the four crossings of cap_cmim and rppd named in its header. A dash marks a row that the specification binds at fewer corners, two figures are 0 C / 85 C, and a sampled row gives its worst sample.
 
 Whole macro (signoff/fariq.toml):
 
@@ -96,14 +96,15 @@ Whole macro (signoff/fariq.toml):
 | pd_current | at most 2 | uA | — | — | 1.424 | schematic |
 | fsk_low | at least 60 (stretch) | kHz | 84.88 | 104.3 | 68.7 | schematic |
 | fsk_high | at most 120 (stretch) | kHz | 88.79 | 108.5 | 73.14 | schematic |
-| model_agreement | at most 1 | MHz | — | — | — | not run |
-| channels | at most 0 |  | — | — | — | not run |
-| logic_bench | at most 0 |  | — | — | — | not run |
-| logic_reset | at most 0 |  | — | — | — | not run |
-| flow_drc | at most 0 |  | — | — | — | not run |
-| flow_setup | at least 0 | ns | — | — | — | not run |
-| flow_hold | at least 0 | ns | — | — | — | not run |
+| model_agreement | at most 1 | MHz | 0.1682 | 0.1747 | 0.212 | schematic |
+| channels | at most 0 |  | 0 | 0 | 0 | schematic |
+| logic_bench | at most 0 |  | 0 | — | — | configured |
+| logic_reset | at most 0 |  | 0 | — | — | configured |
+| flow_drc | at most 0 |  | 0 | — | — | configured |
+| flow_setup | at least 0 | ns | 8.444 | — | — | configured |
+| flow_hold | at least 0 | ns | 0.1337 | — | — | configured |
 | cosim_sequences | at most 0 |  | 0 | — | — | schematic |
+| model_agreement_aim | at most 0.25 (stretch) | MHz | 0.1682 | 0.1747 | 0.212 | schematic |
 
 Drawn core (signoff/vco_core.toml, tuning bench):
 
@@ -119,7 +120,7 @@ Drawn filter (signoff/ppf.toml, iq bench):
 |---|---|---|---|---|---|---|
 | iq_phase | at most 4 | deg | 1.143 (worst of 20) | — | — | layout |
 
-The phase-noise figure is an estimate at the worse of the carriers 402 and 405 MHz, each reached by the code and VCTRL that the bench finds at that corner and temperature: Leeson's form with Rp, F and the flicker corner from `.noise` at the balance point, the amplitude from a transient, and the added terms for tail current pushing, tail noise near 2 f0 (without the shunting of the tail capacitor, so an upper bound), the varactor bias and VCTRL. The stretch row phase_noise_stretch (at most -105 dBc/Hz) is missed at every corner and stands in `signoff/pending`; both FSK stretch rows are met. In that run the whole-circuit bench took 35.2 (slow_cold), 41.0 (tt) and 41.9 minutes (fast_hot) with the extracted core.
+The phase-noise figure is an estimate at the worse of the carriers 402 and 405 MHz, each reached by the code and VCTRL that the bench finds at that corner and temperature: Leeson's form with Rp, F and the flicker corner from `.noise` at the balance point, the amplitude from a transient, and the added terms for tail current pushing, tail noise near 2 f0 (without the shunting of the tail capacitor, so an upper bound), the varactor bias and VCTRL. The stretch row phase_noise_stretch (at most -105 dBc/Hz) is missed at every corner and stands in `signoff/pending`; the other stretch rows (fsk_low, fsk_high and the project's model_agreement_aim of 0.25 MHz) are met. In that run the whole-circuit bench took 28.7 (slow_cold), 33.9 (tt) and 34.1 minutes (fast_hot) with the extracted core, and the model bench 5.0 to 5.7 minutes per corner.
 
 Outside CI, `make crossings` runs each block's shortest bench at the crossings of the corners (doc/crossings.rst, with the extracted core and filter), and `make offsets` the untrimmed comparator offsets over 20 fixed-seed samples on the schematic (doc/comparator_offsets.rst: sigma of 9.9 mV and 7.5 mV at tt). doc/design_review.rst compares those offsets with the cluster overlaps.
 
@@ -129,7 +130,7 @@ Rows not met, and every part of the specification not built yet, stand in `signo
 
 The project needs the `signoff` command (installed on the project's machines under /opt/signoff), ngspice with OSDI and XSPICE d_cosim, xschem, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), KLayout, the IHP SG13G2 PDK under `$PDK_ROOT`, and the Python package matplotlib for the datasheet plots (`.ci/run` installs it with pip where it is missing). Only a `signoff run` that ends with `SIGNOFF PASS` is signed off. Until every part is built it ends with `SIGNOFF OPEN`, and the open items are those in `signoff/pending`.
 
-Run the whole-circuit bench at tt (about 36 minutes on one core with the extracted core):
+Run the whole-circuit bench at tt (about 34 minutes on one core with the extracted core):
 
     make sim-top
 
