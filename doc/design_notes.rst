@@ -591,3 +591,49 @@ Amplitude that never settled
    slow_cold had not settled in 110 ns and the estimate stopped. The benches
    now take the tail gate from the bias cell, and the estimate uses the mean
    amplitude of the last 20 cycles.
+
+Device ratings
+--------------
+
+The stress bench (``benches/stress.sp``) runs the core fixture at codes 0
+and 7, FSK 00 and 11, and VCTRL at 0, VL, VH and VDD, and
+``scripts/stress_figures.py`` takes the largest voltage between two
+terminals of every MOS device of the core over the last 12 settled cycles.
+The figures below come from ``signoff sim signoff/fariq.toml stress
+--schematic`` at the corner's own temperature.
+
+Off switch nodes parked at VDD/2 (stress, attempt 1)
+   The off bank and FSK nodes were pulled to VDD, so the swing rode above
+   it. They are now parked at VPK (VDD/2) by NMOS devices gated by the
+   inverted bank bit, from a divider that is off in power-down and re-parks
+   every node within about 0.2 us of PD falling. The off varactor units'
+   gates are held at VPL instead of ground. At fast_hot the largest figure
+   was then 1.355 V, on the on-state FSK switch and its pull-downs: the
+   tank's common mode carries about 35 mV of ripple at 2 f0, which the bank
+   and FSK capacitors couple onto the on nodes, so they dip below ground
+   while the switch gate sits at VDD.
+
+On nodes held above ground (stress, attempt 2)
+   The pull-downs of the on nodes and the local inverters now run from VLO
+   and VHI, about 60 mV inside the rails, taken from the ends of the park
+   divider. The figure fell to 1.345 V at fast_hot, now on BANK2: the
+   switch's gate capacitance couples the same ripple onto the bank line,
+   which the kit inverter of the switch drivers cannot hold, so the line
+   rose 25 mV above VDD against the bodies at ground.
+
+Switch gates driven inside the rails (stress, attempt 3)
+   Each switch gate is now driven by a local inverter pair on VHI and VLO
+   (SG0 to SG2, KG0 and KG1), so the bank and FSK inputs see only small
+   gates and the switch gates swing inside the rails. The figure fell to
+   1.322 V, on the off LSB varactor unit at code 7 with VCTRL at VDD: its
+   gate, held at VPL = 0.3 VDD, swings 0.4 V at fast_hot and dipped 2 mV
+   below ground.
+
+VPL raised to 0.36 VDD (stress, met)
+   With VPL at 0.36 VDD the figure is 1.320 V at fast_hot, 1.110 V at
+   slow_cold and 1.223 V at tt. The largest value left is the varactors'
+   drain-to-body voltage with VCTRL at VDD, 0.4 mV above 1.32 V from the
+   2 f0 ripple that the varactors put on the VCTRL pin, so the figure is
+   printed to the millivolt. The schematic tuning bench at tt gave 371.1 to
+   446.8 MHz, a least overlap of 2.65 MHz and Kvco of 27.5 to 29.5 MHz/V
+   (``signoff sim signoff/fariq.toml tuning --corner tt --schematic``).
