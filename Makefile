@@ -71,7 +71,7 @@ signoff: all
 	for config in ppf vco_core fariq; do echo "==== signoff/$$config.toml"; cat build/logs/$$config.log; done; \
 	exit $$status
 
-test: signoff kit-rules
+test: signoff kit-rules wire-resistance
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	$(PYTHON) tests/run_tests.py

@@ -591,3 +591,80 @@ Amplitude that never settled
    slow_cold had not settled in 110 ns and the estimate stopped. The benches
    now take the tail gate from the bias cell, and the estimate uses the mean
    amplitude of the last 20 cycles.
+
+Wiring resistance of the drawn core
+-----------------------------------
+
+The sign-off extraction holds capacitance only, so ``make wire-resistance``
+extracts the core a second time with ``parasitics = "rc"`` and runs
+``scripts/wire_resistance.py`` on it. signoff writes ``build/extracted/``
+below the folder it runs in, so the rule writes its configuration to
+``build/rc/vco_core_rc.toml`` and runs it from ``build/rc``. The netlist is
+``build/rc/build/extracted/vco_core.spice`` and the capacitance extraction in
+``build/extracted/`` is left untouched (checked by its checksum before and
+after). The extraction takes about 6 s. ``make test`` runs the rule and fails
+when a path is over its limit.
+
+Each path runs between two sets of device terminals. The terminals of a set
+(for example every source finger of the tail) are joined ideally, and the
+resistor network of the net is solved by nodal analysis.
+
+=================================================  ===================================
+Path                                               Limit
+=================================================  ===================================
+VDD pin to the tail's sources                      1 ohm
+VSS pin to the NMOS pair's sources                 1 ohm
+tail's sources to the bias reference (VDD pin)     1 ohm
+VT, tail drains to the PMOS pair's sources         1 ohm
+bank capacitor bottom plate to its switch          a quarter of the switch on-resistance
+coupling capacitor to its varactor gate            a quarter of the bank bit's switch on-resistance
+=================================================  ===================================
+
+The bias cell meets VDD only at the core's VDD pin, so the third path is the
+first one read from the other end. The varactor halves that are always
+active take the smallest switch on-resistance (bit 2) as their reference.
+The on-resistance is 634.6 ohm um divided by the switch width, from the
+operating point of ``scripts/switch_ron.sp`` at tt and 27 C, with 1.2 V on
+the gate, 10 mV across and the source at ground (15.87, 7.93 and 3.97 ohm
+for bits 0, 1 and 2).
+
+Vias and contacts in the rc netlist
+   Magic gives a contact array one resistor of its cut resistance divided by
+   the number of cuts (style ngspice of the kit's extraction rules: 17 ohm a
+   diffusion contact, 15 ohm a poly contact, 9 ohm a cut of Via1 to Via4,
+   2.2 ohm TopVia1, 1.1 ohm TopVia2). Every resistor is named ``Rw`` and
+   the netlist carries no layer, so a via is recognised by its value: a
+   resistor within 0.5% of a cut resistance divided by a whole number of
+   cuts (up to 1000) is doubled. signoff's netlist has 2552 resistors where
+   Magic's own has 8678, because series pieces are merged, so a cut merged
+   with its wire is not recognised and the doubled figure can be low. The
+   script therefore also prints each path with every resistor doubled,
+   which is an upper bound. Recognising by value also doubles some short
+   wire pieces, which errs on the safe side.
+
+Figures of the first drawn core
+   From ``make wire-resistance`` on the extracted core of commit 3d0478c
+   (205 of 2552 resistors taken as cuts). The core fails every limit.
+
+   ==========================  ============  ============  ==============  =======
+   Path                        As extracted  Vias doubled  All doubled     Limit
+   ==========================  ============  ============  ==============  =======
+   VDD pin to tail sources     26.29         26.33         52.58           1.00
+   VSS pin to NMOS sources     23.93         26.35         47.87           1.00
+   VT                          4.01          4.03          8.02            1.00
+   bank 0P / 0N                9.26 / 9.27   9.48 / 9.32   18.5 / 18.5     3.91
+   bank 1P / 1N                6.76 / 6.77   6.77 / 6.92   13.5 / 13.5     1.97
+   bank 2P / 2N                4.81 / 4.87   4.83 / 7.80   9.62 / 9.73     0.99
+   coupling G0P / G0N          9.09 / 9.09   9.09 / 9.09   18.2 / 18.2     3.91
+   coupling G1P / G1N          8.24 / 8.25   8.24 / 8.25   16.5 / 16.5     1.97
+   coupling G2P / G2N          8.12 / 8.14   9.97 / 8.14   16.2 / 16.3     0.99
+   coupling GPA, GPB           7.95          7.95          15.9            0.99
+   coupling GNA, GNB           8.02          9.74          16.0            0.99
+   ==========================  ============  ============  ==============  =======
+
+   The supplies come down 1 um Metal4 spines, about 120 um (VSS on the axis)
+   and 170 um (VDD beside the TP trunk) long, after up to 100 um of the 2 um
+   Metal3 tracks from the pins at the left edge. Each spine alone is over
+   10 ohm, so a strap of at most 1 ohm needs about 20 um of Metal4 and
+   Metal5 together over that length, or TopMetal1 where the trunks and the
+   capacitor plates leave room. The straps are not drawn yet.

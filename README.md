@@ -67,7 +67,7 @@ vco_core and ppf are drawn by the KLayout scripts `layout/vco_core.py` and `layo
 
 ![ppf layout](doc/images/ppf_layout.png)
 
-The pictures are written by `python3 tools/layout_png.py build/gds/vco_core.gds build/gds/ppf.gds` from the layouts of this commit. Besides the kit's DRC, the project measures two of the kit's rules on both layouts with its own scripts (`make kit-rules`): every N+ area outside an n-well within 20 um of a substrate tie (LU.b, `scripts/check_lub.py`) and the space beside wide metal (`scripts/check_wide_space.py`).
+The pictures are written by `python3 tools/layout_png.py build/gds/vco_core.gds build/gds/ppf.gds` from the layouts of this commit. Besides the kit's DRC, the project measures two of the kit's rules on both layouts with its own scripts (`make kit-rules`): every N+ area outside an n-well within 20 um of a substrate tie (LU.b, `scripts/check_lub.py`) and the space beside wide metal (`scripts/check_wide_space.py`). `make wire-resistance` extracts the core with resistance into `build/rc/` and prints the wiring resistance of the supply, VT, bank and varactor paths against their limits (`scripts/wire_resistance.py`, see the design notes, "Wiring resistance of the drawn core"). The core drawn now misses every one of them.
 
 ## Results
 
