@@ -22,6 +22,7 @@ SWITCH_GAP = 2.0  # between the halves of a bank switch, for the gate riser
 MIM_AREA = 5000.0  # largest MIM square drawn, under the 5625 um2 of MIM.g
 SHIELD = (0.8, 0.4)  # VSS shield beside each FSK stair: space and width on Metal5
 ARM_CLEAR = 0.6  # a shield's end to a crossing Metal5 arm
+STRAP = {"vss": 20.0, "space": 6.0}  # VSS strap width on TopMetal2, and its space to VDD and the trunks
 
 
 class Block:
@@ -223,6 +224,7 @@ class FloorPlan:
         self.cap_strip()
         self.bottom_y = self.column_bottom + 3.2
         self.trunks()
+        self.supply_straps()
         self.ports()
         unplaced = sorted(set(self.devices) - self.placed)
         if unplaced:
@@ -279,6 +281,7 @@ class FloorPlan:
         self.ring("ptap1", db.DBox(x1, bottom, x2, top + 0.78))
         self.rect("Metal1", left_n, -0.9, right_n, -0.3)
         self.ring_n = db.DBox(x1, bottom, x2, top + 0.78)
+        self.rows["nmos_low"] = db.DBox(left_n, bottom + 0.09, right_n, -0.3)
 
         # PMOS row: n-well on VT, a tie along the source side
         left_p, right_p = -total_p / 2, total_p / 2
@@ -936,13 +939,82 @@ class FloorPlan:
         self.rect(layer, x - 1.0, y, x + 1.0, t2)
         self.stack("Metal3", layer, x - 1.0, t1, x + 1.0, t2)
 
+    # Supply straps on the upper metals
+    def supply_straps(self):
+        """VDD and VSS from pins at the bottom edge to the tail's and the NMOS pair's source rows.
+
+        Each source row's bus takes a Metal1 to Metal5 stack along its whole
+        length, under a Metal5 and TopMetal1 plate over the row, so that no
+        cut array carries more than a few uA. TopMetal2 then runs to the
+        bottom edge: VSS down the axis, VDD down both sides of it, clear of
+        the trunks by the 5 um that wide TopMetal2 needs.
+        """
+        sheet = self.sheet
+        bottom = sheet.top.dbbox().bottom
+        self.strap_pins = {}
+
+        # Define the TopMetal2 straps, mirror images about the axis
+        vss_half = STRAP["vss"] / 2
+        vdd_inner = vss_half + STRAP["space"]
+        vdd_outer = self.x_core - STRAP["space"] - 0.5
+
+        # Stack the NMOS source bus up to a plate over the row
+        low = self.rows["nmos_low"]
+        plate_top = self.rows["buses"]["TP"][0] - 1.6
+        self.stack("Metal1", "Metal5", low.left, low.bottom, low.right, low.top)
+        self.stack("Metal5", "TopMetal1", low.left, low.bottom, low.right, plate_top)
+        self.stack("TopMetal1", "TopMetal2", -vss_half, low.bottom, vss_half, plate_top)
+        self.rect("TopMetal2", -vss_half, bottom, vss_half, plate_top)
+
+        # Stack the tail's source bus up to a plate over the tail
+        tail = self.tail_box
+        band = db.DBox(tail["low"].left, self.tail_ring.bottom + 0.1, tail["low"].right, tail["low"].top)
+        plate_top = tail["high"].bottom - 0.6
+        self.stack("Metal1", "Metal5", band.left, band.bottom, band.right, band.top)
+        self.stack("Metal5", "TopMetal1", band.left, band.bottom, band.right, plate_top)
+        self.stack("TopMetal1", "TopMetal2", band.left, band.bottom, band.right, plate_top)
+        for sign in (-1, 1):
+            self.span(sign, vdd_inner, vdd_outer, bottom, plate_top, "TopMetal2")
+
+        # Join the Metal3 tracks of the other devices to the straps
+        self.track_to_strap("VSS", -vss_half + 1.0, vss_half - 1.0)
+        for sign in (-1, 1):
+            x1, x2 = sorted((sign * (vdd_inner + 1.0), sign * (vdd_outer - 1.0)))
+            self.track_to_strap("VDD", x1, x2)
+
+        # Label the pins at the bottom edge
+        pins = {"VSS": (-vss_half, vss_half), "VDD": (-vdd_outer, -vdd_inner)}
+        for net, (x1, x2) in pins.items():
+            self.strap_pins[net] = (x1, x2)
+            kit.label(sheet.layout, sheet.top, "TopMetal2", net, (x1 + x2) / 2, bottom + 1.0,
+                      (x1, bottom, x2, bottom + 2.0))
+
+    def track_to_strap(self, net, low, high):
+        """Metal3 to TopMetal2 stacks from a track wherever Metal4 to TopMetal1 leave room."""
+        t1, t2 = self.track[net]
+        layout, top = self.sheet.layout, self.sheet.top
+        window = db.DBox(low, t1, high, t2)
+        taken = db.Region()
+        for name in ("Metal4", "Metal5", "TopMetal1"):
+            index = kit.layer(layout, name)
+            taken += db.Region(top.begin_shapes_rec_touching(index, window.enlarged(2.0, 2.0).to_itype(layout.dbu)))
+        free = (db.Region(window.to_itype(layout.dbu)) - taken.sized(int(round(1.7 / layout.dbu)))).merged()
+        stacks = 0
+        for polygon in free.each():
+            box = polygon.bbox().to_dtype(layout.dbu)
+            if box.width() >= 2.0 and abs(box.height() - (t2 - t1)) < 1e-6:
+                self.stack("Metal3", "TopMetal2", box.left, t1, box.right, t2)
+                stacks += 1
+        if not stacks:
+            raise SystemExit(f"vco_core.py: no room to join the {net} track to its strap")
+
     def port_nets(self):
         return self.sheet.ports
 
     def ports(self):
         """Port labels at the left end of the tracks; TP and TN are labelled with the trunks."""
         for net in self.port_nets():
-            if net in ("TP", "TN"):
+            if net in ("TP", "TN") or net in self.strap_pins:
                 continue
             y1, y2 = self.track[net]
             x = -self.track_edge
