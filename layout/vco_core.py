@@ -286,6 +286,7 @@ class FloorPlan:
         # PMOS row: n-well on VT, a tie along the source side
         left_p, right_p = -total_p / 2, total_p / 2
         self.rect("Metal1", left_p, base_p + 0.3, right_p, base_p + 0.9)
+        self.rows["pmos_low"] = db.DBox(left_p, base_p + 0.3, right_p, base_p + 1.5)
         self.tap("ntap1", left_p, base_p + 0.6, right_p, base_p + 1.6)
         self.well_p = db.DBox(left_p - 1.0, base_p - height_p_activ - 0.9, right_p + 1.0, base_p + 1.84)
         self.sheet.box("NWell", self.well_p)
@@ -344,7 +345,6 @@ class FloorPlan:
         x1, x2 = ring.left - 4.0, ring.left - 1.0
         self.rect("Metal2", x1, high.bottom, high.left + 0.5, high.top)
         self.rect("Metal2", x1, base_p + 0.63, x2, high.top)
-        self.stack("Metal1", "Metal2", x1, base_p + 0.63, x2, base_p + 1.57)
         self.tail_box = tail
         self.tail_ring = ring
         self.tail_drain = db.DBox(x1, base_p + 0.63, x2, high.top)
@@ -709,16 +709,11 @@ class FloorPlan:
 
     # Supplies and the tail gate down to the tracks
     def spines(self):
-        """VSS down the axis from the NMOS ring; VDD and TAILG down both sides of the core."""
+        """VSS down the axis from the NMOS ring, TAILG down the right side of the core."""
         ring = self.ring_n
         self.stack("Metal1", "Metal4", -0.3, ring.bottom + 0.09, 0.3, ring.bottom + 0.69)
         self.drop("VSS", -0.5, 0.5, ring.bottom + 0.69, "Metal4")
         spine = (self.x_core - 1.3, self.x_core - 0.3)
-        tie = self.tail_ring
-        y = tie.center().y
-        self.stack("Metal1", "Metal4", tie.left + 0.21, y - 1.0, tie.left + 0.79, y + 1.0)
-        self.rect("Metal4", -spine[1], y - 1.0, tie.left + 0.79, y + 1.0)
-        self.drop("VDD", -spine[1], -spine[0], y + 1.0, "Metal4")
         strap = self.tail_box["gate"]
         riser = self.sheet.riser(strap, False, strap.top + 2.6)
         self.stack("Metal2", "Metal4", riser.left, riser.top - 0.6, riser.right, riser.top)
@@ -976,6 +971,8 @@ class FloorPlan:
         for sign in (-1, 1):
             self.span(sign, vdd_inner, vdd_outer, bottom, plate_top, "TopMetal2")
 
+        self.vt_plate()
+
         # Join the Metal3 tracks of the other devices to the straps
         self.track_to_strap("VSS", -vss_half + 1.0, vss_half - 1.0)
         for sign in (-1, 1):
@@ -988,6 +985,38 @@ class FloorPlan:
             self.strap_pins[net] = (x1, x2)
             kit.label(sheet.layout, sheet.top, "TopMetal2", net, (x1 + x2) / 2, bottom + 1.0,
                       (x1, bottom, x2, bottom + 2.0))
+
+    def vt_plate(self):
+        """VT on Metal3 and Metal4 over the tail, down both sides onto the PMOS pair's source bus."""
+        sheet, base_p = self.sheet, self.rows["base_p"]
+        tail = self.tail_box
+        activ, high = tail["activ"], tail["high"]
+        outer = self.rows["pmos_low"].right
+        inner = self.tail_ring.right + 0.4
+        floor = self.tail_ring.bottom + 1.2 + 0.6
+
+        # Drop Via2 columns along the tail's drain strips
+        layout = sheet.layout
+        strips = db.Region(tail.block.cell.begin_shapes_rec(kit.layer(layout, "Metal2")))
+        strips.transform(tail.trans.to_itrans(layout.dbu))
+        window = db.DBox(activ.left, floor, activ.right, high.bottom - 0.1)
+        for polygon in (strips & db.Region(window.to_itype(layout.dbu))).merged().each():
+            box = polygon.bbox().to_dtype(layout.dbu)
+            if box.width() < 0.5:
+                sheet.cuts("Via2", box.left + 0.035, box.bottom + 0.06, box.right - 0.035, box.top - 0.06)
+        self.stack("Metal3", "Metal4", -outer, floor, outer, high.top)
+
+        # Stack the PMOS pair's source bus, widen it up to the tail's ring and join it on both sides
+        low = self.rows["pmos_low"]
+        ceiling = self.tail_ring.bottom - 0.6
+        self.stack("Metal1", "Metal3", low.left, low.bottom, low.right, low.top)
+        self.stack("Metal2", "Metal4", low.left, low.top + 0.4, low.right, ceiling)
+        for name in ("Metal2", "Metal3"):
+            self.rect(name, low.left, low.bottom, low.right, ceiling)
+        for sign in (-1, 1):
+            x1, x2 = sorted((sign * inner, sign * outer))
+            for name in ("Metal3", "Metal4"):
+                self.rect(name, x1, low.top + 0.4, x2, floor + 1.0)
 
     def track_to_strap(self, net, low, high):
         """Metal3 to TopMetal2 stacks from a track wherever Metal4 to TopMetal1 leave room."""
