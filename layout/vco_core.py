@@ -958,8 +958,8 @@ class FloorPlan:
         plate_top = self.rows["buses"]["TP"][0] - 1.6
         self.stack("Metal1", "Metal5", low.left, low.bottom, low.right, low.top)
         self.stack("Metal5", "TopMetal1", low.left, low.bottom, low.right, plate_top)
-        self.stack("TopMetal1", "TopMetal2", -vss_half, low.bottom, vss_half, plate_top)
         self.rect("TopMetal2", -vss_half, bottom, vss_half, plate_top)
+        self.top_via_islands(db.DBox(-vss_half, low.bottom, vss_half, plate_top))
 
         # Stack the tail's source bus up to a plate over the tail
         tail = self.tail_box
@@ -967,7 +967,8 @@ class FloorPlan:
         plate_top = tail["high"].bottom - 0.6
         self.stack("Metal1", "Metal5", band.left, band.bottom, band.right, band.top)
         self.stack("Metal5", "TopMetal1", band.left, band.bottom, band.right, plate_top)
-        self.stack("TopMetal1", "TopMetal2", band.left, band.bottom, band.right, plate_top)
+        self.rect("TopMetal2", band.left, band.bottom, band.right, plate_top)
+        self.top_via_islands(db.DBox(band.left, band.bottom, band.right, plate_top))
         for sign in (-1, 1):
             self.span(sign, vdd_inner, vdd_outer, bottom, plate_top, "TopMetal2")
 
@@ -1017,6 +1018,23 @@ class FloorPlan:
             x1, x2 = sorted((sign * inner, sign * outer))
             for name in ("Metal3", "Metal4"):
                 self.rect(name, x1, low.top + 0.4, x2, floor + 1.0)
+
+    def top_via_islands(self, box):
+        """TopVia2 between a TopMetal1 plate and TopMetal2 as single cuts 4 um apart.
+
+        Magic merges a TopVia2 array into one contact and counts it as one or
+        two cuts, so a plate joined by an array extracts at about 0.55 ohm.
+        Cuts that stand apart extract each at its own 1.1 ohm, in parallel.
+        """
+        side, pitch = 1.9, 4.0
+        columns = int((box.width() - side) // pitch) + 1
+        rows = int((box.height() - side) // pitch) + 1
+        x0 = box.left + (box.width() - side - (columns - 1) * pitch) / 2
+        y0 = box.bottom + (box.height() - side - (rows - 1) * pitch) / 2
+        for i in range(columns):
+            for j in range(rows):
+                x, y = x0 + i * pitch, y0 + j * pitch
+                self.stack("TopMetal1", "TopMetal2", x, y, x + side, y + side)
 
     def track_to_strap(self, net, low, high):
         """Metal3 to TopMetal2 stacks from a track wherever Metal4 to TopMetal1 leave room."""
