@@ -22,6 +22,7 @@ SWITCH_GAP = 2.0  # between the halves of a bank switch, for the gate riser
 MIM_AREA = 5000.0  # largest MIM square drawn, under the 5625 um2 of MIM.g
 SHIELD = (0.8, 0.4)  # VSS shield beside each FSK stair: space and width on Metal5
 ARM_CLEAR = 0.6  # a shield's end to a crossing Metal5 arm
+GATE_PAD = 2.4  # varactor gate strap widened upward for the Metal1 to Metal5 stack
 STRAP = {"vss": 20.0, "space": 6.0}  # VSS strap width on TopMetal2, and its space to VDD and the trunks
 
 
@@ -97,11 +98,12 @@ class Sheet:
         return kit.boxes(self.layout, instance, name)
 
     def fingers(self, device, low="even", high="odd", reach=(0.0, 0.0), low_width=0.5,
-                high_width=0.5, tie=False, **override):
+                high_width=0.5, tie=False, gate_rows=1, **override):
         """A MOS device with its strips split into a Metal1 bus below and a Metal2 bus above.
 
         The gate strap lies above the Activ, under the Metal2 strips. A tied
-        device has its gate on its first strip, as a dummy must.
+        device has its gate on its first strip, as a dummy must. Extra rows of
+        gate contacts lie above the strap, for the caller's Metal1 to cover.
         """
         self.count += 1
         cell = self.layout.create_cell(f"block{self.count}")
@@ -148,8 +150,10 @@ class Sheet:
         if x2 - x1 < 0.36:
             middle = (x1 + x2) / 2
             x1, x2 = middle - 0.18, middle + 0.18
-        draw("GatPoly", x1, top + 0.1, x2, top + 0.6)
-        self.cuts("Cont", x1 + 0.07, top + 0.27, x2 - 0.07, top + 0.43, cell)
+        draw("GatPoly", x1, top + 0.1, x2, top + 0.6 + 0.34 * (gate_rows - 1))
+        for row in range(gate_rows):
+            step = 0.34 * row
+            self.cuts("Cont", x1 + 0.07, top + 0.27 + step, x2 - 0.07, top + 0.43 + step, cell)
         if tie:
             x = xs[0]
             draw("Metal1", x - STRIP / 2, strips[0].top - 0.05, x + STRIP / 2, top + 0.48)
@@ -488,13 +492,16 @@ class FloorPlan:
             self.span(sign, near_v + activ_width - 0.5, self.line_x("VSS") + 0.4, y0 - 1.91, y0 - 1.31, "Metal1")
             self.to_line(sign, "VSS", y0 - 1.91, y0 - 1.31, "Metal1")
 
-            # Gate to the capacitor's bottom plate on Metal5
+            # Gate to the capacitor's bottom plate: a Metal1 to Metal5 stack along the
+            # whole gate strap, under a Metal5 plate from the capacitor over the varactor
             pad = (near_v - 1.6, near_v - 0.4)
+            pad_top = gate.top + GATE_PAD
             self.span(sign, pad[0], near_v + 0.5, gate.bottom, gate.top, "Metal1")
             self.span(sign, pad[0], pad[1], gate.bottom - 0.3, gate.top + 0.3, "Metal1")
-            x1, x2 = sorted((sign * pad[0], sign * pad[1]))
-            self.stack("Metal1", "Metal5", x1, gate.bottom - 0.3, x2, gate.top + 0.3)
-            self.span(sign, self.outer - 1.0, pad[0], gate.bottom - 0.3, gate.top + 0.3, "Metal5")
+            far = max(abs(gate.left), abs(gate.right))
+            x1, x2 = sorted((sign * pad[0], sign * far))
+            self.stack("Metal1", "Metal5", x1, gate.bottom, x2, pad_top)
+            self.span(sign, self.outer - 1.0, far, activ.bottom, pad_top, "Metal5")
 
             # Name the gate net, which the phase-noise bench probes
             kit.label(sheet.layout, sheet.top, "Metal1", var[1][1], sign * (pad[0] + pad[1]) / 2,
@@ -506,7 +513,7 @@ class FloorPlan:
             piece = length / segments
             ends = []
             for index in range(segments):
-                y_body = gate.top + 1.2 + 1.6 * index
+                y_body = gate.top + GATE_PAD + 1.2 + 1.6 * index
                 instance = sheet.device(res, -(near_v + 0.43), y_body, rotation=90, sign=sign, l=kit.size(piece))
                 pads = sorted(sheet.boxes(instance, "Metal1"), key=lambda box: abs(box.center().x))
                 ends.append(pads)  # inner pad first
@@ -532,7 +539,7 @@ class FloorPlan:
     def varactor_block(self, device):
         key = (device[2]["w"], device[2]["l"], device[2]["ng"])
         if key not in self.varactors:
-            self.varactors[key] = self.sheet.fingers(device, low="all", high="none", low_width=0.6)
+            self.varactors[key] = self.sheet.fingers(device, low="all", high="none", low_width=0.6, gate_rows=3)
         return self.varactors[key]
 
     # Bank and FSK switches below the NMOS row, their capacitors in the columns
@@ -604,12 +611,23 @@ class FloorPlan:
                 sheet.via2(db.DBox(high.left, lines["P"][0], high.right, lines["P"][1]))
                 self.rect("Metal3", -feed - 1.0, lines["P"][0], high.right, lines["P"][1])
 
-            # Feeds: Metal3 from the low bus up to the capacitor tab
-            for sign in (-1, 1):
+            # Feeds: Metal3 from the low bus up to the capacitor arm. A bank feed is
+            # stacked to Metal5 along its length and its low bus to Metal3, for the
+            # bank's Q. An FSK feed keeps one small stack, for its few fF.
+            bank = cap.startswith("CB")
+            for sign, place in ((-1, left), (1, right)):
                 x1, x2 = sorted((sign * (feed - 1.0), sign * (feed + 1.0)))
-                self.rect("Metal3", x1, y0 - 1.3, x2, lines["P"][1])
                 self.stack("Metal1", "Metal3", x1, y0 - 1.3, x2, y0 - 0.3)
-                self.stack("Metal3", "Metal5", x1, lines["P"][0], x2, lines["P"][1])
+                self.rect("Metal3", x1, y0 - 1.3, x2, lines["P"][1])
+                if not bank:
+                    self.stack("Metal3", "Metal5", x1, lines["P"][0], x2, lines["P"][1])
+                    continue
+                self.stack("Metal3", "Metal5", x1, y0 + 0.3, x2, lines["P"][1])
+                if place is not None:
+                    low = place["low"]
+                    inner = abs(low.center().x) - low.width() / 2
+                    x1, x2 = sorted((sign * inner, sign * (feed - 1.4)))
+                    self.stack("Metal1", "Metal3", x1, low.bottom, x2, low.top)
 
             # Gate: one strap across both halves, down to the control line
             strap = left["gate"]
@@ -665,7 +683,8 @@ class FloorPlan:
                 self.span(sign, start, self.x_core + 1.0, middle - tab / 2, middle + tab / 2, "TopMetal1")
                 self.span(sign, self.inner - 0.6, stair[0], middle - wire / 2, middle + wire / 2, "Metal5")
                 self.span(sign, stair[0], stair[1], middle - wire / 2, lines["P"][1], "Metal5")
-                self.span(sign, stair[1], feed - 1.0, lines["P"][0], lines["P"][1], "Metal5")
+                arm = lines["N"][0] if cap.startswith("CB") else lines["P"][0]
+                self.span(sign, stair[1], feed - 1.0, arm, lines["P"][1], "Metal5")
 
             # The FSK nodes take a step of a few fF: a VSS shield on each side of their
             # stairs keeps the neighbouring bank and FSK nodes, which swing with the
