@@ -662,9 +662,93 @@ Figures of the first drawn core
    coupling GNA, GNB           8.02          9.74          16.0            0.99
    ==========================  ============  ============  ==============  =======
 
-   The supplies come down 1 um Metal4 spines, about 120 um (VSS on the axis)
+   The supplies came down 1 um Metal4 spines, about 120 um (VSS on the axis)
    and 170 um (VDD beside the TP trunk) long, after up to 100 um of the 2 um
-   Metal3 tracks from the pins at the left edge. Each spine alone is over
-   10 ohm, so a strap of at most 1 ohm needs about 20 um of Metal4 and
-   Metal5 together over that length, or TopMetal1 where the trunks and the
-   capacitor plates leave room. The straps are not drawn yet.
+   Metal3 tracks from the pins at the left edge, and the NMOS ring reached
+   the VSS spine through one 0.6 um stack. VT ran down one 3 um Metal2 wire
+   on the left and along the PMOS row's 1.2 um Metal1 source bus. Each
+   coupling capacitor reached its varactor through a 1.2 by 0.9 um
+   Metal1 to Metal5 stack (six cuts a level) and one row of gate contacts
+   fed from one end of the strap.
+
+Supply straps and VT
+   VDD and VSS now enter on TopMetal2 at the bottom edge, where both pins
+   are, and run up between the trunks: VSS on a 20 um strap down the axis,
+   VDD on two straps from 16 um to 44 um either side of it, 6 um from VSS
+   and from the trunks (wide TopMetal2 needs 5 um). The tail's and the
+   NMOS pair's source buses are stacked from Metal1 to Metal5 along their
+   whole length, under Metal5 and TopMetal1 plates over each row, which
+   join the TopMetal2 straps through TopVia2 cuts that stand 4 um apart.
+   Magic merges a TopVia2 array into one contact of one or two cuts
+   (0.55 ohm for an array of about 60 cuts), and single cuts apart extract
+   one by one. The Metal3 tracks of the other devices join the straps
+   through stacks wherever Metal4 to TopMetal1 leave room.
+
+   VT runs on Metal3 and Metal4 over the tail, fed by Via2 along every
+   drain strip, and down both sides outside the tail's ring onto the PMOS
+   pair's source bus, which is stacked to Metal3 and widened on Metal2 to
+   Metal4 up to 0.6 um below the tail's ring.
+
+   Current densities at 3 mA: each source strip of the tail and the pairs
+   carries about 0.15 mA on its 0.26 um of Metal1 (0.6 mA/um against
+   1 mA/um), and each via level of a source bus has more than 300 cuts
+   (10 uA a cut). The 15 TopVia2 cuts of VSS and 85 of VDD carry 0.2 mA
+   and 35 uA each.
+
+Varactor gates and bank feeds
+   Each varactor's gate strap now carries three rows of gate contacts and a
+   Metal1 to Metal5 stack along its whole length (2.4 um tall, Metal1 over
+   the extra contact rows), under a Metal5 plate from the coupling
+   capacitor over the varactor. The gate resistors moved up by 2.4 um to
+   make room.
+
+   Each bank feed is stacked from Metal3 to Metal5 along its height, the
+   switch's low bus is stacked to Metal3 along its length, and the Metal5
+   arm from the stair to the feed is 4.6 um tall instead of 2 um. The FSK
+   feeds keep their single stack, because the FSK step is set by a few fF
+   on those nodes. The bank paths remain over their limits: the Metal5
+   route from the capacitor under the trunk and up the stair (about 2 ohm
+   for bit 2) and the Metal3 line that crosses to the far half of the
+   switch (about 2 to 3 ohm for each of its parallel branches) dominate.
+   The stairs are 3.4 um apart and the trunk's TopMetal1 lies 2 um beside
+   the outermost, and the VSS spine on the axis takes the Metal4 under the
+   crossing lines, so neither widens without moving the switch rows.
+
+Figures of the strapped core
+   From ``make wire-resistance`` on the strapped core (261 of 2913
+   resistors taken as cuts). The supply, VT and coupling paths are within
+   their limits with the recognised vias doubled, and the bank paths are
+   not. Where the P and N sides differ with equal extracted values, a
+   merged resistor of one side happens to fall on a cut value.
+
+   ==========================  ============  ============  ==============  =======
+   Path                        As extracted  Vias doubled  All doubled     Limit
+   ==========================  ============  ============  ==============  =======
+   VDD pin to tail sources     0.501         0.647         1.003           1.000
+   VSS pin to NMOS sources     0.559         0.588         1.117           1.000
+   VT                          0.477         0.585         0.954           1.000
+   bank 0P / 0N                7.51 / 7.47   7.60 / 7.55   15.0 / 14.9     3.91
+   bank 1P / 1N                4.99 / 4.95   5.00 / 5.09   9.99 / 9.89     1.97
+   bank 2P / 2N                3.04 / 3.04   3.61 / 3.51   6.09 / 6.07     0.99
+   coupling G0P / G0N          1.61          1.88 / 2.49   3.23            3.91
+   coupling G1P / G1N          0.955         1.52 / 1.39   1.91            1.97
+   coupling G2P / G2N          0.582         0.769 / 0.794 1.16            0.99
+   coupling GPA, GPB           0.341         0.426         0.682           0.99
+   coupling GNA, GNB           0.341         0.682         0.682           0.99
+   ==========================  ============  ============  ==============  =======
+
+   The band still holds on the extracted core. ``signoff run
+   signoff/vco_core.toml -j 2`` passed DRC, LVS and the tuning rows
+   (31 minutes, of which 1845 s for the tuning bench), with the figures
+   below. Against the first drawn core, the band fell by about 0.5 to
+   1 MHz, so CF1, CF2 and the bank capacitors keep their sizes.
+
+   ===========================  =========  =========  ===============
+   Corner                       band_low   band_high  cluster_overlap
+   ===========================  =========  =========  ===============
+   tt                           371.7      444.6      2.184
+   fast_hot_cap_wcs_res_bcs     345.3      409.6      1.045
+   fast_hot_cap_wcs_res_wcs     349.9      417.3      1.076
+   slow_cold_cap_bcs_res_wcs    397.7      482.0      3.353
+   slow_cold_cap_bcs_res_bcs    393.7      471.5      3.273
+   ===========================  =========  =========  ===============
