@@ -575,8 +575,8 @@ class FloorPlan:
         well_at = down_at + pull_width + 1.8
         up_at = well_at + 0.6
         tie_at = up_at + pull_width + 1.8
-        well_out = tie_at + 1.4
 
+        pull_columns = {"next": tie_at}
         cursor_column, cursor_row = top, self.ring_n.bottom - 1.0
         rows = []
         for index, ((cap, switch, down, up), (block, fingers)) in enumerate(zip(bits, switches)):
@@ -637,11 +637,15 @@ class FloorPlan:
                 sheet.riser(db.DBox(-0.2, strap.bottom, 0.2, strap.top), True, control[0])
             self.rect("Metal2", -(tie_at - 0.2), control[0], tie_at - 0.2, control[1])
 
-            # Pull-downs and pull-ups on both sides
+            # Pull-downs and park devices on both sides: drains to the feed, a gate on
+            # the switch's gate net to the control line, every other gate and source
+            # out on Metal3 to a Metal4 column that drops to its track
             y_pull = y0 + 1.0
-            for sign in (-1, 1):
+            gate_net = self.device(switch)[1][1]
+            for sign, side in ((-1, "P"), (1, "N")):
                 for name, inner in ((down, down_at), (up, up_at)):
                     block_pull = pulls[name]
+                    _, gate_of, source_of, _ = self.device(name.format(side))[1]
                     span = block_pull.terms["activ"].width()
                     place = sheet.place(block_pull, sign * (inner + span), y_pull, mirror=sign > 0)
                     high, low, gate = place["high"], place["low"], place["gate"]
@@ -649,19 +653,27 @@ class FloorPlan:
                     self.span(sign, outer, feed - 1.0, high.bottom, high.top, "Metal2")
                     strap_end = gate.left if sign < 0 else gate.right
                     edge = abs(strap_end)
-                    self.span(sign, edge - 0.4, edge, control[0], gate.top, "Metal2")
                     x1, x2 = sorted((sign * (edge - 0.4), sign * edge))
                     self.sheet.cuts("Via1", x1, gate.bottom, x2, gate.top)
-                    if name == down:
-                        x = low.center().x
-                        self.rect("Metal1", x - 0.13, rail[0] + 0.09, x + 0.13, low.top)
+                    if gate_of == gate_net:
+                        self.span(sign, edge - 0.4, edge, control[0], gate.top, "Metal2")
                     else:
-                        self.span(sign, abs(low.center().x) - 0.13, tie_at + 0.5, low.bottom, low.top, "Metal1")
+                        x1, x2 = sorted((sign * (edge - 0.6), sign * edge))
+                        self.rect("Metal2", x1, gate.bottom, x2, gate.top)
+                        self.sheet.cuts("Via2", x1 + 0.1, gate.bottom, x2 - 0.1, gate.top)
+                        self.to_column(sign, gate_of, edge - 0.6, gate.bottom - 0.07, gate.top + 0.07, pull_columns)
+                    x = abs(low.center().x)
+                    if name == down:
+                        # The pull-down's source leaves below the row, clear of the park device
+                        self.span(sign, x - 0.13, x + 0.13, y0 - 1.3, low.top, "Metal1")
+                        self.to_column(sign, source_of, x - 0.6, y0 - 1.3, y0 - 0.7, pull_columns, "Metal1")
+                    else:
+                        self.to_column(sign, source_of, x - 0.3, low.bottom, low.top, pull_columns, "Metal1")
                 x1, x2 = sorted((sign * (feed - 1.0), sign * (feed + 1.0)))
                 self.sheet.cuts("Via2", x1, high.bottom, x2, high.top)
 
             # Substrate rail under the row, on VSS
-            self.tap("ptap1", -(well_at - 0.6), rail[0], well_at - 0.6, rail[1])
+            self.tap("ptap1", -(tie_at - 0.6), rail[0], tie_at - 0.6, rail[1])
 
             # Capacitors below in the columns; top plates to the trunks, bottom plates
             # across under the trunk and up a Metal5 stair beside it to the feeds. The
@@ -712,19 +724,22 @@ class FloorPlan:
             cursor_column = middle - height / 2 - 0.6 - 3.2
             cursor_row = rail[0] - 1.0
 
-        # N-well column of the pull-ups on each side, tied to VDD along its length
-        top_well = rows[0][0] + 4.0
-        bottom_well = rows[-1][1][0]
-        for sign in (-1, 1):
-            x1, x2 = sorted((sign * well_at, sign * well_out))
-            self.sheet.rect("NWell", x1, bottom_well, x2, top_well)
-            x1, x2 = sorted((sign * tie_at, sign * (tie_at + 1.0)))
-            self.tap("ntap1", x1, bottom_well + 0.4, x2, top_well - 0.4)
-            x1, x2 = sorted((sign * (tie_at + 0.21), sign * (tie_at + 0.79)))
-            self.stack("Metal1", "Metal4", x1, bottom_well + 0.6, x2, bottom_well + 1.4)
-            self.drop("VDD", x1, x2, bottom_well + 1.4, "Metal4")
-        self.rows_bottom = bottom_well - 1.0
+        self.rows_bottom = rows[-1][1][0] - 1.0
         self.column_bottom = cursor_column
+
+    def to_column(self, sign, net, near, y1, y2, columns, bottom="Metal3"):
+        """A Metal3 wire from near the axis out to the net's Metal4 column, which drops to its track."""
+        if net not in columns:
+            columns[net] = columns["next"]
+            columns["next"] += 1.2
+        x = columns[net]
+        x1, x2 = sorted((sign * near, sign * (near + 0.6)))
+        if bottom != "Metal3":
+            self.stack(bottom, "Metal3", x1, y1, x2, y2)
+        self.span(sign, near, x + 0.6, y1, y2, "Metal3")
+        x1, x2 = sorted((sign * x, sign * (x + 0.6)))
+        self.stack("Metal3", "Metal4", x1, y1, x2, y2)
+        self.drop(net, x1, x2, y1, "Metal4")
 
     # Supplies and the tail gate down to the tracks
     def spines(self):
