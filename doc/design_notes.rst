@@ -715,27 +715,36 @@ Varactor gates and bank feeds
    crossing lines, so neither widens without moving the switch rows.
 
 Figures of the strapped core
-   From ``make wire-resistance`` on the strapped core (261 of 2913
-   resistors taken as cuts). The supply, VT and coupling paths are within
-   their limits with the recognised vias doubled, and the bank paths are
-   not. Where the P and N sides differ with equal extracted values, a
-   merged resistor of one side happens to fall on a cut value.
+   From ``make wire-resistance`` on the strapped core, with the parked
+   switch nodes of the current device table (272 of 3523 resistors taken as
+   cuts). The supply, VT and coupling paths are within their limits with the
+   recognised vias doubled, and the bank paths are not. Where the P and N
+   sides differ with equal extracted values, a merged resistor of one side
+   happens to fall on a cut value.
 
-   ==========================  ============  ============  ==============  =======
-   Path                        As extracted  Vias doubled  All doubled     Limit
-   ==========================  ============  ============  ==============  =======
-   VDD pin to tail sources     0.501         0.647         1.003           1.000
-   VSS pin to NMOS sources     0.559         0.588         1.117           1.000
-   VT                          0.477         0.585         0.954           1.000
-   bank 0P / 0N                7.51 / 7.47   7.60 / 7.55   15.0 / 14.9     3.91
-   bank 1P / 1N                4.99 / 4.95   5.00 / 5.09   9.99 / 9.89     1.97
-   bank 2P / 2N                3.04 / 3.04   3.61 / 3.51   6.09 / 6.07     0.99
-   coupling G0P / G0N          1.61          1.88 / 2.49   3.23            3.91
-   coupling G1P / G1N          0.955         1.52 / 1.39   1.91            1.97
-   coupling G2P / G2N          0.582         0.769 / 0.794 1.16            0.99
-   coupling GPA, GPB           0.341         0.426         0.682           0.99
-   coupling GNA, GNB           0.341         0.682         0.682           0.99
-   ==========================  ============  ============  ==============  =======
+   ==========================  ============  =============  ==============  =======
+   Path                        As extracted  Vias doubled   All doubled     Limit
+   ==========================  ============  =============  ==============  =======
+   VDD pin to tail sources     0.505         0.711          1.009           1.000
+   VSS pin to NMOS sources     0.543         0.857          1.086           1.000
+   VT                          0.477         0.585          0.954           1.000
+   bank 0P / 0N                7.59 / 7.54   7.69 / 7.63    15.2 / 15.1     3.97
+   bank 1P / 1N                5.04 / 4.99   5.05 / 5.13    10.1 / 9.98     1.98
+   bank 2P / 2N                3.07 / 3.06   3.67 / 3.56    6.14 / 6.12     0.99
+   coupling G0P / G0N          1.61          1.88 / 2.49    3.23            3.97
+   coupling G1P / G1N          0.955         1.52 / 1.39    1.91            1.98
+   coupling G2P / G2N          0.582         0.769 / 0.794  1.16            0.99
+   coupling GPA, GPB           0.341         0.426          0.682           0.99
+   coupling GNA, GNB           0.341         0.682          0.682           0.99
+   ==========================  ============  =============  ==============  =======
+
+Pull-downs and park devices
+   The bank and FSK pull-downs now pull to VLO and the park devices are NMOS
+   to VPK with their gates on BB and KB. Their sources and the park gates
+   leave each row on Metal3 to a Metal4 column per net beyond the park
+   devices (VLO, VPK, then one for each gate net), which drops to the net's
+   track. The n-well column of the former PMOS pull-ups is gone, and each
+   row's substrate rail now reaches past the park devices.
 
    The band still holds on the extracted core. ``signoff run
    signoff/vco_core.toml -j 2`` passed DRC, LVS and the tuning rows

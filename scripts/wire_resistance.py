@@ -224,6 +224,15 @@ def mos(kind, gates=None, channel=None):
     return pick
 
 
+def between(kind, first, second):
+    def pick(device):
+        if MOS.get(device["model"]) != kind:
+            return False
+        drain, _, source, _ = device["nodes"]
+        return {net_of(drain), net_of(source)} == {first, second}
+    return pick
+
+
 def capacitor(bottom):
     def pick(device):
         return device["model"].startswith("cap_") and net_of(device["nodes"][1]) == bottom
@@ -257,7 +266,7 @@ def paths(resistors, devices):
     # Bank capacitors to their switches
     switch_ohms = {}
     for bit in range(3):
-        switch = mos("nmos", gates={f"bank{bit}"}, channel={f"s{bit}p", f"s{bit}n"})
+        switch = between("nmos", f"s{bit}p", f"s{bit}n")
         total = width(devices, switch)
         if total <= 0:
             raise ResistanceError(f"no switch for bank bit {bit}")
