@@ -746,18 +746,22 @@ Pull-downs and park devices
    track. The n-well column of the former PMOS pull-ups is gone, and each
    row's substrate rail now reaches past the park devices.
 
-   The band still holds on the extracted core. ``signoff run
-   signoff/vco_core.toml -j 2`` passed DRC, LVS and the tuning rows
-   (31 minutes, of which 1845 s for the tuning bench), with the figures
-   below. Against the first drawn core, the band fell by about 0.5 to
-   1 MHz, so CF1, CF2 and the bank capacitors keep their sizes.
+   The band still holds on the extracted core. Before the merge of the
+   parked switch nodes, ``signoff run signoff/vco_core.toml -j 2`` passed
+   DRC, LVS and the tuning rows in 31 minutes (1845 s of tuning bench).
+   Against the first drawn core the band fell by about 0.5 to 1 MHz, so
+   CF1, CF2 and the bank capacitors keep their sizes. The same run on the
+   merged core passed DRC and LVS and gave the second set of figures
+   (about 14 minutes a corner with the other worktrees' runs on the
+   machine); the run was cut off before its last crossing.
 
-   ===========================  =========  =========  ===============
-   Corner                       band_low   band_high  cluster_overlap
-   ===========================  =========  =========  ===============
-   tt                           371.7      444.6      2.184
-   fast_hot_cap_wcs_res_bcs     345.3      409.6      1.045
-   fast_hot_cap_wcs_res_wcs     349.9      417.3      1.076
-   slow_cold_cap_bcs_res_wcs    397.7      482.0      3.353
-   slow_cold_cap_bcs_res_bcs    393.7      471.5      3.273
-   ===========================  =========  =========  ===============
+   ===========================  =====================  =====================  =====================
+   Corner                       band_low               band_high              cluster_overlap
+                                before / merged        before / merged        before / merged
+   ===========================  =====================  =====================  =====================
+   tt                           371.7 / 371.7          444.6 / 444.1          2.184 / 2.150
+   fast_hot_cap_wcs_res_bcs     345.3 / 345.3          409.6 / 409.2          1.045 / 1.253
+   fast_hot_cap_wcs_res_wcs     349.9 / 349.8          417.3 / 417.0          1.076 / 1.189
+   slow_cold_cap_bcs_res_wcs    397.7 / 397.6          482.0 / 481.4          3.353 / 3.279
+   slow_cold_cap_bcs_res_bcs    393.7 / not run        471.5 / not run        3.273 / not run
+   ===========================  =====================  =====================  =====================
