@@ -637,3 +637,177 @@ VPL raised to 0.36 VDD (stress, met)
    printed to the millivolt. The schematic tuning bench at tt gave 371.1 to
    446.8 MHz, a least overlap of 2.65 MHz and Kvco of 27.5 to 29.5 MHz/V
    (``signoff sim signoff/fariq.toml tuning --corner tt --schematic``).
+
+Wiring resistance of the drawn core
+-----------------------------------
+
+The sign-off extraction holds capacitance only, so ``make wire-resistance``
+extracts the core a second time with ``parasitics = "rc"`` and runs
+``scripts/wire_resistance.py`` on it. signoff writes ``build/extracted/``
+below the folder it runs in, so the rule writes its configuration to
+``build/rc/vco_core_rc.toml`` and runs it from ``build/rc``. The netlist is
+``build/rc/build/extracted/vco_core.spice`` and the capacitance extraction in
+``build/extracted/`` is left untouched (checked by its checksum before and
+after). The extraction takes about 6 s. ``make test`` runs the rule and fails
+when a path is over its limit.
+
+Each path runs between two sets of device terminals. The terminals of a set
+(for example every source finger of the tail) are joined ideally, and the
+resistor network of the net is solved by nodal analysis.
+
+=================================================  ===================================
+Path                                               Limit
+=================================================  ===================================
+VDD pin to the tail's sources                      1 ohm
+VSS pin to the NMOS pair's sources                 1 ohm
+tail's sources to the bias reference (VDD pin)     1 ohm
+VT, tail drains to the PMOS pair's sources         1 ohm
+bank capacitor bottom plate to its switch          a quarter of the switch on-resistance
+coupling capacitor to its varactor gate            a quarter of the bank bit's switch on-resistance
+=================================================  ===================================
+
+The bias cell meets VDD only at the core's VDD pin, so the third path is the
+first one read from the other end. The varactor halves that are always
+active take the smallest switch on-resistance (bit 2) as their reference.
+The on-resistance is 634.6 ohm um divided by the switch width, from the
+operating point of ``scripts/switch_ron.sp`` at tt and 27 C, with 1.2 V on
+the gate, 10 mV across and the source at ground (15.87, 7.93 and 3.97 ohm
+for bits 0, 1 and 2).
+
+Vias and contacts in the rc netlist
+   Magic gives a contact array one resistor of its cut resistance divided by
+   the number of cuts (style ngspice of the kit's extraction rules: 17 ohm a
+   diffusion contact, 15 ohm a poly contact, 9 ohm a cut of Via1 to Via4,
+   2.2 ohm TopVia1, 1.1 ohm TopVia2). Every resistor is named ``Rw`` and
+   the netlist carries no layer, so a via is recognised by its value: a
+   resistor within 0.5% of a cut resistance divided by a whole number of
+   cuts (up to 1000) is doubled. signoff's netlist has 2552 resistors where
+   Magic's own has 8678, because series pieces are merged, so a cut merged
+   with its wire is not recognised and the doubled figure can be low. The
+   script therefore also prints each path with every resistor doubled,
+   which is an upper bound. Recognising by value also doubles some short
+   wire pieces, which errs on the safe side.
+
+Figures of the first drawn core
+   From ``make wire-resistance`` on the extracted core of commit 3d0478c
+   (205 of 2552 resistors taken as cuts). The core fails every limit.
+
+   ==========================  ============  ============  ==============  =======
+   Path                        As extracted  Vias doubled  All doubled     Limit
+   ==========================  ============  ============  ==============  =======
+   VDD pin to tail sources     26.29         26.33         52.58           1.00
+   VSS pin to NMOS sources     23.93         26.35         47.87           1.00
+   VT                          4.01          4.03          8.02            1.00
+   bank 0P / 0N                9.26 / 9.27   9.48 / 9.32   18.5 / 18.5     3.91
+   bank 1P / 1N                6.76 / 6.77   6.77 / 6.92   13.5 / 13.5     1.97
+   bank 2P / 2N                4.81 / 4.87   4.83 / 7.80   9.62 / 9.73     0.99
+   coupling G0P / G0N          9.09 / 9.09   9.09 / 9.09   18.2 / 18.2     3.91
+   coupling G1P / G1N          8.24 / 8.25   8.24 / 8.25   16.5 / 16.5     1.97
+   coupling G2P / G2N          8.12 / 8.14   9.97 / 8.14   16.2 / 16.3     0.99
+   coupling GPA, GPB           7.95          7.95          15.9            0.99
+   coupling GNA, GNB           8.02          9.74          16.0            0.99
+   ==========================  ============  ============  ==============  =======
+
+   The supplies came down 1 um Metal4 spines, about 120 um (VSS on the axis)
+   and 170 um (VDD beside the TP trunk) long, after up to 100 um of the 2 um
+   Metal3 tracks from the pins at the left edge, and the NMOS ring reached
+   the VSS spine through one 0.6 um stack. VT ran down one 3 um Metal2 wire
+   on the left and along the PMOS row's 1.2 um Metal1 source bus. Each
+   coupling capacitor reached its varactor through a 1.2 by 0.9 um
+   Metal1 to Metal5 stack (six cuts a level) and one row of gate contacts
+   fed from one end of the strap.
+
+Supply straps and VT
+   VDD and VSS now enter on TopMetal2 at the bottom edge, where both pins
+   are, and run up between the trunks: VSS on a 20 um strap down the axis,
+   VDD on two straps from 16 um to 44 um either side of it, 6 um from VSS
+   and from the trunks (wide TopMetal2 needs 5 um). The tail's and the
+   NMOS pair's source buses are stacked from Metal1 to Metal5 along their
+   whole length, under Metal5 and TopMetal1 plates over each row, which
+   join the TopMetal2 straps through TopVia2 cuts that stand 4 um apart.
+   Magic merges a TopVia2 array into one contact of one or two cuts
+   (0.55 ohm for an array of about 60 cuts), and single cuts apart extract
+   one by one. The Metal3 tracks of the other devices join the straps
+   through stacks wherever Metal4 to TopMetal1 leave room.
+
+   VT runs on Metal3 and Metal4 over the tail, fed by Via2 along every
+   drain strip, and down both sides outside the tail's ring onto the PMOS
+   pair's source bus, which is stacked to Metal3 and widened on Metal2 to
+   Metal4 up to 0.6 um below the tail's ring.
+
+   Current densities at 3 mA: each source strip of the tail and the pairs
+   carries about 0.15 mA on its 0.26 um of Metal1 (0.6 mA/um against
+   1 mA/um), and each via level of a source bus has more than 300 cuts
+   (10 uA a cut). The 15 TopVia2 cuts of VSS and 85 of VDD carry 0.2 mA
+   and 35 uA each.
+
+Varactor gates and bank feeds
+   Each varactor's gate strap now carries three rows of gate contacts and a
+   Metal1 to Metal5 stack along its whole length (2.4 um tall, Metal1 over
+   the extra contact rows), under a Metal5 plate from the coupling
+   capacitor over the varactor. The gate resistors moved up by 2.4 um to
+   make room.
+
+   Each bank feed is stacked from Metal3 to Metal5 along its height, the
+   switch's low bus is stacked to Metal3 along its length, and the Metal5
+   arm from the stair to the feed is 4.6 um tall instead of 2 um. The FSK
+   feeds keep their single stack, because the FSK step is set by a few fF
+   on those nodes. The bank paths remain over their limits: the Metal5
+   route from the capacitor under the trunk and up the stair (about 2 ohm
+   for bit 2) and the Metal3 line that crosses to the far half of the
+   switch (about 2 to 3 ohm for each of its parallel branches) dominate.
+   The stairs are 3.4 um apart and the trunk's TopMetal1 lies 2 um beside
+   the outermost, and the VSS spine on the axis takes the Metal4 under the
+   crossing lines, so neither widens without moving the switch rows.
+
+Figures of the strapped core
+   From ``make wire-resistance`` on the strapped core, with the parked
+   switch nodes of the current device table (272 of 3523 resistors taken as
+   cuts). The supply, VT and coupling paths are within their limits with the
+   recognised vias doubled, and the bank paths are not. Where the P and N
+   sides differ with equal extracted values, a merged resistor of one side
+   happens to fall on a cut value.
+
+   ==========================  ============  =============  ==============  =======
+   Path                        As extracted  Vias doubled   All doubled     Limit
+   ==========================  ============  =============  ==============  =======
+   VDD pin to tail sources     0.505         0.711          1.009           1.000
+   VSS pin to NMOS sources     0.543         0.857          1.086           1.000
+   VT                          0.477         0.585          0.954           1.000
+   bank 0P / 0N                7.59 / 7.54   7.69 / 7.63    15.2 / 15.1     3.97
+   bank 1P / 1N                5.04 / 4.99   5.05 / 5.13    10.1 / 9.98     1.98
+   bank 2P / 2N                3.07 / 3.06   3.67 / 3.56    6.14 / 6.12     0.99
+   coupling G0P / G0N          1.61          1.88 / 2.49    3.23            3.97
+   coupling G1P / G1N          0.955         1.52 / 1.39    1.91            1.98
+   coupling G2P / G2N          0.582         0.769 / 0.794  1.16            0.99
+   coupling GPA, GPB           0.341         0.426          0.682           0.99
+   coupling GNA, GNB           0.341         0.682          0.682           0.99
+   ==========================  ============  =============  ==============  =======
+
+Pull-downs and park devices
+   The bank and FSK pull-downs now pull to VLO and the park devices are NMOS
+   to VPK with their gates on BB and KB. Their sources and the park gates
+   leave each row on Metal3 to a Metal4 column per net beyond the park
+   devices (VLO, VPK, then one for each gate net), which drops to the net's
+   track. The n-well column of the former PMOS pull-ups is gone, and each
+   row's substrate rail now reaches past the park devices.
+
+   The band still holds on the extracted core. Before the merge of the
+   parked switch nodes, ``signoff run signoff/vco_core.toml -j 2`` passed
+   DRC, LVS and the tuning rows in 31 minutes (1845 s of tuning bench).
+   Against the first drawn core the band fell by about 0.5 to 1 MHz, so
+   CF1, CF2 and the bank capacitors keep their sizes. The same run on the
+   merged core passed DRC and LVS and gave the second set of figures
+   (about 14 minutes a corner with the other worktrees' runs on the
+   machine); the run was cut off before its last crossing.
+
+   ===========================  =====================  =====================  =====================
+   Corner                       band_low               band_high              cluster_overlap
+                                before / merged        before / merged        before / merged
+   ===========================  =====================  =====================  =====================
+   tt                           371.7 / 371.7          444.6 / 444.1          2.184 / 2.150
+   fast_hot_cap_wcs_res_bcs     345.3 / 345.3          409.6 / 409.2          1.045 / 1.253
+   fast_hot_cap_wcs_res_wcs     349.9 / 349.8          417.3 / 417.0          1.076 / 1.189
+   slow_cold_cap_bcs_res_wcs    397.7 / 397.6          482.0 / 481.4          3.353 / 3.279
+   slow_cold_cap_bcs_res_bcs    393.7 / not run        471.5 / not run        3.273 / not run
+   ===========================  =====================  =====================  =====================

@@ -22,6 +22,8 @@ SWITCH_GAP = 2.0  # between the halves of a bank switch, for the gate riser
 MIM_AREA = 5000.0  # largest MIM square drawn, under the 5625 um2 of MIM.g
 SHIELD = (0.8, 0.4)  # VSS shield beside each FSK stair: space and width on Metal5
 ARM_CLEAR = 0.6  # a shield's end to a crossing Metal5 arm
+GATE_PAD = 2.4  # varactor gate strap widened upward for the Metal1 to Metal5 stack
+STRAP = {"vss": 20.0, "space": 6.0}  # VSS strap width on TopMetal2, and its space to VDD and the trunks
 
 
 class Block:
@@ -96,11 +98,12 @@ class Sheet:
         return kit.boxes(self.layout, instance, name)
 
     def fingers(self, device, low="even", high="odd", reach=(0.0, 0.0), low_width=0.5,
-                high_width=0.5, tie=False, **override):
+                high_width=0.5, tie=False, gate_rows=1, **override):
         """A MOS device with its strips split into a Metal1 bus below and a Metal2 bus above.
 
         The gate strap lies above the Activ, under the Metal2 strips. A tied
-        device has its gate on its first strip, as a dummy must.
+        device has its gate on its first strip, as a dummy must. Extra rows of
+        gate contacts lie above the strap, for the caller's Metal1 to cover.
         """
         self.count += 1
         cell = self.layout.create_cell(f"block{self.count}")
@@ -147,8 +150,10 @@ class Sheet:
         if x2 - x1 < 0.36:
             middle = (x1 + x2) / 2
             x1, x2 = middle - 0.18, middle + 0.18
-        draw("GatPoly", x1, top + 0.1, x2, top + 0.6)
-        self.cuts("Cont", x1 + 0.07, top + 0.27, x2 - 0.07, top + 0.43, cell)
+        draw("GatPoly", x1, top + 0.1, x2, top + 0.6 + 0.34 * (gate_rows - 1))
+        for row in range(gate_rows):
+            step = 0.34 * row
+            self.cuts("Cont", x1 + 0.07, top + 0.27 + step, x2 - 0.07, top + 0.43 + step, cell)
         if tie:
             x = xs[0]
             draw("Metal1", x - STRIP / 2, strips[0].top - 0.05, x + STRIP / 2, top + 0.48)
@@ -223,6 +228,7 @@ class FloorPlan:
         self.cap_strip()
         self.bottom_y = self.column_bottom + 3.2
         self.trunks()
+        self.supply_straps()
         self.ports()
         unplaced = sorted(set(self.devices) - self.placed)
         if unplaced:
@@ -279,10 +285,12 @@ class FloorPlan:
         self.ring("ptap1", db.DBox(x1, bottom, x2, top + 0.78))
         self.rect("Metal1", left_n, -0.9, right_n, -0.3)
         self.ring_n = db.DBox(x1, bottom, x2, top + 0.78)
+        self.rows["nmos_low"] = db.DBox(left_n, bottom + 0.09, right_n, -0.3)
 
         # PMOS row: n-well on VT, a tie along the source side
         left_p, right_p = -total_p / 2, total_p / 2
         self.rect("Metal1", left_p, base_p + 0.3, right_p, base_p + 0.9)
+        self.rows["pmos_low"] = db.DBox(left_p, base_p + 0.3, right_p, base_p + 1.5)
         self.tap("ntap1", left_p, base_p + 0.6, right_p, base_p + 1.6)
         self.well_p = db.DBox(left_p - 1.0, base_p - height_p_activ - 0.9, right_p + 1.0, base_p + 1.84)
         self.sheet.box("NWell", self.well_p)
@@ -341,7 +349,6 @@ class FloorPlan:
         x1, x2 = ring.left - 4.0, ring.left - 1.0
         self.rect("Metal2", x1, high.bottom, high.left + 0.5, high.top)
         self.rect("Metal2", x1, base_p + 0.63, x2, high.top)
-        self.stack("Metal1", "Metal2", x1, base_p + 0.63, x2, base_p + 1.57)
         self.tail_box = tail
         self.tail_ring = ring
         self.tail_drain = db.DBox(x1, base_p + 0.63, x2, high.top)
@@ -485,13 +492,16 @@ class FloorPlan:
             self.span(sign, near_v + activ_width - 0.5, self.line_x("VSS") + 0.4, y0 - 1.91, y0 - 1.31, "Metal1")
             self.to_line(sign, "VSS", y0 - 1.91, y0 - 1.31, "Metal1")
 
-            # Gate to the capacitor's bottom plate on Metal5
+            # Gate to the capacitor's bottom plate: a Metal1 to Metal5 stack along the
+            # whole gate strap, under a Metal5 plate from the capacitor over the varactor
             pad = (near_v - 1.6, near_v - 0.4)
+            pad_top = gate.top + GATE_PAD
             self.span(sign, pad[0], near_v + 0.5, gate.bottom, gate.top, "Metal1")
             self.span(sign, pad[0], pad[1], gate.bottom - 0.3, gate.top + 0.3, "Metal1")
-            x1, x2 = sorted((sign * pad[0], sign * pad[1]))
-            self.stack("Metal1", "Metal5", x1, gate.bottom - 0.3, x2, gate.top + 0.3)
-            self.span(sign, self.outer - 1.0, pad[0], gate.bottom - 0.3, gate.top + 0.3, "Metal5")
+            far = max(abs(gate.left), abs(gate.right))
+            x1, x2 = sorted((sign * pad[0], sign * far))
+            self.stack("Metal1", "Metal5", x1, gate.bottom, x2, pad_top)
+            self.span(sign, self.outer - 1.0, far, activ.bottom, pad_top, "Metal5")
 
             # Name the gate net, which the phase-noise bench probes
             kit.label(sheet.layout, sheet.top, "Metal1", var[1][1], sign * (pad[0] + pad[1]) / 2,
@@ -503,7 +513,7 @@ class FloorPlan:
             piece = length / segments
             ends = []
             for index in range(segments):
-                y_body = gate.top + 1.2 + 1.6 * index
+                y_body = gate.top + GATE_PAD + 1.2 + 1.6 * index
                 instance = sheet.device(res, -(near_v + 0.43), y_body, rotation=90, sign=sign, l=kit.size(piece))
                 pads = sorted(sheet.boxes(instance, "Metal1"), key=lambda box: abs(box.center().x))
                 ends.append(pads)  # inner pad first
@@ -529,7 +539,7 @@ class FloorPlan:
     def varactor_block(self, device):
         key = (device[2]["w"], device[2]["l"], device[2]["ng"])
         if key not in self.varactors:
-            self.varactors[key] = self.sheet.fingers(device, low="all", high="none", low_width=0.6)
+            self.varactors[key] = self.sheet.fingers(device, low="all", high="none", low_width=0.6, gate_rows=3)
         return self.varactors[key]
 
     # Bank and FSK switches below the NMOS row, their capacitors in the columns
@@ -565,8 +575,8 @@ class FloorPlan:
         well_at = down_at + pull_width + 1.8
         up_at = well_at + 0.6
         tie_at = up_at + pull_width + 1.8
-        well_out = tie_at + 1.4
 
+        pull_columns = {"next": tie_at}
         cursor_column, cursor_row = top, self.ring_n.bottom - 1.0
         rows = []
         for index, ((cap, switch, down, up), (block, fingers)) in enumerate(zip(bits, switches)):
@@ -601,12 +611,23 @@ class FloorPlan:
                 sheet.via2(db.DBox(high.left, lines["P"][0], high.right, lines["P"][1]))
                 self.rect("Metal3", -feed - 1.0, lines["P"][0], high.right, lines["P"][1])
 
-            # Feeds: Metal3 from the low bus up to the capacitor tab
-            for sign in (-1, 1):
+            # Feeds: Metal3 from the low bus up to the capacitor arm. A bank feed is
+            # stacked to Metal5 along its length and its low bus to Metal3, for the
+            # bank's Q. An FSK feed keeps one small stack, for its few fF.
+            bank = cap.startswith("CB")
+            for sign, place in ((-1, left), (1, right)):
                 x1, x2 = sorted((sign * (feed - 1.0), sign * (feed + 1.0)))
-                self.rect("Metal3", x1, y0 - 1.3, x2, lines["P"][1])
                 self.stack("Metal1", "Metal3", x1, y0 - 1.3, x2, y0 - 0.3)
-                self.stack("Metal3", "Metal5", x1, lines["P"][0], x2, lines["P"][1])
+                self.rect("Metal3", x1, y0 - 1.3, x2, lines["P"][1])
+                if not bank:
+                    self.stack("Metal3", "Metal5", x1, lines["P"][0], x2, lines["P"][1])
+                    continue
+                self.stack("Metal3", "Metal5", x1, y0 + 0.3, x2, lines["P"][1])
+                if place is not None:
+                    low = place["low"]
+                    inner = abs(low.center().x) - low.width() / 2
+                    x1, x2 = sorted((sign * inner, sign * (feed - 1.4)))
+                    self.stack("Metal1", "Metal3", x1, low.bottom, x2, low.top)
 
             # Gate: one strap across both halves, down to the control line
             strap = left["gate"]
@@ -616,11 +637,15 @@ class FloorPlan:
                 sheet.riser(db.DBox(-0.2, strap.bottom, 0.2, strap.top), True, control[0])
             self.rect("Metal2", -(tie_at - 0.2), control[0], tie_at - 0.2, control[1])
 
-            # Pull-downs and pull-ups on both sides
+            # Pull-downs and park devices on both sides: drains to the feed, a gate on
+            # the switch's gate net to the control line, every other gate and source
+            # out on Metal3 to a Metal4 column that drops to its track
             y_pull = y0 + 1.0
-            for sign in (-1, 1):
+            gate_net = self.device(switch)[1][1]
+            for sign, side in ((-1, "P"), (1, "N")):
                 for name, inner in ((down, down_at), (up, up_at)):
                     block_pull = pulls[name]
+                    _, gate_of, source_of, _ = self.device(name.format(side))[1]
                     span = block_pull.terms["activ"].width()
                     place = sheet.place(block_pull, sign * (inner + span), y_pull, mirror=sign > 0)
                     high, low, gate = place["high"], place["low"], place["gate"]
@@ -628,19 +653,27 @@ class FloorPlan:
                     self.span(sign, outer, feed - 1.0, high.bottom, high.top, "Metal2")
                     strap_end = gate.left if sign < 0 else gate.right
                     edge = abs(strap_end)
-                    self.span(sign, edge - 0.4, edge, control[0], gate.top, "Metal2")
                     x1, x2 = sorted((sign * (edge - 0.4), sign * edge))
                     self.sheet.cuts("Via1", x1, gate.bottom, x2, gate.top)
-                    if name == down:
-                        x = low.center().x
-                        self.rect("Metal1", x - 0.13, rail[0] + 0.09, x + 0.13, low.top)
+                    if gate_of == gate_net:
+                        self.span(sign, edge - 0.4, edge, control[0], gate.top, "Metal2")
                     else:
-                        self.span(sign, abs(low.center().x) - 0.13, tie_at + 0.5, low.bottom, low.top, "Metal1")
+                        x1, x2 = sorted((sign * (edge - 0.6), sign * edge))
+                        self.rect("Metal2", x1, gate.bottom, x2, gate.top)
+                        self.sheet.cuts("Via2", x1 + 0.1, gate.bottom, x2 - 0.1, gate.top)
+                        self.to_column(sign, gate_of, edge - 0.6, gate.bottom - 0.07, gate.top + 0.07, pull_columns)
+                    x = abs(low.center().x)
+                    if name == down:
+                        # The pull-down's source leaves below the row, clear of the park device
+                        self.span(sign, x - 0.13, x + 0.13, y0 - 1.3, low.top, "Metal1")
+                        self.to_column(sign, source_of, x - 0.6, y0 - 1.3, y0 - 0.7, pull_columns, "Metal1")
+                    else:
+                        self.to_column(sign, source_of, x - 0.3, low.bottom, low.top, pull_columns, "Metal1")
                 x1, x2 = sorted((sign * (feed - 1.0), sign * (feed + 1.0)))
                 self.sheet.cuts("Via2", x1, high.bottom, x2, high.top)
 
             # Substrate rail under the row, on VSS
-            self.tap("ptap1", -(well_at - 0.6), rail[0], well_at - 0.6, rail[1])
+            self.tap("ptap1", -(tie_at - 0.6), rail[0], tie_at - 0.6, rail[1])
 
             # Capacitors below in the columns; top plates to the trunks, bottom plates
             # across under the trunk and up a Metal5 stair beside it to the feeds. The
@@ -662,7 +695,8 @@ class FloorPlan:
                 self.span(sign, start, self.x_core + 1.0, middle - tab / 2, middle + tab / 2, "TopMetal1")
                 self.span(sign, self.inner - 0.6, stair[0], middle - wire / 2, middle + wire / 2, "Metal5")
                 self.span(sign, stair[0], stair[1], middle - wire / 2, lines["P"][1], "Metal5")
-                self.span(sign, stair[1], feed - 1.0, lines["P"][0], lines["P"][1], "Metal5")
+                arm = lines["N"][0] if cap.startswith("CB") else lines["P"][0]
+                self.span(sign, stair[1], feed - 1.0, arm, lines["P"][1], "Metal5")
 
             # The FSK nodes take a step of a few fF: a VSS shield on each side of their
             # stairs keeps the neighbouring bank and FSK nodes, which swing with the
@@ -690,32 +724,30 @@ class FloorPlan:
             cursor_column = middle - height / 2 - 0.6 - 3.2
             cursor_row = rail[0] - 1.0
 
-        # N-well column of the pull-ups on each side, tied to VDD along its length
-        top_well = rows[0][0] + 4.0
-        bottom_well = rows[-1][1][0]
-        for sign in (-1, 1):
-            x1, x2 = sorted((sign * well_at, sign * well_out))
-            self.sheet.rect("NWell", x1, bottom_well, x2, top_well)
-            x1, x2 = sorted((sign * tie_at, sign * (tie_at + 1.0)))
-            self.tap("ntap1", x1, bottom_well + 0.4, x2, top_well - 0.4)
-            x1, x2 = sorted((sign * (tie_at + 0.21), sign * (tie_at + 0.79)))
-            self.stack("Metal1", "Metal4", x1, bottom_well + 0.6, x2, bottom_well + 1.4)
-            self.drop("VDD", x1, x2, bottom_well + 1.4, "Metal4")
-        self.rows_bottom = bottom_well - 1.0
+        self.rows_bottom = rows[-1][1][0] - 1.0
         self.column_bottom = cursor_column
+
+    def to_column(self, sign, net, near, y1, y2, columns, bottom="Metal3"):
+        """A Metal3 wire from near the axis out to the net's Metal4 column, which drops to its track."""
+        if net not in columns:
+            columns[net] = columns["next"]
+            columns["next"] += 1.2
+        x = columns[net]
+        x1, x2 = sorted((sign * near, sign * (near + 0.6)))
+        if bottom != "Metal3":
+            self.stack(bottom, "Metal3", x1, y1, x2, y2)
+        self.span(sign, near, x + 0.6, y1, y2, "Metal3")
+        x1, x2 = sorted((sign * x, sign * (x + 0.6)))
+        self.stack("Metal3", "Metal4", x1, y1, x2, y2)
+        self.drop(net, x1, x2, y1, "Metal4")
 
     # Supplies and the tail gate down to the tracks
     def spines(self):
-        """VSS down the axis from the NMOS ring; VDD and TAILG down both sides of the core."""
+        """VSS down the axis from the NMOS ring, TAILG down the right side of the core."""
         ring = self.ring_n
         self.stack("Metal1", "Metal4", -0.3, ring.bottom + 0.09, 0.3, ring.bottom + 0.69)
         self.drop("VSS", -0.5, 0.5, ring.bottom + 0.69, "Metal4")
         spine = (self.x_core - 1.3, self.x_core - 0.3)
-        tie = self.tail_ring
-        y = tie.center().y
-        self.stack("Metal1", "Metal4", tie.left + 0.21, y - 1.0, tie.left + 0.79, y + 1.0)
-        self.rect("Metal4", -spine[1], y - 1.0, tie.left + 0.79, y + 1.0)
-        self.drop("VDD", -spine[1], -spine[0], y + 1.0, "Metal4")
         strap = self.tail_box["gate"]
         riser = self.sheet.riser(strap, False, strap.top + 2.6)
         self.stack("Metal2", "Metal4", riser.left, riser.top - 0.6, riser.right, riser.top)
@@ -936,13 +968,134 @@ class FloorPlan:
         self.rect(layer, x - 1.0, y, x + 1.0, t2)
         self.stack("Metal3", layer, x - 1.0, t1, x + 1.0, t2)
 
+    # Supply straps on the upper metals
+    def supply_straps(self):
+        """VDD and VSS from pins at the bottom edge to the tail's and the NMOS pair's source rows.
+
+        Each source row's bus takes a Metal1 to Metal5 stack along its whole
+        length, under a Metal5 and TopMetal1 plate over the row, so that no
+        cut array carries more than a few uA. TopMetal2 then runs to the
+        bottom edge: VSS down the axis, VDD down both sides of it, clear of
+        the trunks by the 5 um that wide TopMetal2 needs.
+        """
+        sheet = self.sheet
+        bottom = sheet.top.dbbox().bottom
+        self.strap_pins = {}
+
+        # Define the TopMetal2 straps, mirror images about the axis
+        vss_half = STRAP["vss"] / 2
+        vdd_inner = vss_half + STRAP["space"]
+        vdd_outer = self.x_core - STRAP["space"] - 0.5
+
+        # Stack the NMOS source bus up to a plate over the row
+        low = self.rows["nmos_low"]
+        plate_top = self.rows["buses"]["TP"][0] - 1.6
+        self.stack("Metal1", "Metal5", low.left, low.bottom, low.right, low.top)
+        self.stack("Metal5", "TopMetal1", low.left, low.bottom, low.right, plate_top)
+        self.rect("TopMetal2", -vss_half, bottom, vss_half, plate_top)
+        self.top_via_islands(db.DBox(-vss_half, low.bottom, vss_half, plate_top))
+
+        # Stack the tail's source bus up to a plate over the tail
+        tail = self.tail_box
+        band = db.DBox(tail["low"].left, self.tail_ring.bottom + 0.1, tail["low"].right, tail["low"].top)
+        plate_top = tail["high"].bottom - 0.6
+        self.stack("Metal1", "Metal5", band.left, band.bottom, band.right, band.top)
+        self.stack("Metal5", "TopMetal1", band.left, band.bottom, band.right, plate_top)
+        self.rect("TopMetal2", band.left, band.bottom, band.right, plate_top)
+        self.top_via_islands(db.DBox(band.left, band.bottom, band.right, plate_top))
+        for sign in (-1, 1):
+            self.span(sign, vdd_inner, vdd_outer, bottom, plate_top, "TopMetal2")
+
+        self.vt_plate()
+
+        # Join the Metal3 tracks of the other devices to the straps
+        self.track_to_strap("VSS", -vss_half + 1.0, vss_half - 1.0)
+        for sign in (-1, 1):
+            x1, x2 = sorted((sign * (vdd_inner + 1.0), sign * (vdd_outer - 1.0)))
+            self.track_to_strap("VDD", x1, x2)
+
+        # Label the pins at the bottom edge
+        pins = {"VSS": (-vss_half, vss_half), "VDD": (-vdd_outer, -vdd_inner)}
+        for net, (x1, x2) in pins.items():
+            self.strap_pins[net] = (x1, x2)
+            kit.label(sheet.layout, sheet.top, "TopMetal2", net, (x1 + x2) / 2, bottom + 1.0,
+                      (x1, bottom, x2, bottom + 2.0))
+
+    def vt_plate(self):
+        """VT on Metal3 and Metal4 over the tail, down both sides onto the PMOS pair's source bus."""
+        sheet, base_p = self.sheet, self.rows["base_p"]
+        tail = self.tail_box
+        activ, high = tail["activ"], tail["high"]
+        outer = self.rows["pmos_low"].right
+        inner = self.tail_ring.right + 0.4
+        floor = self.tail_ring.bottom + 1.2 + 0.6
+
+        # Drop Via2 columns along the tail's drain strips
+        layout = sheet.layout
+        strips = db.Region(tail.block.cell.begin_shapes_rec(kit.layer(layout, "Metal2")))
+        strips.transform(tail.trans.to_itrans(layout.dbu))
+        window = db.DBox(activ.left, floor, activ.right, high.bottom - 0.1)
+        for polygon in (strips & db.Region(window.to_itype(layout.dbu))).merged().each():
+            box = polygon.bbox().to_dtype(layout.dbu)
+            if box.width() < 0.5:
+                sheet.cuts("Via2", box.left + 0.035, box.bottom + 0.06, box.right - 0.035, box.top - 0.06)
+        self.stack("Metal3", "Metal4", -outer, floor, outer, high.top)
+
+        # Stack the PMOS pair's source bus, widen it up to the tail's ring and join it on both sides
+        low = self.rows["pmos_low"]
+        ceiling = self.tail_ring.bottom - 0.6
+        self.stack("Metal1", "Metal3", low.left, low.bottom, low.right, low.top)
+        self.stack("Metal2", "Metal4", low.left, low.top + 0.4, low.right, ceiling)
+        for name in ("Metal2", "Metal3"):
+            self.rect(name, low.left, low.bottom, low.right, ceiling)
+        for sign in (-1, 1):
+            x1, x2 = sorted((sign * inner, sign * outer))
+            for name in ("Metal3", "Metal4"):
+                self.rect(name, x1, low.top + 0.4, x2, floor + 1.0)
+
+    def top_via_islands(self, box):
+        """TopVia2 between a TopMetal1 plate and TopMetal2 as single cuts 4 um apart.
+
+        Magic merges a TopVia2 array into one contact and counts it as one or
+        two cuts, so a plate joined by an array extracts at about 0.55 ohm.
+        Cuts that stand apart extract each at its own 1.1 ohm, in parallel.
+        """
+        side, pitch = 1.9, 4.0
+        columns = int((box.width() - side) // pitch) + 1
+        rows = int((box.height() - side) // pitch) + 1
+        x0 = box.left + (box.width() - side - (columns - 1) * pitch) / 2
+        y0 = box.bottom + (box.height() - side - (rows - 1) * pitch) / 2
+        for i in range(columns):
+            for j in range(rows):
+                x, y = x0 + i * pitch, y0 + j * pitch
+                self.stack("TopMetal1", "TopMetal2", x, y, x + side, y + side)
+
+    def track_to_strap(self, net, low, high):
+        """Metal3 to TopMetal2 stacks from a track wherever Metal4 to TopMetal1 leave room."""
+        t1, t2 = self.track[net]
+        layout, top = self.sheet.layout, self.sheet.top
+        window = db.DBox(low, t1, high, t2)
+        taken = db.Region()
+        for name in ("Metal4", "Metal5", "TopMetal1"):
+            index = kit.layer(layout, name)
+            taken += db.Region(top.begin_shapes_rec_touching(index, window.enlarged(2.0, 2.0).to_itype(layout.dbu)))
+        free = (db.Region(window.to_itype(layout.dbu)) - taken.sized(int(round(1.7 / layout.dbu)))).merged()
+        stacks = 0
+        for polygon in free.each():
+            box = polygon.bbox().to_dtype(layout.dbu)
+            if box.width() >= 2.0 and abs(box.height() - (t2 - t1)) < 1e-6:
+                self.stack("Metal3", "TopMetal2", box.left, t1, box.right, t2)
+                stacks += 1
+        if not stacks:
+            raise SystemExit(f"vco_core.py: no room to join the {net} track to its strap")
+
     def port_nets(self):
         return self.sheet.ports
 
     def ports(self):
         """Port labels at the left end of the tracks; TP and TN are labelled with the trunks."""
         for net in self.port_nets():
-            if net in ("TP", "TN"):
+            if net in ("TP", "TN") or net in self.strap_pins:
                 continue
             y1, y2 = self.track[net]
             x = -self.track_edge
