@@ -484,40 +484,152 @@ C {lab_pin.sym} 1060 2490 0 0 {name=l283 lab=VARP}
 C {lab_pin.sym} 1020 2520 0 1 {name=l284 lab=VARP}
 C {lab_pin.sym} 1060 2550 0 0 {name=l285 lab=VARN}
 C {lab_pin.sym} 1060 2520 0 0 {name=l286 lab=VSS}
-T {varactor replica, body at ground as in the varactor, density puts the edge below the window centre} 1020 2565 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/rhigh.sym} 1300 2520 0 0 {name=RBF w=0.5u l=370u b=0 body=VSS m=1 model=rhigh spiceprefix=X}
-C {lab_pin.sym} 1300 2490 0 0 {name=l287 lab=VARP}
-C {lab_pin.sym} 1300 2550 0 0 {name=l288 lab=VB}
-T {1 Mohm, with CBF an 8 kHz low-pass that keeps the bias noise off 160 kHz} 1280 2565 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 0 2700 0 0 {name=CBF w=116u l=116u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 0 2670 0 0 {name=l289 lab=VB}
-C {lab_pin.sym} 0 2730 0 0 {name=l290 lab=VSS}
-T {20 pF filter capacitor, drawn as four 58 um squares for MIM.g} -20 2745 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 2700 0 0 {name=MFN w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 2670 0 0 {name=l291 lab=VARP}
-C {lab_pin.sym} 240 2700 0 1 {name=l292 lab=BYP}
-C {lab_pin.sym} 280 2730 0 0 {name=l293 lab=VB}
-C {lab_pin.sym} 280 2700 0 0 {name=l294 lab=VSS}
-T {shorts the filter while the bias cell's bypass runs after PD falls} 240 2745 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 2700 0 0 {name=MFP w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 2730 0 0 {name=l295 lab=VARP}
-C {lab_pin.sym} 500 2700 0 1 {name=l296 lab=BYPB}
-C {lab_pin.sym} 540 2670 0 0 {name=l297 lab=VB}
-C {lab_pin.sym} 540 2700 0 0 {name=l298 lab=VDD}
-T {PMOS half of the bypass, VB sits near 0.85 V} 500 2745 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 2700 0 0 {name=MBI w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 2730 0 0 {name=l299 lab=BYPB}
-C {lab_pin.sym} 760 2700 0 1 {name=l300 lab=BYP}
-C {lab_pin.sym} 800 2670 0 0 {name=l301 lab=VDD}
-C {lab_pin.sym} 800 2700 0 0 {name=l302 lab=VDD}
-T {local inverter for the bypass} 760 2745 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2700 0 0 {name=MBJ w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 2670 0 0 {name=l303 lab=BYPB}
-C {lab_pin.sym} 1020 2700 0 1 {name=l304 lab=BYP}
-C {lab_pin.sym} 1060 2730 0 0 {name=l305 lab=VSS}
-C {lab_pin.sym} 1060 2700 0 0 {name=l306 lab=VSS}
+T {reference replica at the bias cell's current, sets the density that MBQ copies} 1020 2565 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 1300 2520 0 0 {name=CBM w=40u l=40u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1300 2490 0 0 {name=l287 lab=VARN}
+C {lab_pin.sym} 1300 2550 0 0 {name=l288 lab=VSS}
+T {bypass of the divider tap} 1280 2565 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/rhigh.sym} 0 2700 0 0 {name=RBF w=0.5u l=740u b=0 body=VSS m=1 model=rhigh spiceprefix=X}
+C {lab_pin.sym} 0 2670 0 0 {name=l289 lab=VARN}
+C {lab_pin.sym} 0 2730 0 0 {name=l290 lab=VREF}
+T {2 Mohm, with CBF a 4 kHz low-pass that keeps the divider and replica noise off 160 kHz} -20 2745 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 260 2700 0 0 {name=CBF w=116u l=116u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 260 2670 0 0 {name=l291 lab=VREF}
+C {lab_pin.sym} 260 2730 0 0 {name=l292 lab=VSS}
+T {20 pF filter capacitor, drawn as four 58 um squares for MIM.g, 3.2 nV/rtHz of RBF's noise left at 160 kHz} 240 2745 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 2700 0 0 {name=MFN w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 2670 0 0 {name=l293 lab=VARN}
+C {lab_pin.sym} 500 2700 0 1 {name=l294 lab=BYP}
+C {lab_pin.sym} 540 2730 0 0 {name=l295 lab=VREF}
+C {lab_pin.sym} 540 2700 0 0 {name=l296 lab=VSS}
+T {shorts the filter while the bias cell's bypass runs after PD falls} 500 2745 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 2700 0 0 {name=MFP w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 2730 0 0 {name=l297 lab=VARN}
+C {lab_pin.sym} 760 2700 0 1 {name=l298 lab=BYPB}
+C {lab_pin.sym} 800 2670 0 0 {name=l299 lab=VREF}
+C {lab_pin.sym} 800 2700 0 0 {name=l300 lab=VDD}
+T {PMOS half of the bypass} 760 2745 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 2700 0 0 {name=MBI w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 2730 0 0 {name=l301 lab=BYPB}
+C {lab_pin.sym} 1020 2700 0 1 {name=l302 lab=BYP}
+C {lab_pin.sym} 1060 2670 0 0 {name=l303 lab=VDD}
+C {lab_pin.sym} 1060 2700 0 0 {name=l304 lab=VDD}
 T {local inverter for the bypass} 1020 2745 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 1300 2700 0 0 {name=CBM w=40u l=40u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1300 2670 0 0 {name=l307 lab=VARN}
-C {lab_pin.sym} 1300 2730 0 0 {name=l308 lab=VSS}
-T {bypass of the divider tap} 1280 2745 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 2700 0 0 {name=MBJ w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 2670 0 0 {name=l305 lab=BYPB}
+C {lab_pin.sym} 1280 2700 0 1 {name=l306 lab=BYP}
+C {lab_pin.sym} 1320 2730 0 0 {name=l307 lab=VSS}
+C {lab_pin.sym} 1320 2700 0 0 {name=l308 lab=VSS}
+T {local inverter for the bypass} 1280 2745 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2880 0 0 {name=MPU w=12u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2910 0 0 {name=l309 lab=PRT}
+C {lab_pin.sym} -20 2880 0 1 {name=l310 lab=BYPB}
+C {lab_pin.sym} 20 2850 0 0 {name=l311 lab=VDD}
+C {lab_pin.sym} 20 2880 0 0 {name=l312 lab=VDD}
+T {top switch, on-resistance near MPD's so the tap stays at VDD/2} -20 2925 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/rppd.sym} 260 2880 0 0 {name=RP1 w=1u l=9u b=0 body=VSS m=1 model=rppd spiceprefix=X}
+C {lab_pin.sym} 260 2850 0 0 {name=l313 lab=PRT}
+C {lab_pin.sym} 260 2910 0 0 {name=l314 lab=VARN}
+T {2.3 kohm, ten times the divider current for a 25 ns charge of CBF} 240 2925 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/rppd.sym} 520 2880 0 0 {name=RP2 w=1u l=9u b=0 body=VSS m=1 model=rppd spiceprefix=X}
+C {lab_pin.sym} 520 2850 0 0 {name=l315 lab=VARN}
+C {lab_pin.sym} 520 2910 0 0 {name=l316 lab=PRB}
+T {lower half, equal to RP1} 500 2925 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 2880 0 0 {name=MPD w=5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 2850 0 0 {name=l317 lab=PRB}
+C {lab_pin.sym} 760 2880 0 1 {name=l318 lab=BYP}
+C {lab_pin.sym} 800 2910 0 0 {name=l319 lab=VSS}
+C {lab_pin.sym} 800 2880 0 0 {name=l320 lab=VSS}
+T {bottom switch} 760 2925 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 2880 0 0 {name=MQI w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 2910 0 0 {name=l321 lab=PDB}
+C {lab_pin.sym} 1020 2880 0 1 {name=l322 lab=PD}
+C {lab_pin.sym} 1060 2850 0 0 {name=l323 lab=VDD}
+C {lab_pin.sym} 1060 2880 0 0 {name=l324 lab=VDD}
+T {local PD inverter} 1020 2925 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 2880 0 0 {name=MQJ w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 2850 0 0 {name=l325 lab=PDB}
+C {lab_pin.sym} 1280 2880 0 1 {name=l326 lab=PD}
+C {lab_pin.sym} 1320 2910 0 0 {name=l327 lab=VSS}
+C {lab_pin.sym} 1320 2880 0 0 {name=l328 lab=VSS}
+T {local PD inverter} 1280 2925 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3060 0 0 {name=MAS w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3090 0 0 {name=l329 lab=ABT}
+C {lab_pin.sym} -20 3060 0 1 {name=l330 lab=PD}
+C {lab_pin.sym} 20 3030 0 0 {name=l331 lab=VDD}
+C {lab_pin.sym} 20 3060 0 0 {name=l332 lab=VDD}
+T {bias branch switch, off in power-down} -20 3105 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/rppd.sym} 260 3060 0 0 {name=RAB w=0.5u l=500u b=0 body=VSS m=1 model=rppd spiceprefix=X}
+C {lab_pin.sym} 260 3030 0 0 {name=l333 lab=ABT}
+C {lab_pin.sym} 260 3090 0 0 {name=l334 lab=ABN}
+T {about 260 kohm, 3 uA into MAD} 240 3105 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 3060 0 0 {name=MAD w=2u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 3030 0 0 {name=l335 lab=ABN}
+C {lab_pin.sym} 500 3060 0 1 {name=l336 lab=ABN}
+C {lab_pin.sym} 540 3090 0 0 {name=l337 lab=VSS}
+C {lab_pin.sym} 540 3060 0 0 {name=l338 lab=VSS}
+T {bias diode of the amplifier tail} 500 3105 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 3060 0 0 {name=MAT w=24u l=2u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 3030 0 0 {name=l339 lab=ATL}
+C {lab_pin.sym} 760 3060 0 1 {name=l340 lab=ABN}
+C {lab_pin.sym} 800 3090 0 0 {name=l341 lab=VSS}
+C {lab_pin.sym} 800 3060 0 0 {name=l342 lab=VSS}
+T {tail, twelve copies of MAD, 36 uA for the pair's thermal noise} 760 3105 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 3060 0 0 {name=MA1 w=60u l=1u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 3030 0 0 {name=l343 lab=AD1}
+C {lab_pin.sym} 1020 3060 0 1 {name=l344 lab=VS}
+C {lab_pin.sym} 1060 3090 0 0 {name=l345 lab=ATL}
+C {lab_pin.sym} 1060 3060 0 0 {name=l346 lab=VSS}
+T {input pair, inverting side on the replica's source, weak inversion for gm} 1020 3105 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 3060 0 0 {name=MA2 w=60u l=1u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 3030 0 0 {name=l347 lab=AGO}
+C {lab_pin.sym} 1280 3060 0 1 {name=l348 lab=VREF}
+C {lab_pin.sym} 1320 3090 0 0 {name=l349 lab=ATL}
+C {lab_pin.sym} 1320 3060 0 0 {name=l350 lab=VSS}
+T {input pair, the filtered tap} 1280 3105 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3240 0 0 {name=MA3 w=14u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3270 0 0 {name=l351 lab=AD1}
+C {lab_pin.sym} -20 3240 0 1 {name=l352 lab=AD1}
+C {lab_pin.sym} 20 3210 0 0 {name=l353 lab=VDD}
+C {lab_pin.sym} 20 3240 0 0 {name=l354 lab=VDD}
+T {mirror load, low gm against the pair, leaves AD1 above ATL at slow_cold} -20 3285 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 3240 0 0 {name=MA4 w=14u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 3270 0 0 {name=l355 lab=AGO}
+C {lab_pin.sym} 240 3240 0 1 {name=l356 lab=AD1}
+C {lab_pin.sym} 280 3210 0 0 {name=l357 lab=VDD}
+C {lab_pin.sym} 280 3240 0 0 {name=l358 lab=VDD}
+T {mirror load} 240 3285 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 3240 0 0 {name=MAU w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 3270 0 0 {name=l359 lab=AGO}
+C {lab_pin.sym} 500 3240 0 1 {name=l360 lab=PDB}
+C {lab_pin.sym} 540 3210 0 0 {name=l361 lab=VDD}
+C {lab_pin.sym} 540 3240 0 0 {name=l362 lab=VDD}
+T {holds the output gate at VDD in power-down} 500 3285 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 3240 0 0 {name=MO w=8u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 3270 0 0 {name=l363 lab=VB}
+C {lab_pin.sym} 760 3240 0 1 {name=l364 lab=AGO}
+C {lab_pin.sym} 800 3210 0 0 {name=l365 lab=VDD}
+C {lab_pin.sym} 800 3240 0 0 {name=l366 lab=VDD}
+T {output stage at the density of MA4, so AGO sits at AD1 and the pair has no systematic offset} 760 3285 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 3240 0 0 {name=MBQ w=300u l=0.5u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 3210 0 0 {name=l367 lab=VB}
+C {lab_pin.sym} 1020 3240 0 1 {name=l368 lab=VB}
+C {lab_pin.sym} 1060 3270 0 0 {name=l369 lab=VS}
+C {lab_pin.sym} 1060 3240 0 0 {name=l370 lab=VSS}
+T {replica inside the loop, twice MBR at twice its current} 1020 3285 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/rppd.sym} 1300 3240 0 0 {name=RSQ w=0.5u l=116u b=0 body=VSS m=1 model=rppd spiceprefix=X}
+C {lab_pin.sym} 1300 3210 0 0 {name=l371 lab=VS}
+C {lab_pin.sym} 1300 3270 0 0 {name=l372 lab=VSS}
+T {60 kohm, about 10 uA through MBQ, trimmed so VB meets VARP} 1280 3285 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3420 0 0 {name=MCC w=9u l=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3450 0 0 {name=l373 lab=VDD}
+C {lab_pin.sym} -20 3420 0 1 {name=l374 lab=AGO}
+C {lab_pin.sym} 20 3390 0 0 {name=l375 lab=VDD}
+C {lab_pin.sym} 20 3420 0 0 {name=l376 lab=VDD}
+T {compensation at the output gate, about 0.4 pF of gate to VDD} -20 3465 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 3420 0 0 {name=MVD w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 3390 0 0 {name=l377 lab=VB}
+C {lab_pin.sym} 240 3420 0 1 {name=l378 lab=PD}
+C {lab_pin.sym} 280 3450 0 0 {name=l379 lab=VSS}
+C {lab_pin.sym} 280 3420 0 0 {name=l380 lab=VSS}
+T {discharges VB in power-down} 240 3465 0 0 0.16 0.16 {layer=8}

@@ -13,6 +13,8 @@ import measure  # noqa: E402
 import phase_noise_figures as pn  # noqa: E402
 import tuning_figures  # noqa: E402
 
+sys.path.insert(0, str(HERE.parent / "benches"))
+
 
 SCHEMATIC_ROLES = ({"xmn1", "xmn2", "xmp1", "xmp2"}, {"xmt"})
 
@@ -195,29 +197,108 @@ def test_phase_noise_takes_the_worse_carrier_in_both_orders():
     raises(pn.worst, {})
 
 
-def write_wake(path, tau, length=1.2e-6):
-    step = 80e-12
-    release = 200e-9
+def write_wake(path, tau, frequency=403.5e6, length=2.78e-6, fine_from=2.65e-6, release=200e-9):
     lines = []
-    for index in range(int(length / step)):
-        time = index * step
+    time = 0.0
+    while time < length:
         grown = 0.0 if time < release else 1 - math.exp(-(time - release) / tau)
-        lines.append(f"{time:.6e} {0.5 * grown * math.sin(2 * math.pi * 403.5e6 * time):.6e}")
+        lines.append(f"{time:.9e} {0.5 * grown * math.sin(2 * math.pi * frequency * time):.6e}")
+        time += 12e-12 if time >= fine_from else 80e-12
     path.write_text("\n".join(lines) + "\n")
 
 
-def test_wakeup_takes_the_slower_start_in_both_orders():
+def write_reference(path, frequency):
+    write_wake(path, 1e-9, frequency, length=100e-9, fine_from=0.0, release=0.0)
+
+
+WAKE_CASES = ("c0_mid", "c0", "c7_mid", "c7")
+
+
+def write_wake_cases(folder, taus, offsets, tails):
+    for index, name in enumerate(WAKE_CASES):
+        write_reference(folder / f"wake_ref_{name}.dat", 400e6 + index * 1e6)
+        write_wake(folder / f"wake_{name}.dat", taus[index], 400e6 + index * 1e6 + offsets[index])
+        (folder / f"wake_tail_ref_{name}.txt").write_text("tail_ref = 5.5e-01\n")
+        (folder / f"wake_tail_open_{name}.txt").write_text(f"tail_open = {0.55 + tails[index]:.6e}\n")
+
+
+def test_wakeup_reads_each_case_and_the_worst_in_both_orders():
     import wakeup_figures
     with tempfile.TemporaryDirectory() as folder:
         folder = pathlib.Path(folder)
-        write_wake(folder / "wake_c0.dat", 100e-9)
-        write_wake(folder / "wake_c7.dat", 50e-9)
-        results, worst = wakeup_figures.slowest(folder)
-        assert worst == "c0"
-        assert abs(results["c0"][0] - 100e-9 * math.log(10)) < 5e-9, results
-        write_wake(folder / "wake_c0.dat", 50e-9)
-        write_wake(folder / "wake_c7.dat", 100e-9)
-        _, worst = wakeup_figures.slowest(folder)
-        assert worst == "c7"
-        (folder / "wake_c7.dat").unlink()
-        raises(lambda f: wakeup_figures.slowest(f), folder)
+        print("wakeup: code 0 at VL slowest, code 7 at VDD/2 furthest off")
+        write_wake_cases(folder, (50e-9, 100e-9, 50e-9, 50e-9), (0.0, 0.1e6, -0.4e6, 0.0), (0.0, 2e-3, -5e-3, 0.0))
+        results = wakeup_figures.wake(folder)
+        assert abs(results["c7_mid"]["error"] - 0.4e6) < 0.02e6, results
+        assert results["c0_mid"]["error"] < 0.02e6, results
+        assert abs(results["c0"]["settle"] - 100e-9 * math.log(10)) < 5e-9, results
+        assert abs(results["c7_mid"]["tail_error"] + 5e-3) < 1e-9
+        assert abs(results["c0"]["final"] - 0.5) < 0.01
+        assert max(results, key=lambda name: results[name]["error"]) == "c7_mid"
+        print("wakeup: code 7 at VH slowest, code 0 at VDD/2 furthest off")
+        write_wake_cases(folder, (50e-9, 50e-9, 50e-9, 100e-9), (0.6e6, 0.1e6, -0.2e6, 0.0), (0.0, 0.0, 0.0, 0.0))
+        results = wakeup_figures.wake(folder)
+        assert abs(results["c0_mid"]["error"] - 0.6e6) < 0.02e6, results
+        assert max(wakeup_figures.STARTS, key=lambda name: results[name]["settle"]) == "c7"
+
+
+def test_wakeup_refuses_a_coarse_read_window_and_missing_files():
+    import wakeup_figures
+    with tempfile.TemporaryDirectory() as folder:
+        folder = pathlib.Path(folder)
+        write_wake_cases(folder, (50e-9,) * 4, (0.0,) * 4, (0.0,) * 4)
+        print("wakeup: read window on an 80 ps step")
+        write_wake(folder / "wake_c7_mid.dat", 50e-9, 402e6, fine_from=3e-6)
+        raises(wakeup_figures.wake, folder)
+        write_wake(folder / "wake_c7_mid.dat", 50e-9, 402e6)
+        print("wakeup: garbled tail-gate value")
+        (folder / "wake_tail_open_c0.txt").write_text("tail_open = garbage\n")
+        raises(wakeup_figures.wake, folder)
+        (folder / "wake_tail_open_c0.txt").unlink()
+        raises(wakeup_figures.wake, folder)
+
+
+def test_wakeup_step_takes_the_worse_step_in_both_orders():
+    import wakeup_figures
+    with tempfile.TemporaryDirectory() as folder:
+        folder = pathlib.Path(folder)
+        write_reference(folder / "wake_ref_4.dat", 410e6)
+        write_reference(folder / "wake_ref_3.dat", 402e6)
+        for first, second in ((0.3e6, -0.1e6), (0.1e6, -0.5e6)):
+            print(f"wakeup_step: steps {first / 1e6} and {second / 1e6} MHz off")
+            write_wake(folder / "wake_step_34.dat", 20e-9, 410e6 + first, length=1.56e-6, fine_from=1.43e-6)
+            write_wake(folder / "wake_step_43.dat", 20e-9, 402e6 + second, length=1.56e-6, fine_from=1.43e-6)
+            results = wakeup_figures.steps(folder)
+            assert abs(results["step_34"] - abs(first)) < 0.02e6, results
+            assert abs(results["step_43"] - abs(second)) < 0.02e6, results
+            expected = "step_34" if abs(first) > abs(second) else "step_43"
+            assert wakeup_figures.worst(results)[0] == expected
+        (folder / "wake_ref_3.dat").unlink()
+        raises(wakeup_figures.steps, folder)
+
+
+def loop_rows(gain, poles):
+    rows = []
+    frequency = 100.0
+    while frequency < 1e9:
+        response = -gain
+        for pole in poles:
+            response /= complex(1.0, frequency / pole)
+        rows.append((frequency, abs(response), math.degrees(math.atan2(response.imag, response.real)) % 360.0))
+        frequency *= 10 ** 0.025
+    return rows
+
+
+def test_vb_loop_phase_margin_of_a_two_pole_loop():
+    import vb_loop
+    print("vb_loop: two poles, the second at the unity-gain frequency")
+    rows = loop_rows(1000.0, (1e3, 1e6))
+    crossing, margin = vb_loop.phase_margin(rows)
+    assert abs(crossing / 0.786e6 - 1.0) < 0.02, crossing
+    assert abs(margin - 51.8) < 1.0, margin
+    print("vb_loop: second pole ten times higher")
+    _, margin = vb_loop.phase_margin(loop_rows(1000.0, (1e3, 1e7)))
+    assert abs(margin - 84.3) < 1.0, margin
+    print("vb_loop: a loop that does not invert, and a gain below 1")
+    raises(vb_loop.phase_margin, [(f, g, (p + 180.0) % 360.0) for f, g, p in rows])
+    raises(vb_loop.phase_margin, loop_rows(0.5, (1e3,)))
