@@ -521,21 +521,21 @@ C {lab_pin.sym} 1280 2700 0 1 {name=l306 lab=BYP}
 C {lab_pin.sym} 1320 2730 0 0 {name=l307 lab=VSS}
 C {lab_pin.sym} 1320 2700 0 0 {name=l308 lab=VSS}
 T {local inverter for the bypass} 1280 2745 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2880 0 0 {name=MPU w=12u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2880 0 0 {name=MPU w=36u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2910 0 0 {name=l309 lab=PRT}
 C {lab_pin.sym} -20 2880 0 1 {name=l310 lab=BYPB}
 C {lab_pin.sym} 20 2850 0 0 {name=l311 lab=VDD}
 C {lab_pin.sym} 20 2880 0 0 {name=l312 lab=VDD}
-T {top switch, on-resistance near MPD's so the tap stays at VDD/2} -20 2925 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/rppd.sym} 260 2880 0 0 {name=RP1 w=1u l=9u b=0 body=VSS m=1 model=rppd spiceprefix=X}
+T {top switch, wide so its on-resistance barely moves the tap} -20 2925 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/rppd.sym} 260 2880 0 0 {name=RP1 w=1u l=8.74u b=0 body=VSS m=1 model=rppd spiceprefix=X}
 C {lab_pin.sym} 260 2850 0 0 {name=l313 lab=PRT}
 C {lab_pin.sym} 260 2910 0 0 {name=l314 lab=VARN}
-T {2.3 kohm, ten times the divider current for a 25 ns charge of CBF} 240 2925 0 0 0.16 0.16 {layer=8}
+T {2.25 kohm, ten times the divider current for a 25 ns charge of CBF, trimmed for MPU and for the tap's 5 mV above VDD/2} 240 2925 0 0 0.16 0.16 {layer=8}
 C {sg13g2_pr/rppd.sym} 520 2880 0 0 {name=RP2 w=1u l=9u b=0 body=VSS m=1 model=rppd spiceprefix=X}
 C {lab_pin.sym} 520 2850 0 0 {name=l315 lab=VARN}
 C {lab_pin.sym} 520 2910 0 0 {name=l316 lab=PRB}
-T {lower half, equal to RP1} 500 2925 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 2880 0 0 {name=MPD w=5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {lower half, 2.3 kohm} 500 2925 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 2880 0 0 {name=MPD w=15u l=0.13u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 2850 0 0 {name=l317 lab=PRB}
 C {lab_pin.sym} 760 2880 0 1 {name=l318 lab=BYP}
 C {lab_pin.sym} 800 2910 0 0 {name=l319 lab=VSS}
@@ -569,19 +569,19 @@ C {lab_pin.sym} 500 3060 0 1 {name=l336 lab=ABN}
 C {lab_pin.sym} 540 3090 0 0 {name=l337 lab=VSS}
 C {lab_pin.sym} 540 3060 0 0 {name=l338 lab=VSS}
 T {bias diode of the amplifier tail} 500 3105 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 3060 0 0 {name=MAT w=24u l=2u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 3060 0 0 {name=MAT w=24u l=2u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 3030 0 0 {name=l339 lab=ATL}
 C {lab_pin.sym} 760 3060 0 1 {name=l340 lab=ABN}
 C {lab_pin.sym} 800 3090 0 0 {name=l341 lab=VSS}
 C {lab_pin.sym} 800 3060 0 0 {name=l342 lab=VSS}
 T {tail, twelve copies of MAD, 36 uA for the pair's thermal noise} 760 3105 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 3060 0 0 {name=MA1 w=60u l=1u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 3060 0 0 {name=MA1 w=60u l=1u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 3030 0 0 {name=l343 lab=AD1}
 C {lab_pin.sym} 1020 3060 0 1 {name=l344 lab=VS}
 C {lab_pin.sym} 1060 3090 0 0 {name=l345 lab=ATL}
 C {lab_pin.sym} 1060 3060 0 0 {name=l346 lab=VSS}
 T {input pair, inverting side on the replica's source, weak inversion for gm} 1020 3105 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 3060 0 0 {name=MA2 w=60u l=1u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 3060 0 0 {name=MA2 w=60u l=1u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 3030 0 0 {name=l347 lab=AGO}
 C {lab_pin.sym} 1280 3060 0 1 {name=l348 lab=VREF}
 C {lab_pin.sym} 1320 3090 0 0 {name=l349 lab=ATL}
@@ -611,16 +611,16 @@ C {lab_pin.sym} 760 3240 0 1 {name=l364 lab=AGO}
 C {lab_pin.sym} 800 3210 0 0 {name=l365 lab=VDD}
 C {lab_pin.sym} 800 3240 0 0 {name=l366 lab=VDD}
 T {output stage at the density of MA4, so AGO sits at AD1 and the pair has no systematic offset} 760 3285 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 3240 0 0 {name=MBQ w=300u l=0.5u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 3240 0 0 {name=MBQ w=300u l=0.5u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 3210 0 0 {name=l367 lab=VB}
 C {lab_pin.sym} 1020 3240 0 1 {name=l368 lab=VB}
 C {lab_pin.sym} 1060 3270 0 0 {name=l369 lab=VS}
 C {lab_pin.sym} 1060 3240 0 0 {name=l370 lab=VSS}
-T {replica inside the loop, twice MBR at twice its current} 1020 3285 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/rppd.sym} 1300 3240 0 0 {name=RSQ w=0.5u l=116u b=0 body=VSS m=1 model=rppd spiceprefix=X}
+T {replica inside the loop, twice the width of MBR in fingers of 10 um that fit the row} 1020 3285 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/rppd.sym} 1300 3240 0 0 {name=RSQ w=0.5u l=75u b=0 body=VSS m=1 model=rppd spiceprefix=X}
 C {lab_pin.sym} 1300 3210 0 0 {name=l371 lab=VS}
 C {lab_pin.sym} 1300 3270 0 0 {name=l372 lab=VSS}
-T {60 kohm, about 10 uA through MBQ, trimmed so VB meets VARP} 1280 3285 0 0 0.16 0.16 {layer=8}
+T {39 kohm, about 15 uA through MBQ, trimmed so VB meets VARP} 1280 3285 0 0 0.16 0.16 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 3420 0 0 {name=MCC w=9u l=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3450 0 0 {name=l373 lab=VDD}
 C {lab_pin.sym} -20 3420 0 1 {name=l374 lab=AGO}
