@@ -497,13 +497,13 @@ C {sg13g2_pr/cap_cmim.sym} 260 2700 0 0 {name=CBF w=116u l=116u m=1 model=cap_cm
 C {lab_pin.sym} 260 2670 0 0 {name=l291 lab=VREF}
 C {lab_pin.sym} 260 2730 0 0 {name=l292 lab=VSS}
 T {20 pF filter capacitor, drawn as four 58 um squares for MIM.g, 3.2 nV/rtHz of RBF's noise left at 160 kHz} 240 2745 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 2700 0 0 {name=MFN w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 2700 0 0 {name=MFN w=30u l=0.13u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 2670 0 0 {name=l293 lab=VARN}
 C {lab_pin.sym} 500 2700 0 1 {name=l294 lab=BYP}
 C {lab_pin.sym} 540 2730 0 0 {name=l295 lab=VREF}
 C {lab_pin.sym} 540 2700 0 0 {name=l296 lab=VSS}
-T {shorts the filter while the bias cell's bypass runs after PD falls} 500 2745 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 2700 0 0 {name=MFP w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {shorts the filter while the bias cell's bypass runs after PD falls, wide because VDD/2 leaves it little drive at slow_cold} 500 2745 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 2700 0 0 {name=MFP w=60u l=0.13u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 2730 0 0 {name=l297 lab=VARN}
 C {lab_pin.sym} 760 2700 0 1 {name=l298 lab=BYPB}
 C {lab_pin.sym} 800 2670 0 0 {name=l299 lab=VREF}
@@ -521,16 +521,16 @@ C {lab_pin.sym} 1280 2700 0 1 {name=l306 lab=BYP}
 C {lab_pin.sym} 1320 2730 0 0 {name=l307 lab=VSS}
 C {lab_pin.sym} 1320 2700 0 0 {name=l308 lab=VSS}
 T {local inverter for the bypass} 1280 2745 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2880 0 0 {name=MPU w=36u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2880 0 0 {name=MPU w=36u l=0.13u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2910 0 0 {name=l309 lab=PRT}
 C {lab_pin.sym} -20 2880 0 1 {name=l310 lab=BYPB}
 C {lab_pin.sym} 20 2850 0 0 {name=l311 lab=VDD}
 C {lab_pin.sym} 20 2880 0 0 {name=l312 lab=VDD}
 T {top switch, wide so its on-resistance barely moves the tap} -20 2925 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/rppd.sym} 260 2880 0 0 {name=RP1 w=1u l=8.74u b=0 body=VSS m=1 model=rppd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 260 2880 0 0 {name=RP1 w=1u l=8.84u b=0 body=VSS m=1 model=rppd spiceprefix=X}
 C {lab_pin.sym} 260 2850 0 0 {name=l313 lab=PRT}
 C {lab_pin.sym} 260 2910 0 0 {name=l314 lab=VARN}
-T {2.25 kohm, ten times the divider current for a 25 ns charge of CBF, trimmed for MPU and for the tap's 5 mV above VDD/2} 240 2925 0 0 0.16 0.16 {layer=8}
+T {2.28 kohm, ten times the divider current for a 25 ns charge of CBF, trimmed for MPU and for the tap's few mV above VDD/2} 240 2925 0 0 0.16 0.16 {layer=8}
 C {sg13g2_pr/rppd.sym} 520 2880 0 0 {name=RP2 w=1u l=9u b=0 body=VSS m=1 model=rppd spiceprefix=X}
 C {lab_pin.sym} 520 2850 0 0 {name=l315 lab=VARN}
 C {lab_pin.sym} 520 2910 0 0 {name=l316 lab=PRB}
@@ -587,13 +587,13 @@ C {lab_pin.sym} 1280 3060 0 1 {name=l348 lab=VREF}
 C {lab_pin.sym} 1320 3090 0 0 {name=l349 lab=ATL}
 C {lab_pin.sym} 1320 3060 0 0 {name=l350 lab=VSS}
 T {input pair, the filtered tap} 1280 3105 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3240 0 0 {name=MA3 w=14u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3240 0 0 {name=MA3 w=14u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3270 0 0 {name=l351 lab=AD1}
 C {lab_pin.sym} -20 3240 0 1 {name=l352 lab=AD1}
 C {lab_pin.sym} 20 3210 0 0 {name=l353 lab=VDD}
 C {lab_pin.sym} 20 3240 0 0 {name=l354 lab=VDD}
 T {mirror load, low gm against the pair, leaves AD1 above ATL at slow_cold} -20 3285 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 3240 0 0 {name=MA4 w=14u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 3240 0 0 {name=MA4 w=14u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 3270 0 0 {name=l355 lab=AGO}
 C {lab_pin.sym} 240 3240 0 1 {name=l356 lab=AD1}
 C {lab_pin.sym} 280 3210 0 0 {name=l357 lab=VDD}

@@ -591,3 +591,106 @@ Amplitude that never settled
    slow_cold had not settled in 110 ns and the estimate stopped. The benches
    now take the tail gate from the bias cell, and the estimate uses the mean
    amplitude of the last 20 cycles.
+
+Varactor gate bias source
+-------------------------
+
+The varactor gate bias VB is driven by a two-stage amplifier with a PMOS
+output stage. The reference is the divider tap VARN (VDD/2 with the bias
+cell's replica current), filtered by RBF (2 Mohm) and CBF (20 pF) into
+VREF. The amplifier compares VREF with the source of a second replica MBQ
+that hangs from VB, so VB sits one replica V_GS above the filtered tap, as
+VARP does, and the replica is inside the loop. At slow_cold VB is only
+0.25 V below VDD, which the PMOS output reaches and an NMOS follower would
+not. The source stays on while PD is low and draws nothing in power-down
+(its bias branch and tail are open and MVD holds VB at ground). While the
+bias cell's bypass runs, MFN and MFP short RBF and a divider ten times
+stiffer than RB1 and RB2 (RP1, RP2 with MPU, MPD) charges CBF in about
+25 ns, so the filter starts from its settled value after a power-down of
+any length.
+
+The figures below come from the extracted core (``signoff sim
+signoff/fariq.toml BENCH --corner X``) unless they say schematic. Scratch
+decks of the core fixture with the schematic netlist gave the operating
+points and the noise.
+
+=========================================  ======  =========  ========
+Quantity                                   tt      slow_cold  fast_hot
+=========================================  ======  =========  ========
+VB against VARP (mV), schematic            -3.7    -1.8       -8.8
+VB noise at 160 kHz (nV/rtHz), schematic   15.7    15.4       18.0
+=========================================  ======  =========  ========
+
+Carrier off after a long power-down (carrier_error, attempt 1)
+   In the first drawn core VB sat behind RBF (1 Mohm) and CBF (20 pF),
+   discharged to 0 V in power-down and was charged by about 6 uA during
+   the 0.23 us bypass. At fast_hot, code 7, VCTRL at VDD/2, the carrier
+   was 5.68 MHz off 2.3 to 2.5 us after PD fell. The source above replaced
+   the resistor, first with a precharge divider of equal halves and a
+   12 um top switch. ``signoff sim signoff/fariq.toml wakeup --corner tt
+   --schematic`` gave a carrier error of 0.31 MHz at 0 C and 1.04 MHz at
+   85 C (code 7 at VDD/2). A scratch transient at tt and 85 C showed VREF
+   11 mV below its settled value after the bypass, because the top switch
+   had about 85 ohm more on-resistance than the bottom one, and the error
+   stays for the 40 us of RBF and CBF.
+
+Precharge divider trimmed (carrier_error, attempt 2)
+   The switches were made three times wider and RP1 shortened by 60 ohm,
+   so the precharge tap sits 5 mV above VDD/2 like the settled tap. VREF
+   then came within 0.8 mV of its settled value at tt and 85 C. On the
+   extracted core the wakeup bench gave the figures in the table of the
+   carrier error below. What is left follows the tail gate: the bias
+   cell leaves the tail gate 1.4 to 2.6 mV off when its bypass opens, and
+   its filter (about 3.6 us) carries that through the read window. At
+   the tail's gm of about 13 mS and the measured pushing of -15 to
+   -20 MHz/mA this is 0.2 to 0.6 MHz, the size of the miss.
+
+Carrier after a code step
+   1.28 us after a step from code 3 to 4 at tt and 0 C the carrier was
+   0.29 MHz off, and 0.33 MHz after the step from 4 to 3. A scratch
+   transient of the 3 to 4 step showed VB back within its ripple (about
+   3 mV peak from the tank swing on the varactor gates) and the released
+   bank node S2P still rising through 1.40 V at the read window, pulled up
+   by its 0.3 um device. At 85 C the same steps gave 0.0004 and 0.023 MHz.
+
+Bias source noise (vb_noise, attempts 1 to 3)
+   With 10 uA in each side of the input pair and RBF at 1 Mohm the noise
+   of VB at 160 kHz was 20.3 nV/rtHz at tt, against 10 nV/rtHz. The input
+   pair (9.5 nV/rtHz each), its mirror (9.3 and 7.9) and RBF (6.5) led.
+   With 18 uA a side, a larger pair, a longer mirror and RBF at 2 Mohm it
+   became 15.7, 15.4 and 18.0 nV/rtHz at tt, slow_cold and fast_hot, with
+   the pair at 7.3 nV/rtHz each, MBQ at 5.6 and RBF at 4.5 to 6.9. A
+   5 kohm degeneration of the mirror gave 15.2, 14.5 and 19.9 nV/rtHz,
+   because it unbalanced the output stage so that the tail bias noise
+   reached VB, and was taken out. The pair sets a floor near 7 nV/rtHz
+   at the current that the source may draw, so the limit stays unmet at
+   the second attempt's figures. The noise comes from ``noise
+   v(xcore.vb)`` in the core fixture at code 3 with VCTRL at VDD/2 and PD
+   low, schematic.
+
+Miller capacitor without a place in the drawn core
+   The capacitor strip of the drawn core joins the bottom plates of every
+   leftover capacitor to VSS, so a Miller capacitor from VB to the output
+   gate stopped ``make layout`` with "no clear column for a capacitor
+   riser". The output gate is compensated instead by the gate of MCC
+   (about 0.4 pF to VDD), which gave a phase margin of 72.9 degrees at
+   code 0 and 68.8 at code 7 at tt in a scratch run of the loop bench on
+   the schematic.
+
+Device row too wide for the drawn core
+   With MBQ in 60 fingers and the input pair in 12 the MOS row ran into
+   its neighbours, and ``make extracted`` stopped with VDD, VSS and VARN
+   shorted through the substrate's net. MBQ has 30 fingers of 10 um and
+   the pair 6 of 10 um. The wider fingers of MBQ moved VB 15 mV lower
+   against VARP, so RSQ was shortened to 39 kohm.
+
+Read window on an 80 ps step
+   A pulse source with 12 ps edges set no breakpoints in ngspice, and the
+   read window kept an 80 ps step. A repeating PWL source (``r=0``,
+   ``td=``) with corners every 20 ps holds the step below 11 ps from 50 ns
+   before the window, and the script refuses a window with a step above
+   12.5 ps.
+
+Strings in control blocks
+   ``if $case eq c0`` is never true in an ngspice control block, quoted or
+   not. The wakeup deck walks a list variable by index instead.
