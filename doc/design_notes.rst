@@ -638,12 +638,52 @@ Precharge divider trimmed (carrier_error, attempt 2)
    The switches were made three times wider and RP1 shortened by 60 ohm,
    so the precharge tap sits 5 mV above VDD/2 like the settled tap. VREF
    then came within 0.8 mV of its settled value at tt and 85 C. On the
-   extracted core the wakeup bench gave the figures in the table of the
-   carrier error below. What is left follows the tail gate: the bias
-   cell leaves the tail gate 1.4 to 2.6 mV off when its bypass opens, and
-   its filter (about 3.6 us) carries that through the read window. At
-   the tail's gm of about 13 mS and the measured pushing of -15 to
-   -20 MHz/mA this is 0.2 to 0.6 MHz, the size of the miss.
+   extracted core (``signoff sim signoff/fariq.toml wakeup --corner X -j
+   2``) the carrier error was 0.31 and 0.64 MHz at tt (0 and 85 C) and
+   2.00 and 1.64 MHz at slow_cold, always worst at code 7 with VCTRL at
+   VDD/2. At slow_cold a scratch transient found VREF 43 mV low 0.75 us
+   after PD fell: the bypass switches MFN and MFP pass VDD/2 with only
+   0.54 V of gate drive at 1.08 V, so they charged CBF with a time
+   constant of microseconds while the stiff divider sat behind them.
+
+Wider bypass (carrier_error, attempt 3)
+   MFN and MFP are 15 times wider, and RP1 was lengthened to 2.28 kohm,
+   because with a strong bypass the precharge tap showed through 3 to
+   5 mV high. Scratch transients then put VREF 0.75 us after PD fell
+   within 0.6 mV of its settled value at slow_cold and 0 C, 0.4 mV at tt
+   and 85 C and 1.6 mV at fast_hot and 85 C. The wakeup figures of this
+   attempt are in the carrier error table below.
+
+   What is left at tt and fast_hot follows the tail gate: the bias cell leaves it 1.4
+   to 2.6 mV off when its bypass opens, and its own filter (about 3.6 us)
+   carries that through the read window. At the tail's gm of about 13 mS
+   and the measured pushing of -15 to -20 MHz/mA this is 0.2 to 0.6 MHz.
+
+Carrier error on the extracted core
+   The table gives the carrier error in MHz 2.5 us after PD falls from a
+   power-down of unlimited length (``signoff sim signoff/fariq.toml wakeup
+   --corner X``), the largest tail-gate error when the bias cell's bypass
+   opens, and the error 1.28 us after a code step (``wakeup_step``). The
+   rows marked 3 come from the third attempt (``--at temp=T``), the others
+   from the second. The specification's wake-up row held everywhere, with
+   settle_us from 0.13 us (fast_hot) to 0.42 us (slow_cold, 0 C).
+
+   ============  ===  =======  ======  =======  ======  =========  =======  =======
+   Corner        Try  0 mid    0 VL    7 mid    7 VH    Tail (mV)  3 to 4   4 to 3
+   ============  ===  =======  ======  =======  ======  =========  =======  =======
+   tt, 0 C       2    0.311    0.110   0.212    0.122   1.97       0.288    0.335
+   tt, 85 C      2    0.345    0.296   0.639    0.586   2.63       0.0004   0.023
+   slow_cold, 0  2    0.930    0.644   2.002    1.209   3.51       0.453    0.470
+   slow_cold, 0  3    0.321    0.284   0.521    1.215   3.08
+   slow_cold, 85 2    0.577    0.509   1.642    1.125   2.28       0.181    0.212
+   fast_hot, 0   2    0.134    0.024   0.145    0.053   0.78
+   fast_hot, 85  2    0.314    0.289   0.420    0.314   4.60
+   ============  ===  =======  ======  =======  ======  =========  =======  =======
+
+   Code 7 at VH at slow_cold did not move between the second and third
+   attempts, where VB barely tunes the carrier, so its 1.2 MHz comes from
+   outside the varactor bias. One corner-temperature costs about 16 core
+   minutes in the wakeup bench and 5 in wakeup_step.
 
 Carrier after a code step
    1.28 us after a step from code 3 to 4 at tt and 0 C the carrier was
