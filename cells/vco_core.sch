@@ -606,40 +606,152 @@ C {lab_pin.sym} 540 3210 0 0 {name=l361 lab=VARP}
 C {lab_pin.sym} 500 3240 0 1 {name=l362 lab=VARP}
 C {lab_pin.sym} 540 3270 0 0 {name=l363 lab=VARN}
 C {lab_pin.sym} 540 3240 0 0 {name=l364 lab=VSS}
-T {varactor replica, body at ground as in the varactor, density puts the edge below the window centre} 500 3285 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/rhigh.sym} 780 3240 0 0 {name=RBF w=0.5u l=370u b=0 body=VSS m=1 model=rhigh spiceprefix=X}
-C {lab_pin.sym} 780 3210 0 0 {name=l365 lab=VARP}
-C {lab_pin.sym} 780 3270 0 0 {name=l366 lab=VB}
-T {1 Mohm, with CBF an 8 kHz low-pass that keeps the bias noise off 160 kHz} 760 3285 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 1040 3240 0 0 {name=CBF w=116u l=116u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1040 3210 0 0 {name=l367 lab=VB}
-C {lab_pin.sym} 1040 3270 0 0 {name=l368 lab=VSS}
-T {20 pF filter capacitor, drawn as four 58 um squares for MIM.g} 1020 3285 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 3240 0 0 {name=MFN w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 3210 0 0 {name=l369 lab=VARP}
-C {lab_pin.sym} 1280 3240 0 1 {name=l370 lab=BYP}
-C {lab_pin.sym} 1320 3270 0 0 {name=l371 lab=VB}
-C {lab_pin.sym} 1320 3240 0 0 {name=l372 lab=VSS}
-T {shorts the filter while the bias cell's bypass runs after PD falls} 1280 3285 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3420 0 0 {name=MFP w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 3450 0 0 {name=l373 lab=VARP}
-C {lab_pin.sym} -20 3420 0 1 {name=l374 lab=BYPB}
-C {lab_pin.sym} 20 3390 0 0 {name=l375 lab=VB}
-C {lab_pin.sym} 20 3420 0 0 {name=l376 lab=VDD}
-T {PMOS half of the bypass, VB sits near 0.85 V} -20 3465 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 3420 0 0 {name=MBI w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 3450 0 0 {name=l377 lab=BYPB}
-C {lab_pin.sym} 240 3420 0 1 {name=l378 lab=BYP}
-C {lab_pin.sym} 280 3390 0 0 {name=l379 lab=VDD}
-C {lab_pin.sym} 280 3420 0 0 {name=l380 lab=VDD}
-T {local inverter for the bypass} 240 3465 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 3420 0 0 {name=MBJ w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 3390 0 0 {name=l381 lab=BYPB}
-C {lab_pin.sym} 500 3420 0 1 {name=l382 lab=BYP}
-C {lab_pin.sym} 540 3450 0 0 {name=l383 lab=VSS}
-C {lab_pin.sym} 540 3420 0 0 {name=l384 lab=VSS}
+T {reference replica at the bias cell's current, sets the density that MBQ copies} 500 3285 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 780 3240 0 0 {name=CBM w=40u l=40u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 780 3210 0 0 {name=l365 lab=VARN}
+C {lab_pin.sym} 780 3270 0 0 {name=l366 lab=VSS}
+T {bypass of the divider tap} 760 3285 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/rhigh.sym} 1040 3240 0 0 {name=RBF w=0.5u l=740u b=0 body=VSS m=1 model=rhigh spiceprefix=X}
+C {lab_pin.sym} 1040 3210 0 0 {name=l367 lab=VARN}
+C {lab_pin.sym} 1040 3270 0 0 {name=l368 lab=VREF}
+T {2 Mohm, with CBF a 4 kHz low-pass that keeps the divider and replica noise off 160 kHz} 1020 3285 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 1300 3240 0 0 {name=CBF w=116u l=116u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1300 3210 0 0 {name=l369 lab=VREF}
+C {lab_pin.sym} 1300 3270 0 0 {name=l370 lab=VSS}
+T {20 pF filter capacitor, drawn as four 58 um squares for MIM.g, 3.2 nV/rtHz of RBF's noise left at 160 kHz} 1280 3285 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3420 0 0 {name=MFN w=30u l=0.13u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3390 0 0 {name=l371 lab=VARN}
+C {lab_pin.sym} -20 3420 0 1 {name=l372 lab=BYP}
+C {lab_pin.sym} 20 3450 0 0 {name=l373 lab=VREF}
+C {lab_pin.sym} 20 3420 0 0 {name=l374 lab=VSS}
+T {shorts the filter while the bias cell's bypass runs after PD falls, wide because VDD/2 leaves it little drive at slow_cold} -20 3465 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 3420 0 0 {name=MFP w=60u l=0.13u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 3450 0 0 {name=l375 lab=VARN}
+C {lab_pin.sym} 240 3420 0 1 {name=l376 lab=BYPB}
+C {lab_pin.sym} 280 3390 0 0 {name=l377 lab=VREF}
+C {lab_pin.sym} 280 3420 0 0 {name=l378 lab=VDD}
+T {PMOS half of the bypass} 240 3465 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 3420 0 0 {name=MBI w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 3450 0 0 {name=l379 lab=BYPB}
+C {lab_pin.sym} 500 3420 0 1 {name=l380 lab=BYP}
+C {lab_pin.sym} 540 3390 0 0 {name=l381 lab=VDD}
+C {lab_pin.sym} 540 3420 0 0 {name=l382 lab=VDD}
 T {local inverter for the bypass} 500 3465 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 780 3420 0 0 {name=CBM w=40u l=40u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 780 3390 0 0 {name=l385 lab=VARN}
-C {lab_pin.sym} 780 3450 0 0 {name=l386 lab=VSS}
-T {bypass of the divider tap} 760 3465 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 3420 0 0 {name=MBJ w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 3390 0 0 {name=l383 lab=BYPB}
+C {lab_pin.sym} 760 3420 0 1 {name=l384 lab=BYP}
+C {lab_pin.sym} 800 3450 0 0 {name=l385 lab=VSS}
+C {lab_pin.sym} 800 3420 0 0 {name=l386 lab=VSS}
+T {local inverter for the bypass} 760 3465 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 3420 0 0 {name=MPU w=36u l=0.13u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 3450 0 0 {name=l387 lab=PRT}
+C {lab_pin.sym} 1020 3420 0 1 {name=l388 lab=BYPB}
+C {lab_pin.sym} 1060 3390 0 0 {name=l389 lab=VDD}
+C {lab_pin.sym} 1060 3420 0 0 {name=l390 lab=VDD}
+T {top switch, wide so its on-resistance barely moves the tap} 1020 3465 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/rppd.sym} 1300 3420 0 0 {name=RP1 w=1u l=8.84u b=0 body=VSS m=1 model=rppd spiceprefix=X}
+C {lab_pin.sym} 1300 3390 0 0 {name=l391 lab=PRT}
+C {lab_pin.sym} 1300 3450 0 0 {name=l392 lab=VARN}
+T {2.28 kohm, ten times the divider current for a 25 ns charge of CBF, trimmed for MPU and for the tap's few mV above VDD/2} 1280 3465 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/rppd.sym} 0 3600 0 0 {name=RP2 w=1u l=9u b=0 body=VSS m=1 model=rppd spiceprefix=X}
+C {lab_pin.sym} 0 3570 0 0 {name=l393 lab=VARN}
+C {lab_pin.sym} 0 3630 0 0 {name=l394 lab=PRB}
+T {lower half, 2.3 kohm} -20 3645 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 3600 0 0 {name=MPD w=15u l=0.13u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 3570 0 0 {name=l395 lab=PRB}
+C {lab_pin.sym} 240 3600 0 1 {name=l396 lab=BYP}
+C {lab_pin.sym} 280 3630 0 0 {name=l397 lab=VSS}
+C {lab_pin.sym} 280 3600 0 0 {name=l398 lab=VSS}
+T {bottom switch} 240 3645 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 3600 0 0 {name=MQI w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 3630 0 0 {name=l399 lab=PDB}
+C {lab_pin.sym} 500 3600 0 1 {name=l400 lab=PD}
+C {lab_pin.sym} 540 3570 0 0 {name=l401 lab=VDD}
+C {lab_pin.sym} 540 3600 0 0 {name=l402 lab=VDD}
+T {local PD inverter} 500 3645 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 3600 0 0 {name=MQJ w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 3570 0 0 {name=l403 lab=PDB}
+C {lab_pin.sym} 760 3600 0 1 {name=l404 lab=PD}
+C {lab_pin.sym} 800 3630 0 0 {name=l405 lab=VSS}
+C {lab_pin.sym} 800 3600 0 0 {name=l406 lab=VSS}
+T {local PD inverter} 760 3645 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 3600 0 0 {name=MAS w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 3630 0 0 {name=l407 lab=ABT}
+C {lab_pin.sym} 1020 3600 0 1 {name=l408 lab=PD}
+C {lab_pin.sym} 1060 3570 0 0 {name=l409 lab=VDD}
+C {lab_pin.sym} 1060 3600 0 0 {name=l410 lab=VDD}
+T {bias branch switch, off in power-down} 1020 3645 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/rppd.sym} 1300 3600 0 0 {name=RAB w=0.5u l=500u b=0 body=VSS m=1 model=rppd spiceprefix=X}
+C {lab_pin.sym} 1300 3570 0 0 {name=l411 lab=ABT}
+C {lab_pin.sym} 1300 3630 0 0 {name=l412 lab=ABN}
+T {about 260 kohm, 3 uA into MAD} 1280 3645 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3780 0 0 {name=MAD w=2u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3750 0 0 {name=l413 lab=ABN}
+C {lab_pin.sym} -20 3780 0 1 {name=l414 lab=ABN}
+C {lab_pin.sym} 20 3810 0 0 {name=l415 lab=VSS}
+C {lab_pin.sym} 20 3780 0 0 {name=l416 lab=VSS}
+T {bias diode of the amplifier tail} -20 3825 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 3780 0 0 {name=MAT w=24u l=2u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 3750 0 0 {name=l417 lab=ATL}
+C {lab_pin.sym} 240 3780 0 1 {name=l418 lab=ABN}
+C {lab_pin.sym} 280 3810 0 0 {name=l419 lab=VSS}
+C {lab_pin.sym} 280 3780 0 0 {name=l420 lab=VSS}
+T {tail, twelve copies of MAD, 36 uA for the pair's thermal noise} 240 3825 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 3780 0 0 {name=MA1 w=60u l=1u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 3750 0 0 {name=l421 lab=AD1}
+C {lab_pin.sym} 500 3780 0 1 {name=l422 lab=VS}
+C {lab_pin.sym} 540 3810 0 0 {name=l423 lab=ATL}
+C {lab_pin.sym} 540 3780 0 0 {name=l424 lab=VSS}
+T {input pair, inverting side on the replica's source, weak inversion for gm} 500 3825 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 3780 0 0 {name=MA2 w=60u l=1u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 3750 0 0 {name=l425 lab=AGO}
+C {lab_pin.sym} 760 3780 0 1 {name=l426 lab=VREF}
+C {lab_pin.sym} 800 3810 0 0 {name=l427 lab=ATL}
+C {lab_pin.sym} 800 3780 0 0 {name=l428 lab=VSS}
+T {input pair, the filtered tap} 760 3825 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 3780 0 0 {name=MA3 w=14u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 3810 0 0 {name=l429 lab=AD1}
+C {lab_pin.sym} 1020 3780 0 1 {name=l430 lab=AD1}
+C {lab_pin.sym} 1060 3750 0 0 {name=l431 lab=VDD}
+C {lab_pin.sym} 1060 3780 0 0 {name=l432 lab=VDD}
+T {mirror load, low gm against the pair, leaves AD1 above ATL at slow_cold} 1020 3825 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 3780 0 0 {name=MA4 w=14u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 3810 0 0 {name=l433 lab=AGO}
+C {lab_pin.sym} 1280 3780 0 1 {name=l434 lab=AD1}
+C {lab_pin.sym} 1320 3750 0 0 {name=l435 lab=VDD}
+C {lab_pin.sym} 1320 3780 0 0 {name=l436 lab=VDD}
+T {mirror load} 1280 3825 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3960 0 0 {name=MAU w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3990 0 0 {name=l437 lab=AGO}
+C {lab_pin.sym} -20 3960 0 1 {name=l438 lab=PDB}
+C {lab_pin.sym} 20 3930 0 0 {name=l439 lab=VDD}
+C {lab_pin.sym} 20 3960 0 0 {name=l440 lab=VDD}
+T {holds the output gate at VDD in power-down} -20 4005 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 3960 0 0 {name=MO w=8u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 3990 0 0 {name=l441 lab=VB}
+C {lab_pin.sym} 240 3960 0 1 {name=l442 lab=AGO}
+C {lab_pin.sym} 280 3930 0 0 {name=l443 lab=VDD}
+C {lab_pin.sym} 280 3960 0 0 {name=l444 lab=VDD}
+T {output stage at the density of MA4, so AGO sits at AD1 and the pair has no systematic offset} 240 4005 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 3960 0 0 {name=MBQ w=300u l=0.5u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 3930 0 0 {name=l445 lab=VB}
+C {lab_pin.sym} 500 3960 0 1 {name=l446 lab=VB}
+C {lab_pin.sym} 540 3990 0 0 {name=l447 lab=VS}
+C {lab_pin.sym} 540 3960 0 0 {name=l448 lab=VSS}
+T {replica inside the loop, twice the width of MBR in fingers of 10 um that fit the row} 500 4005 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/rppd.sym} 780 3960 0 0 {name=RSQ w=0.5u l=75u b=0 body=VSS m=1 model=rppd spiceprefix=X}
+C {lab_pin.sym} 780 3930 0 0 {name=l449 lab=VS}
+C {lab_pin.sym} 780 3990 0 0 {name=l450 lab=VSS}
+T {39 kohm, about 15 uA through MBQ, trimmed so VB meets VARP} 760 4005 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 3960 0 0 {name=MCC w=9u l=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 3990 0 0 {name=l451 lab=VDD}
+C {lab_pin.sym} 1020 3960 0 1 {name=l452 lab=AGO}
+C {lab_pin.sym} 1060 3930 0 0 {name=l453 lab=VDD}
+C {lab_pin.sym} 1060 3960 0 0 {name=l454 lab=VDD}
+T {compensation at the output gate, about 0.4 pF of gate to VDD} 1020 4005 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 3960 0 0 {name=MVD w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 3930 0 0 {name=l455 lab=VB}
+C {lab_pin.sym} 1280 3960 0 1 {name=l456 lab=PD}
+C {lab_pin.sym} 1320 3990 0 0 {name=l457 lab=VSS}
+C {lab_pin.sym} 1320 3960 0 0 {name=l458 lab=VSS}
+T {discharges VB in power-down} 1280 4005 0 0 0.16 0.16 {layer=8}
