@@ -31,11 +31,23 @@ vk k 0 0
 rk0 k k0 1k
 rk1 k k1 1k
 
-* tail replica for its drain current noise, biased from the core's operating point
-vrs vrs 0 {vdd}
-vrg vrg 0 0.6 ac 1
-vrd vrd 0 0.35
-xrep rd vrg vrs vrs sg13_lv_pmos w=855u l=1.5u ng=38
+* Tail copy for the tail's current noise near DC and near 2 f0. A second
+* bias cell drives its gate exactly as the first drives the core's tail, so
+* the reference, the mirror, the filter and its switches are all in the
+* .noise run, and the copy's drain is held at the core's tail node through a
+* noiseless 1 ohm sense resistor. The core's own tail cannot be used: at
+* the balance point its drain current is split between the pairs, and
+* .noise of the tail gate voltage alone would miss the tail's own channel
+* noise. scripts/phase_noise_figures.py checks the copy against the core's
+* tail in the run's netlist. The copy has a supply of its own, so i(vdd)
+* stays the macro's current.
+.param copy_w=855u copy_l=1.5u copy_ng=38 vtail=0.35
+.csparam copy_width={copy_w}
+.csparam copy_length={copy_l}
+vddcopy vddcopy 0 {vdd}
+xbiascopy vddcopy 0 pdi tailcopy varpcopy varncopy bypcopy bias
+xtailcopy rd tailcopy vddcopy vddcopy sg13_lv_pmos w={copy_w} l={copy_l} ng={copy_ng}
+vrd vrd 0 {vtail}
 rrep rd vrd 1 noisy=0
 
 * kick across the tank, 3 pC (30 mA for 0.1 ns) into about 6.7 pF or
@@ -45,7 +57,9 @@ ikick tn tp pwl(0 0 0.1n 30m 0.2n 0)
 
 .option method=trap
 .control
-save v(tp) v(tn) i(vdd) v(tailg) v(xcore.vt)
+save v(tp) v(tn) i(vdd) v(tailg) v(xcore.vt) v(tailcopy)
+echo "width = $&copy_width" > pn_tail_copy.txt
+echo "length = $&copy_length" >> pn_tail_copy.txt
 let half = supply/2
 set half = "$&half"
 let low_edge = half - 0.25
@@ -201,14 +215,18 @@ foreach target 402e6 405e6
   echo "code = $code" > pn_{$target}_point.txt
   echo "vctrl = $vpoint" >> pn_{$target}_point.txt
 
-  * operating point for the tail replica
+  * hold the tail copy's drain at the core's tail node
+  * alterparam and not alter, because every reset below would undo an alter
   alterparam vctrl = $vpoint
   reset
   op
-  let vgate = v(tailg)
   let vtail = v(xcore.vt)
-  alter vrg dc = vgate
-  alter vrd dc = vtail
+  alterparam vtail = $&vtail
+  reset
+  op
+  let copy_gate = v(tailcopy)
+  let core_gate = v(tailg)
+  print copy_gate core_gate > pn_{$target}_gates.txt
 
   * amplitude and frequency at the carrier
   tran 12p 100n 0 12p
@@ -255,11 +273,11 @@ foreach target 402e6 405e6
   noise v(tp,tn) vct lin 1 100e3 100e3 1
   print all > pn_{$target}_noise_low.txt
 
-  * tail current noise near DC and near 2 f0
-  noise v(rd) vrg lin 1 160e3 160e3
-  print onoise_spectrum > pn_{$target}_tail_low.txt
-  noise v(rd) vrg lin 1 $fdouble $fdouble
-  print onoise_spectrum > pn_{$target}_tail_2f0.txt
+  * tail current noise near DC and near 2 f0, device by device
+  noise v(rd) vct lin 1 160e3 160e3 1
+  print all > pn_{$target}_tail_low.txt
+  noise v(rd) vct lin 1 $fdouble $fdouble 1
+  print all > pn_{$target}_tail_2f0.txt
 
   * noise at the filtered varactor bias, a varactor gate and VCTRL
   noise v(xcore.vb) vct lin 1 160e3 160e3

@@ -25,35 +25,35 @@ C {lab_pin.sym} 240 0 0 1 {name=l6 lab=PD}
 C {lab_pin.sym} 280 30 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 280 0 0 0 {name=l8 lab=VSS}
 T {logic inverter, leakage only} 240 45 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MN1 w=5u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MN1 w=20u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 0 {name=l9 lab=VN}
 C {lab_pin.sym} 500 0 0 1 {name=l10 lab=VN}
 C {lab_pin.sym} 540 30 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 540 0 0 0 {name=l12 lab=VSS}
-T {reference diode, 15 uA in moderate inversion} 500 45 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MN2 w=20u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reference diode, 43 uA at tt, four times the first cut's area and current for a quarter of its noise power} 500 45 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MN2 w=80u l=1u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=l13 lab=NK}
 C {lab_pin.sym} 760 0 0 1 {name=l14 lab=VN}
 C {lab_pin.sym} 800 30 0 0 {name=l15 lab=NS}
 C {lab_pin.sym} 800 0 0 0 {name=l16 lab=VSS}
 T {four copies of MN1, K = 4 sets gm = 1/RS} 760 45 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=MN2S w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=MN2S w=16u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 0 {name=l17 lab=VP}
 C {lab_pin.sym} 1020 0 0 1 {name=l18 lab=PDB}
 C {lab_pin.sym} 1060 30 0 0 {name=l19 lab=NK}
 C {lab_pin.sym} 1060 0 0 0 {name=l20 lab=VSS}
 T {opens MN2's drain in power-down, long NMOS leaks at fast_hot} 1020 45 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/rppd.sym} 1300 0 0 0 {name=RS w=1u l=6.5u b=3 body=VSS m=1 model=rppd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1300 0 0 0 {name=RS w=4u l=4u b=3 body=VSS m=1 model=rppd spiceprefix=X}
 C {lab_pin.sym} 1300 -30 0 0 {name=l21 lab=NS}
 C {lab_pin.sym} 1300 30 0 0 {name=l22 lab=VSS}
-T {about 7 kohm, 13 uA at tt} 1280 45 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 180 0 0 {name=MP1 w=10u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {four times the first cut's width, length trimmed to keep the tail current at tt} 1280 45 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 180 0 0 {name=MP1 w=40u l=1u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 210 0 0 {name=l23 lab=VN}
 C {lab_pin.sym} -20 180 0 1 {name=l24 lab=VP}
 C {lab_pin.sym} 20 150 0 0 {name=l25 lab=VDD}
 C {lab_pin.sym} 20 180 0 0 {name=l26 lab=VDD}
 T {mirror top, L = 1 um for low channel-length error} -20 225 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 180 0 0 {name=MP2 w=10u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 180 0 0 {name=MP2 w=40u l=1u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 210 0 0 {name=l27 lab=VP}
 C {lab_pin.sym} 240 180 0 1 {name=l28 lab=VP}
 C {lab_pin.sym} 280 150 0 0 {name=l29 lab=VDD}
@@ -101,81 +101,81 @@ C {lab_pin.sym} 500 360 0 1 {name=l56 lab=PDB}
 C {lab_pin.sym} 540 330 0 0 {name=l57 lab=VDD}
 C {lab_pin.sym} 540 360 0 0 {name=l58 lab=VDD}
 T {diode node to VDD} 500 405 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 360 0 0 {name=MPPT w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 360 0 0 {name=MPPT w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 390 0 0 {name=l59 lab=TAILG}
 C {lab_pin.sym} 760 360 0 1 {name=l60 lab=PDB}
 C {lab_pin.sym} 800 330 0 0 {name=l61 lab=VDD}
 C {lab_pin.sym} 800 360 0 0 {name=l62 lab=VDD}
-T {tail gate to VDD, tail off} 760 405 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 360 0 0 {name=MN3 w=20u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail gate to VDD, tail off, small and long because its leakage flows through RF} 760 405 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 360 0 0 {name=MN3 w=40u l=1u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 330 0 0 {name=l63 lab=NM}
 C {lab_pin.sym} 1020 360 0 1 {name=l64 lab=VN}
 C {lab_pin.sym} 1060 390 0 0 {name=l65 lab=VSS}
 C {lab_pin.sym} 1060 360 0 0 {name=l66 lab=VSS}
-T {four copies of MN1, 52 uA into MPD} 1020 405 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 360 0 0 {name=MN3S w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {two copies of MN1, 86 uA into MPD at tt} 1020 405 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 360 0 0 {name=MN3S w=8u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 330 0 0 {name=l67 lab=DIODE}
 C {lab_pin.sym} 1280 360 0 1 {name=l68 lab=PDB}
 C {lab_pin.sym} 1320 390 0 0 {name=l69 lab=NM}
 C {lab_pin.sym} 1320 360 0 0 {name=l70 lab=VSS}
 T {opens MN3's drain in power-down} 1280 405 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 540 0 0 {name=MPD w=22.5u l=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 540 0 0 {name=MPD w=45u l=1.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l71 lab=DIODE}
 C {lab_pin.sym} -20 540 0 1 {name=l72 lab=DIODE}
 C {lab_pin.sym} 20 510 0 0 {name=l73 lab=VDD}
 C {lab_pin.sym} 20 540 0 0 {name=l74 lab=VDD}
-T {one finger of the tail device, 1:38} -20 585 0 0 0.16 0.16 {layer=8}
+T {two fingers of the tail device, 1:19, twice the gm to settle the large CF} -20 585 0 0 0.16 0.16 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 540 0 0 {name=MP3 w=5u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 570 0 0 {name=l75 lab=VARP}
 C {lab_pin.sym} 240 540 0 1 {name=l76 lab=VP}
 C {lab_pin.sym} 280 510 0 0 {name=l77 lab=VDD}
 C {lab_pin.sym} 280 540 0 0 {name=l78 lab=VDD}
-T {half of MP2, about 6 uA into the varactor replica, off with VP at VDD in power-down} 240 585 0 0 0.16 0.16 {layer=8}
+T {an eighth of MP2, about 6 uA into the varactor replica, off with VP at VDD in power-down} 240 585 0 0 0.16 0.16 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 540 0 0 {name=MN4 w=2.5u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 510 0 0 {name=l79 lab=VARN}
 C {lab_pin.sym} 500 540 0 1 {name=l80 lab=VN}
 C {lab_pin.sym} 540 570 0 0 {name=l81 lab=VSS}
 C {lab_pin.sym} 540 540 0 0 {name=l82 lab=VSS}
-T {half of MN1, takes the replica current back out of the divider tap} 500 585 0 0 0.16 0.16 {layer=8}
+T {an eighth of MN1, takes the replica current back out of the divider tap} 500 585 0 0 0.16 0.16 {layer=8}
 C {sg13g2_pr/rppd.sym} 780 540 0 0 {name=RF w=0.5u l=10u b=37 body=VSS m=1 model=rppd spiceprefix=X}
 C {lab_pin.sym} 780 510 0 0 {name=l83 lab=DIODE}
 C {lab_pin.sym} 780 570 0 0 {name=l84 lab=TAILG}
 T {about 200 kohm} 760 585 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 1040 540 0 0 {name=CF w=110u l=110u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 540 0 0 {name=CF w=300u l=300u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1040 510 0 0 {name=l85 lab=VDD}
 C {lab_pin.sym} 1040 570 0 0 {name=l86 lab=TAILG}
-T {about 18 pF to VDD, corner near 45 kHz} 1020 585 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 540 0 0 {name=MNB w=10u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {about 134 pF to VDD, sized for RF's own noise at the tail (C sqrt(R)), corner near 5 kHz with the tail's gate} 1020 585 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 540 0 0 {name=MNB w=40u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 510 0 0 {name=l87 lab=DIODE}
 C {lab_pin.sym} 1280 540 0 1 {name=l88 lab=BYP}
 C {lab_pin.sym} 1320 570 0 0 {name=l89 lab=TAILG}
 C {lab_pin.sym} 1320 540 0 0 {name=l90 lab=VSS}
-T {passes the low end of the swing, 40 ns with CF} 1280 585 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 720 0 0 {name=MPB w=10u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {passes the low end of the swing, wide because its resistance with CF slowed the start at slow_cold} 1280 585 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 720 0 0 {name=MPB w=40u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 0 {name=l91 lab=DIODE}
 C {lab_pin.sym} -20 720 0 1 {name=l92 lab=BYPB}
 C {lab_pin.sym} 20 690 0 0 {name=l93 lab=TAILG}
 C {lab_pin.sym} 20 720 0 0 {name=l94 lab=VDD}
 T {passes the high end of the swing} -20 765 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 720 0 0 {name=MNBK w=60u l=1u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 720 0 0 {name=MNBK w=160u l=1u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 690 0 0 {name=l95 lab=DIODE}
 C {lab_pin.sym} 240 720 0 1 {name=l96 lab=VN}
 C {lab_pin.sym} 280 750 0 0 {name=l97 lab=NBS}
 C {lab_pin.sym} 280 720 0 0 {name=l98 lab=VSS}
-T {twelve copies of MN1, three times MN3} 240 765 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 720 0 0 {name=MNBS w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {eight copies of MN1 against nine fingers of MPBK, which ends the boost nearest the operating point} 240 765 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 720 0 0 {name=MNBS w=12u l=0.13u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 690 0 0 {name=l99 lab=NBS}
 C {lab_pin.sym} 500 720 0 1 {name=l100 lab=BST}
 C {lab_pin.sym} 540 750 0 0 {name=l101 lab=VSS}
 C {lab_pin.sym} 540 720 0 0 {name=l102 lab=VSS}
 T {source switch, full gate drive keeps the ratio} 500 765 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 720 0 0 {name=MPBK w=67.5u l=1.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 720 0 0 {name=MPBK w=202.5u l=1.5u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 750 0 0 {name=l103 lab=DIODE}
 C {lab_pin.sym} 760 720 0 1 {name=l104 lab=DIODE}
 C {lab_pin.sym} 800 690 0 0 {name=l105 lab=NBV}
 C {lab_pin.sym} 800 720 0 0 {name=l106 lab=VDD}
-T {three fingers of the tail device} 760 765 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 720 0 0 {name=MPBS w=8u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {nine fingers of the tail device} 760 765 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 720 0 0 {name=MPBS w=24u l=0.13u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 750 0 0 {name=l107 lab=NBV}
 C {lab_pin.sym} 1020 720 0 1 {name=l108 lab=BSTB}
 C {lab_pin.sym} 1060 690 0 0 {name=l109 lab=VDD}
@@ -186,11 +186,11 @@ C {lab_pin.sym} 1320 750 0 0 {name=l111 lab=TC}
 C {lab_pin.sym} 1280 720 0 1 {name=l112 lab=VP}
 C {lab_pin.sym} 1320 690 0 0 {name=l113 lab=VDD}
 C {lab_pin.sym} 1320 720 0 0 {name=l114 lab=VDD}
-T {about 2 uA from the mirror} 1280 765 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=CT w=26u l=26u m=1 model=cap_cmim spiceprefix=X}
+T {about 2 uA from the mirror, at MP2's current density} 1280 765 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=CT w=45u l=45u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 0 870 0 0 {name=l115 lab=TC}
 C {lab_pin.sym} 0 930 0 0 {name=l116 lab=VSS}
-T {about 1 pF} -20 945 0 0 0.16 0.16 {layer=8}
+T {about 3 pF, holds the bypass about 1.1 us at tt so that CF settles before RF takes over} -20 945 0 0 0.16 0.16 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 900 0 0 {name=MNTR w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 870 0 0 {name=l117 lab=TC}
 C {lab_pin.sym} 240 900 0 1 {name=l118 lab=PD}

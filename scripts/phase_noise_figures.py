@@ -17,6 +17,10 @@ TANK_BLOCKS = ("xcore", "xcoil", "xppf")
 COMMUTATION = (2 / math.pi) ** 2
 CARRIERS = (402, 405)
 CARRIER_TOLERANCE_MHZ = 0.5
+COPY_BIAS = "xbiascopy"
+COPY_TOLERANCE = 0.005
+GATE_TOLERANCE = 2e-3
+CONTRIBUTORS = 3
 
 
 def read_printed(path):
@@ -54,14 +58,8 @@ def instance_path(name):
     return [part.lower() for part in parts[1:]]
 
 
-def core_roles(cells_path):
-    """Names of the cross-coupled pair devices and of the tail device in vco_core.
-
-    The roles come from the nets, so that the schematic's names (xmn1) and the
-    renumbered devices of an extracted netlist (x2) are sorted alike: a pair
-    device has its gate on TP or TN and its drain or source (an extracted
-    netlist may swap them) on the other, the tail has its gate on TAILG.
-    """
+def core_devices(cells_path):
+    """MOS devices of vco_core as (name, drain, gate, source, model, parameters)."""
     path = pathlib.Path(cells_path)
     if not path.is_file():
         raise measure.MeasureError(f"{path}: missing")
@@ -71,7 +69,7 @@ def core_roles(cells_path):
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
-    pairs, tail, inside, found = set(), set(), False, False
+    devices, inside, found = [], False, False
     for line in lines:
         words = line.split()
         if not words:
@@ -89,17 +87,92 @@ def core_roles(cells_path):
         model = words[5].lower()
         if model not in ("sg13_lv_nmos", "sg13_lv_pmos"):
             continue
-        drain, gate, source = nets[0], nets[1], nets[2]
-        other = {"tp": "tn", "tn": "tp"}.get(gate)
-        if other is not None and other in (drain, source):
-            pairs.add(head)
-        elif gate == "tailg" and model == "sg13_lv_pmos":
-            tail.add(head)
+        parameters = {}
+        for word in words[6:]:
+            key, _, value = word.partition("=")
+            parameters[key.lower()] = value
+        devices.append((head, nets[0], nets[1], nets[2], model, parameters))
     if not found:
         raise measure.MeasureError(f"{path}: no subcircuit {CORE_CELL}")
+    return devices
+
+
+def core_roles(cells_path):
+    """Names of the cross-coupled pair devices and of the tail device in vco_core.
+
+    The roles come from the nets, so that the schematic's names (xmn1) and the
+    renumbered devices of an extracted netlist (x2) are sorted alike: a pair
+    device has its gate on TP or TN and its drain or source (an extracted
+    netlist may swap them) on the other, the tail has its gate on TAILG.
+    """
+    pairs, tail = set(), set()
+    for name, drain, gate, source, model, _ in core_devices(cells_path):
+        other = {"tp": "tn", "tn": "tp"}.get(gate)
+        if other is not None and other in (drain, source):
+            pairs.add(name)
+        elif gate == "tailg" and model == "sg13_lv_pmos":
+            tail.add(name)
     if len(pairs) < 4 or not tail:
-        raise measure.MeasureError(f"{path}: {len(pairs)} pair devices and {len(tail)} tail devices in {CORE_CELL}")
+        raise measure.MeasureError(f"{cells_path}: {len(pairs)} pair devices and {len(tail)} tail devices in {CORE_CELL}")
     return pairs, tail
+
+
+def tail_size(cells_path):
+    """Total width and the length of the core's tail devices, in metres."""
+    widths, lengths = [], set()
+    for _, _, gate, _, model, parameters in core_devices(cells_path):
+        if gate != "tailg" or model != "sg13_lv_pmos":
+            continue
+        if "w" not in parameters or "l" not in parameters:
+            raise measure.MeasureError(f"{cells_path}: a tail device without w or l")
+        multiplier = spice_number(parameters.get("m", "1"))
+        widths.append(spice_number(parameters["w"]) * multiplier)
+        lengths.add(round(spice_number(parameters["l"]), 12))
+    if not widths:
+        raise measure.MeasureError(f"{cells_path}: no tail device in {CORE_CELL}")
+    if len(lengths) != 1:
+        raise measure.MeasureError(f"{cells_path}: tail devices of unequal length")
+    return sum(widths), lengths.pop()
+
+
+def check_copy(copy, tail):
+    """The tail copy of the bench must match the core's tail in width and length."""
+    for name, made, real in zip(("width", "length"), copy, tail):
+        if not real > 0 or abs(made / real - 1) > COPY_TOLERANCE:
+            raise measure.MeasureError(f"tail copy {name} {made:.4g} m, core's tail {real:.4g} m")
+
+
+def read_copy(path):
+    values = read_printed(path)
+    if "width" not in values or "length" not in values:
+        raise measure.MeasureError(f"{path}: no width and length of the tail copy")
+    return values["width"], values["length"]
+
+
+def check_gates(path):
+    """The copy's bias must sit where the core's does, or its noise is not the core's."""
+    values = read_printed(path)
+    if "copy_gate" not in values or "core_gate" not in values:
+        raise measure.MeasureError(f"{path}: no gate voltages")
+    difference = values["copy_gate"] - values["core_gate"]
+    if abs(difference) > GATE_TOLERANCE:
+        raise measure.MeasureError(f"{path}: the tail copy's gate is {difference * 1e3:.1f} mV off the core's")
+    return difference
+
+
+def bias_contributors(values, count=CONTRIBUTORS):
+    """The largest devices of the copy's bias cell in the tail noise, with their shares."""
+    totals = device_totals(values)
+    total = sum(totals.values())
+    devices = {}
+    for name, power in totals.items():
+        path = instance_path(name)
+        if len(path) > 1 and path[0] == COPY_BIAS:
+            devices[path[1]] = devices.get(path[1], 0.0) + power
+    if not devices:
+        raise measure.MeasureError(f"no device of {COPY_BIAS} in the tail noise")
+    ranked = sorted(devices.items(), key=lambda item: item[1], reverse=True)
+    return [(name, power / total) for name, power in ranked[:count]]
 
 
 def split_noise(totals, roles):
@@ -232,7 +305,12 @@ def estimate(folder, coil, temperature, prefix, roles):
     coil_q = 2 * math.pi * f0 * series_l / series_r
     inductance = series_l * (1 + 1 / coil_q ** 2)
 
-    tail_low = one_value(path("tail_low.txt"), "onoise_spectrum") ** 2
+    check_gates(path("gates.txt"))
+    tail_values = read_printed(path("tail_low.txt"))
+    if "onoise_spectrum" not in tail_values:
+        raise measure.MeasureError(f"{path('tail_low.txt')}: no onoise_spectrum")
+    tail_low = tail_values["onoise_spectrum"] ** 2
+    contributors = bias_contributors(tail_values)
     tail_2f0 = one_value(path("tail_2f0.txt"), "onoise_spectrum") ** 2
     excess_tail = COMMUTATION * tail_2f0 / (4 * measure.BOLTZMANN * temperature / rp)
     bias = one_value(path("vbias.txt"), "onoise_spectrum") ** 2
@@ -251,6 +329,9 @@ def estimate(folder, coil, temperature, prefix, roles):
     figures = {
         "pn_dbc": total,
         "leeson_dbc": leeson,
+        "leeson_push_dbc": measure.add_dbc(leeson, terms["term_push_dbc"]),
+        "push_margin_db": leeson - terms["term_push_dbc"],
+        "tail_noise_a": math.sqrt(tail_low),
         "f0_mhz": f0 / 1e6,
         "code": point.get("code", float("nan")),
         "vctrl_v": point.get("vctrl", float("nan")),
@@ -264,7 +345,7 @@ def estimate(folder, coil, temperature, prefix, roles):
         "pushing_mhz_ma": pushing / 1e9,
     }
     figures.update(terms)
-    return figures
+    return figures, contributors
 
 
 def worst(estimates):
@@ -275,6 +356,13 @@ def worst(estimates):
     return carrier, estimates[carrier]["pn_dbc"]
 
 
+def push_margin(estimates):
+    """The smaller margin of the Leeson part over the push term, over the carriers."""
+    if not estimates:
+        raise measure.MeasureError("no carrier estimated")
+    return min(figures["push_margin_db"] for figures in estimates.values())
+
+
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
@@ -283,20 +371,26 @@ def main():
         temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
         coil = coil_values(HERE.parent / "netlist" / "coil.spice")
         roles = core_roles(folder / "cells.spice")
-        estimates = {}
+        check_copy(read_copy(folder / "pn_tail_copy.txt"), tail_size(folder / "cells.spice"))
+        estimates, breakdown = {}, {}
         for carrier in CARRIERS:
-            figures = estimate(folder, coil, temperature, f"pn_{carrier}e6", roles)
+            figures, contributors = estimate(folder, coil, temperature, f"pn_{carrier}e6", roles)
             if abs(figures["f0_mhz"] - carrier) > CARRIER_TOLERANCE_MHZ:
                 raise measure.MeasureError(f"carrier {figures['f0_mhz']:.3f} MHz is not {carrier} MHz")
             estimates[carrier] = figures
+            breakdown[carrier] = contributors
         carrier, total = worst(estimates)
+        margin = push_margin(estimates)
     except (measure.MeasureError, ValueError) as error:
         print(f"phase_noise_figures: {error}", file=sys.stderr)
         return 1
     for name in estimates:
+        shares = ", ".join(f"{device} {share:.1%}" for device, share in breakdown[name])
+        print(f"tail noise at 160 kHz, {name} MHz, largest in the bias chain: {shares}")
         for key, value in estimates[name].items():
             print(f"{key}_{name} = {value:.4g}")
     print(f"worst_carrier_mhz = {carrier}")
+    print(f"push_margin_db = {margin:.4g}")
     print(f"pn_160k_dbc = {total:.4g}")
     return 0
 

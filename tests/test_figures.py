@@ -113,6 +113,83 @@ def test_core_roles_fail_on_missing_or_short_netlists():
         raises(pn.core_roles, path)
 
 
+def test_tail_size_in_both_namings():
+    for name in ("pn_roles_schematic.spice", "pn_roles_extracted.spice"):
+        width, length = pn.tail_size(CASES / name)
+        assert math.isclose(width, 855e-6) and math.isclose(length, 1.5e-6)
+
+
+def test_tail_size_adds_fingers_and_refuses_mixed_lengths():
+    text = (CASES / "pn_roles_extracted.spice").read_text()
+    split = "X8 vt TAILG VDD VDD sg13_lv_pmos w=400u l=1.5u ng=18\nX9 vt TAILG VDD VDD sg13_lv_pmos w=455u l=1.5u ng=20"
+    with tempfile.TemporaryDirectory() as folder:
+        path = pathlib.Path(folder) / "cells.spice"
+        path.write_text(text.replace("X8 vt TAILG VDD VDD sg13_lv_pmos w=855u l=1.5u ng=38", split))
+        width, length = pn.tail_size(path)
+        assert math.isclose(width, 855e-6) and math.isclose(length, 1.5e-6)
+        path.write_text(text.replace("X8 vt TAILG VDD VDD sg13_lv_pmos w=855u l=1.5u ng=38", split.replace("w=455u l=1.5u", "w=455u l=1u")))
+        raises(pn.tail_size, path)
+        path.write_text(text.replace("X8 vt TAILG", "X8 vt TAILX"))
+        raises(pn.tail_size, path)
+
+
+def test_tail_copy_must_match_the_core():
+    pn.check_copy((855e-6, 1.5e-6), (855e-6, 1.5e-6))
+    raises(pn.check_copy, (427.5e-6, 1.5e-6), (855e-6, 1.5e-6))
+    raises(pn.check_copy, (855e-6, 1.5e-6), (855e-6, 0.75e-6))
+    raises(pn.check_copy, (1.5e-6, 855e-6), (855e-6, 1.5e-6))
+
+
+def test_tail_copy_file_refuses_missing_and_garbled():
+    with tempfile.TemporaryDirectory() as folder:
+        path = pathlib.Path(folder) / "pn_tail_copy.txt"
+        raises(pn.read_copy, path)
+        path.write_text("width = 0.000855\nlength = 1.5E-06\n")
+        assert pn.read_copy(path) == (855e-6, 1.5e-6)
+        path.write_text("width = 0.000855\n")
+        raises(pn.read_copy, path)
+
+
+def test_tail_copy_gate_must_sit_on_the_core_gate():
+    with tempfile.TemporaryDirectory() as folder:
+        path = pathlib.Path(folder) / "pn_402e6_gates.txt"
+        path.write_text("copy_gate = 6.5210e-01\ncore_gate = 6.5200e-01\n")
+        assert math.isclose(pn.check_gates(path), 1e-4, abs_tol=1e-9)
+        path.write_text("copy_gate = 6.5200e-01\ncore_gate = 6.6200e-01\n")
+        raises(pn.check_gates, path)
+        path.write_text("copy_gate = 6.6200e-01\ncore_gate = 6.5200e-01\n")
+        raises(pn.check_gates, path)
+        path.write_text("copy_gate = 6.6200e-01\n")
+        raises(pn.check_gates, path)
+
+
+def test_bias_contributors_ranked_with_shares():
+    values = {
+        "onoise_spectrum": math.sqrt(10.0),
+        "onoise_n.xbiascopy.xmp1.nsg13_lv_pmos": math.sqrt(2.0),
+        "onoise_n.xbiascopy.xmp1.nsg13_lv_pmos_flicker": 1.0,
+        "onoise_n.xbiascopy.xrf.nr1": math.sqrt(4.0),
+        "onoise_n.xbiascopy.xmn1.nsg13_lv_nmos": 1.0,
+        "onoise_n.xbiascopy.xmn3.nsg13_lv_nmos": math.sqrt(0.5),
+        "onoise_n.xtailcopy.nsg13_lv_pmos": math.sqrt(2.5),
+    }
+    ranked = pn.bias_contributors(values)
+    assert [name for name, _ in ranked] == ["xrf", "xmp1", "xmn1"]
+    assert all(math.isclose(share, expected) for (_, share), expected in zip(ranked, (0.4, 0.2, 0.1)))
+    # the tail copy's own noise is never named, however large
+    values["onoise_n.xtailcopy.nsg13_lv_pmos"] = math.sqrt(6.5)
+    values["onoise_spectrum"] = math.sqrt(14.0)
+    assert "nsg13_lv_pmos" not in [name for name, _ in pn.bias_contributors(values)]
+    raises(pn.bias_contributors, {"onoise_spectrum": 1.0, "onoise_n.xtailcopy.nsg13_lv_pmos": 1.0})
+
+
+def test_push_margin_takes_the_smaller_in_both_orders():
+    assert pn.push_margin({402: {"push_margin_db": 7.5}, 405: {"push_margin_db": 4.0}}) == 4.0
+    assert pn.push_margin({402: {"push_margin_db": 4.0}, 405: {"push_margin_db": 7.5}}) == 4.0
+    assert pn.push_margin({402: {"push_margin_db": -3.0}, 405: {"push_margin_db": 2.0}}) == -3.0
+    raises(pn.push_margin, {})
+
+
 def test_white_of_pairs_reads_only_pair_channel_noise():
     values = {
         "onoise_n.xcore.x2.nsg13_lv_nmos_idid": 3.0,
