@@ -12,7 +12,7 @@ Wake-up of the core from a long power-down
 .csparam supply={vdd}
 
 vdd vdd 0 {vdd}
-vpd pdsrc 0 pwl(0 {pdhigh*vdd} 200n {pdhigh*vdd} 200.1n 0)
+vpd pdsrc 0 pwl(0 {pdhigh*vdd} 30n {pdhigh*vdd} 30.1n 0)
 rpd pdsrc pd 1k
 vct vct 0 {vctrl}
 rct vct vc 10k
@@ -27,12 +27,12 @@ vk k 0 0
 rk k k0 1k
 rk1 k k1 1k
 
-* tank noise, 0.26 uA rms: the density of 0.58 uA over 6.25 GHz, in a band
-* that still holds the carrier. Each new sample is a breakpoint, which
-* restarts the step small, so samples far apart keep the run short, and the
-* 50 ps delay keeps them off the PD edge at 200 ns, where a sample on the
-* edge stopped the run with 'timestep too small' at tt and fast_hot.
-vnoise nz 0 dc 0 trrandom(2 400p 50p 0.26)
+* tank noise, 0.21 uA rms held for 1 ns: the density of 0.58 uA over
+* 6.25 GHz at 400 MHz, after the sample-and-hold's sinc squared. Each new
+* sample is a breakpoint, which restarts the step small, so 1 ns samples
+* keep the run short. The 550 ps delay keeps them off the PD edge at 30 ns,
+* where a sample on the edge stopped the run with 'timestep too small'.
+vnoise nz 0 dc 0 trrandom(2 1n 550p 0.208)
 rnoise nz tp 1meg
 
 * kick of the reference runs, as in the tuning bench
@@ -80,9 +80,9 @@ while index lt 4
   * wake from PD high, read 2.5 us after PD falls
   alterparam pdhigh = 1
   alterparam kick = 0
-  alterparam tfine = 2.65u
+  alterparam tfine = 2.48u
   reset
-  tran 80p 2.78u 0 80p
+  tran 80p 2.61u 0 80p
   let vd = v(tp) - v(tn)
   wrdata wake_{$case}.dat vd
   meas tran tail_open find v(tailg) when v(byp)=$&half fall=1

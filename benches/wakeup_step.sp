@@ -1,6 +1,6 @@
 Carrier after a code step
 * Each step run starts from the operating point with PD low at the first
-* code, VCTRL at VDD/2, and steps the code at 200 ns. The carrier is read
+* code, VCTRL at VDD/2, and steps the code at 60 ns. The carrier is read
 * 1.28 us (64 cycles of a 50 MHz CAL_CLK) after the step. Each reference run
 * starts from the operating point at the second code.
 
@@ -15,12 +15,12 @@ vct vct 0 {vdd/2}
 rct vct vc 10k
 cct vc 0 100p
 
-* code bits, each stepping at 200 ns, FSK 00
-vc0 c0s 0 pwl(0 {b0*vdd} 200n {b0*vdd} 201n {a0*vdd})
+* code bits, each stepping at 60 ns, FSK 00
+vc0 c0s 0 pwl(0 {b0*vdd} 60n {b0*vdd} 61n {a0*vdd})
 rc0 c0s c0 1k
-vc1 c1s 0 pwl(0 {b1*vdd} 200n {b1*vdd} 201n {a1*vdd})
+vc1 c1s 0 pwl(0 {b1*vdd} 60n {b1*vdd} 61n {a1*vdd})
 rc1 c1s c1 1k
-vc2 c2s 0 pwl(0 {b2*vdd} 200n {b2*vdd} 201n {a2*vdd})
+vc2 c2s 0 pwl(0 {b2*vdd} 60n {b2*vdd} 61n {a2*vdd})
 rc2 c2s c2 1k
 vk k 0 0
 rk0 k k0 1k
@@ -75,9 +75,9 @@ alterparam b1 = 1
 alterparam a1 = 0
 alterparam b2 = 0
 alterparam a2 = 1
-alterparam tfine = 1.43u
+alterparam tfine = 1.29u
 reset
-tran 80p 1.56u 0 80p
+tran 80p 1.42u 0 80p
 let vd = v(tp) - v(tn)
 wrdata wake_step_34.dat vd
 echo "wakeup_step step from code 3 to 4 done"
@@ -89,9 +89,9 @@ alterparam b1 = 0
 alterparam a1 = 1
 alterparam b2 = 1
 alterparam a2 = 0
-alterparam tfine = 1.43u
+alterparam tfine = 1.29u
 reset
-tran 80p 1.56u 0 80p
+tran 80p 1.42u 0 80p
 let vd = v(tp) - v(tn)
 wrdata wake_step_43.dat vd
 echo "wakeup_step step from code 4 to 3 done"

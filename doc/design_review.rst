@@ -257,3 +257,171 @@ centre is at most 28.1 MHz/V, which gives 0.27 MHz against its 0.44 MHz;
 only where the slope at a window edge is 46 MHz/V or more could a 3 sigma
 comparator open a gap there, which the one-reversal rule of cal_fsm then
 has to end.
+
+Review of the drawn and modelled macro
+--------------------------------------
+
+The macro with its drawn core, filter, model and datasheet was read again,
+with scratch runs at one corner and a resistance extraction of the core.
+Findings 19 to 23 and 28 to 38 are fixed in the design and each is covered
+by the row, test or run named below. Findings 24 to 27 are still open and
+are listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 19
+     - The phase-noise estimate took the tail's low-frequency noise from a
+       tail copy with an ideal gate. With the bias cell on the gate, a tt
+       .noise run gave 2.57e-10 A/√Hz at 160 kHz against 2.93e-11, a push
+       term near -93 dBc/Hz at tt.
+     - high
+     - The bench drives a tail copy from a second bias cell with PD low and
+       the bypass open. The reference is four times larger and the mirror
+       1:19, and the filter capacitor is about 134 pF.
+     - ``phase_noise`` rows (phase_noise, phase_noise_stretch) and the
+       project row phase_noise_push_margin (at least 6 dB) at every corner,
+       0 and 85 C. The bench prints the Leeson part, the push term, their
+       sum and the bias chain's largest contributors.
+   * - 20
+     - VB discharged in power-down and came back with about 24 us, so the
+       carrier at fast_hot, code 7, VCTRL at VDD/2 read 5.68 MHz off its
+       settled value after a long power-down.
+     - high
+     - VB is driven by an amplifier with a PMOS output and the replica in
+       its loop, on while PD is low, with the filter ahead of it and a
+       precharge of the filter during the bias cell's bypass.
+     - ``wakeup`` bench, long power-down cases at codes 0 and 7, VCTRL at
+       VDD/2 and at the window edge; project row carrier_error.
+   * - 21
+     - The off bank and FSK switch nodes sat at VDD with the swing on top,
+       up to 1.73 V between two terminals at fast_hot.
+     - high
+     - Off nodes parked at VPK (VDD/2) by NMOS devices, on nodes pulled to
+       VLO, switch gates driven between VHI and VLO.
+     - ``stress`` bench and project row stress (at most 1.32 V) at every
+       corner, 0 and 85 C. The planted fault bank_off_node_on_vdd pulls
+       one off node back to VDD and must fail it.
+   * - 22
+     - The core's supplies reached the tail and the NMOS pair through 26.3
+       and 23.9 ohm, the NMOS ring's current through single via cuts.
+     - high
+     - VDD and VSS strapped on TopMetal2 from the pins to plates over the
+       tail and the pair, VT on Metal3 and Metal4, via arrays sized for the
+       fast_hot current.
+     - ``scripts/wire_resistance.py`` on an RC extraction of the drawn
+       core (``make wire-resistance``, run by ``make test``), with its
+       tests on networks of known answer.
+   * - 23
+     - The bank capacitor to switch wiring (4.8 to 9.3 ohm) was as large as
+       the switches, and the coupling capacitor to varactor gate paths 8 to
+       9 ohm.
+     - medium
+     - Bank feeds stacked to Metal5, varactor gates stacked along their
+       straps.
+     - The same script, against a quarter of each switch's on-resistance.
+   * - 24
+     - A channel can land only on its second wake-up after a temperature
+       step, and no row judges it.
+     - medium
+     - Open.
+     - Listed in ``signoff/pending``.
+   * - 25
+     - Kvco at the carrier varies 4 to 1 from channel to channel, and the
+       datasheet gives it only at the cluster centres.
+     - medium
+     - Open.
+     - Listed in ``signoff/pending``.
+   * - 26
+     - The review table, the model's power-on reset thresholds and the
+       pending list disagree with the design.
+     - medium
+     - Open.
+     - Listed in ``signoff/pending``.
+   * - 27
+     - The leaf schematics are grids of unwired devices.
+     - medium
+     - Open.
+     - Listed in ``signoff/pending``.
+   * - 28
+     - A larger tail filter passes its own resistor's noise, set by C√R.
+     - high
+     - RF of about 200 kohm with CF of about 134 pF.
+     - ``phase_noise`` with the whole bias cell and filter in the .noise
+       run; RF appears among the named contributors.
+   * - 29
+     - The tail gate's leakage through the filter resistor moves the tail
+       current after the bypass opens.
+     - high
+     - RF held to about 200 kohm; the reference runs start from the
+       operating point with PD low, so the leakage is in them.
+     - ``wakeup`` bench, carrier_error row, and the tail-gate error it
+       prints when the bypass opens.
+   * - 30
+     - A refresh of VB only at wake-up leaves the code step 0.7 to 1.9 MHz
+       off.
+     - high
+     - The VB source stays on while PD is low, and its loop is benched.
+     - ``wakeup_step`` bench, row carrier_error_step (3 to 4 and 4 to 3,
+       VCTRL at VDD/2); ``vb_loop`` bench and row vb_stability (phase
+       margin at least 45 degrees, codes 0 and 7, every corner).
+   * - 31
+     - The current-density rule left out Metal1 and contacts, and a path
+       of vias doubles at the high via corner.
+     - medium
+     - Via arrays sized down to the source rows.
+     - ``scripts/wire_resistance.py`` with every via at twice its typical
+       resistance.
+   * - 32
+     - A reference taken from the end of a short run misses slow settling.
+     - medium
+     - The settled carrier and amplitude come from runs started at the
+       operating point with PD low.
+     - ``wakeup`` and ``wakeup_step`` reference runs.
+   * - 33
+     - A fast VB source passes its own and the replica's noise at 160 kHz.
+     - high
+     - RBF (2 Mohm) and CBF (20 pF) filter the reference ahead of the
+       amplifier.
+     - ``vb_offset`` bench's noise figure (stretch row vb_noise, at most
+       10 nV/√Hz) and the VB term of the ``phase_noise`` bench.
+   * - 34
+     - A switched VB buffer hands over after both read windows, and its
+       offset is never sampled.
+     - high
+     - The source stays on while PD is low, so no hand-over case exists.
+     - ``vb_offset`` bench over 20 mismatch samples (stretch row
+       vb_offset, within 20 mV).
+   * - 35
+     - The filter resistor's noise at the tail does not fall with the
+       mirror ratio, the reference or the bias devices' area.
+     - high
+     - CF enlarged for C√R within the tail-gate node's leakage.
+     - ``phase_noise`` push term and push margin; ``wakeup`` tail-gate
+       error.
+   * - 36
+     - The off varactor units' gates sat at 0 V against VCTRL at VDD, about
+       1.65 V at fast_hot.
+     - high
+     - Off units held at VPL (0.36 VDD) by MWN0 to MWN2.
+     - ``stress`` bench with VCTRL at 0, VL, VH and VDD.
+   * - 37
+     - A 12 ps step through every wake-up run costs 250 to 400
+       core-minutes.
+     - medium
+     - A coarse step until shortly before each read window and a fine one
+       across it.
+     - Clean-clone CI time, with each wake-up run's time recorded in
+       doc/design_notes.rst.
+   * - 38
+     - Carrier-error cases at the window edges miss the VB sensitivity at
+       VDD/2.
+     - high
+     - Cases at VDD/2 added, and code steps in both directions.
+     - ``wakeup`` (VDD/2 and the window edge) and ``wakeup_step`` benches.

@@ -7,9 +7,10 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
-RELEASE = 200e-9
+RELEASE = 30e-9
+STEP = 60e-9
 WAKE_READ = RELEASE + 2.5e-6
-STEP_READ = 200e-9 + 1.28e-6
+STEP_READ = STEP + 1.28e-6
 FINE_STEP = 12.5e-12
 STARTS = {"c0": "code 0 at VL", "c7": "code 7 at VH"}
 WAKE_WORDS = {"c0_mid": "code 0 at VDD/2", "c0": STARTS["c0"], "c7_mid": "code 7 at VDD/2", "c7": STARTS["c7"]}
