@@ -220,11 +220,11 @@ class FloorPlan:
         self.coupling_bottom = self.coupling_column(self.top_y)
         self.switch_rows(self.coupling_bottom)
         self.spines()
-        self.bias_row()
-        self.bar_top = self.bias_bottom - 2.0
+        self.bar_top = self.resistor_band()
         self.outboard_resistors()
         self.outboard_lines()
         self.tracks()
+        self.bias_row()
         self.cap_strip()
         self.bottom_y = self.column_bottom + 3.2
         self.trunks()
@@ -759,7 +759,12 @@ class FloorPlan:
         return [name for name, device in self.devices.items() if name not in self.placed and device[0] in kinds]
 
     def bias_row(self):
-        """Every other MOS device in a row above the tracks, each terminal dropping to its track."""
+        """Every other MOS device upside down in a row below the tracks, each terminal rising to its track.
+
+        The row lies below the tracks because it is wider than the room
+        between the outboard resistors. Where a rising wire would meet a
+        resistor's or a line's Metal2 on its way, it rises on Metal4.
+        """
         sheet = self.sheet
         names = self.leftover(("pmos",)) + self.leftover(("nmos",))
         blocks = []
@@ -771,7 +776,9 @@ class FloorPlan:
             block = sheet.fingers(device, reach=(REACH + 0.3, 0.0), low_width=0.5, high_width=0.5)
             blocks.append((name, device, block))
         height = max(block.terms["activ"].height() for _, _, block in blocks)
-        base = self.rows_bottom - 1.0 - height - 3.0
+        self.row_m4 = []
+        tie = min(self.bar_bottom, self.column_bottom) - 2.0
+        base = tie - 2.8
         widths = [block.terms["activ"].width() + 2.6 for _, _, block in blocks]
         count_p = sum(1 for _, device, _ in blocks if device[0] == "pmos")
         total = sum(widths) + 4.0
@@ -780,54 +787,93 @@ class FloorPlan:
         for index, (name, device, block) in enumerate(blocks):
             if index == count_p:
                 x += 4.0
-            place = sheet.place(block, x + 1.0, base)
+            place = sheet.place(block, x + 1.0, base, flip=True)
             activ, strap, low, high = place["activ"], place["gate"], place["low"], place["high"]
             segments.setdefault(device[0], []).append(activ)
             drain, gate, source = device[1][0], device[1][1], device[1][2]
-            riser = sheet.riser(strap, True, strap.bottom)
-            self.drop(gate, riser.left, riser.right, strap.top)
+            riser = sheet.riser(strap, True, strap.top)
+            self.rise(gate, riser.left, riser.right, strap.bottom)
             middle = low.center().x
             self.rect("Metal1", middle - 0.2, low.bottom, middle + 0.2, low.top)
             sheet.cuts("Via1", middle - 0.2, low.bottom, middle + 0.2, low.top)
-            self.rect("Metal2", middle - 0.2, low.bottom, middle + 0.2, low.top)
-            self.drop(source, middle - 0.2, middle + 0.2, low.top)
+            self.rise(source, middle - 0.2, middle + 0.2, low.bottom)
             self.rect("Metal2", high.left, high.bottom, activ.right + 1.0, high.top)
-            self.drop(drain, activ.right + 0.6, activ.right + 1.0, high.top)
+            self.rise(drain, activ.right + 0.6, activ.right + 1.0, high.bottom)
             x += widths[index]
 
-        # Wells and ties above each segment, each tie dropping to its supply
-        top = base + height + 1.8
-        for kind, tie, net in (("pmos", "ntap1", "VDD"), ("nmos", "ptap1", "VSS")):
+        # Wells and ties above each segment, each tie rising to its supply
+        for kind, tie_kind, net in (("pmos", "ntap1", "VDD"), ("nmos", "ptap1", "VSS")):
             if kind not in segments:
                 continue
             left = min(box.left for box in segments[kind]) - 2.6
             right = max(box.right for box in segments[kind]) + 1.4
-            self.tap(tie, left, top, right, top + 1.0)
-            sheet.cuts("Via1", left + 0.21, top + 0.1, left + 0.79, top + 0.9)
-            self.rect("Metal2", left + 0.21, top + 0.1, left + 0.79, top + 0.9)
-            self.drop(net, left + 0.21, left + 0.79, top + 0.9)
+            self.tap(tie_kind, left, tie - 1.0, right, tie)
+            sheet.cuts("Via1", left + 0.21, tie - 0.9, left + 0.79, tie - 0.1)
+            self.rise(net, left + 0.21, left + 0.79, tie - 0.9)
             if kind == "pmos":
-                sheet.rect("NWell", left - 0.6, base - 0.6, right + 0.4, top + 1.24)
-        self.bias_bottom = base - 1.0
+                sheet.rect("NWell", left - 0.6, base - height - 0.6, right + 0.4, tie + 0.24)
+        self.bias_bottom = base - height - 2.0
+
+    def rise(self, net, x1, x2, y):
+        """A wire from y up to the net's track, on Metal2 or, below another net's Metal2, on Metal4.
+
+        A wire that drops to a track from above only blocks the rising wires
+        that reach beyond that track.
+        """
+        t1, t2 = self.track[net]
+        clear = 0.6
+        taken = {"Metal2": [], "Metal4": [(a, b, -math.inf) for a, b in self.columns_m4]}
+        for other, a, b, _, layer in self.drops:
+            taken.setdefault(layer, []).append((a, b, self.track[other][0]))
+        for layer in ("Metal2", "Metal4"):
+            if all(x2 + clear <= a or x1 - clear >= b or t2 + clear <= floor for a, b, floor in taken[layer]):
+                break
+        else:
+            raise SystemExit(f"vco_core.py: no free layer for {net} to rise at x = {x1:.2f}")
+        if layer == "Metal2":
+            self.rect("Metal2", x1, y, x2, t2)
+            self.sheet.via2(db.DBox(x1, t1, x2, t2))
+            return
+        self.rect("Metal2", x1, y, x2, y + 0.6)
+        self.stack("Metal2", "Metal4", x1, y, x2, y + 0.6)
+        self.rect("Metal4", x1, y, x2, t2)
+        self.stack("Metal3", "Metal4", x1, t1, x2, t2)
+        self.row_m4.append((x1, x2, t2))
+
+    def resistor_lanes(self, longest):
+        """Side, distance from the axis and segment lengths of each outboard resistor, and the outermost lane end."""
+        cursor = {-1: self.outer + 0.6 + 3.0, 1: self.outer + 0.6 + 3.0}
+        lanes = []
+        for name in self.leftover(("rppd", "rhigh")):
+            length = size_of(self.devices[name], "l")
+            segments = max(1, math.ceil(length / longest))
+            piece = int(length / segments / 0.01) * 0.01
+            pieces = [piece] * (segments - 1) + [length - piece * (segments - 1)]
+            sign = min(cursor, key=lambda side: cursor[side])
+            lanes.append((name, sign, cursor[sign], pieces))
+            cursor[sign] += 2.0 * segments + 1.0
+        return lanes, max(cursor.values())
+
+    def resistor_band(self):
+        """Top of the tracks: the band below the switch rows is made tall enough for the resistors' lanes to stop short of the lines."""
+        top = self.coupling_bottom - 2.0
+        longest = top - (self.rows_bottom - 3.0) - 4.0
+        while self.resistor_lanes(longest)[1] > self.lines_x:
+            longest += 1.0
+        return top - longest - 4.0
 
     def outboard_resistors(self):
         """Every other resistor in straight segments below the varactors, bottom ends dropping to the tracks."""
         sheet = self.sheet
         top = self.coupling_bottom - 2.0
-        longest = top - self.bar_top - 4.0
-        near = self.outer + 0.6 + 3.0
-        cursor = {-1: near, 1: near}
-        for name in self.leftover(("rppd", "rhigh")):
+        lanes, _ = self.resistor_lanes(top - self.bar_top - 4.0)
+        for name, sign, start, pieces in lanes:
             device = self.device(name)
             kind, nets, params = device
-            length = size_of(device, "l")
-            segments = max(1, math.ceil(length / longest))
-            piece = int(length / segments / 0.01) * 0.01
-            pieces = [piece] * (segments - 1) + [length - piece * (segments - 1)]
-            sign = min(cursor, key=lambda side: cursor[side])
+            segments = len(pieces)
             ends = []
             for index in range(segments):
-                x = sign * (cursor[sign] + 2.0 * index)
+                x = sign * (start + 2.0 * index)
                 if kind == "rhigh":
                     cell = kit.pcell(sheet.layout, "rhigh", {"w": params["w"], "l": kit.size(pieces[index]),
                                                                "b": params.get("b", "0")})
@@ -851,7 +897,6 @@ class FloorPlan:
                     self.drop(net, x, x + 0.4, box.top)
                 else:
                     self.drop(net, box.left, box.right, box.top)
-            cursor[sign] += 2.0 * segments + 1.0
 
     def outboard_lines(self):
         """Each outboard line on Metal2 from its highest tap down to its track."""
@@ -872,8 +917,9 @@ class FloorPlan:
     def tracks(self):
         """Horizontal Metal3 tracks, one for each net that drops to them; the capacitor nets last and wide."""
         capacitors = {self.devices[name][1][i] for name in self.leftover(("cmim",)) for i in (0, 1)}
+        row = {net for name in self.leftover(("pmos", "nmos")) for net in self.devices[name][1]}
         wide = {"VSS", "VDD"} | capacitors
-        nets = sorted(({drop[0] for drop in self.drops} | set(self.port_nets()) | capacitors) - {"TP", "TN"},
+        nets = sorted(({drop[0] for drop in self.drops} | set(self.port_nets()) | capacitors | row) - {"TP", "TN"},
                       key=lambda net: (net in wide, net))
         self.track = {}
         y = self.bar_top
@@ -916,7 +962,7 @@ class FloorPlan:
             pieces += [(device, *side)] * (split * split)
         if not pieces:
             return
-        top = min(self.bar_bottom, self.column_bottom) - 8.0
+        top = self.bias_bottom - 6.0
         total = sum(w + 1.2 for _, w, _ in pieces) + 3.0 * (len(pieces) - 1)
         x = -total / 2 + 0.6
         collectors, plates = {}, []
@@ -927,8 +973,9 @@ class FloorPlan:
             plates.append(plate)
             middle = roof.center().x
             self.rect("TopMetal1", middle - 1.0, roof.top - 1.0, middle + 1.0, top + 4.0)
-            span = collectors.setdefault((device[1][0], device[1][1]), [middle - 1.0, middle + 1.0])
+            span = collectors.setdefault((device[1][0], device[1][1]), [middle - 1.0, middle + 1.0, roof.left, roof.right])
             span[0], span[1] = min(span[0], middle - 1.0), max(span[1], middle + 1.0)
+            span[2], span[3] = min(span[2], roof.left), max(span[3], roof.right)
             x += width + 1.2 + 3.0
         self.strip_bottom = min(plate.bottom for plate in plates)
 
@@ -937,21 +984,22 @@ class FloorPlan:
         self.rect("Metal5", left, top - 0.6, right, top + 1.4)
         nets = {bottom for _, bottom in collectors}
         for net in nets:
-            riser = self.clear_column(left, right)
+            riser = self.clear_column(left, right, net)
             self.riser_to_track(net, riser, top + 1.4, "Metal5")
 
         # Top plates: a collector for each capacitor, up to its track
-        for (net, _), (x1, x2) in collectors.items():
-            riser = self.clear_column(x1, x2)
+        for (net, _), (x1, x2, left, right) in collectors.items():
+            riser = self.clear_column(left, right, net)
             self.rect("TopMetal1", min(x1, riser - 1.0), top + 2.4, max(x2, riser + 1.0), top + 4.4)
             self.riser_to_track(net, riser, top + 4.4, "TopMetal1")
 
-    def clear_column(self, low, high):
-        """The middle of a 2 um riser within low..high that passes no column, trunk or Metal4 vertical."""
+    def clear_column(self, low, high, net):
+        """The middle of a 2 um riser to net's track within low..high that passes no column, trunk or Metal4 vertical."""
         windows = [(-self.x_core + 1.0, self.x_core - 1.0)]
         for sign in (-1, 1):
             windows.append(tuple(sorted((sign * (self.outer + 1.6), sign * (self.line_x(self.line_names[0]) - 1.2)))))
         used = self.columns_m4 + [(x1, x2) for _, x1, x2, _, layer in self.drops if layer != "Metal2"]
+        used += [(x1, x2) for x1, x2, top in self.row_m4 if top > self.track[net][0] - 0.6]
         step = 0.5
         x = (low + high) / 2
         for offset in range(int((high - low) / step) + 1):
@@ -1079,7 +1127,12 @@ class FloorPlan:
         for name in ("Metal4", "Metal5", "TopMetal1"):
             index = kit.layer(layout, name)
             taken += db.Region(top.begin_shapes_rec_touching(index, window.enlarged(2.0, 2.0).to_itype(layout.dbu)))
-        free = (db.Region(window.to_itype(layout.dbu)) - taken.sized(int(round(1.7 / layout.dbu)))).merged()
+        near = taken.sized(int(round(1.7 / layout.dbu))) & db.Region(window.to_itype(layout.dbu))
+        bars = db.Region()
+        for polygon in near.each():
+            box = polygon.bbox().to_dtype(layout.dbu)
+            bars.insert(db.DBox(box.left, t1, box.right, t2).to_itype(layout.dbu))
+        free = (db.Region(window.to_itype(layout.dbu)) - bars).merged()
         stacks = 0
         for polygon in free.each():
             box = polygon.bbox().to_dtype(layout.dbu)
