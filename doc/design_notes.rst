@@ -275,6 +275,27 @@ Tank nodes shorted to VSS (vco_core)
    Metal4. A TopMetal1 riser under the TP trunk shorted the varactor bias to
    TP in the same way, and the trunks now stop at the lowest bank capacitor.
 
+Bias row over the resistors and lines (vco_core)
+   After the merge of the varactor gate bias source, Magic's extraction of
+   the core ran for more than 13 minutes without finishing. A connectivity
+   check of the GDS with KLayout's Python API (metals, vias, contacts, poly
+   outside the resistor marker, diffusion outside the gates, and the port
+   labels) found BANK1, FSK0, FSK1, PD, VARN and VSS on one net, and VCTRL
+   on VDD. The source's devices had widened the row of leftover MOS devices
+   to 257 um, so its ends ran through the outboard resistors and the Metal2
+   lines of VCTRL and VSS, and the resistors' own lanes (RBF in 11 segments,
+   RAB in 7) ran into the lines as well. The row is now drawn upside down
+   below the tracks, with its terminals rising to them on Metal2, or on
+   Metal4 where a resistor's or a line's Metal2 comes down to a lower
+   track. The band of the outboard resistors is made tall enough for their
+   lanes to stop short of the lines (111 um segments against 73 um). The
+   core grew from 298.44 x 374.50 um to 298.44 x 445.30 um. With the row
+   moved, a TopVia2 stack from the VDD track to its strap covered a notch
+   next to a capacitor riser (TM1.b), so a stack now keeps clear of every
+   shape near the track over the track's full height. ``signoff run
+   signoff/vco_core.toml --only drc,lvs`` then passed and the extraction
+   took a few seconds.
+
 Tail too far from a tie (LU.a)
    With 22.5 um fingers the tail's far side lay beyond the n-well tie
    distance. It is now ringed by n-well ties.

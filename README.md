@@ -60,7 +60,7 @@ vco_core and ppf are drawn by the KLayout scripts `layout/vco_core.py` and `layo
 
 | Cell | Size | Floor plan |
 |---|---|---|
-| vco_core | 298 x 350 um | Vertical axis with the TP side on the left. Between the 10 um TP and TN trunks, from the bottom up: the NMOS pair row (A B B A with two dummy fingers at each end, inside a substrate-tie ring), the PMOS pair row in its own n-well on VT, the tail in an n-well ringed by ties, the tail capacitor and the fixed capacitors. Outside each trunk, a column of coupling capacitors with their varactors, gate resistors and bias lines, and below them the bank and FSK capacitors, whose bottom plates reach their switches on Metal5, the FSK wires between VSS shields. Each bank switch is two mirrored halves, with its pull-downs and park devices outboard, whose sources and park gates drop to their tracks in Metal4 columns. TP and TN reach the coil on TopMetal2 at the top edge. VDD and VSS enter on TopMetal2 at the bottom edge: VSS on a 20 um strap down the axis to a plate over the NMOS pair, VDD on two straps beside it to a plate over the tail, each source bus stacked to Metal5 along its length. VT runs on Metal3 and Metal4 over the tail and down both sides onto the PMOS pair's source bus. |
+| vco_core | 298 x 445 um | Vertical axis with the TP side on the left. Between the 10 um TP and TN trunks, from the bottom up: the NMOS pair row (A B B A with two dummy fingers at each end, inside a substrate-tie ring), the PMOS pair row in its own n-well on VT, the tail in an n-well ringed by ties, the tail capacitor and the fixed capacitors. Outside each trunk, a column of coupling capacitors with their varactors, gate resistors and bias lines, and below them the bank and FSK capacitors, whose bottom plates reach their switches on Metal5, the FSK wires between VSS shields. Each bank switch is two mirrored halves, with its pull-downs and park devices outboard, whose sources and park gates drop to their tracks in Metal4 columns. The other resistors stand in lanes outboard of the bank capacitors, above a band of horizontal Metal3 tracks, one a net. The other MOS devices (park divider, varactor gate bias source, local inverters and drivers) lie upside down in one row below the tracks, and the other capacitors (CBM and the four squares of CBF) along the bottom edge. TP and TN reach the coil on TopMetal2 at the top edge. VDD and VSS enter on TopMetal2 at the bottom edge: VSS on a 20 um strap down the axis to a plate over the NMOS pair, VDD on two straps beside it to a plate over the tail, each source bus stacked to Metal5 along its length. VT runs on Metal3 and Metal4 over the tail and down both sides onto the PMOS pair's source bus. |
 | ppf | 63 x 70 um | The four 3 kohm resistors split in two segments each, in one row in the order dummy A B C D D C B A dummy. Above them, each 131 fF capacitor is two 65.6 fF units diagonally opposite in a 2 x 4 array (columns IP QP QN IN and IN QN QP IP from the bottom), so the four share one centre. The outputs leave on straight Metal2 wires to the top edge; each takes one unit by a short Metal5 tab and the other by a Metal4 track of 29.4 to 30.7 um. TN and TP enter on Metal3 at the left and right edges. |
 
 ![vco_core layout](doc/images/vco_core_layout.png)
