@@ -934,6 +934,21 @@ Carrier after a code step
    bank node S2P still rising through 1.40 V at the read window, pulled up
    by its 0.3 um device. At 85 C the same steps gave 0.0004 and 0.023 MHz.
 
+Wake-up runs shortened for the CI hour
+   The long power-down runs released PD at 200 ns and sampled the tank
+   noise every 400 ps, and each sample is a breakpoint. PD now falls at
+   30 ns, the code steps at 60 ns, and the noise is held for 1 ns with its
+   rms scaled to 0.208 uA, so that its density at 400 MHz after the
+   sample-and-hold's sinc squared stays that of the tank. On the schematic
+   at tt and 85 C (``signoff sim signoff/fariq.toml wakeup --corner tt --at
+   temp=85 --schematic``) the four cases took 11.5 minutes against 13.3,
+   with the carrier errors within 15 kHz of the slower bench (0.376
+   against 0.361 MHz at code 7 and VDD/2) and settle_us 0.418 against
+   0.419 us. The code-step bench gave 0.041 and 0.081 MHz against 0.042
+   and 0.082 MHz, in 4.0 minutes either way, with more runs on the
+   machine in the second. One wake run takes about 2.5 minutes and one
+   reference run about 20 s on the schematic.
+
 Bias source noise (vb_noise, attempts 1 to 3)
    With 10 uA in each side of the input pair and RBF at 1 Mohm the noise
    of VB at 160 kHz was 20.3 nV/rtHz at tt, against 10 nV/rtHz. The input
