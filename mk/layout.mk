@@ -47,4 +47,4 @@ wire-resistance: build/gds/vco_core.gds build/vco_core.spice scripts/wire_resist
 	  'include = "../../signoff/vco_core.limits.toml"' '[library]' 'cells = ["vco_core"]' \
 	  'layout = "../gds/{cell}.gds"' 'schematic = "../{cell}.spice"' 'parasitics = "rc"' > $(RC_DIR)/vco_core_rc.toml
 	cd $(RC_DIR) && signoff extract vco_core_rc.toml vco_core
-	$(PYTHON) scripts/wire_resistance.py $(RC_NETLIST)
+	$(PYTHON) scripts/wire_resistance.py $(RC_NETLIST) --pending signoff/pending

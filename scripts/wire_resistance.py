@@ -290,27 +290,70 @@ def paths(resistors, devices):
     return rows
 
 
+PENDING_PREFIX = "wire_resistance:"
+
+
+def pending_key(name):
+    return PENDING_PREFIX + "_".join(name.split())
+
+
+def read_pending(path):
+    """The path keys that the pending list holds as misses."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ResistanceError(f"{path}: missing file")
+    keys = set()
+    for raw in path.read_text().splitlines():
+        words = raw.split()
+        if words and words[0].startswith(PENDING_PREFIX):
+            keys.add(words[0])
+    return keys
+
+
+def judge(name, doubled, limit, listed):
+    """Verdict of one path, and whether it fails the run.
+
+    A path over its limit passes only while the pending list holds it, and a
+    listed path that meets its limit fails until its row is removed.
+    """
+    key = pending_key(name)
+    if doubled <= limit:
+        if key in listed:
+            return f"ok, but {key} is still pending", True
+        return "ok", False
+    if key in listed:
+        return f"OVER, pending as {key}", False
+    return "OVER", True
+
+
 def main():
     parser = argparse.ArgumentParser(description="Effective wiring resistances of the drawn core")
     parser.add_argument("netlist", help="resistance extraction of vco_core (signoff extract, parasitics rc)")
+    parser.add_argument("--pending", help="pending list whose wire_resistance rows are listed misses")
     args = parser.parse_args()
 
     try:
+        listed = read_pending(args.pending) if args.pending else set()
         resistors, devices = read_netlist(args.netlist)
         cuts = sum(1 for resistor in resistors if is_cut(resistor[3]))
         print(f"{args.netlist}: {len(resistors)} resistors, {len(devices)} devices, "
               f"{cuts} taken as vias or contacts and doubled")
         failures = 0
+        seen = set()
         for name, first, second, limit, switch in paths(resistors, devices):
             if not first or not second:
                 raise ResistanceError(f"{name}: no terminals found")
             plain = effective(resistors, first, second, via_factor=1.0)
             doubled = effective(resistors, first, second)
-            verdict = "ok" if doubled <= limit else "OVER"
-            failures += verdict != "ok"
+            verdict, failed = judge(name, doubled, limit, listed)
+            failures += failed
+            seen.add(pending_key(name))
             beside = f", switch on {switch:.2f} ohm" if switch else ""
             print(f"{name}: {doubled:.3f} ohm with vias doubled ({plain:.3f} as extracted, "
                   f"{2 * plain:.3f} with every resistor doubled), limit {limit:.3f}{beside} {verdict}")
+        for key in sorted(listed - seen):
+            print(f"{key}: pending, but no such path")
+            failures += 1
     except ResistanceError as error:
         print(f"error: {error}")
         print("FAIL")

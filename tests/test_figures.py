@@ -274,7 +274,7 @@ def test_phase_noise_takes_the_worse_carrier_in_both_orders():
     raises(pn.worst, {})
 
 
-def write_wake(path, tau, frequency=403.5e6, length=2.78e-6, fine_from=2.65e-6, release=200e-9):
+def write_wake(path, tau, frequency=403.5e6, length=2.61e-6, fine_from=2.48e-6, release=30e-9):
     lines = []
     time = 0.0
     while time < length:
@@ -343,8 +343,8 @@ def test_wakeup_step_takes_the_worse_step_in_both_orders():
         write_reference(folder / "wake_ref_3.dat", 402e6)
         for first, second in ((0.3e6, -0.1e6), (0.1e6, -0.5e6)):
             print(f"wakeup_step: steps {first / 1e6} and {second / 1e6} MHz off")
-            write_wake(folder / "wake_step_34.dat", 20e-9, 410e6 + first, length=1.56e-6, fine_from=1.43e-6)
-            write_wake(folder / "wake_step_43.dat", 20e-9, 402e6 + second, length=1.56e-6, fine_from=1.43e-6)
+            write_wake(folder / "wake_step_34.dat", 20e-9, 410e6 + first, length=1.42e-6, fine_from=1.29e-6)
+            write_wake(folder / "wake_step_43.dat", 20e-9, 402e6 + second, length=1.42e-6, fine_from=1.29e-6)
             results = wakeup_figures.steps(folder)
             assert abs(results["step_34"] - abs(first)) < 0.02e6, results
             assert abs(results["step_43"] - abs(second)) < 0.02e6, results

@@ -91,3 +91,26 @@ def test_garbled_line():
 def test_missing_file():
     result = run(CASES / "no_such_extraction.spice")
     assert result.returncode == 1 and "missing file" in result.stdout
+
+
+def test_pending_rows():
+    listed = wire.read_pending(CASES / "wire_pending.txt")
+    print(f"    listed: {sorted(listed)}")
+    assert listed == {"wire_resistance:bank_2P_capacitor_to_switch"}
+    fails(lambda: wire.read_pending(CASES / "no_such_pending"), "missing file")
+
+
+def test_pending_verdicts():
+    listed = {wire.pending_key("bank 2P capacitor to switch")}
+    # over and listed passes, over and unlisted fails, on either side of the limit
+    assert wire.judge("bank 2P capacitor to switch", 3.67, 0.99, listed) == (
+        "OVER, pending as wire_resistance:bank_2P_capacitor_to_switch", False)
+    assert wire.judge("bank 2N capacitor to switch", 3.67, 0.99, listed) == ("OVER", True)
+    assert wire.judge("bank 2N capacitor to switch", 0.99, 3.67, listed) == ("ok", False)
+    # a listed path that meets its limit fails until its row goes
+    verdict, failed = wire.judge("bank 2P capacitor to switch", 0.5, 0.99, listed)
+    print(f"    {verdict}")
+    assert failed and "still pending" in verdict
+    # the limit itself is met
+    assert wire.judge("VDD pin to tail sources", 1.0, 1.0, set()) == ("ok", False)
+    assert wire.judge("VDD pin to tail sources", 1.001, 1.0, set()) == ("OVER", True)
