@@ -949,6 +949,34 @@ Wake-up runs shortened for the CI hour
    machine in the second. One wake run takes about 2.5 minutes and one
    reference run about 20 s on the schematic.
 
+Bypass length (carrier_error, attempt 4, not kept)
+   With the enlarged bias cell the carrier error at tt and 85 C came from
+   the tail gate: 1.2 to 1.3 mV above its settled value when the bypass
+   opens, through the tail's gm and the pushing about 0.36 MHz at code 7.
+   The boost ends with the diode node a little high, and it settles
+   towards the operating point with CF and the diode's gm until the
+   bypass opens. Scratch runs of the wake-up case at code 7 and VDD/2 on
+   the schematic, with the timer capacitor CT at 45, 60 and 75 um, gave:
+
+   =================  ==========  =====================  =====================
+   Corner             CT (um)     Tail-gate error (mV)   Carrier error (MHz)
+   =================  ==========  =====================  =====================
+   tt, 85 C           45          +1.34                  0.376
+   tt, 85 C           60          -0.76                  0.007
+   tt, 85 C           75          -1.25                  0.090
+   slow_cold, 0 C     45          +0.43                  0.096
+   fast_hot, 85 C     45          +0.64                  0.207
+   fast_hot, 85 C     60          -2.46                  0.352
+   =================  ==========  =====================  =====================
+
+   A longer bypass does not converge on zero error. The tail gate's
+   leakage flows through RF once the bypass opens, so the settled gate
+   sits above the diode node by the leakage times RF (about 1.3 mV at tt
+   and 85 C, and more at fast_hot), and a long bypass only trades the
+   boost's residue for that offset. CT stays at 45 um. The leakage offset
+   falls only with a smaller RF, which raises RF's own noise at the tail
+   (architecture, Phase noise), or with less leakage on the tail-gate node.
+
 Bias source noise (vb_noise, attempts 1 to 3)
    With 10 uA in each side of the input pair and RBF at 1 Mohm the noise
    of VB at 160 kHz was 20.3 nV/rtHz at tt, against 10 nV/rtHz. The input
