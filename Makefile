@@ -50,13 +50,12 @@ sim-top: all
 	signoff sim signoff/fariq.toml top --corner tt
 
 # Sign off every configuration side by side, then the project's own tests.
-# signoff starts a configuration's runs in the order of its rows, so the
-# whole-macro configuration takes 7 of the 8 cores: its three whole-circuit
-# runs hold three of them for about 40 minutes, and the supply runs, whose
-# rows come late, must still find free cores early. ppf (a few minutes) and
-# then vco_core share the other 2.
+# The whole-macro configuration takes 7 of the 8 cores, and ppf and then
+# vco_core run on the last one, so that no run waits for a core: the drawn
+# cells' runs take about 40 core-minutes and end well before the whole
+# macro's.
 CORES_fariq := 7
-CORES_drawn := 2
+CORES_drawn := 1
 
 signoff: all
 	@mkdir -p build/logs
