@@ -138,7 +138,7 @@ Run what CI runs (the build, `signoff run` on the three configurations side by s
 
     make test
 
-`make test` gives signoff/fariq.toml 7 cores and runs signoff/ppf.toml and then signoff/vco_core.toml on the other 2, and prints each configuration's log when all three have ended. `make` alone writes the schematics from their device tables (`tools/schgen.py`), netlists them with xschem into `build/`, compiles cal_fsm for d_cosim, maps it to kit cells with Yosys, draws the two layouts and extracts the core. Nothing in `build/` is committed.
+`make test` gives signoff/fariq.toml 7 cores and runs signoff/ppf.toml and then signoff/vco_core.toml on the eighth, and prints each configuration's log when all three have ended. `make` alone writes the schematics from their device tables (`tools/schgen.py`), netlists them with xschem into `build/`, compiles cal_fsm for d_cosim, maps it to kit cells with Yosys, draws the two layouts and extracts the core. Nothing in `build/` is committed.
 
 Two sweeps run outside CI and write their tables in `doc/`, failures included:
 
