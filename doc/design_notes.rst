@@ -969,6 +969,11 @@ Bypass length (carrier_error, attempt 4, not kept)
    fast_hot, 85 C     60          -2.46                  0.352
    =================  ==========  =====================  =====================
 
+   At code 7 and VH with CT at 45 um the same runs gave 0.673 MHz at
+   slow_cold and 0 C with a tail-gate error of only +0.39 mV, and 0.108 MHz
+   at fast_hot and 85 C, so the largest error at slow_cold does not come
+   from the tail gate.
+
    A longer bypass does not converge on zero error. The tail gate's
    leakage flows through RF once the bypass opens, so the settled gate
    sits above the diode node by the leakage times RF (about 1.3 mV at tt
