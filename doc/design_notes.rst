@@ -833,6 +833,28 @@ Pull-downs and park devices
    slow_cold_cap_bcs_res_bcs    393.7 / not run        471.5 / not run        3.273 / not run
    ===========================  =====================  =====================  =====================
 
+Band of the core with the bias source
+   With the varactor gate bias source merged, the bias row below the tracks
+   and the taller resistor band (see "Bias row over the resistors and
+   lines"), ``signoff run signoff/vco_core.toml -j 2`` ended SIGNOFF PASS
+   (DRC, LVS, the tuning rows and the planted layout fault) and gave the
+   figures below from the extracted core, in 61 minutes on a machine shared
+   with other runs. The merged column repeats the merged core above, which
+   was not run at the last corner (the core before the merge read 393.7,
+   471.5 and 3.273 there). The band moved by less than 2.5 MHz and every
+   overlap stays positive, so the capacitors keep their sizes.
+
+   ===========================  =====================  =====================  =====================
+   Corner                       band_low               band_high              cluster_overlap
+                                merged / bias source   merged / bias source   merged / bias source
+   ===========================  =====================  =====================  =====================
+   tt                           371.7 / 371.9          444.1 / 444.9          2.150 / 2.395
+   fast_hot_cap_wcs_res_bcs     345.3 / 345.4          409.2 / 409.4          1.253 / 1.354
+   fast_hot_cap_wcs_res_wcs     349.8 / 349.7          417.0 / 417.0          1.189 / 1.363
+   slow_cold_cap_bcs_res_wcs    397.6 / 397.9          481.4 / 483.8          3.279 / 3.736
+   slow_cold_cap_bcs_res_bcs    not run / 394.8        not run / 473.8        not run / 3.509
+   ===========================  =====================  =====================  =====================
+
 Varactor gate bias source
 -------------------------
 
