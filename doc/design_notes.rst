@@ -659,6 +659,41 @@ VPL raised to 0.36 VDD (stress, met)
    446.8 MHz, a least overlap of 2.65 MHz and Kvco of 27.5 to 29.5 MHz/V
    (``signoff sim signoff/fariq.toml tuning --corner tt --schematic``).
 
+Input lines over the rails on the extracted core (stress, open)
+   The first run of the stress bench on the extracted core, ``signoff sim
+   signoff/fariq.toml stress --corner fast_hot --at temp=85``, gave 1.321 V,
+   1 mV over the rating. The devices over it are the input inverters of the
+   bank and FSK bits (MIN0, MIN1, MKI0N and MKI1N gate to body, MKI1P) and
+   the bias source's bypass inverter MBI (gate to source): their input lines
+   rise about 1 mV above VDD or dip below ground. In the extracted netlist
+   the input tracks take 20 to 30 fF from the neighbouring tracks, about
+   290 um long and 0.6 um apart, and those neighbours carry the 2 f0 ripple
+   of the park rails (FSK1 has 29 fF to KB0, BYP 21 fF to BB2 and 27 fF to
+   BYPB). Ordering the tracks so that each input lies between quiet nets, or
+   between VSS shields, is the fix to try.
+
+   =========  ==========  ==========
+   Corner     0 C         85 C
+   =========  ==========  ==========
+   tt         not run     not run
+   slow_cold  not run     not run
+   fast_hot   1.321       1.321
+   =========  ==========  ==========
+
+   Each figure comes from ``signoff sim signoff/fariq.toml stress --corner
+   CORNER --at temp=T`` with the extracted core (about 7 to 9 minutes a run
+   on the shared machine).
+
+Planted fault on the bank's off node (stress)
+   ``tests/faults/bank_off_node_on_vdd.patch`` brings back the pull-up of
+   the earlier design on one node: MU2P becomes a PMOS from VDD with its gate
+   on SG2, so S2P sits at VDD while bit 2 is off, and the patched layout
+   gives it an n-well and a tie in the switch row. Built with ``make all``
+   in a copy (DRC and LVS clean), ``signoff sim signoff/fariq.toml stress
+   --corner fast_hot --at temp=85`` there gave 1.746 V at code 7, on the
+   bit 2 switch MS2 from source to body, against 1.321 V without the patch,
+   so the stress row catches it.
+
 Wiring resistance of the drawn core
 -----------------------------------
 
@@ -804,6 +839,16 @@ Figures of the strapped core
    coupling GPA, GPB           0.341         0.426          0.682           0.99
    coupling GNA, GNB           0.341         0.682          0.682           0.99
    ==========================  ============  =============  ==============  =======
+
+Supply paths of the taller core
+   ``flock /tmp/fariq_klayout.lock make wire-resistance`` on the core with
+   the bias row below the tracks (334 of 3741 resistors taken as cuts) gave
+   0.541, 0.816 and 1.081 ohm from the VDD pin to the tail's sources (as
+   extracted, vias doubled, all doubled) and 0.607, 0.942 and 1.213 ohm from
+   the VSS pin to the NMOS pair's sources. The straps are 71 um longer, which
+   adds about 0.06 ohm to each supply as extracted. VT, the coupling paths
+   and the bank paths read as in the table above within 0.2 ohm, so the
+   bank paths remain over their limits.
 
 Pull-downs and park devices
    The bank and FSK pull-downs now pull to VLO and the park devices are NMOS
