@@ -675,7 +675,7 @@ Input lines over the rails on the extracted core (stress, open)
    =========  ==========  ==========
    Corner     0 C         85 C
    =========  ==========  ==========
-   tt         not run     not run
+   tt         1.201       1.201
    slow_cold  1.106       1.080
    fast_hot   1.321       1.321
    =========  ==========  ==========
