@@ -659,6 +659,41 @@ VPL raised to 0.36 VDD (stress, met)
    446.8 MHz, a least overlap of 2.65 MHz and Kvco of 27.5 to 29.5 MHz/V
    (``signoff sim signoff/fariq.toml tuning --corner tt --schematic``).
 
+Input lines over the rails on the extracted core (stress, open)
+   The first run of the stress bench on the extracted core, ``signoff sim
+   signoff/fariq.toml stress --corner fast_hot --at temp=85``, gave 1.321 V,
+   1 mV over the rating. The devices over it are the input inverters of the
+   bank and FSK bits (MIN0, MIN1, MKI0N and MKI1N gate to body, MKI1P) and
+   the bias source's bypass inverter MBI (gate to source): their input lines
+   rise about 1 mV above VDD or dip below ground. In the extracted netlist
+   the input tracks take 20 to 30 fF from the neighbouring tracks, about
+   290 um long and 0.6 um apart, and those neighbours carry the 2 f0 ripple
+   of the park rails (FSK1 has 29 fF to KB0, BYP 21 fF to BB2 and 27 fF to
+   BYPB). Ordering the tracks so that each input lies between quiet nets, or
+   between VSS shields, is the fix to try.
+
+   =========  ==========  ==========
+   Corner     0 C         85 C
+   =========  ==========  ==========
+   tt         1.201       1.201
+   slow_cold  1.106       1.080
+   fast_hot   1.321       1.321
+   =========  ==========  ==========
+
+   Each figure comes from ``signoff sim signoff/fariq.toml stress --corner
+   CORNER --at temp=T`` with the extracted core (about 7 to 9 minutes a run
+   on the shared machine).
+
+Planted fault on the bank's off node (stress)
+   ``tests/faults/bank_off_node_on_vdd.patch`` brings back the pull-up of
+   the earlier design on one node: MU2P becomes a PMOS from VDD with its gate
+   on SG2, so S2P sits at VDD while bit 2 is off, and the patched layout
+   gives it an n-well and a tie in the switch row. Built with ``make all``
+   in a copy (DRC and LVS clean), ``signoff sim signoff/fariq.toml stress
+   --corner fast_hot --at temp=85`` there gave 1.746 V at code 7, on the
+   bit 2 switch MS2 from source to body, against 1.321 V without the patch,
+   so the stress row catches it.
+
 Wiring resistance of the drawn core
 -----------------------------------
 
@@ -805,6 +840,16 @@ Figures of the strapped core
    coupling GNA, GNB           0.341         0.682          0.682           0.99
    ==========================  ============  =============  ==============  =======
 
+Supply paths of the taller core
+   ``flock /tmp/fariq_klayout.lock make wire-resistance`` on the core with
+   the bias row below the tracks (334 of 3741 resistors taken as cuts) gave
+   0.541, 0.816 and 1.081 ohm from the VDD pin to the tail's sources (as
+   extracted, vias doubled, all doubled) and 0.607, 0.942 and 1.213 ohm from
+   the VSS pin to the NMOS pair's sources. The straps are 71 um longer, which
+   adds about 0.06 ohm to each supply as extracted. VT, the coupling paths
+   and the bank paths read as in the table above within 0.2 ohm, so the
+   bank paths remain over their limits.
+
 Pull-downs and park devices
    The bank and FSK pull-downs now pull to VLO and the park devices are NMOS
    to VPK with their gates on BB and KB. Their sources and the park gates
@@ -831,6 +876,28 @@ Pull-downs and park devices
    fast_hot_cap_wcs_res_wcs     349.9 / 349.8          417.3 / 417.0          1.076 / 1.189
    slow_cold_cap_bcs_res_wcs    397.7 / 397.6          482.0 / 481.4          3.353 / 3.279
    slow_cold_cap_bcs_res_bcs    393.7 / not run        471.5 / not run        3.273 / not run
+   ===========================  =====================  =====================  =====================
+
+Band of the core with the bias source
+   With the varactor gate bias source merged, the bias row below the tracks
+   and the taller resistor band (see "Bias row over the resistors and
+   lines"), ``signoff run signoff/vco_core.toml -j 2`` ended SIGNOFF PASS
+   (DRC, LVS, the tuning rows and the planted layout fault) and gave the
+   figures below from the extracted core, in 61 minutes on a machine shared
+   with other runs. The merged column repeats the merged core above, which
+   was not run at the last corner (the core before the merge read 393.7,
+   471.5 and 3.273 there). The band moved by less than 2.5 MHz and every
+   overlap stays positive, so the capacitors keep their sizes.
+
+   ===========================  =====================  =====================  =====================
+   Corner                       band_low               band_high              cluster_overlap
+                                merged / bias source   merged / bias source   merged / bias source
+   ===========================  =====================  =====================  =====================
+   tt                           371.7 / 371.9          444.1 / 444.9          2.150 / 2.395
+   fast_hot_cap_wcs_res_bcs     345.3 / 345.4          409.2 / 409.4          1.253 / 1.354
+   fast_hot_cap_wcs_res_wcs     349.8 / 349.7          417.0 / 417.0          1.189 / 1.363
+   slow_cold_cap_bcs_res_wcs    397.6 / 397.9          481.4 / 483.8          3.279 / 3.736
+   slow_cold_cap_bcs_res_bcs    not run / 394.8        not run / 473.8        not run / 3.509
    ===========================  =====================  =====================  =====================
 
 Varactor gate bias source
