@@ -281,13 +281,13 @@ C {lab_pin.sym} 760 1260 0 1 {name=l174 lab=BY}
 C {lab_pin.sym} 800 1290 0 0 {name=l175 lab=VSS}
 C {lab_pin.sym} 800 1260 0 0 {name=l176 lab=VSS}
 T {sharpens the slow edge of BY} 760 1305 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1260 0 0 {name=MPY4 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1260 0 0 {name=MPY4 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 1290 0 0 {name=l177 lab=BYP}
 C {lab_pin.sym} 1020 1260 0 1 {name=l178 lab=BYPB}
 C {lab_pin.sym} 1060 1230 0 0 {name=l179 lab=VDD}
 C {lab_pin.sym} 1060 1260 0 0 {name=l180 lab=VDD}
-T {drives MNB} 1020 1305 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1260 0 0 {name=MNY4 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {drives MNB, and holds BYP within the rails against the ripple coupled in the core} 1020 1305 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1260 0 0 {name=MNY4 w=1.2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 1230 0 0 {name=l181 lab=BYP}
 C {lab_pin.sym} 1280 1260 0 1 {name=l182 lab=BYPB}
 C {lab_pin.sym} 1320 1290 0 0 {name=l183 lab=VSS}
