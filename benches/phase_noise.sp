@@ -7,12 +7,15 @@ Phase noise estimate of the core at 402 and 405 MHz
 
 .include netlist/coil.spice
 .include benches/core_fixture.inc
-.param vctrl=0.6 push=0 c0v=1 c1v=1 c2v=0
+.param vctrl=0.6 push=0 vbpull=0 c0v=1 c1v=1 c2v=0
 .csparam supply={vdd}
 
 vdd vdd 0 {vdd}
 vpd pd 0 0
 ipush tailg 0 {push}
+* Current into the filtered tap ahead of the VB source. Through RBF it moves
+* the source's input, so VB moves as built and Kvco of VB can be read.
+ivbpull 0 xcore.vref {vbpull}
 * AC current across the tank, used only to find its resonance
 itank tn tp dc 0 ac 1
 
@@ -57,7 +60,7 @@ ikick tn tp pwl(0 0 0.1n 30m 0.2n 0)
 
 .option method=trap
 .control
-save v(tp) v(tn) i(vdd) v(tailg) v(xcore.vt) v(tailcopy)
+save v(tp) v(tn) i(vdd) v(tailg) v(xcore.vt) v(tailcopy) v(xcore.vb)
 echo "width = $&copy_width" > pn_tail_copy.txt
 echo "length = $&copy_length" >> pn_tail_copy.txt
 let half = supply/2
@@ -234,6 +237,8 @@ foreach target 402e6 405e6
   wrdata pn_{$target}_centre.dat vd
   meas tran icore avg i(vdd) from=60n to=100n
   print icore > pn_{$target}_icore_centre.txt
+  meas tran vb avg v(xcore.vb) from=60n to=100n
+  print vb > pn_{$target}_vb_centre.txt
   meas tran tfirst when vd=0 rise=1 td=60n
   meas tran tlast when vd=0 rise=13 td=60n
   let fnoise = 12/(tlast - tfirst)
@@ -265,6 +270,16 @@ foreach target 402e6 405e6
   meas tran icore avg i(vdd) from=60n to=100n
   print icore > pn_{$target}_icore_push.txt
   alterparam push = 0
+
+  * Kvco of VB from a pull of about 50 mV on the source's input
+  alterparam vbpull = 25n
+  reset
+  tran 12p 100n 0 12p
+  let vd = v(tp) - v(tn)
+  wrdata pn_{$target}_vbpull.dat vd
+  meas tran vb avg v(xcore.vb) from=60n to=100n
+  print vb > pn_{$target}_vb_pull.txt
+  alterparam vbpull = 0
   reset
 
   * balance-point noise of the core at f0 and at a low offset

@@ -21,6 +21,7 @@ COPY_BIAS = "xbiascopy"
 COPY_TOLERANCE = 0.005
 GATE_TOLERANCE = 2e-3
 CONTRIBUTORS = 3
+LEAST_VB_STEP = 0.01
 
 
 def read_printed(path):
@@ -160,6 +161,18 @@ def check_gates(path):
     return difference
 
 
+def bias_kvco(f0, f_pulled, vb, vb_pulled):
+    """Kvco of the varactor gate bias VB in Hz/V, from a pull on the VB source's input.
+
+    Raising VB raises the varactors' gate voltage over VCTRL, so the reading is
+    negative. A pull that moved VB by less than LEAST_VB_STEP cannot be read.
+    """
+    step = vb_pulled - vb
+    if not abs(step) >= LEAST_VB_STEP:
+        raise measure.MeasureError(f"the pull moved VB by {step * 1e3:.2f} mV")
+    return (f_pulled - f0) / step
+
+
 def bias_contributors(values, count=CONTRIBUTORS):
     """The largest devices of the copy's bias cell in the tail noise, with their shares."""
     totals = device_totals(values)
@@ -286,6 +299,9 @@ def estimate(folder, coil, temperature, prefix, roles):
     if current_pushed == current:
         raise measure.MeasureError("the pull on the tail gate moved no current")
     pushing = (pushed - f0) / (current_pushed - current)
+    pulled = measure.frequency(*measure.read_columns(path("vbpull.dat")))
+    kvco_bias = bias_kvco(f0, pulled, one_value(path("vb_centre.txt"), "vb"),
+                          one_value(path("vb_pull.txt"), "vb"))
     point = read_printed(path("point.txt"))
 
     balance = read_printed(path("noise_f0.txt"))
@@ -321,8 +337,8 @@ def estimate(folder, coil, temperature, prefix, roles):
                                 corner, temperature)
     terms = {
         "term_push_dbc": measure.fm_dbc(OFFSET, pushing, math.sqrt(tail_low)),
-        "term_bias_dbc": measure.fm_dbc(OFFSET, kvco, math.sqrt(bias)),
-        "term_gate_dbc": measure.fm_dbc(OFFSET, kvco / 2, math.sqrt(max(gate - bias, 0.0))),
+        "term_bias_dbc": measure.fm_dbc(OFFSET, kvco_bias, math.sqrt(bias)),
+        "term_gate_dbc": measure.fm_dbc(OFFSET, kvco_bias / 2, math.sqrt(max(gate - bias, 0.0))),
         "term_vctrl_dbc": measure.fm_dbc(OFFSET, kvco, math.sqrt(vctrl)),
     }
     total = measure.add_dbc(leeson, *terms.values())
@@ -342,6 +358,8 @@ def estimate(folder, coil, temperature, prefix, roles):
         "excess_tail_2f0": excess_tail,
         "corner_khz": corner / 1e3,
         "kvco_mhz_v": kvco / 1e6,
+        "kvco_bias_mhz_v": kvco_bias / 1e6,
+        "vb_noise_nv": math.sqrt(bias) * 1e9,
         "pushing_mhz_ma": pushing / 1e9,
     }
     figures.update(terms)

@@ -268,6 +268,35 @@ def test_pushing_refuses_missing_and_garbled():
         raises(tuning_figures.pushing, folder)
 
 
+def test_bias_kvco_slope_and_sign():
+    # 50 mV more on VB lowers the carrier by 1.5 MHz: -30 MHz/V
+    assert abs(pn.bias_kvco(403e6, 401.5e6, 0.80, 0.85) / 1e6 + 30) < 1e-6
+    assert abs(pn.bias_kvco(403e6, 404.5e6, 0.85, 0.80) / 1e6 + 30) < 1e-6
+    assert abs(pn.bias_kvco(403e6, 404.5e6, 0.80, 0.85) / 1e6 - 30) < 1e-6
+    raises(pn.bias_kvco, 403e6, 401.5e6, 0.80, 0.805)
+    raises(pn.bias_kvco, 403e6, 401.5e6, 0.80, math.nan)
+
+
+def test_vb_term_from_the_bench_files():
+    # 10 nV/rtHz at -30 MHz/V and 160 kHz: 20 log(0.3 / 160e3 / sqrt 2) = -117.5 dBc/Hz
+    with tempfile.TemporaryDirectory() as folder:
+        folder = pathlib.Path(folder)
+        write_sine(folder / "pn_vbpull.dat", 401.5e6)
+        (folder / "pn_vb_centre.txt").write_text("vb = 8.000e-01\n")
+        (folder / "pn_vb_pull.txt").write_text("vb = 8.500e-01\n")
+        pulled = measure.frequency(*measure.read_columns(folder / "pn_vbpull.dat"))
+        kvco = pn.bias_kvco(403e6, pulled, pn.one_value(folder / "pn_vb_centre.txt", "vb"),
+                            pn.one_value(folder / "pn_vb_pull.txt", "vb"))
+        assert abs(kvco / 1e6 + 30) < 0.3, kvco
+        term = measure.fm_dbc(pn.OFFSET, kvco, 10e-9)
+        assert abs(term + 117.55) < 0.1, term
+        (folder / "pn_vb_pull.txt").write_text("vb = garbage\n")
+        raises(pn.one_value, folder / "pn_vb_pull.txt", "vb")
+        (folder / "pn_vb_pull.txt").write_text("vbias = 8.500e-01\n")
+        raises(pn.one_value, folder / "pn_vb_pull.txt", "vb")
+        raises(pn.one_value, folder / "absent.txt", "vb")
+
+
 def test_phase_noise_takes_the_worse_carrier_in_both_orders():
     assert pn.worst({402: {"pn_dbc": -103.0}, 405: {"pn_dbc": -101.5}}) == (405, -101.5)
     assert pn.worst({402: {"pn_dbc": -101.5}, 405: {"pn_dbc": -103.0}}) == (402, -101.5)
