@@ -25,13 +25,13 @@ C {lab_pin.sym} 240 0 0 1 {name=l6 lab=PD}
 C {lab_pin.sym} 280 30 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 280 0 0 0 {name=l8 lab=VSS}
 T {logic inverter, leakage only} 240 45 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MN1 w=20u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MN1 w=40u l=2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 0 {name=l9 lab=VN}
 C {lab_pin.sym} 500 0 0 1 {name=l10 lab=VN}
 C {lab_pin.sym} 540 30 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 540 0 0 0 {name=l12 lab=VSS}
-T {reference diode, 43 uA at tt, four times the first cut's area and current for a quarter of its noise power} 500 45 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MN2 w=80u l=1u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reference diode, 43 uA at tt, L = 2 um and twice the width for a quarter of the flicker noise at the same W/L} 500 45 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MN2 w=160u l=2u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=l13 lab=NK}
 C {lab_pin.sym} 760 0 0 1 {name=l14 lab=VN}
 C {lab_pin.sym} 800 30 0 0 {name=l15 lab=NS}
@@ -43,17 +43,17 @@ C {lab_pin.sym} 1020 0 0 1 {name=l18 lab=PDB}
 C {lab_pin.sym} 1060 30 0 0 {name=l19 lab=NK}
 C {lab_pin.sym} 1060 0 0 0 {name=l20 lab=VSS}
 T {opens MN2's drain in power-down, long NMOS leaks at fast_hot} 1020 45 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/rppd.sym} 1300 0 0 0 {name=RS w=4u l=4u b=3 body=VSS m=1 model=rppd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1300 0 0 0 {name=RS w=4u l=3.7u b=3 body=VSS m=1 model=rppd spiceprefix=X}
 C {lab_pin.sym} 1300 -30 0 0 {name=l21 lab=NS}
 C {lab_pin.sym} 1300 30 0 0 {name=l22 lab=VSS}
 T {four times the first cut's width, length trimmed to keep the tail current at tt} 1280 45 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 180 0 0 {name=MP1 w=40u l=1u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 180 0 0 {name=MP1 w=80u l=2u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 210 0 0 {name=l23 lab=VN}
 C {lab_pin.sym} -20 180 0 1 {name=l24 lab=VP}
 C {lab_pin.sym} 20 150 0 0 {name=l25 lab=VDD}
 C {lab_pin.sym} 20 180 0 0 {name=l26 lab=VDD}
-T {mirror top, L = 1 um for low channel-length error} -20 225 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 180 0 0 {name=MP2 w=40u l=1u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {mirror top, L = 2 um for its flicker noise, which led the reference's share of the tail noise} -20 225 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 180 0 0 {name=MP2 w=80u l=2u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 210 0 0 {name=l27 lab=VP}
 C {lab_pin.sym} 240 180 0 1 {name=l28 lab=VP}
 C {lab_pin.sym} 280 150 0 0 {name=l29 lab=VDD}
@@ -107,7 +107,7 @@ C {lab_pin.sym} 760 360 0 1 {name=l60 lab=PDB}
 C {lab_pin.sym} 800 330 0 0 {name=l61 lab=VDD}
 C {lab_pin.sym} 800 360 0 0 {name=l62 lab=VDD}
 T {tail gate to VDD, tail off, small and long because its leakage flows through RF} 760 405 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 360 0 0 {name=MN3 w=40u l=1u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 360 0 0 {name=MN3 w=80u l=2u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 330 0 0 {name=l63 lab=NM}
 C {lab_pin.sym} 1020 360 0 1 {name=l64 lab=VN}
 C {lab_pin.sym} 1060 390 0 0 {name=l65 lab=VSS}
@@ -125,13 +125,13 @@ C {lab_pin.sym} -20 540 0 1 {name=l72 lab=DIODE}
 C {lab_pin.sym} 20 510 0 0 {name=l73 lab=VDD}
 C {lab_pin.sym} 20 540 0 0 {name=l74 lab=VDD}
 T {two fingers of the tail device, 1:19, twice the gm to settle the large CF} -20 585 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 540 0 0 {name=MP3 w=5u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 540 0 0 {name=MP3 w=10u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 570 0 0 {name=l75 lab=VARP}
 C {lab_pin.sym} 240 540 0 1 {name=l76 lab=VP}
 C {lab_pin.sym} 280 510 0 0 {name=l77 lab=VDD}
 C {lab_pin.sym} 280 540 0 0 {name=l78 lab=VDD}
 T {an eighth of MP2, about 6 uA into the varactor replica, off with VP at VDD in power-down} 240 585 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 540 0 0 {name=MN4 w=2.5u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 540 0 0 {name=MN4 w=5u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 510 0 0 {name=l79 lab=VARN}
 C {lab_pin.sym} 500 540 0 1 {name=l80 lab=VN}
 C {lab_pin.sym} 540 570 0 0 {name=l81 lab=VSS}
@@ -157,7 +157,7 @@ C {lab_pin.sym} -20 720 0 1 {name=l92 lab=BYPB}
 C {lab_pin.sym} 20 690 0 0 {name=l93 lab=TAILG}
 C {lab_pin.sym} 20 720 0 0 {name=l94 lab=VDD}
 T {passes the high end of the swing} -20 765 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 720 0 0 {name=MNBK w=160u l=1u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 720 0 0 {name=MNBK w=320u l=2u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 690 0 0 {name=l95 lab=DIODE}
 C {lab_pin.sym} 240 720 0 1 {name=l96 lab=VN}
 C {lab_pin.sym} 280 750 0 0 {name=l97 lab=NBS}
@@ -181,7 +181,7 @@ C {lab_pin.sym} 1020 720 0 1 {name=l108 lab=BSTB}
 C {lab_pin.sym} 1060 690 0 0 {name=l109 lab=VDD}
 C {lab_pin.sym} 1060 720 0 0 {name=l110 lab=VDD}
 T {source switch, full gate drive keeps the ratio} 1020 765 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 720 0 0 {name=MPT w=1.5u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 720 0 0 {name=MPT w=3u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 750 0 0 {name=l111 lab=TC}
 C {lab_pin.sym} 1280 720 0 1 {name=l112 lab=VP}
 C {lab_pin.sym} 1320 690 0 0 {name=l113 lab=VDD}
