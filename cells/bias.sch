@@ -25,13 +25,13 @@ C {lab_pin.sym} 240 0 0 1 {name=l6 lab=PD}
 C {lab_pin.sym} 280 30 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 280 0 0 0 {name=l8 lab=VSS}
 T {logic inverter, leakage only} 240 45 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MN1 w=40u l=2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MN1 w=80u l=2u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 0 {name=l9 lab=VN}
 C {lab_pin.sym} 500 0 0 1 {name=l10 lab=VN}
 C {lab_pin.sym} 540 30 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 540 0 0 0 {name=l12 lab=VSS}
-T {reference diode, 43 uA at tt, L = 2 um and twice the width for a quarter of the flicker noise at the same W/L} 500 45 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MN2 w=160u l=2u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reference diode, 86 uA at tt, twice the current at the same density halves the reference's share of the tail noise} 500 45 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MN2 w=320u l=2u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=l13 lab=NK}
 C {lab_pin.sym} 760 0 0 1 {name=l14 lab=VN}
 C {lab_pin.sym} 800 30 0 0 {name=l15 lab=NS}
@@ -43,17 +43,17 @@ C {lab_pin.sym} 1020 0 0 1 {name=l18 lab=PDB}
 C {lab_pin.sym} 1060 30 0 0 {name=l19 lab=NK}
 C {lab_pin.sym} 1060 0 0 0 {name=l20 lab=VSS}
 T {opens MN2's drain in power-down, long NMOS leaks at fast_hot} 1020 45 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/rppd.sym} 1300 0 0 0 {name=RS w=4u l=3.7u b=3 body=VSS m=1 model=rppd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1300 0 0 0 {name=RS w=8u l=9.7u b=1 body=VSS m=1 model=rppd spiceprefix=X}
 C {lab_pin.sym} 1300 -30 0 0 {name=l21 lab=NS}
 C {lab_pin.sym} 1300 30 0 0 {name=l22 lab=VSS}
-T {four times the first cut's width, length trimmed to keep the tail current at tt} 1280 45 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 180 0 0 {name=MP1 w=80u l=2u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {half of the first cut's resistance for twice the reference current, length trimmed to keep the tail current at tt} 1280 45 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 180 0 0 {name=MP1 w=160u l=2u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 210 0 0 {name=l23 lab=VN}
 C {lab_pin.sym} -20 180 0 1 {name=l24 lab=VP}
 C {lab_pin.sym} 20 150 0 0 {name=l25 lab=VDD}
 C {lab_pin.sym} 20 180 0 0 {name=l26 lab=VDD}
-T {mirror top, L = 2 um for its flicker noise, which led the reference's share of the tail noise} -20 225 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 180 0 0 {name=MP2 w=80u l=2u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {mirror top, L = 2 um for its flicker noise} -20 225 0 0 0.16 0.16 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 180 0 0 {name=MP2 w=160u l=2u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 210 0 0 {name=l27 lab=VP}
 C {lab_pin.sym} 240 180 0 1 {name=l28 lab=VP}
 C {lab_pin.sym} 280 150 0 0 {name=l29 lab=VDD}
@@ -112,7 +112,7 @@ C {lab_pin.sym} 1060 330 0 0 {name=l63 lab=NM}
 C {lab_pin.sym} 1020 360 0 1 {name=l64 lab=VN}
 C {lab_pin.sym} 1060 390 0 0 {name=l65 lab=VSS}
 C {lab_pin.sym} 1060 360 0 0 {name=l66 lab=VSS}
-T {two copies of MN1, 86 uA into MPD at tt} 1020 405 0 0 0.16 0.16 {layer=8}
+T {one copy of MN1, 86 uA into MPD at tt} 1020 405 0 0 0.16 0.16 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 360 0 0 {name=MN3S w=8u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 330 0 0 {name=l67 lab=DIODE}
 C {lab_pin.sym} 1280 360 0 1 {name=l68 lab=PDB}
@@ -130,21 +130,21 @@ C {lab_pin.sym} 280 570 0 0 {name=l75 lab=VARP}
 C {lab_pin.sym} 240 540 0 1 {name=l76 lab=VP}
 C {lab_pin.sym} 280 510 0 0 {name=l77 lab=VDD}
 C {lab_pin.sym} 280 540 0 0 {name=l78 lab=VDD}
-T {an eighth of MP2, about 6 uA into the varactor replica, off with VP at VDD in power-down} 240 585 0 0 0.16 0.16 {layer=8}
+T {a sixteenth of MP2, about 6 uA into the varactor replica, off with VP at VDD in power-down} 240 585 0 0 0.16 0.16 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 540 0 0 {name=MN4 w=5u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 510 0 0 {name=l79 lab=VARN}
 C {lab_pin.sym} 500 540 0 1 {name=l80 lab=VN}
 C {lab_pin.sym} 540 570 0 0 {name=l81 lab=VSS}
 C {lab_pin.sym} 540 540 0 0 {name=l82 lab=VSS}
-T {an eighth of MN1, takes the replica current back out of the divider tap} 500 585 0 0 0.16 0.16 {layer=8}
+T {a sixteenth of MN1, takes the replica current back out of the divider tap} 500 585 0 0 0.16 0.16 {layer=8}
 C {sg13g2_pr/rppd.sym} 780 540 0 0 {name=RF w=0.5u l=10u b=37 body=VSS m=1 model=rppd spiceprefix=X}
 C {lab_pin.sym} 780 510 0 0 {name=l83 lab=DIODE}
 C {lab_pin.sym} 780 570 0 0 {name=l84 lab=TAILG}
 T {about 200 kohm} 760 585 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 1040 540 0 0 {name=CF w=300u l=300u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 540 0 0 {name=CF w=366u l=366u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1040 510 0 0 {name=l85 lab=VDD}
 C {lab_pin.sym} 1040 570 0 0 {name=l86 lab=TAILG}
-T {about 134 pF to VDD, sized for RF's own noise at the tail (C sqrt(R)), corner near 5 kHz with the tail's gate} 1020 585 0 0 0.16 0.16 {layer=8}
+T {about 200 pF to VDD, sized for RF's own noise at the tail (C sqrt(R)), corner near 4 kHz with the tail's gate} 1020 585 0 0 0.16 0.16 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 540 0 0 {name=MNB w=40u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 510 0 0 {name=l87 lab=DIODE}
 C {lab_pin.sym} 1280 540 0 1 {name=l88 lab=BYP}
@@ -162,7 +162,7 @@ C {lab_pin.sym} 280 690 0 0 {name=l95 lab=DIODE}
 C {lab_pin.sym} 240 720 0 1 {name=l96 lab=VN}
 C {lab_pin.sym} 280 750 0 0 {name=l97 lab=NBS}
 C {lab_pin.sym} 280 720 0 0 {name=l98 lab=VSS}
-T {eight copies of MN1 against nine fingers of MPBK, which ends the boost nearest the operating point} 240 765 0 0 0.16 0.16 {layer=8}
+T {four copies of MN1 against nine fingers of MPBK, which ends the boost nearest the operating point} 240 765 0 0 0.16 0.16 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 720 0 0 {name=MNBS w=12u l=0.13u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 690 0 0 {name=l99 lab=NBS}
 C {lab_pin.sym} 500 720 0 1 {name=l100 lab=BST}
