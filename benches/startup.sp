@@ -105,7 +105,9 @@ alterparam tc=10u
 alterparam tb2=10u
 alterparam vb=0.3
 reset
-tran 10n 2.25m 0 1u
+* A 1 us maximum step stopped with "timestep too small" in the reset buffer
+* at the POR trip for some bias cells, so the slow ramp takes 0.5 us.
+tran 10n 2.25m 0 0.5u
 let vd = v(vdd)
 let it = i(vtail)
 let ip = i(vpor)

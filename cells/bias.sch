@@ -141,10 +141,10 @@ C {sg13g2_pr/rppd.sym} 780 540 0 0 {name=RF w=0.5u l=10u b=37 body=VSS m=1 model
 C {lab_pin.sym} 780 510 0 0 {name=l83 lab=DIODE}
 C {lab_pin.sym} 780 570 0 0 {name=l84 lab=TAILG}
 T {about 200 kohm} 760 585 0 0 0.16 0.16 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 1040 540 0 0 {name=CF w=366u l=366u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 540 0 0 {name=CF w=334u l=334u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1040 510 0 0 {name=l85 lab=VDD}
 C {lab_pin.sym} 1040 570 0 0 {name=l86 lab=TAILG}
-T {about 200 pF to VDD, sized for RF's own noise at the tail (C sqrt(R)), corner near 4 kHz with the tail's gate} 1020 585 0 0 0.16 0.16 {layer=8}
+T {about 167 pF to VDD, sized for RF's own noise at the tail (C sqrt(R)), corner near 4 kHz with the tail's gate} 1020 585 0 0 0.16 0.16 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 540 0 0 {name=MNB w=40u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 510 0 0 {name=l87 lab=DIODE}
 C {lab_pin.sym} 1280 540 0 1 {name=l88 lab=BYP}
