@@ -954,3 +954,102 @@ Read window on an 80 ps step
 Strings in control blocks
    ``if $case eq c0`` is never true in an ngspice control block, quoted or
    not. The wakeup deck walks a list variable by index instead.
+
+Phase noise with the bias chain
+-------------------------------
+
+The phase-noise bench (``benches/phase_noise.sp`` with
+``scripts/phase_noise_figures.py``) takes the tail's current noise near DC
+from a copy of the tail whose gate is driven by a second bias cell, so the
+reference, the mirror, the filter and its switches are all in the
+``.noise`` run. The script prints the Leeson part, the term through the
+tail current's pushing, their margin (``push_margin_db``) and the three
+bias-cell devices with the largest share of the tail noise at 160 kHz.
+
+The varactor gate bias term (``term_bias_dbc``) is the noise of VB from
+``noise v(xcore.vb)``, with the source as built (amplifier MA1 to MO with
+MBQ, and RBF with CBF ahead of it), taken through the Kvco of VB. The bench
+reads that Kvco at each carrier from a 25 nA current into VREF, which moves
+VB by about 50 mV through RBF and the source, and divides the carrier's
+shift by the measured shift of VB. Kvco of VB is negative (a higher VB
+adds inversion charge to the varactor), and at the carrier it lies within
+about 25% of the Kvco of VCTRL (-13.8 to -45.1 MHz/V against 11.1 to
+50.0 MHz/V). VB carries 13 to 19 nV/rtHz at 160 kHz, so its term is
+-110 to -119 dBc/Hz.
+
+Every figure below comes from the schematic, with ``signoff sim
+signoff/fariq.toml phase_noise --corner C --at temp=T --schematic`` for C
+in tt, slow_cold and fast_hot and T in 0 and 85 (two runs side by side,
+each on one thread). Leeson part, push term, VB term and sum are those of
+the worse carrier in dBc/Hz at 160 kHz. The push margin is the smaller of
+the two carriers' margins in dB. The shares are of the tail current's
+noise power at 160 kHz, and the rest is mostly the tail copy's own noise.
+
+Design at the start (bias cell of 43 uA, 1:19, CF 134 pF)
+   The push margin was missed at tt and 0 C and at fast_hot at both
+   temperatures. The tail's own noise is only 36% of the tail current's
+   noise at fast_hot and 0 C, so that corner needs the bias chain almost
+   silent to reach 6 dB.
+
+   ==========  ====  ======  ======  ======  ======  ======  ================================  =======
+   Corner      T     Leeson  Push    VB      Sum     Margin  Largest in the bias chain         Minutes
+   ==========  ====  ======  ======  ======  ======  ======  ================================  =======
+   tt          0     -103.6  -108.5  -113.6  -101.8  4.95    RF 25.4%, MN1 8.7%, MP1 8.7%      8.5
+   tt          85    -103.4  -110.1  -113.6  -102.1  6.21    RF 22.2%, MP1 7.9%, MP2 7.7%      7.7
+   slow_cold   0     -102.9  -118.9  -110.8  -101.7  14.76   RF 17.8%, MP1 5.8%, MP2 5.8%      9.9
+   slow_cold   85    -102.8  -113.7  -110.2  -101.5  10.88   RF 14.0%, MP1 4.7%, MP2 4.6%      8.1
+   fast_hot    0     -103.9  -106.0  -115.7  -101.5  2.08    RF 28.2%, MN1 10.7%, MP1 10.3%    8.4
+   fast_hot    85    -103.7  -108.3  -115.1  -102.0  4.47    RF 25.9%, MP1 10.1%, MP2 10.0%    8.2
+   ==========  ====  ======  ======  ======  ======  ======  ================================  =======
+
+Longer constant-gm devices (push margin, attempt 1)
+   MN1, MN2, MP1 and MP2 and every copy of them (MN3, MN4, MP3, MPT, MNBK)
+   went from L = 1 um to 2 um at the same W/L, four times the gate area
+   at the same current, and RS was shortened from 4 to 3.7 um to keep the
+   tail's gate within 0.3 mV of its former operating point at tt and 27 C.
+   The reference's share fell by half rather than by four, because its
+   thermal noise stays. At tt and 0 C the margin went from 4.95 to
+   5.58 dB (sum -101.9 dBc/Hz) and at fast_hot and 0 C from 2.08 to
+   2.94 dB (sum -101.7 dBc/Hz), with RF then 29 and 34% of the tail noise
+   and MP1, MP2 and MN1 about 6% each (8.8 and 10.1 minutes).
+
+Twice the reference current and a larger CF (push margin, attempt 2)
+   MN1, MN2, MP1 and MP2 were doubled in width at the same current
+   density, so the reference carries 86 uA, and RS went to w = 8 um,
+   l = 9.7 um with one bend (half its resistance, trimmed again for the
+   tail's gate). The copies keep their widths and currents, so MN3 is now
+   one copy of MN1 and MP3, MN4 and MPT are a sixteenth of their
+   references. CF went from 134 to 200 pF (366 um square), which divides
+   RF's share by 2.2 and leaves RF, the leakage path of the tail-gate node,
+   at 200 kohm. The bench's supply current of the core with both bias
+   cells at tt and 0 C rose from 1.81 to 1.87 mA. At tt and 0 C the margin
+   became 7.24 dB (sum -102.1 dBc/Hz) and at fast_hot and 0 C 4.73 dB
+   (sum -102.2 dBc/Hz, 7.8 minutes). There RF is 25% of the tail noise,
+   MP1, MP2 and MN1 2 to 3% each and the tail's own noise 66%, so even a
+   silent RF would leave the margin near 6 dB. The rest must come from the
+   tail (less pushing, or a lower gm at the same current), which is outside
+   the bias cell. The same design gave 8.06 dB at tt and 85 C and
+   15.25 dB at slow_cold and 0 C. But ``signoff sim signoff/fariq.toml
+   startup --corner slow_cold --schematic`` read 1.026 us against the
+   1 us of bias_startup, because the boost charges the larger CF with the
+   same current. A scratch copy of the start-up deck from that run's
+   folder, with only the bias subcircuit replaced, gave 0.668 us for the
+   design at the start, 0.652 us for attempt 1 and 0.664 us for attempt 2
+   with CF at 134 pF, so CF alone made the difference. Doubling the boost
+   (eight copies of MN1 against 18 tail fingers) gave only 0.884 us,
+   because it loads VN as well.
+
+Start-up bench stopped at the POR trip
+   With the reference of attempt 2 and CF at 134, 167, 173 or 184 pF, and
+   at 200 pF with the doubled boost, the slow supply ramp of the start-up
+   bench stopped with "timestep too small" in the reset buffer at the POR
+   trip (about 0.86 ms), while the same deck with 200 pF and the single
+   boost ran. A maximum
+   step of 0.5 us instead of 1 us runs every one of them, and with 167 pF
+   the slow ramp then settles in 0.800 us and the fast one in 0.816 us.
+
+CF at 167 pF (push margin, attempt 3)
+   CF went to 167 pF (334 um square) with the reference of attempt 2, so
+   RF's share is 1.4 times that of attempt 2. ``signoff sim
+   signoff/fariq.toml startup --corner slow_cold --schematic`` read
+   0.816 us (bias_startup) and no POR miss.
