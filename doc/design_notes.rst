@@ -1053,3 +1053,12 @@ CF at 167 pF (push margin, attempt 3)
    RF's share is 1.4 times that of attempt 2. ``signoff sim
    signoff/fariq.toml startup --corner slow_cold --schematic`` read
    0.816 us (bias_startup) and no POR miss.
+   The phase-noise runs of this design are in the table. phase_noise is
+   met at every corner and temperature, with -102.1 dBc/Hz at worst. The
+   push margin is met everywhere except at fast_hot and 0 C, where it is
+   4.13 dB (4.73 dB with the 200 pF of attempt 2, whose start-up was too
+   slow). The bias chain there is RF at 31% and the reference devices at
+   3% each, and the tail's own noise is 58%. A silent RF would give
+   about 5.7 dB, so the rest must come from the tail's pushing or gm. The phase_noise_stretch limit of
+   -105 dBc/Hz is missed everywhere, because the Leeson part alone is
+   -102.8 to -103.8 dBc/Hz. The wake-up bench was not run on this design.
