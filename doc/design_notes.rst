@@ -1062,3 +1062,14 @@ CF at 167 pF (push margin, attempt 3)
    about 5.7 dB, so the rest must come from the tail's pushing or gm. The phase_noise_stretch limit of
    -105 dBc/Hz is missed everywhere, because the Leeson part alone is
    -102.8 to -103.8 dBc/Hz. The wake-up bench was not run on this design.
+
+   ==========  ====  ======  ======  ======  ======  ======  ================================  =======
+   Corner      T     Leeson  Push    VB      Sum     Margin  Largest in the bias chain         Minutes
+   ==========  ====  ======  ======  ======  ======  ======  ================================  =======
+   tt          0     -103.5  -110.3  -113.4  -102.1  6.76    RF 25.2%, MP1 2.4%, MP2 2.4%      8.9
+   tt          85    -103.4  -111.6  -113.6  -102.3  7.67    RF 20.7%, MP1 2.0%, MP2 2.0%      9.1
+   slow_cold   0     -103.0  -118.7  -111.1  -101.9  14.93   RF 14.8%, MP1 1.4%, MP2 1.4%      10.9
+   slow_cold   85    -102.8  -114.0  -110.4  -101.6  11.13   RF 10.9%, MP1 1.0%, MP2 1.0%      9.3
+   fast_hot    0     -103.8  -108.2  -115.0  -102.1  4.13    RF 30.8%, MP2 3.1%, MP1 3.1%      7.8
+   fast_hot    85    -103.6  -110.2  -114.8  -102.3  6.37    RF 27.3%, MP1 2.8%, MP2 2.8%      7.5
+   ==========  ====  ======  ======  ======  ======  ======  ================================  =======
