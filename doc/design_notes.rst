@@ -1054,7 +1054,7 @@ CF at 167 pF (push margin, attempt 3)
    signoff/fariq.toml startup --corner slow_cold --schematic`` read
    0.816 us (bias_startup) and no POR miss.
    The phase-noise runs of this design are in the table. phase_noise is
-   met at every corner and temperature, with -102.1 dBc/Hz at worst. The
+   met at every corner and temperature, with -101.6 dBc/Hz at worst. The
    push margin is met everywhere except at fast_hot and 0 C, where it is
    4.13 dB (4.73 dB with the 200 pF of attempt 2, whose start-up was too
    slow). The bias chain there is RF at 31% and the reference devices at
