@@ -71,6 +71,9 @@ set low_edge = "$&low_edge"
 set high_edge = "$&high_edge"
 
 * find the code and control voltage of each carrier
+* The search runs are 70 ns long and read 8 cycles from 40 ns, where the
+* kick has settled, and stop within 0.1 MHz. The carrier's own runs below
+* take the full 100 ns.
 * Every figure that must outlive the next analysis is kept in a shell
 * variable, because a vector belongs to the plot that was current when it
 * was made.
@@ -92,11 +95,11 @@ foreach target 402e6 405e6
     alterparam c2v = $&bit2
     alterparam vctrl = $half
     reset
-    tran 12p 100n 0 12p
+    tran 12p 70n 0 12p
     let vd = v(tp) - v(tn)
-    meas tran tfirst when vd=0 rise=1 td=60n
-    meas tran tlast when vd=0 rise=13 td=60n
-    let here = 12/(tlast - tfirst)
+    meas tran tfirst when vd=0 rise=1 td=40n
+    meas tran tlast when vd=0 rise=9 td=40n
+    let here = 8/(tlast - tfirst)
     echo "search: code $code at the centre"
     let step = 0
     if here lt $target - 4e6
@@ -156,11 +159,11 @@ foreach target 402e6 405e6
     while $searching gt 0
       alterparam vctrl = $vtwo
       reset
-      tran 12p 100n 0 12p
+      tran 12p 70n 0 12p
       let vd = v(tp) - v(tn)
-      meas tran tfirst when vd=0 rise=1 td=60n
-      meas tran tlast when vd=0 rise=13 td=60n
-      let ftwo = 12/(tlast - tfirst)
+      meas tran tfirst when vd=0 rise=1 td=40n
+      meas tran tlast when vd=0 rise=9 td=40n
+      let ftwo = 8/(tlast - tfirst)
       echo "search: $target at vctrl $vtwo"
       let slope = (ftwo - $fone)/($vtwo - $vone)
       let vnext = $vtwo + ($target - ftwo)/slope
@@ -179,7 +182,7 @@ foreach target 402e6 405e6
       set fone = "$&ftwo"
       set vtwo = "$&vnext"
       set pass = "$&count"
-      if miss lt 0.05e6 or count gt 4 or stuck lt 1e-4
+      if miss lt 0.1e6 or count gt 4 or stuck lt 1e-4
         set searching = 0
       end
     end
@@ -202,11 +205,11 @@ foreach target 402e6 405e6
       alterparam c2v = $&bit2
       alterparam vctrl = $half
       reset
-      tran 12p 100n 0 12p
+      tran 12p 70n 0 12p
       let vd = v(tp) - v(tn)
-      meas tran tfirst when vd=0 rise=1 td=60n
-      meas tran tlast when vd=0 rise=13 td=60n
-      let here = 12/(tlast - tfirst)
+      meas tran tfirst when vd=0 rise=1 td=40n
+      meas tran tlast when vd=0 rise=9 td=40n
+      let here = 8/(tlast - tfirst)
       set fcentre = "$&here"
       let count = $moves + 1
       set moves = "$&count"

@@ -659,7 +659,7 @@ VPL raised to 0.36 VDD (stress, met)
    446.8 MHz, a least overlap of 2.65 MHz and Kvco of 27.5 to 29.5 MHz/V
    (``signoff sim signoff/fariq.toml tuning --corner tt --schematic``).
 
-Input lines over the rails on the extracted core (stress, open)
+Input lines over the rails on the extracted core (stress)
    The first run of the stress bench on the extracted core, ``signoff sim
    signoff/fariq.toml stress --corner fast_hot --at temp=85``, gave 1.321 V,
    1 mV over the rating. The devices over it are the input inverters of the
@@ -683,6 +683,14 @@ Input lines over the rails on the extracted core (stress, open)
    Each figure comes from ``signoff sim signoff/fariq.toml stress --corner
    CORNER --at temp=T`` with the extracted core (about 7 to 9 minutes a run
    on the shared machine).
+
+   The lines are now driven harder instead: the bank bits by sg13g2_inv_4
+   and the FSK bits by sg13g2_buf_4 in ``netlist/switch_drivers.spice``, and
+   BYP by MPY4 and MNY4 at four times their width in the bias cell. ``signoff
+   sim signoff/fariq.toml stress --corner fast_hot --at temp=0,85 -j 2``
+   then gave 1.320 V at both temperatures with no device over the rating.
+   The largest values left are the static 1.32 V gate to source of the PD
+   switches with VDD at 1.32 V.
 
 Planted fault on the bank's off node (stress)
    ``tests/faults/bank_off_node_on_vdd.patch`` brings back the pull-up of
