@@ -283,8 +283,9 @@ are listed in ``signoff/pending``.
        term near -93 dBc/Hz at tt.
      - high
      - The bench drives a tail copy from a second bias cell with PD low and
-       the bypass open. The reference is four times larger and the mirror
-       1:19, and the filter capacitor is about 134 pF.
+       the bypass open. The reference carries 86 uA in devices of L = 2 um,
+       the mirror to the tail is 1:19, and the filter is about 200 kohm with
+       167 pF.
      - ``phase_noise`` rows (phase_noise, phase_noise_stretch) and the
        project row phase_noise_push_margin (at least 6 dB) at every corner,
        0 and 85 C. The bench prints the Leeson part, the push term, their
@@ -304,7 +305,8 @@ are listed in ``signoff/pending``.
        up to 1.73 V between two terminals at fast_hot.
      - high
      - Off nodes parked at VPK (VDD/2) by NMOS devices, on nodes pulled to
-       VLO, switch gates driven between VHI and VLO.
+       VLO, switch gates driven between VHI and VLO, and the core's input
+       lines driven hard enough to stay within the rails.
      - ``stress`` bench and project row stress (at most 1.32 V) at every
        corner, 0 and 85 C. The planted fault bank_off_node_on_vdd pulls
        one off node back to VDD and must fail it.
@@ -352,7 +354,8 @@ are listed in ``signoff/pending``.
    * - 28
      - A larger tail filter passes its own resistor's noise, set by C√R.
      - high
-     - RF of about 200 kohm with CF of about 134 pF.
+     - RF of about 200 kohm with CF of about 167 pF, RF held there by the
+       tail-gate node's leakage (about 18 nA at fast_hot and 85 C).
      - ``phase_noise`` with the whole bias cell and filter in the .noise
        run; RF appears among the named contributors.
    * - 29
@@ -389,8 +392,10 @@ are listed in ``signoff/pending``.
      - high
      - RBF (2 Mohm) and CBF (20 pF) filter the reference ahead of the
        amplifier.
-     - ``vb_offset`` bench's noise figure (stretch row vb_noise, at most
-       10 nV/√Hz) and the VB term of the ``phase_noise`` bench.
+     - ``vb_offset`` bench's noise figure (project row vb_noise, at most
+       10 nV/√Hz) and the VB term of the ``phase_noise`` bench, taken
+       through the Kvco of VB that the bench measures by a pull on the
+       source's input.
    * - 34
      - A switched VB buffer hands over after both read windows, and its
        offset is never sampled.
@@ -402,7 +407,9 @@ are listed in ``signoff/pending``.
      - The filter resistor's noise at the tail does not fall with the
        mirror ratio, the reference or the bias devices' area.
      - high
-     - CF enlarged for C√R within the tail-gate node's leakage.
+     - CF enlarged for C√R within the tail-gate node's leakage, and the
+       reference doubled at the same density with longer devices for the
+       bias devices' own share.
      - ``phase_noise`` push term and push margin; ``wakeup`` tail-gate
        error.
    * - 36
