@@ -11,6 +11,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 import measure  # noqa: E402
+from fixture import core_fixture  # noqa: E402
 
 L_TANK = 23.2e-9
 TEMPERATURES = (0.0, 85.0)
@@ -80,19 +81,6 @@ def plan():
     return points
 
 
-def fixture():
-    """The core fixture, with the blocks from signoff's netlist in place of build/."""
-    lines = []
-    for line in (ROOT / "benches" / "core_fixture.inc").read_text().splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".include":
-            if words[1].startswith("build/"):
-                continue
-            line = f".include {ROOT / words[1]}"
-        lines.append(line)
-    return "\n".join(lines)
-
-
 def deck_head(title, header, netlist):
     stdcells = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
         "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -102,7 +90,7 @@ def deck_head(title, header, netlist):
 .include {netlist}
 .include {stdcells}
 .include {netlist_dir / 'coil.spice'}
-{fixture()}
+{core_fixture()}
 .param vctrl=0.6 c0v=0 c1v=0 c2v=0 kv=0
 .csparam supply={{vdd}}
 vdd vdd 0 {{vdd}}

@@ -10,6 +10,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 import measure  # noqa: E402
+from fixture import core_fixture  # noqa: E402
 
 # code 0 leaves VB with the four halves alone, code 7 adds every switched unit
 CODES = {"c0": (0, 0, 0), "c7": (1, 1, 1)}
@@ -52,18 +53,6 @@ def break_loop(netlist):
     return "\n".join(lines) + "\n"
 
 
-def fixture():
-    lines = []
-    for line in (ROOT / "benches" / "core_fixture.inc").read_text().splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".include":
-            if words[1].startswith("build/"):
-                continue
-            line = f".include {ROOT / words[1]}"
-        lines.append(line)
-    return "\n".join(lines)
-
-
 def deck(header, netlist, bits):
     stdcells = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
         "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -73,7 +62,7 @@ def deck(header, netlist, bits):
 .include {netlist}
 .include {stdcells}
 .include {ROOT / 'netlist' / 'coil.spice'}
-{fixture()}
+{core_fixture()}
 vdd vdd 0 {{vdd}}
 vpd pd 0 0
 vct vct 0 {{vdd/2}}
