@@ -38,7 +38,7 @@ let points[1] = quarter
 let points[2] = 3*quarter
 let points[3] = supply
 
-* keep only the last 12 cycles, after the amplitude has settled
+* keep only the 12 cycles from 40 ns, after the kick has settled
 let case = 0
 foreach code 0 1
   foreach fsk 0 1
@@ -49,7 +49,7 @@ foreach code 0 1
       alterparam kv = $fsk
       alterparam vctrl = $&vpoint
       reset
-      tran 20p 100n 70n 20p
+      tran 20p 70n 40n 20p
       let codevalue = 7*$code
       let fskvalue = 3*$fsk
       echo "stress: case $&case code $&codevalue fsk $&fskvalue vctrl $&vpoint"
