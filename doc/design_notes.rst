@@ -619,7 +619,8 @@ Device ratings
 The stress bench (``benches/stress.sp``) runs the core fixture at codes 0
 and 7, FSK 00 and 11, and VCTRL at 0, VL, VH and VDD, and
 ``scripts/stress_figures.py`` takes the largest voltage between two
-terminals of every MOS device of the core over the last 12 settled cycles.
+terminals of every MOS device of the core over the 12 cycles from 40 ns to
+70 ns, after the kick has settled.
 The figures below come from ``signoff sim signoff/fariq.toml stress
 --schematic`` at the corner's own temperature.
 
@@ -691,6 +692,11 @@ Input lines over the rails on the extracted core (stress)
    then gave 1.320 V at both temperatures with no device over the rating.
    The largest values left are the static 1.32 V gate to source of the PD
    switches with VDD at 1.32 V.
+
+   The runs were then shortened from 100 ns to 70 ns, read from 40 ns, to
+   fit the CI hour. ``signoff sim signoff/fariq.toml stress --corner
+   fast_hot,slow_cold --at temp=85 -j 2`` gave the same 1.320 V and
+   1.080 V as the 100 ns runs.
 
 Planted fault on the bank's off node (stress)
    ``tests/faults/bank_off_node_on_vdd.patch`` brings back the pull-up of
