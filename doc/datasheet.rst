@@ -155,7 +155,7 @@ Characteristics
 ---------------
 
 Unless a table says otherwise, the figures come from one run of ``make
-test`` on a clean clone of commit 9b68a1b (the README's Results), in the
+test`` on a clean clone of commit 840bbc6 (the README's Results), in the
 whole-macro configuration ``signoff/fariq.toml``. In it every bench
 simulates vco_core and ppf as their extracted layouts and the other blocks
 (bias, window_ref, the comparators, por and the logic mapped to kit cells)
@@ -206,51 +206,51 @@ Whole macro
    * - Phase noise at 160 kHz, worse of 402 and 405 MHz (estimate)
      - at most -100
      - dBc/Hz
-     - -102.9 / -103.1
-     - -103.3 / -103.3
-     - -101.9 / -102.5
+     - -102.2 / -102.4
+     - -101.9 / -101.7
+     - -102.2 / -102.4
    * - Lowest frequency of any code inside the tuning window
      - at most 402
      - MHz
-     - 371.9
-     - 371.2
-     - 363.7
+     - 372
+     - 370.8
+     - 364
    * - Highest frequency of any code inside the tuning window
      - at least 405
      - MHz
-     - 445.2
-     - 462.8
-     - 423.9
+     - 444.7
+     - 461.7
+     - 423.7
    * - Smallest overlap of adjacent clusters
      - at least 0
      - MHz
-     - 2.307
-     - 1.58
-     - 2.424
+     - 2.153
+     - 1.285
+     - 2.538
    * - Smallest Kvco at the cluster centres
      - at least 15
      - MHz/V
-     - 26.21
-     - 30.61
-     - 21.4
+     - 25.62
+     - 30
+     - 21.03
    * - Largest Kvco at the cluster centres
      - at most 40
      - MHz/V
-     - 28.17
-     - 34.93
-     - 22.53
+     - 27.57
+     - 33.42
+     - 22.36
    * - Wake-up, amplitude within 10% after PD falls
      - at most 2
      - us
-     - 0.2033 / 0.1848
-     - 0.3884 / 0.3461
-     - 0.1364 / 0.127
+     - 0.6164 / 0.5346
+     - 1.341 / 0.8195
+     - 0.4222 / 0.3999
    * - Tail bias settled within 10% after PD falls
      - at most 1
      - us
-     - 0.156
-     - 0.3171
-     - 0.1032
+     - 0.5372
+     - 0.8174
+     - 0.2609
    * - Supply ramps of 1 us and 1 ms and a dip to 0.4 V without a reset
        pulse
      - at most 0
@@ -261,13 +261,13 @@ Whole macro
    * - I/Q phase error, worst of 20 mismatch samples
      - at most 4
      - deg
-     - 1.109
+     - 1.14
      - —
      - —
    * - Supply current, oscillating, comparators clocked at 50 MHz
      - at most 2.2
      - mA
-     - 1.827
+     - 2.373
      - —
      - —
    * - Supply current in power-down, logic included
@@ -275,25 +275,61 @@ Whole macro
      - uA
      - —
      - —
-     - 1.424
+     - 1.857
    * - Smallest FSK step of one bit
      - at least 60 (stretch)
      - kHz
-     - 84.88
-     - 104.3
-     - 68.7
+     - 79.98
+     - 100.5
+     - 67.54
    * - Largest FSK step of one bit
      - at most 120 (stretch)
      - kHz
-     - 88.79
-     - 108.5
-     - 73.14
+     - 83.27
+     - 104.9
+     - 69.13
    * - Whole-circuit run with cal_fsm, missed expectations
      - at most 0
      -
      - 0
      - 0
      - 0
+   * - Largest voltage between two terminals of a core device, steady oscillation
+     - at most 1.32
+     - V
+     - 1.2 / 1.2
+     - 1.095 / 1.08
+     - 1.32 / 1.32
+   * - Carrier error 2.5 us after PD falls from a long power-down (project row)
+     - at most 0.25
+     - MHz
+     - 0.5215 / 0.4925
+     - 0.6812 / 0.5584
+     - 0.3448 / 0.3418
+   * - Carrier error 1.28 us after a code step, 3 to 4 and 4 to 3 (project row)
+     - at most 0.25
+     - MHz
+     - 0.3972 / 0.047
+     - 0.5605 / 0.2071
+     - 0.1602 / 0.0987
+   * - Leeson part over the tail pushing term (project row)
+     - at least 6
+     - dB
+     - 6.45 / 7.942
+     - 15.9 / 11.1
+     - 4.282 / 6.527
+   * - Noise of the varactor gate bias VB at 160 kHz (project row)
+     - at most 10
+     - nV/rtHz
+     - 14.94
+     - 14.45
+     - 17.23
+   * - Phase margin of the VB source (project row)
+     - at least 45
+     - degrees
+     - 57.61
+     - 58.02
+     - 61.8
 
 A dash marks a corner at which the specification does not ask for the
 figure. The tuning window is VDD/2 plus and minus 0.25 V, and the
@@ -301,33 +337,36 @@ comparator window is VDD/4 to 3 VDD/4, so the tuning window lies
 0.25 (VDD - 1 V) inside the comparator window, 20 mV at 1.08 V. Kvco is
 read over VDD/2 plus and minus 50 mV. The FSK steps are taken at the code nearest 403.5 MHz. The
 power-down current is measured with CAL_CLK held low. The phase-noise
-stretch limit of -105 dBc/Hz is missed at every corner.
+stretch limit of -105 dBc/Hz is missed at every corner. The supply current
+at tt, the carrier errors, the push margin and the VB noise are missed,
+and the model bench's loop left channels unlanded at tt and fast_hot
+(model.channels_missed 2 and 4). These stand in ``signoff/pending``.
 
 The tuning bench also prints the supply current of the core with its bias
 at code 3 and the window centre, and the tail current pushing, which is the
 frequency change per change of that current when the tail gate is pulled.
 These come from the run folder ``build/signoff/fariq/spec/tuning`` of the
-clean-clone CI run of 9b68a1b.
+clean-clone CI run of 840bbc6.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 12 16 16 16
 
    * - Figure
-     - Unit
+     - 0
      - tt
      - slow_cold
      - fast_hot
    * - Supply current of core and bias, code 3
      - mA
-     - 1.792
-     - 1.200
-     - 2.714
+     - 2.043
+     - 1.400
+     - 3.074
    * - Tail current pushing
      - MHz/mA
-     - -19.68
-     - -16.69
-     - -13.38
+     - -19.62
+     - -16.09
+     - -13.52
 
 Tuning curves
 ~~~~~~~~~~~~~
@@ -419,10 +458,9 @@ Quadrature filter
 
 The configuration ``signoff/ppf.toml`` runs the I/Q bench with the
 extracted filter on the schematic core. Over 20 mismatch samples at tt the
-phase error is 0.7886 to 1.1435 degrees in the clean-clone CI run of
-9b68a1b, against at most
-4 degrees. With the extracted core as well, in the whole-macro
-configuration, the same run reads 0.8907 to 1.109 degrees.
+phase error is 0.9295 to 1.219 degrees in the clean-clone CI run of
+840bbc6, against at most 4 degrees. With the extracted core as well, in
+the whole-macro configuration, the same run reads 0.8323 to 1.14 degrees.
 
 Phase noise
 ~~~~~~~~~~~
@@ -439,11 +477,24 @@ The table splits the estimate into its terms. The Leeson part is divided
 into the tank's own noise, the excess of the pairs, the tail noise near
 2 f0 and the flicker share, in the proportions in which the estimate adds
 them. The flicker share is the whole white noise raised by the flicker
-corner of the pairs (811 to 1277 kHz), which is why it dominates. The tail
-term near 2 f0 leaves out the shunting of the tail capacitor and is an upper
-bound. The terms were computed by ``tools/datasheet_plots.py`` from the
-phase_noise ``post.log`` files of the clean-clone CI run of 9b68a1b. All
-values are in dBc/Hz.
+corner of the pairs, which is why it dominates. The tail term near 2 f0
+leaves out the shunting of the tail capacitor and is an upper bound.
+
+The tail pushing term is the tail's current noise at 160 kHz through the
+measured pushing. The bench takes that noise from a copy of the tail whose
+gate is driven by a second bias cell with PD low and the bypass open, so
+every device, resistor and capacitor of the bias cell and its filter is in
+the ``.noise`` run. The filter resistor RF is the largest part of the bias
+chain, 11% to 31% of the tail's noise power, and the mirror devices MP1
+and MP2 follow with 1% to 3% each; the tail device's own noise is most of
+the rest. The push term lies 4.3 dB (fast_hot, 0 C) to 15.9 dB (slow_cold,
+0 C) below the Leeson part, against the project's aim of 6 dB, which is
+missed at fast_hot and 0 C. The varactor bias term is the noise of VB from
+the source as built (13 to 19 nV/rtHz at 160 kHz) through the Kvco of VB,
+which the bench measures with a small pull on the source's input (-13 to
+-43 MHz/V). The terms were computed by ``tools/datasheet_plots.py`` from
+the phase_noise ``post.log`` files of the clean-clone CI run of 840bbc6,
+with vco_core and ppf extracted. All values are in dBc/Hz.
 
 .. list-table::
    :header-rows: 1
@@ -462,70 +513,70 @@ values are in dBc/Hz.
      - VCTRL
    * - tt, 0 C
      - 405
-     - -102.9
-     - -120.5
-     - -116.3
-     - -104.3
+     - -102.2
+     - -120.4
      - -116.2
-     - -113.1
-     - -121.0
-     - -120.5
-     - -117.6
+     - -104.2
+     - -116.0
+     - -110.0
+     - -114.0
+     - -120.0
+     - -117.5
    * - tt, 85 C
      - 402
-     - -103.1
-     - -120.5
-     - -116.4
-     - -104.3
-     - -116.4
-     - -114.6
-     - -122.8
+     - -102.4
+     - -120.4
+     - -116.3
+     - -104.0
+     - -115.8
+     - -111.7
+     - -114.5
      - -121.7
-     - -118.9
+     - -119.2
    * - slow_cold, 0 C
      - 405
-     - -103.3
-     - -118.6
-     - -115.5
-     - -104.7
-     - -116.0
-     - -126.9
-     - -120.9
-     - -117.5
-     - -115.1
+     - -101.9
+     - -118.5
+     - -115.4
+     - -103.8
+     - -114.1
+     - -119.1
+     - -111.2
+     - -117.3
+     - -115.2
    * - slow_cold, 85 C
      - 405
-     - -103.3
+     - -101.7
      - -118.6
      - -115.6
-     - -104.6
-     - -115.8
-     - -121.2
-     - -121.9
-     - -118.5
-     - -116.1
+     - -103.7
+     - -113.9
+     - -114.0
+     - -110.9
+     - -118.2
+     - -116.3
    * - fast_hot, 0 C
      - 405
-     - -101.9
-     - -121.9
-     - -116.9
-     - -104.0
-     - -116.1
-     - -107.8
-     - -121.3
-     - -122.6
-     - -119.2
+     - -102.2
+     - -121.7
+     - -116.7
+     - -104.3
+     - -116.8
+     - -108.4
+     - -115.4
+     - -121.7
+     - -118.5
    * - fast_hot, 85 C
      - 402
-     - -102.5
-     - -121.7
+     - -102.4
+     - -121.6
      - -116.8
-     - -103.9
-     - -116.3
-     - -110.8
-     - -121.2
-     - -122.9
-     - -119.6
+     - -104.1
+     - -116.8
+     - -110.4
+     - -115.4
+     - -122.7
+     - -119.4
 
 The VCTRL term is the noise of the bench's 10 kohm source resistance
 behind 100 pF. In your transmitter the noise of the loop filter takes its
@@ -533,23 +584,104 @@ place.
 
 .. figure:: images/phase_noise_breakdown.png
 
-   The same terms as bars, from the clean-clone CI run of 9b68a1b with
+   The same terms as bars, from the clean-clone CI run of 840bbc6 with
    vco_core and ppf extracted and the other blocks from their schematics.
 
 Wake-up
 ~~~~~~~
 
-The wake-up bench releases PD at 200 ns from two starts, code 0 with VCTRL
-at VDD/4 and code 7 with VCTRL at 3 VDD/4, and reports the slower. A seeded
-random current sized from the tank's own noise starts the oscillation.
+The wake-up bench takes its operating point with PD high, which is a
+power-down of any length, and releases PD at 30 ns. It runs code 0 with
+VCTRL at VDD/2 and at VDD/4, and code 7 with VCTRL at VDD/2 and at
+3 VDD/4. A seeded random current sized from the tank's own noise starts
+the oscillation. Each case also runs from the operating point with PD low,
+the state in which the macro transmits, and that run gives the settled
+carrier and the final amplitude. The bench reports the slowest amplitude
+settling and the largest carrier error from 2.5 us after PD falls. A
+second bench steps the code from 3 to 4 and from 4 to 3 with VCTRL at
+VDD/2 and reads the carrier 1.28 us after the step.
+
+.. list-table:: Wake-up and carrier error, clean-clone CI run of 840bbc6 (MHz unless stated)
+   :header-rows: 1
+   :widths: 16 12 10 10 10 10 10 10 10
+
+   * - Corner
+     - Amplitude settled (us)
+     - Code 0, VDD/2
+     - Code 0, VDD/4
+     - Code 7, VDD/2
+     - Code 7, 3 VDD/4
+     - Tail gate (mV)
+     - Step 3 to 4
+     - Step 4 to 3
+   * - tt, 0 C
+     - 0.616
+     - 0.347
+     - 0.060
+     - 0.129
+     - 0.521
+     - 1.33
+     - 0.397
+     - 0.389
+   * - tt, 85 C
+     - 0.535
+     - 0.040
+     - 0.058
+     - 0.334
+     - 0.492
+     - 2.43
+     - 0.047
+     - 0.047
+   * - slow_cold, 0 C
+     - 1.341
+     - 0.665
+     - 0.532
+     - 0.386
+     - 0.681
+     - 0.72
+     - 0.560
+     - 0.539
+   * - slow_cold, 85 C
+     - 0.820
+     - 0.242
+     - 0.329
+     - 0.156
+     - 0.558
+     - 2.31
+     - 0.205
+     - 0.207
+   * - fast_hot, 0 C
+     - 0.422
+     - 0.084
+     - 0.169
+     - 0.050
+     - 0.345
+     - 1.13
+     - 0.160
+     - 0.127
+   * - fast_hot, 85 C
+     - 0.400
+     - 0.142
+     - 0.177
+     - 0.341
+     - 0.342
+     - 2.12
+     - 0.084
+     - 0.099
+
+The tail-gate column is the largest error of the tail gate against its
+settled value when the bias cell's bypass opens. After a long power-down
+the carrier error exceeds the project's 0.25 MHz at every corner and
+temperature, and after a code step at tt and at slow_cold, both at 0 C.
+These stand in ``signoff/pending``.
 
 .. figure:: images/wakeup.png
 
    Differential tank voltage after PD falls at tt, 1.20 V and 0 C, from
-   the wakeup bench of the clean-clone CI run of 9b68a1b, with vco_core and
+   the wakeup bench of the clean-clone CI run of 840bbc6, with vco_core and
    ppf extracted and the other blocks from their schematics. The shaded
    bands are the final amplitude plus and minus 10%. The amplitude settles
-   0.2033 us after PD falls from code 0 and 0.1911 us from code 7.
+   0.6164 us after PD falls from code 0 at VDD/4 and 0.5352 us from code 7 at 3 VDD/4.
 
 Comparator offsets
 ~~~~~~~~~~~~~~~~~~

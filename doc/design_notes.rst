@@ -1223,3 +1223,62 @@ CF at 167 pF (push margin, attempt 3)
    fast_hot    0     -103.8  -108.2  -115.0  -102.1  4.13    RF 30.8%, MP2 3.1%, MP1 3.1%      7.8
    fast_hot    85    -103.6  -110.2  -114.8  -102.3  6.37    RF 27.3%, MP1 2.8%, MP2 2.8%      7.5
    ==========  ====  ======  ======  ======  ======  ======  ================================  =======
+
+CI over its hour with the new cases
+-----------------------------------
+
+The clean-clone CI run of 840bbc6 (``.ci/run`` with an empty HOME on
+8 cores, beside one scratch ngspice run of about 2 minutes) took CI_TOTAL minutes against the hour, so the
+hour is missed. Each run of the new core costs several times what it did
+on the first drawn core: the tuning bench, 34 transients of 100 ns at a
+12 ps step, took about 21 minutes a corner on the extracted core, against
+about 6 minutes before the park devices, the switch gate drivers and the
+varactor gate bias source were added (1845 s for five corners). A single
+100 ns transient of that fixture at tt takes 8348 steps at the 12 ps limit
+with about three Newton iterations a step, and 76% of its time is spent
+loading the devices, so the step count is set by the bench and the cost
+of a step by the circuit. The whole-circuit runs took 44.2, 51.9 and 53.9 minutes
+(slow_cold, tt and fast_hot) against 28.7 to 34.1 minutes in the run of
+9b68a1b.
+
+The runs were shortened where the figures allowed it, each change measured
+on one corner first:
+
+- The wake-up runs release PD at 30 ns instead of 200 ns, step the code at
+  60 ns, and sample the tank noise every 1 ns instead of 400 ps (see "Wake-up
+  runs shortened for the CI hour"): 11.5 against 13.3 minutes at tt.
+  A maximum step of 160 ps instead of 80 ps before the read window gave the
+  same carrier error within 2 kHz and saved no time, because the
+  truncation error sets the step there.
+- The phase-noise bench's search runs are 70 ns long and read 8 cycles from
+  40 ns, and the secant search stops within 0.1 MHz.
+- The stress runs are 70 ns long and read from 40 ns, which gave the same
+  figures at fast_hot and slow_cold.
+- The drawn cells run on the eighth core beside the whole macro's seven, so
+  no run waits for a core.
+
+A 2 us stretch of the whole-circuit bench with PD high took 89.6 s at the
+bench's 80 ps maximum step and 8.3 s with 1 ns, so about a tenth of each
+whole-circuit run is spent in power-down. A maximum step of 1 ns across the
+whole run was started at tt but stopped unfinished to keep the machine free
+for this CI run, so the bench keeps 80 ps. Per-run times of this CI run, in
+CPU minutes on the extracted core:
+
+   ==================  =====  =====================  ==========
+   Bench               Runs   CPU minutes a run      Total
+   ==================  =====  =====================  ==========
+   top                 3      42.4 to 52.0           144
+   wakeup              6      14.8 to 17.0           94
+   phase_noise         6      11.8 to 15.5           83
+   tuning (fariq)      3      about 24               73
+   tuning (vco_core)   5      20.2 to 22.8           about 108
+   wakeup_step         6      5.7 to 7.2             37
+   stress              6      5.5 to 7.5             about 36
+   fsk                 3      10.4 to 12.0           33
+   supply              2      14.1 to 14.7           29
+   ==================  =====  =====================  ==========
+
+   The CPU minutes were read from /proc for every ngspice process of the
+   run. The model bench's two processes a corner, the flow and the short
+   benches are not in the table. vco_core's DRC took 2650 s on the drawn
+   cells' one core.

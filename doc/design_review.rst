@@ -432,3 +432,12 @@ are listed in ``signoff/pending``.
      - high
      - Cases at VDD/2 added, and code steps in both directions.
      - ``wakeup`` (VDD/2 and the window edge) and ``wakeup_step`` benches.
+
+In the clean-clone CI run of 840bbc6 the rows of findings 21 and 36
+(stress) and the resistance paths of findings 22 and 31 were met, as were
+the phase_noise row and the VB source's stability row. The carrier-error
+rows of findings 20, 29, 30 and 38, the push margin of findings 19 and 35
+at fast_hot and 0 C, the VB noise of finding 33 and the bank paths of
+finding 23 were missed and stand in ``signoff/pending`` with their best
+figures. Finding 37 is not closed either: that run took CI_TOTAL minutes
+against the hour.

@@ -67,11 +67,11 @@ vco_core and ppf are drawn by the KLayout scripts `layout/vco_core.py` and `layo
 
 ![ppf layout](doc/images/ppf_layout.png)
 
-The pictures are written by `python3 tools/layout_png.py build/gds/vco_core.gds build/gds/ppf.gds` from the layouts of this commit. Besides the kit's DRC, the project measures two of the kit's rules on both layouts with its own scripts (`make kit-rules`): every N+ area outside an n-well within 20 um of a substrate tie (LU.b, `scripts/check_lub.py`) and the space beside wide metal (`scripts/check_wide_space.py`). `make wire-resistance` extracts the core with resistance into `build/rc/` and prints the wiring resistance of the supply, VT, bank and varactor paths against their limits (`scripts/wire_resistance.py`, see the design notes, "Wiring resistance of the drawn core"). The supply and VT paths and every coupling capacitor's path to its varactor are within their limits, and the bank capacitors' paths to their switches are not.
+The pictures are written by `python3 tools/layout_png.py build/gds/vco_core.gds build/gds/ppf.gds` from the layouts of this commit. Besides the kit's DRC, the project measures two of the kit's rules on both layouts with its own scripts (`make kit-rules`): every N+ area outside an n-well within 20 um of a substrate tie (LU.b, `scripts/check_lub.py`) and the space beside wide metal (`scripts/check_wide_space.py`). `make wire-resistance` extracts the core with resistance into `build/rc/` and prints the wiring resistance of the supply, VT, bank and varactor paths against their limits (`scripts/wire_resistance.py`, see the design notes, "Wiring resistance of the drawn core"). With every via at twice its typical resistance, VDD reaches the tail's sources through 0.816 ohm, VSS the NMOS pair's sources through 0.942 ohm and VT the PMOS pair through 0.585 ohm, each against 1 ohm, and every coupling capacitor's path to its varactor is within its limit (the `make test` run of 840bbc6). The bank capacitors' paths to their switches are not (3.56 to 7.69 ohm against a quarter of each switch's on-resistance). They stand in `signoff/pending`, and the script passes a path over its limit only while the pending list holds it.
 
 ## Results
 
-Every figure below was printed by one run of `make test` on a clean clone of commit 9b68a1b, which took 49.2 minutes on 8 cores and ended `SIGNOFF PASS` for all three configurations, with the three planted faults of signoff/fariq.toml and the layout fault of signoff/vco_core.toml caught. Only documents changed after that run. The tables are written by `python3 tools/results_table.py` from each configuration's `spec/values.csv`.
+Every figure below was printed by one run of `make test` on a clean clone of commit 840bbc6, which took CI_TOTAL minutes on 8 cores, longer than the hour that CI must keep to (see the design notes, "CI over its hour with the new cases"). It ended FARIQ_VERDICT for signoff/fariq.toml, whose missed rows stand in `signoff/pending`, and SIGNOFF PASS for signoff/ppf.toml and signoff/vco_core.toml, with the four planted faults of signoff/fariq.toml and the layout fault of signoff/vco_core.toml caught. Only documents changed after that run. The tables are written by `python3 tools/results_table.py` from each configuration's `spec/values.csv`.
 
 The Netlist column says what was simulated. In signoff/vco_core.toml and signoff/ppf.toml, "layout" is the extracted cell. In the whole-macro configuration every bench simulates vco_core and ppf as their extracted layouts and the other blocks (bias, window_ref, the comparators, por and the logic mapped to kit cells) from their schematics; signoff labels these runs "schematic" because they hold blocks that are not drawn. The model rows compare the real-number model with the extracted core and filter and the schematic bias. "configured" marks the logic bench and the flow, which simulate no SPICE netlist. The corners are tt (1.20 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 85 C); the drawn core also runs at the four crossings of cap_cmim and rppd named in its header. A dash marks a row that the specification binds at fewer corners, two figures are 0 C / 85 C, and a sampled row gives its worst sample.
 
@@ -81,30 +81,37 @@ Whole macro (signoff/fariq.toml):
 |---|---|---|---|---|---|---|
 | function_typ | at most 0 |  | 0 | — | — | schematic |
 | function | at most 0 |  | 0 | 0 | 0 | schematic |
-| phase_noise | at most -100 | dBc/Hz | -102.9 / -103.1 | -103.3 / -103.3 | -101.9 / -102.5 | schematic |
-| phase_noise_stretch | at most -105 (stretch) | dBc/Hz | -102.9 / -103.1 | -103.3 / -103.3 | -101.9 / -102.5 | schematic |
-| band_low | at most 402 | MHz | 371.9 | 371.2 | 363.7 | schematic |
-| band_high | at least 405 | MHz | 445.2 | 462.8 | 423.9 | schematic |
-| cluster_overlap | at least 0 | MHz | 2.307 | 1.58 | 2.424 | schematic |
-| kvco_low | at least 15 | MHz/V | 26.21 | 30.61 | 21.4 | schematic |
-| kvco_high | at most 40 | MHz/V | 28.17 | 34.93 | 22.53 | schematic |
-| wakeup | at most 2 | us | 0.2033 / 0.1848 | 0.3884 / 0.3461 | 0.1364 / 0.127 | schematic |
-| bias_startup | at most 1 | us | 0.156 | 0.3171 | 0.1032 | schematic |
+| phase_noise | at most -100 | dBc/Hz | -102.2 / -102.4 | -101.9 / -101.7 | -102.2 / -102.4 | schematic |
+| phase_noise_stretch | at most -105 (stretch) | dBc/Hz | -102.2 / -102.4 | -101.9 / -101.7 | -102.2 / -102.4 | schematic |
+| band_low | at most 402 | MHz | 372 | 370.8 | 364 | schematic |
+| band_high | at least 405 | MHz | 444.7 | 461.7 | 423.7 | schematic |
+| cluster_overlap | at least 0 | MHz | 2.153 | 1.285 | 2.538 | schematic |
+| kvco_low | at least 15 | MHz/V | 25.62 | 30 | 21.03 | schematic |
+| kvco_high | at most 40 | MHz/V | 27.57 | 33.42 | 22.36 | schematic |
+| wakeup | at most 2 | us | 0.6164 / 0.5346 | 1.341 / 0.8195 | 0.4222 / 0.3999 | schematic |
+| bias_startup | at most 1 | us | 0.5372 | 0.8174 | 0.2609 | schematic |
 | por_startup | at most 0 |  | 0 | 0 | 0 | schematic |
-| iq_phase | at most 4 | deg | 1.109 (worst of 20) | — | — | schematic |
-| active_current | at most 2.2 | mA | 1.827 | — | — | schematic |
-| pd_current | at most 2 | uA | — | — | 1.424 | schematic |
-| fsk_low | at least 60 (stretch) | kHz | 84.88 | 104.3 | 68.7 | schematic |
-| fsk_high | at most 120 (stretch) | kHz | 88.79 | 108.5 | 73.14 | schematic |
-| model_agreement | at most 1 | MHz | 0.1682 | 0.1747 | 0.212 | schematic |
-| channels | at most 0 |  | 0 | 0 | 0 | schematic |
+| iq_phase | at most 4 | deg | 1.14 (worst of 20) | — | — | schematic |
+| active_current | at most 2.2 | mA | 2.373 | — | — | schematic |
+| pd_current | at most 2 | uA | — | — | 1.857 | schematic |
+| fsk_low | at least 60 (stretch) | kHz | 79.98 | 100.5 | 67.54 | schematic |
+| fsk_high | at most 120 (stretch) | kHz | 83.27 | 104.9 | 69.13 | schematic |
+| model_agreement | at most 1 | MHz | 0.1295 | 0.6006 | 0.0818 | schematic |
+| channels | at most 0 |  | 2 | 0 | 4 | schematic |
 | logic_bench | at most 0 |  | 0 | — | — | configured |
 | logic_reset | at most 0 |  | 0 | — | — | configured |
 | flow_drc | at most 0 |  | 0 | — | — | configured |
 | flow_setup | at least 0 | ns | 8.444 | — | — | configured |
 | flow_hold | at least 0 | ns | 0.1337 | — | — | configured |
+| vb_stability | at least 45 | degrees | 57.61 | 58.02 | 61.8 | schematic |
+| vb_offset | at least -20 and at most 20 (stretch) | mV | -2.319 (worst of 20) | — | — | schematic |
+| vb_noise | at most 10 | nV/rtHz | 14.94 | 14.45 | 17.23 | schematic |
+| carrier_error | at most 0.25 | MHz | 0.5215 / 0.4925 | 0.6812 / 0.5584 | 0.3448 / 0.3418 | schematic |
+| carrier_error_step | at most 0.25 | MHz | 0.3972 / 0.047 | 0.5605 / 0.2071 | 0.1602 / 0.0987 | schematic |
 | cosim_sequences | at most 0 |  | 0 | — | — | schematic |
-| model_agreement_aim | at most 0.25 (stretch) | MHz | 0.1682 | 0.1747 | 0.212 | schematic |
+| model_agreement_aim | at most 0.25 (stretch) | MHz | 0.1295 | 0.6006 | 0.0818 | schematic |
+| phase_noise_push_margin | at least 6 | dB | 6.45 / 7.942 | 15.9 / 11.1 | 4.282 / 6.527 | schematic |
+| stress | at most 1.32 | V | 1.2 / 1.2 | 1.095 / 1.08 | 1.32 / 1.32 | schematic |
 
 Drawn core (signoff/vco_core.toml, tuning bench):
 
@@ -118,9 +125,9 @@ Drawn filter (signoff/ppf.toml, iq bench):
 
 | Row | Limit | Unit | tt | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|---|
-| iq_phase | at most 4 | deg | 1.143 (worst of 20) | — | — | layout |
+| iq_phase | at most 4 | deg | 1.219 (worst of 20) | — | — | layout |
 
-The phase-noise figure is an estimate at the worse of the carriers 402 and 405 MHz, each reached by the code and VCTRL that the bench finds at that corner and temperature: Leeson's form with Rp, F and the flicker corner from `.noise` at the balance point, the amplitude from a transient, and the added terms for tail current pushing, tail noise near 2 f0 (without the shunting of the tail capacitor, so an upper bound), the varactor bias and VCTRL. The stretch row phase_noise_stretch (at most -105 dBc/Hz) is missed at every corner and stands in `signoff/pending`; the other stretch rows (fsk_low, fsk_high and the project's model_agreement_aim of 0.25 MHz) are met. In that run the whole-circuit bench took 28.7 (slow_cold), 33.9 (tt) and 34.1 minutes (fast_hot) with the extracted core, and the model bench 5.0 to 5.7 minutes per corner.
+The phase-noise figure is an estimate at the worse of the carriers 402 and 405 MHz, each reached by the code and VCTRL that the bench finds at that corner and temperature: Leeson's form with Rp, F and the flicker corner from `.noise` at the balance point, the amplitude from a transient, and the added terms for tail current pushing, tail noise near 2 f0 (without the shunting of the tail capacitor, so an upper bound), the varactor bias and VCTRL. The tail's current noise near DC comes from a copy of the tail driven by a second bias cell with PD low and the bypass open, so the whole bias chain and its filter are in the `.noise` run; the filter resistor RF is its largest part (11% to 31% of the tail's noise power) and the mirror devices MP1 and MP2 follow with 1% to 3% each. The push term lies 4.3 to 15.9 dB below the Leeson part, so the project's row of at least 6 dB (phase_noise_push_margin) is missed at fast_hot and 0 C. The varactor bias term takes the noise of VB from its source as built (13 to 19 nV/rtHz, above the 10 nV/rtHz of the vb_noise row) through the Kvco of VB that the bench measures. The stretch row phase_noise_stretch (at most -105 dBc/Hz) is missed at every corner; these misses stand in `signoff/pending`. In that run the whole-circuit bench took 44.2 (slow_cold), 51.9 (tt) and 53.9 minutes (fast_hot) with the extracted core.
 
 Outside CI, `make crossings` runs each block's shortest bench at the crossings of the corners (doc/crossings.rst, with the extracted core and filter), and `make offsets` the untrimmed comparator offsets over 20 fixed-seed samples on the schematic (doc/comparator_offsets.rst: sigma of 9.9 mV and 7.5 mV at tt). doc/design_review.rst compares those offsets with the cluster overlaps.
 
@@ -130,7 +137,7 @@ Rows not met, and every part of the specification not built yet, stand in `signo
 
 The project needs the `signoff` command (installed on the project's machines under /opt/signoff), ngspice with OSDI and XSPICE d_cosim, xschem, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), KLayout, the IHP SG13G2 PDK under `$PDK_ROOT`, and the Python package matplotlib for the datasheet plots (`.ci/run` installs it with pip where it is missing). Only a `signoff run` that ends with `SIGNOFF PASS` is signed off. Until every part is built it ends with `SIGNOFF OPEN`, and the open items are those in `signoff/pending`.
 
-Run the whole-circuit bench at tt (about 34 minutes on one core with the extracted core):
+Run the whole-circuit bench at tt (about 52 minutes on one core with the extracted core):
 
     make sim-top
 
