@@ -374,7 +374,7 @@ Tuning curves
 .. figure:: images/tuning_curves.png
 
    Frequency of each code at VCTRL = VDD/2 - 0.25, - 0.05, + 0.05 and
-   + 0.25 V, from the tuning bench of the clean-clone CI run of 9b68a1b,
+   + 0.25 V, from the tuning bench of the clean-clone CI run of 840bbc6,
    with vco_core and ppf extracted and the other blocks from their
    schematics. The shaded band is 402 to 405 MHz.
 
@@ -385,7 +385,7 @@ The band moves with the cap_cmim and rppd corners as well as with the MOS
 corner, because the tail current follows the constant-gm resistor. The
 configuration ``signoff/vco_core.toml`` runs the tuning bench on the
 extracted core at tt and at four crossings, in the clean-clone CI run of
-9b68a1b.
+840bbc6. The figures are read from each run's ``post.log``.
 
 .. list-table::
    :header-rows: 1
@@ -397,29 +397,31 @@ extracted core at tt and at four crossings, in the clean-clone CI run of
      - Smallest overlap (MHz)
    * - tt
      - 372.2
-     - 445.7
-     - 2.314
+     - 445.2
+     - 2.159
    * - ff, 1.32 V, 85 C, cap_cmim wcs, rppd bcs
-     - 345.6
-     - 410.4
-     - 1.027
+     - 345.9
+     - 410.1
+     - 1.251
    * - ff, 1.32 V, 85 C, cap_cmim wcs, rppd wcs
-     - 350.2
-     - 418.2
-     - 1.133
+     - 350.4
+     - 418.1
+     - 1.221
    * - ss, 1.08 V, 0 C, cap_cmim bcs, rppd wcs
-     - 398.3
-     - 483.5
-     - 3.522
+     - 398.0
+     - 482.5
+     - 3.347
    * - ss, 1.08 V, 0 C, cap_cmim bcs, rppd bcs
-     - 394.2
-     - 472.9
-     - 3.434
+     - 394.4
+     - 472.3
+     - 3.205
 
 ``make crossings`` runs each block's shortest bench at further crossings of
 the MOS, cap_cmim and rppd corners, with vco_core and ppf extracted. Its
-tables are in Corner crossings (doc/crossings.rst), written on 2026-12-25,
-and the tuning bench there gives the following at the three MOS crossings.
+tables are in Corner crossings (doc/crossings.rst), written on 2026-12-25
+for the core before its park devices and varactor gate bias source, and
+not run again since. The tuning bench there gave the following at the three
+MOS crossings.
 
 .. list-table::
    :header-rows: 1
@@ -889,7 +891,7 @@ Regenerating the plots
 The three plots are written from the run folder of the whole-macro
 configuration, with the name of the run that made it, for example::
 
-    python3 tools/datasheet_plots.py build/signoff/fariq --run "clean-clone CI run of 9b68a1b"
+    python3 tools/datasheet_plots.py build/signoff/fariq --run "clean-clone CI run of 840bbc6"
 
 The script stops with a message and draws nothing when a file or a figure
 it needs is missing or does not agree with the sums printed beside it.

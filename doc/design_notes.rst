@@ -1228,8 +1228,10 @@ CI over its hour with the new cases
 -----------------------------------
 
 The clean-clone CI run of 840bbc6 (``.ci/run`` with an empty HOME on
-8 cores, beside one scratch ngspice run of about 2 minutes) took CI_TOTAL minutes against the hour, so the
-hour is missed. Each run of the new core costs several times what it did
+8 cores, beside a scratch ngspice run of about 2 minutes and a few short
+scripts) took 121 minutes for the whole-macro configuration
+alone (89.6 for its rows and 29.6 for its faults), so the hour is missed;
+vco_core's configuration was still in its fault check after that. Each run of the new core costs several times what it did
 on the first drawn core: the tuning bench, 34 transients of 100 ns at a
 12 ps step, took about 21 minutes a corner on the extracted core, against
 about 6 minutes before the park devices, the switch gate drivers and the

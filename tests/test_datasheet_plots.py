@@ -55,7 +55,11 @@ def write_wakeup(folder, supply=1.2, temperature=0, corner="tt"):
             times.append(time)
             values.append(WAKE_AMPLITUDE[name] * grown * math.sin(2 * math.pi * WAKE_CARRIER * time))
         (folder / f"wake_{name}.dat").write_text("".join(f" {t:.10e} {v:.10e} \n" for t, v in zip(times, values)))
-        settled, final = measure.settle_time(times, values, release=release)
+        reference = [(index * 10e-12, WAKE_AMPLITUDE[name] * math.sin(2 * math.pi * WAKE_CARRIER * index * 10e-12))
+                     for index in range(10000)]
+        (folder / f"wake_ref_{name}.dat").write_text("".join(f" {t:.10e} {v:.10e} \n" for t, v in reference))
+        _, final = plots.wakeup_figures.reference(folder / f"wake_ref_{name}.dat")
+        settled = plots.wakeup_figures.settle_against(times, values, release, final)
         lines += [f"settle_{name}_us = {settled * 1e6:.4f}", f"final_amplitude_{name}_v = {final:.4f}"]
     (folder / "post.log").write_text("\n".join(lines) + "\n")
     return folder

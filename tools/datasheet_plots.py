@@ -293,9 +293,12 @@ def read_wakeup(folder):
     for name, label in wakeup_figures.STARTS.items():
         settle = need(values, f"settle_{name}_us", log)
         final = need(values, f"final_amplitude_{name}_v", log)
+        # The bench settles each start against the final amplitude of its
+        # reference run from the PD-low operating point
         try:
             times, wave = measure.read_columns(folder / f"wake_{name}.dat")
-            again, final_again = measure.settle_time(times, wave, release=wakeup_figures.RELEASE)
+            _, final_again = wakeup_figures.reference(folder / f"wake_ref_{name}.dat")
+            again = wakeup_figures.settle_against(times, wave, wakeup_figures.RELEASE, final_again)
         except measure.MeasureError as error:
             raise PlotError(str(error)) from None
 

@@ -38,7 +38,7 @@ After power-on reset the code is 3 and DONE is low. When PD falls, the bias star
 
 A later wake-up makes one decision after the 128-cycle wait and stores it. The step is applied on the first clock cycle of the next wake-up (the third CAL_CLK edge after PD falls), while the loop is still acquiring, so CODE never changes while the loop may be locked. PD reaches cal_fsm through a two-flop synchroniser that PD forces asynchronously, because CAL_CLK stops together with PD.
 
-The clusters span 372.2 to 445.7 MHz at tt on the extracted core (signoff/vco_core.toml in the clean-clone CI run of 9b68a1b, see Results), so 402 to 405 MHz lies inside the band at every corner and at the crossings of the MOS, cap_cmim and rppd corners, with at least 2 MHz to spare, and neighbouring clusters overlap by at least 1.03 MHz at the locked corners and crossings and 0.44 MHz at the slow hot crossing (doc/crossings.rst). The frequency still moves with the rppd corner, because the tail current follows the constant-gm resistor and the carrier is pushed by about -20 MHz/mA, and the band is sized for that.
+The clusters span 372.2 to 445.2 MHz at tt on the extracted core (signoff/vco_core.toml in the clean-clone CI run of 840bbc6, see Results), so 402 to 405 MHz lies inside the band at every corner and at the crossings of the cap_cmim and rppd corners, with at least 2 MHz to spare, and neighbouring clusters overlap by at least 1.22 MHz at those corners. The MOS crossings of doc/crossings.rst (0.44 MHz of overlap at the slow hot crossing) were run on the core before its park devices and varactor gate bias source, and not since. The frequency still moves with the rppd corner, because the tail current follows the constant-gm resistor and the carrier is pushed by about -20 MHz/mA, and the band is sized for that.
 
 ## Model
 
@@ -71,7 +71,7 @@ The pictures are written by `python3 tools/layout_png.py build/gds/vco_core.gds 
 
 ## Results
 
-Every figure below was printed by one run of `make test` on a clean clone of commit 840bbc6, which took CI_TOTAL minutes on 8 cores, longer than the hour that CI must keep to (see the design notes, "CI over its hour with the new cases"). It ended FARIQ_VERDICT for signoff/fariq.toml, whose missed rows stand in `signoff/pending`, and SIGNOFF PASS for signoff/ppf.toml and signoff/vco_core.toml, with the four planted faults of signoff/fariq.toml and the layout fault of signoff/vco_core.toml caught. Only documents changed after that run. The tables are written by `python3 tools/results_table.py` from each configuration's `spec/values.csv`.
+Every figure below was printed by one run of `make test` on a clean clone of commit 840bbc6, started with nothing else on the 8 cores but a scratch ngspice run of about 2 minutes and a few short scripts. The whole-macro configuration took 121 minutes (89.6 for its rows and 29.6 for its faults), twice the hour that CI must keep to (see the design notes, "CI over its hour with the new cases"), and ended `SIGNOFF FAIL`: active_current and channels failed, and so did the fault check of bank_bits_exchanged, because channels already fails without it; all three now stand in `signoff/pending` with the other missed rows. signoff/ppf.toml ended `SIGNOFF PASS`. signoff/vco_core.toml passed DRC (2650 s on its one core), LVS and the tuning rows at all five corners, and was still in its fault check when this was written, so the drawn core's table below is read from the five tuning runs' `post.log` and not from its `values.csv`. No clean-clone run has been made of the commit that lists these rows as pending. The other tables are written by `python3 tools/results_table.py` from each configuration's `spec/values.csv`.
 
 The Netlist column says what was simulated. In signoff/vco_core.toml and signoff/ppf.toml, "layout" is the extracted cell. In the whole-macro configuration every bench simulates vco_core and ppf as their extracted layouts and the other blocks (bias, window_ref, the comparators, por and the logic mapped to kit cells) from their schematics; signoff labels these runs "schematic" because they hold blocks that are not drawn. The model rows compare the real-number model with the extracted core and filter and the schematic bias. "configured" marks the logic bench and the flow, which simulate no SPICE netlist. The corners are tt (1.20 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 85 C); the drawn core also runs at the four crossings of cap_cmim and rppd named in its header. A dash marks a row that the specification binds at fewer corners, two figures are 0 C / 85 C, and a sampled row gives its worst sample.
 
@@ -117,9 +117,9 @@ Drawn core (signoff/vco_core.toml, tuning bench):
 
 | Row | Limit | Unit | tt | fast_hot_cap_wcs_res_bcs | fast_hot_cap_wcs_res_wcs | slow_cold_cap_bcs_res_wcs | slow_cold_cap_bcs_res_bcs | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| band_low | at most 402 | MHz | 372.2 | 345.6 | 350.2 | 398.3 | 394.2 | layout |
-| band_high | at least 405 | MHz | 445.7 | 410.4 | 418.2 | 483.5 | 472.9 | layout |
-| cluster_overlap | at least 0 | MHz | 2.314 | 1.027 | 1.133 | 3.522 | 3.434 | layout |
+| band_low | at most 402 | MHz | 372.2 | 345.9 | 350.4 | 398 | 394.4 | layout |
+| band_high | at least 405 | MHz | 445.2 | 410.1 | 418.1 | 482.5 | 472.3 | layout |
+| cluster_overlap | at least 0 | MHz | 2.159 | 1.251 | 1.221 | 3.347 | 3.205 | layout |
 
 Drawn filter (signoff/ppf.toml, iq bench):
 
