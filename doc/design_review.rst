@@ -434,7 +434,9 @@ are listed in ``signoff/pending``.
      - ``wakeup`` (VDD/2 and the window edge) and ``wakeup_step`` benches.
 
 In the clean-clone CI run of 840bbc6 the rows of findings 21 and 36
-(stress) and the resistance paths of findings 22 and 31 were met, as were
+(stress) and the resistance paths of findings 22 and 31 were met, the
+planted fault bank_off_node_on_vdd was caught by the stress row (1.754 V
+at fast_hot and 85 C, five of six corner-temperatures over 1.32 V), as were
 the phase_noise row and the VB source's stability row. The carrier-error
 rows of findings 20, 29, 30 and 38, the push margin of findings 19 and 35
 at fast_hot and 0 C, the VB noise of finding 33 and the bank paths of
