@@ -51,9 +51,9 @@ sim-top: all
 
 # Sign off every configuration side by side, then the project's own tests.
 # The whole-macro configuration takes 7 of the 8 cores, and ppf and then
-# vco_core run on the last one, so that no run waits for a core: the drawn
-# cells' runs take about 40 core-minutes and end well before the whole
-# macro's.
+# vco_core run on the last one. In the clean-clone run of 840bbc6 the
+# whole macro took 121 minutes, and vco_core, with 2650 s of DRC and about
+# 21 minutes a tuning corner, had not finished its fault check after it.
 CORES_fariq := 7
 CORES_drawn := 1
 
