@@ -689,7 +689,8 @@ Input lines over the rails on the extracted core (stress)
    and the FSK bits by sg13g2_buf_4 in ``netlist/switch_drivers.spice``, and
    BYP by MPY4 and MNY4 at four times their width in the bias cell. ``signoff
    sim signoff/fariq.toml stress --corner fast_hot --at temp=0,85 -j 2``
-   then gave 1.320 V at both temperatures with no device over the rating.
+   then gave 1.320 V at both temperatures on the extracted core, with no
+   device over the rating.
    The largest values left are the static 1.32 V gate to source of the PD
    switches with VDD at 1.32 V.
 
@@ -1223,6 +1224,33 @@ CF at 167 pF (push margin, attempt 3)
    fast_hot    0     -103.8  -108.2  -115.0  -102.1  4.13    RF 30.8%, MP2 3.1%, MP1 3.1%      7.8
    fast_hot    85    -103.6  -110.2  -114.8  -102.3  6.37    RF 27.3%, MP1 2.8%, MP2 2.8%      7.5
    ==========  ====  ======  ======  ======  ======  ======  ================================  =======
+
+Supply current and channels after the bias changes (open)
+----------------------------------------------------------
+
+The clean-clone CI run of 840bbc6 failed two rows that had passed in the
+run of 9b68a1b, both with the extracted core.
+
+Supply current at tt
+   supply.active_ma was 2.37 mA against at most 2.2 mA (1.827 mA before).
+   The tuning bench's current of core and bias at code 3 rose from 1.79 to
+   2.04 mA at tt. The bias cell's reference now carries 86 uA in each
+   branch instead of 43 uA (push margin, attempt 2), and the varactor gate
+   bias source (about 55 uA) and the park divider (about 15 uA) were added.
+   No split of the rise between the tail and the bias was run, and no fix
+   has been tried.
+
+Channels of the model's loop
+   model.channels_missed was 2 at tt and 4 at fast_hot. At fast_hot and
+   0 C the loop held code 3 with VCTRL at 0.81 to 0.88 V, inside the
+   window, and ended 1.7, 42 and 223 ppm off at 403.4 to 403.9 MHz, so the
+   fitted cluster flattens below the window's upper edge and the comparator
+   never steps the code. At tt and 85 C the 403.6 and 403.9 MHz channels
+   ended 2.5 and 26 ppm off on code 4 with VCTRL at 0.61 to 0.63 V. The
+   varactor gate bias source and the bias cell changed since the last
+   passing run, so the fitted curves moved, but the cause has not been
+   found and no fix has been tried. While this row fails, the planted fault
+   bank_bits_exchanged cannot be caught by it.
 
 CI over its hour with the new cases
 -----------------------------------
