@@ -820,6 +820,12 @@ the table counts these second wake-ups.
      - 3.38
      - 2.54
 
+The table is that of the run of 9b68a1b. In the clean-clone CI run of
+840bbc6, with the park devices, the varactor gate bias source and the
+larger bias cell, the model error at the check points was 0.13, 0.60 and
+0.08 MHz (tt, slow_cold, fast_hot) and the loop missed 2 channels at tt
+and 4 at fast_hot, against 0. That miss stands in ``signoff/pending``.
+
 Logic bench and reset test
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 

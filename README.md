@@ -67,7 +67,7 @@ vco_core and ppf are drawn by the KLayout scripts `layout/vco_core.py` and `layo
 
 ![ppf layout](doc/images/ppf_layout.png)
 
-The pictures are written by `python3 tools/layout_png.py build/gds/vco_core.gds build/gds/ppf.gds` from the layouts of this commit. Besides the kit's DRC, the project measures two of the kit's rules on both layouts with its own scripts (`make kit-rules`): every N+ area outside an n-well within 20 um of a substrate tie (LU.b, `scripts/check_lub.py`) and the space beside wide metal (`scripts/check_wide_space.py`). `make wire-resistance` extracts the core with resistance into `build/rc/` and prints the wiring resistance of the supply, VT, bank and varactor paths against their limits (`scripts/wire_resistance.py`, see the design notes, "Wiring resistance of the drawn core"). With every via at twice its typical resistance, VDD reaches the tail's sources through 0.816 ohm, VSS the NMOS pair's sources through 0.942 ohm and VT the PMOS pair through 0.585 ohm, each against 1 ohm, and every coupling capacitor's path to its varactor is within its limit (the `make test` run of 840bbc6). The bank capacitors' paths to their switches are not (3.56 to 7.69 ohm against a quarter of each switch's on-resistance). They stand in `signoff/pending`, and the script passes a path over its limit only while the pending list holds it.
+The pictures are written by `python3 tools/layout_png.py build/gds/vco_core.gds build/gds/ppf.gds` from the layouts of this commit. Besides the kit's DRC, the project measures two of the kit's rules on both layouts with its own scripts (`make kit-rules`): every N+ area outside an n-well within 20 um of a substrate tie (LU.b, `scripts/check_lub.py`) and the space beside wide metal (`scripts/check_wide_space.py`). `make wire-resistance` extracts the core with resistance into `build/rc/` and prints the wiring resistance of the supply, VT, bank and varactor paths against their limits (`scripts/wire_resistance.py`, see the design notes, "Wiring resistance of the drawn core"). With every via at twice its typical resistance, VDD reaches the tail's sources through 0.816 ohm, VSS the NMOS pair's sources through 0.942 ohm and VT the PMOS pair through 0.585 ohm, each against 1 ohm, and every coupling capacitor's path to its varactor is within its limit (`make wire-resistance` on the layout of 840bbc6, outside the CI run, which had not reached that step when this was written). The bank capacitors' paths to their switches are not (3.56 to 7.69 ohm against a quarter of each switch's on-resistance). They stand in `signoff/pending`, and the script passes a path over its limit only while the pending list holds it.
 
 ## Results
 
