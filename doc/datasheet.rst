@@ -4,10 +4,11 @@ FARIQ datasheet
 FARIQ is a quadrature LC VCO hard macro for the transmitter of a
 medical-implant radio in the 402 to 405 MHz band. It is built in IHP SG13G2
 on the 1.2 V sg13_lv devices and operates from 1.08 to 1.32 V over 0 to
-85 C. The macro is duty-cycled. It wakes from power-down in under 0.4 us,
-chooses its own frequency cluster during the first wake-up and keeps the
-cluster code through power-down, so your frequency loop finds the carrier
-within reach of VCTRL at every later wake-up.
+85 C. The macro is duty-cycled. It wakes from power-down within 1.35 us at
+every corner (see `Wake-up`_), chooses its own frequency cluster during the
+first wake-up and keeps the cluster code through power-down, so your
+frequency loop finds the carrier within reach of VCTRL at every later
+wake-up.
 
 A complementary cross-coupled pair drives a 22.4 nH coil between TP and TN.
 A 3-bit capacitor bank selects one of eight overlapping frequency clusters,

@@ -1,6 +1,6 @@
 # FARIQ
 
-FARIQ is a duty-cycled quadrature LC VCO hard macro for the transmitter of a medical-implant radio in the 402 to 405 MHz band. It is built in IHP SG13G2 on the 1.2 V sg13_lv devices and holds over 1.08 to 1.32 V and 0 to 85 C. It wakes from power-down in well under a microsecond, selects its own frequency cluster at the first wake-up, and keeps the cluster code through power-down, so later wake-ups land at once.
+FARIQ is a duty-cycled quadrature LC VCO hard macro for the transmitter of a medical-implant radio in the 402 to 405 MHz band. It is built in IHP SG13G2 on the 1.2 V sg13_lv devices and holds over 1.08 to 1.32 V and 0 to 85 C. It wakes from power-down within 1.35 us at every corner (see Results), selects its own frequency cluster at the first wake-up, and keeps the cluster code through power-down, so later wake-ups land at once.
 
 A complementary cross-coupled pair drives an external 22.4 nH coil. A binary cap_cmim bank selects one of eight overlapping clusters, and an inversion-mode MOS varactor, AC-coupled to the tank and biased through rppd, tunes within the cluster. Varactor units of 1, 2 and 4 weights switch with the bank bits, so Kvco stays within about 1.2 to 1 over the eight codes. The varactor gate bias VB is VDD/2 from a resistor ratio plus the V_GS of a replica varactor fed from the constant-gm reference, so the C-V edge follows the window over supply, temperature and process. The reference is filtered at 4 kHz and then drives an amplifier with a PMOS output and a second replica inside its loop, which stays on while PD is low, so VB comes back within a wake-up and a code step. The off bank and FSK switch nodes are parked near VDD/2, the off varactor units' gates are held at 0.36 VDD, and the switch gates swing between rails 60 mV inside VDD and VSS, so no device sees more than 1.32 V. A single-stage RC poly-phase filter in its quadrature-exact drive gives I and Q. Two StrongARM comparators watch VCTRL against a 0.25 VDD to 0.75 VDD window, and the state machine cal_fsm steps the code until VCTRL sits inside it.
 
