@@ -22,6 +22,14 @@ FSK_BOTH = 3
 # Checks away from every fit point: (code, temperature, position in the window)
 CHECKS = ((1, 0.0, 0.5), (4, 85.0, 0.25), (6, 0.0, 0.75))
 
+# The model's built-in parameters are its fit at this corner, so here every
+# point of the bench also checks them (model.default_error_mhz), together
+# with codes 0, 3 and 7 at the corner's own temperature, each at VDD/2 and
+# 0.25 V either side of it
+DEFAULTS_CORNER = "tt"
+DEFAULT_CODES = (0, 3, 7)
+DEFAULT_OFFSETS = (-0.25, 0.0, 0.25)
+
 # Transients of the points and of the retry for a point that has not settled
 POINT_NS = 50
 RETRY_NS = 70
@@ -78,6 +86,17 @@ def plan():
         points.append(Point(f"fsk_t{temperature:.0f}", SHAPE_CODE, temperature, SHAPE_POINTS[0], FSK_BOTH))
     for index, (code, temperature, position) in enumerate(CHECKS):
         points.append(Point(f"check_{index}", code, temperature, position))
+    return points
+
+
+def default_checks(temperature, supply):
+    """Points at the corner's own temperature for the built-in parameters alone."""
+    points = []
+    for code in DEFAULT_CODES:
+        for offset in DEFAULT_OFFSETS:
+            position = 0.5 + offset / (0.5 * supply)
+            points.append(Point(f"default_c{code}_{1000 * offset:+.0f}mv_t{temperature:g}",
+                                code, temperature, position))
     return points
 
 
@@ -317,13 +336,14 @@ def wake_parameters(folder):
     return t10 - release, (t90 - t10) / GROWTH_SPAN, final
 
 
-def run_model(folder, rows, checks, supply):
-    """Write the parameters, compile the model and its loop, and run it."""
-    params = folder / "fariq_params.txt"
-    params.write_text("".join(f"{name} {index} {hot} {value:.9e}\n" for name, index, hot, value in rows))
-    check_file = folder / "check_points.txt"
-    check_file.write_text("".join(
-        f"{p.code} {p.temperature:g} {window_vctrl(supply, p.position):.6f} 0\n" for p in checks))
+def write_points(path, points, supply):
+    """Lines of "code temperature vctrl fsk" for the loop's +points file."""
+    path.write_text("".join(
+        f"{p.code} {p.temperature:g} {window_vctrl(supply, p.position):.6f} {p.fsk}\n" for p in points))
+
+
+def compile_model(folder):
+    """Compile the model, cal_fsm and the loop testbench into folder/loop.vvp."""
     sources = [ROOT / "rtl" / "cal_fsm.sv", ROOT / "model" / "fariq.sv", ROOT / "model" / "fariq_loop_tb.sv"]
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
@@ -331,6 +351,44 @@ def run_model(folder, rows, checks, supply):
     print("model: compiling the model and its loop", flush=True)
     subprocess.run(["iverilog", "-g2012", "-Wall", "-o", "loop.vvp"] + [str(s) for s in sources],
                    cwd=folder, check=True)
+
+
+def start_defaults(folder, points, supply):
+    """Start the loop with the model's built-in parameters, no parameter file.
+
+    It runs beside the transistor points and gives the model's frequency at
+    each of them; its channels are not used.
+    """
+    write_points(folder / "default_points.txt", points, supply)
+    print("model: running the model with its built-in parameters", flush=True)
+    with open(folder / "defaults.log", "w") as log:
+        return subprocess.Popen(["vvp", "-n", "loop.vvp", "+points=default_points.txt", f"+supply={supply}"],
+                                cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+
+
+def finish_defaults(folder, process, count):
+    """Model frequencies with the built-in parameters at the count points."""
+    if process.wait() != 0:
+        raise BenchError(f"vvp with the built-in parameters: exit {process.returncode} (defaults.log)")
+    frequencies, _ = read_loop((folder / "defaults.log").read_text(errors="replace"), count)
+    return frequencies
+
+
+def worst_error(points, model_frequencies):
+    """Largest model error against the transistors in MHz, with its point."""
+    if not points or len(points) != len(model_frequencies):
+        raise BenchError(f"{len(model_frequencies)} model frequencies for {len(points)} points")
+    pairs = [(abs(model_frequency - point.frequency) / 1e6, point)
+             for point, model_frequency in zip(points, model_frequencies)]
+    return max(pairs, key=lambda pair: pair[0])
+
+
+def run_model(folder, rows, checks, supply):
+    """Write the parameters and run the compiled model in its loop."""
+    params = folder / "fariq_params.txt"
+    params.write_text("".join(f"{name} {index} {hot} {value:.9e}\n" for name, index, hot, value in rows))
+    check_file = folder / "check_points.txt"
+    write_points(check_file, checks, supply)
     print("model: running the loop", flush=True)
     result = subprocess.run(["vvp", "-n", "loop.vvp", f"+fariq_params={params.name}",
                              f"+points={check_file.name}", f"+supply={supply}"],
@@ -368,13 +426,26 @@ def main():
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
         supply = float(os.environ["SIGNOFF_VDD"])
+        corner = os.environ["SIGNOFF_CORNER"]
+        corner_temperature = float(os.environ["SIGNOFF_TEMP"])
     except (KeyError, ValueError) as error:
         print(f"model: missing or bad signoff setting: {error}", file=sys.stderr)
         return 1
 
+    defaults = None
     try:
         points = plan()
-        simulate(folder, points, supply, header, netlist)
+        compile_model(folder)
+        if corner == DEFAULTS_CORNER:
+            default_points = points + default_checks(corner_temperature, supply)
+            defaults = start_defaults(folder, default_points, supply)
+        else:
+            default_points = points
+            print(f"model: the built-in parameters are the fit at {DEFAULTS_CORNER}, "
+                  f"so they are not checked at {corner}")
+        simulate(folder, default_points, supply, header, netlist)
+        default_frequencies = (finish_defaults(folder, defaults, len(default_points))
+                               if defaults is not None else None)
 
         # Report a bank whose clusters do not rise with the code, then go on:
         # the loop shows what cal_fsm makes of it
@@ -392,19 +463,28 @@ def main():
         checks = [p for p in points if p.name.startswith("check_")]
         loop_text = run_model(folder, rows, checks, supply)
         model_frequencies, missed = read_loop(loop_text, len(checks))
+        worst_check, _ = worst_error(checks, model_frequencies)
+        if default_frequencies is not None:
+            worst_default, worst_point = worst_error(default_points, default_frequencies)
     except (BenchError, measure.MeasureError, subprocess.CalledProcessError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
+    finally:
+        if defaults is not None and defaults.poll() is None:
+            defaults.kill()
 
-    errors = []
     for point, model_frequency in zip(checks, model_frequencies):
-        error = (model_frequency - point.frequency) / 1e6
-        errors.append(abs(error))
         print(f"check code {point.code} at {point.temperature:g} C, x {point.position:.2f}: "
               f"transistors {point.frequency / 1e6:.4f} MHz, model {model_frequency / 1e6:.4f} MHz, "
-              f"error {error:+.4f} MHz")
-    print(f"freq_error_mhz = {max(errors):.4f}")
+              f"error {(model_frequency - point.frequency) / 1e6:+.4f} MHz")
+    print(f"freq_error_mhz = {worst_check:.4f}")
     print(f"channels_missed = {missed}")
+    if default_frequencies is not None:
+        for point, model_frequency in zip(default_points, default_frequencies):
+            print(f"built-in parameters, {point.name}: transistors {point.frequency / 1e6:.4f} MHz, "
+                  f"model {model_frequency / 1e6:.4f} MHz, error {(model_frequency - point.frequency) / 1e6:+.4f} MHz")
+        print(f"model: largest error of the built-in parameters at {worst_point.name}")
+        print(f"default_error_mhz = {worst_default:.4f}")
     return 0
 
 

@@ -130,3 +130,85 @@ def test_wake_parameters_refuse_missing_or_flat_records():
         raises(model.wake_parameters, folder)
         (folder / "wake.dat").write_text("0 0\n1e-9 x\n")
         raises(model.wake_parameters, folder)
+
+
+def checked_point(name, frequency, code=3, temperature=0.0, position=0.5, fsk=0):
+    point = model.Point(name, code, temperature, position, fsk)
+    point.frequency = frequency
+    return point
+
+
+def test_worst_error_picks_the_largest_either_sign_in_both_orders():
+    low = checked_point("low", 400.0e6)
+    high = checked_point("high", 410.0e6)
+    # 0.3 MHz above at the first point, 1.2 MHz below at the second
+    error, point = model.worst_error([low, high], [400.3e6, 408.8e6])
+    assert abs(error - 1.2) < 1e-9 and point is high
+    error, point = model.worst_error([high, low], [408.8e6, 400.3e6])
+    assert abs(error - 1.2) < 1e-9 and point is high
+    # the same with the signs exchanged
+    error, point = model.worst_error([low, high], [398.8e6, 410.3e6])
+    assert abs(error - 1.2) < 1e-9 and point is low
+    error, point = model.worst_error([low], [400.0e6 + 0.7e6])
+    assert abs(error - 0.7) < 1e-9
+
+
+def test_worst_error_refuses_missing_frequencies():
+    points = [checked_point("a", 400e6), checked_point("b", 401e6)]
+    raises(model.worst_error, points, [400e6])
+    raises(model.worst_error, [], [])
+
+
+def test_points_file_gives_window_voltage_and_fsk():
+    points = [checked_point("a", 0.0, code=7, temperature=85.0, position=1.0),
+              checked_point("b", 0.0, code=3, temperature=0.0, position=1 / 3, fsk=3)]
+    with tempfile.TemporaryDirectory() as folder:
+        path = pathlib.Path(folder) / "points.txt"
+        model.write_points(path, points, 1.2)
+        lines = path.read_text().splitlines()
+    assert lines == ["7 85 0.900000 0", "3 0 0.500000 3"]
+
+
+class FinishedRun:
+    def __init__(self, returncode):
+        self.returncode = returncode
+
+    def wait(self):
+        return self.returncode
+
+
+def test_defaults_reader():
+    with tempfile.TemporaryDirectory() as folder:
+        folder = pathlib.Path(folder)
+        (folder / "defaults.log").write_text(
+            "point 0 frequency_hz = 402000000.000\npoint 1 frequency_hz = 440500000.000\n"
+            "channels_missed = 3\n")
+        assert model.finish_defaults(folder, FinishedRun(0), 2) == [402e6, 440.5e6]
+
+
+def test_defaults_reader_refuses_a_failed_or_short_run():
+    with tempfile.TemporaryDirectory() as folder:
+        folder = pathlib.Path(folder)
+        (folder / "defaults.log").write_text("point 0 frequency_hz = 402000000.000\nchannels_missed = 0\n")
+        raises(model.finish_defaults, folder, FinishedRun(1), 1)
+        raises(model.finish_defaults, folder, FinishedRun(0), 2)
+        (folder / "defaults.log").write_text("point 0 frequency_hz = fast\nchannels_missed = 0\n")
+        raises(model.finish_defaults, folder, FinishedRun(0), 1)
+        (folder / "defaults.log").unlink()
+        try:
+            model.finish_defaults(folder, FinishedRun(0), 1)
+        except (model.BenchError, OSError):
+            pass
+        else:
+            raise AssertionError("finish_defaults accepted a missing log")
+
+
+def test_default_checks_at_the_corner_temperature():
+    points = model.default_checks(27.0, 1.2)
+    assert len({p.name for p in points}) == len(points) == 9
+    assert {p.code for p in points} == {0, 3, 7}
+    assert all(p.temperature == 27.0 and p.fsk == 0 for p in points)
+    volts = sorted({round(model.window_vctrl(1.2, p.position), 9) for p in points})
+    assert volts == [0.35, 0.6, 0.85]
+    volts = sorted({round(model.window_vctrl(1.08, p.position), 9) for p in model.default_checks(0.0, 1.08)})
+    assert volts == [0.29, 0.54, 0.79]
