@@ -771,9 +771,16 @@ The tank capacitance with the coil's parallel-equivalent 23.2 nH is
 where x runs from 0 at VL to 1 at VH, s(x) is a tanh edge through 0 at VL
 and 1 at VH with a fitted centre and width, and every parameter is
 interpolated linearly between its fits at 0 and 85 C. The default
-parameters are the fit at tt. To use another corner's fit, pass the
-``fariq_params.txt`` of that corner's model run with
-``+fariq_params=FILE``.
+parameters are the model bench's fit at tt (``signoff sim
+signoff/fariq.toml model --corner tt`` on the circuits of commit 880381d,
+extracted core and filter, schematic bias). To use another corner's fit,
+pass the ``fariq_params.txt`` of that corner's model run with
+``+fariq_params=FILE``. With the default parameters, the same bench at tt
+found the model 1.395 MHz high at code 7 with VCTRL at VDD/2 and 27 C,
+which lies between the fitted temperatures, against at most 1 MHz (row
+model_defaults); it was within 0.58 MHz at codes 0 and 3 at 27 C and
+within 0.13 MHz at every point at 0 and 85 C. The miss stands in
+``signoff/pending``.
 
 The ``model`` bench fits the parameters at each corner from transient runs
 of the extracted core with its bias and filter (the tuning bench's

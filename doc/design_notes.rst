@@ -542,6 +542,30 @@ Temperature step between wake-ups
    channel two wake-ups and prints how many needed the second
    (second_wakeups).
 
+Built-in parameters off the core at tt (model_defaults, attempt 1)
+   The parameters typed into ``model/fariq.sv`` were the model bench's tt
+   fit of the clean-clone CI run of 7e5f09b, made before the varactor gate
+   bias source and the larger bias cell moved the tuning curves. The bench
+   compared only its fresh fit with the transistors, so nothing compared
+   the built-in parameters with them. At tt it now runs the model with no
+   parameter file beside its transistor points, at every point of the bench
+   and at codes 0, 3 and 7 with VCTRL at VDD/2 and 0.25 V either side at
+   27 C (row model_defaults). With the old parameters ``signoff sim
+   signoff/fariq.toml model --corner tt`` (extracted core) gave 1.462 MHz,
+   at code 7, VDD/2 and 27 C (model 442.19 MHz, transistors 440.73 MHz); the
+   points at 0 and 85 C alone gave at most 0.90 MHz. The parameters were
+   then typed in from that run's fit. The same bench gave every point at 0
+   and 85 C within 0.13 MHz, but code 7 at VDD/2 and 27 C still 1.395 MHz
+   high (442.13 MHz) and code 3 there 0.58 MHz high. So the miss lies in
+   the model's form and not in stale values: one tanh edge, fitted at
+   code 3, serves every code, and its centre and width are interpolated
+   linearly between 0 and 85 C. Points run by hand from the bench's points
+   deck at code 7 and VDD/2 put the fresh fit 1.04 MHz high at 0 C and
+   0.72 MHz high at 85 C as well, away from the three check points of
+   model_agreement. Not met; the row stays in ``signoff/pending``. The next
+   step is a varactor edge for each code, or a point at the window centre
+   for each code, and a third temperature between 0 and 85 C.
+
 Logic and benches
 -----------------
 

@@ -43,8 +43,9 @@ module fariq #(
     localparam real POR_PULSE_NS = 1.0;
 
     // Tank capacitance at VL and its fall from VL to VH, per code, at 0 and
-    // 85 C (farads). The defaults below are the model bench's fit at tt in
-    // the clean-clone CI run of 7e5f09b, typed in.
+    // 85 C (farads). The defaults below are the model bench's fit at tt
+    // (signoff sim signoff/fariq.toml model --corner tt, extracted core and
+    // filter, schematic bias, the circuits of commit 880381d), typed in.
     real c_low   [0:7][0:1];
     real c_swing [0:7][0:1];
 
@@ -71,15 +72,15 @@ module fariq #(
     // Load the design values, then any fitted set named by +fariq_params=FILE
     initial begin
         static real design_c_low [0:7][0:1] = '{
-            '{7.7950e-12, 8.2225e-12}, '{7.4971e-12, 7.9230e-12},
-            '{7.1944e-12, 7.6170e-12}, '{6.9019e-12, 7.3199e-12},
-            '{6.5887e-12, 6.9991e-12}, '{6.3050e-12, 6.7090e-12},
-            '{6.0155e-12, 6.4105e-12}, '{5.7353e-12, 6.1225e-12}};
+            '{7.7916e-12, 8.2180e-12}, '{7.4925e-12, 7.9205e-12},
+            '{7.1920e-12, 7.6199e-12}, '{6.8995e-12, 7.3257e-12},
+            '{6.5893e-12, 7.0108e-12}, '{6.3063e-12, 6.7241e-12},
+            '{6.0199e-12, 6.4324e-12}, '{5.7425e-12, 6.1488e-12}};
         static real design_c_swing [0:7][0:1] = '{
-            '{0.4909e-12, 0.4612e-12}, '{0.4726e-12, 0.4456e-12},
-            '{0.4545e-12, 0.4306e-12}, '{0.4369e-12, 0.4150e-12},
-            '{0.4196e-12, 0.3999e-12}, '{0.4034e-12, 0.3854e-12},
-            '{0.3874e-12, 0.3713e-12}, '{0.3704e-12, 0.3571e-12}};
+            '{0.4856e-12, 0.4473e-12}, '{0.4669e-12, 0.4336e-12},
+            '{0.4490e-12, 0.4205e-12}, '{0.4318e-12, 0.4079e-12},
+            '{0.4152e-12, 0.3955e-12}, '{0.3993e-12, 0.3835e-12},
+            '{0.3834e-12, 0.3723e-12}, '{0.3680e-12, 0.3612e-12}};
         string path;
 
         for (int index = 0; index < 8; index++)
@@ -87,12 +88,12 @@ module fariq #(
                 c_low[index][hot]   = design_c_low[index][hot];
                 c_swing[index][hot] = design_c_swing[index][hot];
             end
-        shape_centre = '{0.3014, 0.2834};
-        shape_width  = '{0.3042, 0.3859};
-        c_fsk  = '{2.907e-15, 2.899e-15};
-        wake_delay_ns   = 183.4;
-        growth_ns       = 6.91;
-        final_amplitude = 0.5523;
+        shape_centre = '{0.2911, 0.2587};
+        shape_width  = '{0.2842, 0.3621};
+        c_fsk  = '{2.762e-15, 2.767e-15};
+        wake_delay_ns   = 405.1;
+        growth_ns       = 29.10;
+        final_amplitude = 0.4826;
 
         if ($value$plusargs("fariq_params=%s", path))
             load_parameters(path);
