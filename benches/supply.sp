@@ -2,8 +2,14 @@ Supply current of the macro
 * cal_fsm is its Yosys-mapped kit cells here, because d_cosim has no
 * leakage. The first transient sleeps with PD high and CAL_CLK low after the
 * supply ramp; the second releases PD and runs the first calibration with the
-* comparators clocked at 50 MHz. Both currents come from transients, never
-* from an operating point.
+* comparators clocked at 50 MHz. The active current is the settled one,
+* averaged over 1.6 to 2.0 us after PD falls (20 clock periods): at tt the
+* bias cell's boost and then its filter bypass end within about 1.2 us of
+* PD falling (its timer CT holds the bypass about 1.1 us), and cal_fsm's
+* first decision comes after its 128-cycle wait, about 2.58 us after. The
+* current while the start-up runs, 0.6 to 1.0 us after PD falls, is
+* printed as startup_ma, which no row bounds. Both currents come from
+* transients, never from an operating point.
 
 .include netlist/coil.spice
 .include netlist/switch_drivers.spice
@@ -44,12 +50,15 @@ set pd_text = "$&pd_ua"
 alterparam release = 600n
 alterparam clocked = 1
 reset
-tran 100p 1.65u 0 80p
-meas tran active avg i(vsup) from=1.2u to=1.6u
-meas tran swing pp v(tp) from=1.2u to=1.6u
-meas tran clock_high max v(xdut.cmpclk) from=1.2u to=1.6u
+tran 100p 2.61u 0 80p
+meas tran startup avg i(vsup) from=1.2u to=1.6u
+meas tran active avg i(vsup) from=2.2u to=2.6u
+meas tran swing pp v(tp) from=2.2u to=2.6u
+meas tran clock_high max v(xdut.cmpclk) from=2.2u to=2.6u
 echo "tank_swing_v = $&swing"
 echo "comparator_clock_v = $&clock_high"
+let startup_ma = -startup*1e3
+echo "startup_ma = $&startup_ma"
 let active_ma = -active*1e3
 echo "active_ma = $&active_ma"
 echo "pd_ua = $pd_text"

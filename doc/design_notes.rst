@@ -1253,16 +1253,27 @@ Supply current and channels after the bias changes (open)
 ----------------------------------------------------------
 
 The clean-clone CI run of 840bbc6 failed two rows that had passed in the
-run of 9b68a1b, both with the extracted core.
+run of 9b68a1b, both with the extracted core. The first was a bench fault
+and is met; the second is open.
 
-Supply current at tt
+Supply current at tt (active_current, met)
    supply.active_ma was 2.37 mA against at most 2.2 mA (1.827 mA before).
    The tuning bench's current of core and bias at code 3 rose from 1.79 to
    2.04 mA at tt. The bias cell's reference now carries 86 uA in each
    branch instead of 43 uA (push margin, attempt 2), and the varactor gate
    bias source (about 55 uA) and the park divider (about 15 uA) were added.
-   No split of the rise between the tail and the bias was run, and no fix
-   has been tried.
+   But the bench read the current 0.6 to 1.0 us after PD falls, while the
+   bias cell's boost and filter bypass still ran. ngspice, run by hand on
+   the supply deck that signoff wrote for tt with its awake transient
+   carried on to 2.56 us after PD falls, read 2.373 mA over that window,
+   2.071 mA over 1.6 to 2.0 us and 2.070 mA over 2.05 to 2.55 us, so the
+   current has settled by 1.6 us. That transient took 2636 s (41,940 steps
+   at the 80 ps limit), and under signoff the same deck ran past the
+   bench's 45-minute time-out. The bench now reads 1.6 to 2.0 us after PD
+   falls, ends its transient 2.01 us after PD falls, prints the start-up
+   figure as startup_ma with no row, and has a 60-minute time-out. A
+   maximum step of 160 ps stopped with "timestep too small" 0.23 us after
+   PD fell, so the step stays at 80 ps.
 
 Channels of the model's loop
    model.channels_missed was 2 at tt and 4 at fast_hot. At fast_hot and

@@ -71,7 +71,7 @@ The pictures are written by `python3 tools/layout_png.py build/gds/vco_core.gds 
 
 ## Results
 
-Every figure below was printed by one run of `make test` on a clean clone of commit 840bbc6, started with nothing else on the 8 cores but a scratch ngspice run of about 2 minutes and a few short scripts. The whole-macro configuration took 121 minutes (89.6 for its rows and 29.6 for its faults), twice the hour that CI must keep to (see the design notes, "CI over its hour with the new cases"), and ended `SIGNOFF FAIL`: active_current and channels failed, and so did the fault check of bank_bits_exchanged, because channels already fails without it; all three now stand in `signoff/pending` with the other missed rows. signoff/ppf.toml ended `SIGNOFF PASS`. signoff/vco_core.toml passed DRC (2650 s on its one core), LVS and the tuning rows at all five corners, and was still in its fault check when this was written, so the drawn core's table below is read from the five tuning runs' `post.log` and not from its `values.csv`. No clean-clone run has been made of the commit that lists these rows as pending. The other tables are written by `python3 tools/results_table.py` from each configuration's `spec/values.csv`.
+Every figure below was printed by one run of `make test` on a clean clone of commit 840bbc6, started with nothing else on the 8 cores but a scratch ngspice run of about 2 minutes and a few short scripts. The whole-macro configuration took 121 minutes (89.6 for its rows and 29.6 for its faults), twice the hour that CI must keep to (see the design notes, "CI over its hour with the new cases"), and ended `SIGNOFF FAIL` on active_current, channels and the fault check of bank_bits_exchanged, which channels already fails without. The active_current cell below is not from that run: the supply bench now reads the settled current, 1.6 to 2.0 us after PD falls, and its 2.071 mA at tt comes from ngspice run by hand on the supply deck that signoff writes for tt, with the circuits of 840bbc6 (extracted core); over 0.6 to 1.0 us after PD falls, during the bias start-up, the same run read 2.373 mA. channels and that fault check stand in `signoff/pending` with the other missed rows. signoff/ppf.toml ended `SIGNOFF PASS`. signoff/vco_core.toml passed DRC (2650 s on its one core), LVS and the tuning rows at all five corners, and was still in its fault check when this was written, so the drawn core's table below is read from the five tuning runs' `post.log` and not from its `values.csv`. No clean-clone run has been made of the commit that lists these rows as pending. The other tables are written by `python3 tools/results_table.py` from each configuration's `spec/values.csv`.
 
 The Netlist column says what was simulated. In signoff/vco_core.toml and signoff/ppf.toml, "layout" is the extracted cell. In the whole-macro configuration every bench simulates vco_core and ppf as their extracted layouts and the other blocks (bias, window_ref, the comparators, por and the logic mapped to kit cells) from their schematics; signoff labels these runs "schematic" because they hold blocks that are not drawn. The model rows compare the real-number model with the extracted core and filter and the schematic bias. "configured" marks the logic bench and the flow, which simulate no SPICE netlist. The corners are tt (1.20 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 85 C); the drawn core also runs at the four crossings of cap_cmim and rppd named in its header. A dash marks a row that the specification binds at fewer corners, two figures are 0 C / 85 C, and a sampled row gives its worst sample.
 
@@ -92,7 +92,7 @@ Whole macro (signoff/fariq.toml):
 | bias_startup | at most 1 | us | 0.5372 | 0.8174 | 0.2609 | schematic |
 | por_startup | at most 0 |  | 0 | 0 | 0 | schematic |
 | iq_phase | at most 4 | deg | 1.14 (worst of 20) | — | — | schematic |
-| active_current | at most 2.2 | mA | 2.373 | — | — | schematic |
+| active_current | at most 2.2 | mA | 2.071 | — | — | schematic |
 | pd_current | at most 2 | uA | — | — | 1.857 | schematic |
 | fsk_low | at least 60 (stretch) | kHz | 79.98 | 100.5 | 67.54 | schematic |
 | fsk_high | at most 120 (stretch) | kHz | 83.27 | 104.9 | 69.13 | schematic |
@@ -112,6 +112,8 @@ Whole macro (signoff/fariq.toml):
 | model_agreement_aim | at most 0.25 (stretch) | MHz | 0.1295 | 0.6006 | 0.0818 | schematic |
 | phase_noise_push_margin | at least 6 | dB | 6.45 / 7.942 | 15.9 / 11.1 | 4.282 / 6.527 | schematic |
 | stress | at most 1.32 | V | 1.2 / 1.2 | 1.095 / 1.08 | 1.32 / 1.32 | schematic |
+
+The project row model_defaults (the model's built-in parameters against the transistors, at most 1 MHz at tt) came after that run. `signoff sim signoff/fariq.toml model --corner tt` with the parameters of commit 3ad1bd3 gave 1.395 MHz, at code 7 with VCTRL at VDD/2 and 27 C, so it stands in `signoff/pending`.
 
 Drawn core (signoff/vco_core.toml, tuning bench):
 
