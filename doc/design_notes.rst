@@ -1347,3 +1347,18 @@ CPU minutes on the extracted core:
    run. The model bench's two processes a corner, the flow and the short
    benches are not in the table. vco_core's DRC took 2650 s on the drawn
    cells' one core.
+
+Time-outs on a slower machine
+   The clean-clone CI run of cfa350c (``.ci/run`` with an empty HOME on
+   8 cores, with nothing else running) was stopped after 2.5 hours, with
+   the whole-macro configuration certain to fail: each whole-circuit run
+   had passed its 60-minute time-out, each tuning run its 30 minutes and
+   the model run at tt its 20 minutes, so their rows had no figure. The
+   benches and circuits behind those runs were those of 840bbc6. That
+   machine ran vco_core's DRC in 4135 s against 2650 s and vco_core's
+   tuning runs in about 37 minutes against 20 to 23, about 1.6 times
+   slower than the machine of the 840bbc6 run. Its supply runs took 44.2
+   (tt) and 45.4 minutes (fast_hot), and read 2.071 mA at tt. The
+   whole-macro and drawn-core configurations now double every time-out
+   (patience = 2), so that a run is stopped only when it hangs. This does not shorten CI,
+   and ci_time stays in ``signoff/pending``.
