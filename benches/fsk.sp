@@ -28,6 +28,13 @@ rk1 k1s k1 1k
 * seeded kick into one side of the tank
 ikick tp 0 pwl(0 0 0.1n 50u 0.2n 0)
 
+* The transients step at most 24 ps, and the figure scripts take the
+* trapezoidal rule's frequency error (3.1e-4 low at 403 MHz) out of every
+* reading (scripts/measure.py, trapezoidal_frequency).
+
+* KLU factors the matrix about seven times faster than Sparse 1.3, with the
+* same time points (doc/design_notes.rst, "CI run times cut")
+.option klu
 .option method=trap
 .control
 save v(tp) v(tn)
@@ -59,7 +66,7 @@ foreach code 3 4
       alterparam k0v = 1
     end
     reset
-    tran 12p 200n 0 12p
+    tran 24p 200n 0 24p
     let vd = v(tp) - v(tn)
     wrdata fsk_c{$code}_s{$state}.dat vd
     echo "fsk point code $code state $state"

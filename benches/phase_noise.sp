@@ -58,6 +58,8 @@ rrep rd vrd 1 noisy=0
 * at least 20 cycles within 1% of its final amplitude in 100 ns
 ikick tn tp pwl(0 0 0.1n 30m 0.2n 0)
 
+* Sparse 1.3 and not KLU, because ngspice's noise analysis does not run
+* with KLU
 .option method=trap
 .control
 save v(tp) v(tn) i(vdd) v(tailg) v(xcore.vt) v(tailcopy) v(xcore.vb)
@@ -73,7 +75,9 @@ set high_edge = "$&high_edge"
 * find the code and control voltage of each carrier
 * The search runs are 70 ns long and read 8 cycles from 40 ns, where the
 * kick has settled, and stop within 0.1 MHz. The carrier's own runs below
-* take the full 100 ns.
+* take the full 100 ns. Every transient steps at most 24 ps; each frequency
+* read here has the trapezoidal rule's error, (w h)^2/12 or 3.1e-4 at
+* 403 MHz, taken out as scripts/measure.py does for the figures.
 * Every figure that must outlive the next analysis is kept in a shell
 * variable, because a vector belongs to the plot that was current when it
 * was made.
@@ -95,11 +99,13 @@ foreach target 402e6 405e6
     alterparam c2v = $&bit2
     alterparam vctrl = $half
     reset
-    tran 12p 70n 0 12p
+    tran 24p 70n 0 24p
     let vd = v(tp) - v(tn)
     meas tran tfirst when vd=0 rise=1 td=40n
     meas tran tlast when vd=0 rise=9 td=40n
     let here = 8/(tlast - tfirst)
+    let wh = 2*3.14159265*here*24e-12
+    let here = here*(1 + wh*wh/12)
     echo "search: code $code at the centre"
     let step = 0
     if here lt $target - 4e6
@@ -159,11 +165,13 @@ foreach target 402e6 405e6
     while $searching gt 0
       alterparam vctrl = $vtwo
       reset
-      tran 12p 70n 0 12p
+      tran 24p 70n 0 24p
       let vd = v(tp) - v(tn)
       meas tran tfirst when vd=0 rise=1 td=40n
       meas tran tlast when vd=0 rise=9 td=40n
       let ftwo = 8/(tlast - tfirst)
+      let wh = 2*3.14159265*ftwo*24e-12
+      let ftwo = ftwo*(1 + wh*wh/12)
       echo "search: $target at vctrl $vtwo"
       let slope = (ftwo - $fone)/($vtwo - $vone)
       let vnext = $vtwo + ($target - ftwo)/slope
@@ -205,11 +213,13 @@ foreach target 402e6 405e6
       alterparam c2v = $&bit2
       alterparam vctrl = $half
       reset
-      tran 12p 70n 0 12p
+      tran 24p 70n 0 24p
       let vd = v(tp) - v(tn)
       meas tran tfirst when vd=0 rise=1 td=40n
       meas tran tlast when vd=0 rise=9 td=40n
       let here = 8/(tlast - tfirst)
+      let wh = 2*3.14159265*here*24e-12
+      let here = here*(1 + wh*wh/12)
       set fcentre = "$&here"
       let count = $moves + 1
       set moves = "$&count"
@@ -235,7 +245,7 @@ foreach target 402e6 405e6
   print copy_gate core_gate > pn_{$target}_gates.txt
 
   * amplitude and frequency at the carrier
-  tran 12p 100n 0 12p
+  tran 24p 100n 0 24p
   let vd = v(tp) - v(tn)
   wrdata pn_{$target}_centre.dat vd
   meas tran icore avg i(vdd) from=60n to=100n
@@ -245,6 +255,8 @@ foreach target 402e6 405e6
   meas tran tfirst when vd=0 rise=1 td=60n
   meas tran tlast when vd=0 rise=13 td=60n
   let fnoise = 12/(tlast - tfirst)
+  let wh = 2*3.14159265*fnoise*24e-12
+  let fnoise = fnoise*(1 + wh*wh/12)
   let fdouble = 2*fnoise
   set fnoise = "$&fnoise"
   set fdouble = "$&fdouble"
@@ -253,13 +265,13 @@ foreach target 402e6 405e6
   let vlow = $vpoint - 0.05
   alterparam vctrl = $&vlow
   reset
-  tran 12p 100n 0 12p
+  tran 24p 100n 0 24p
   let vd = v(tp) - v(tn)
   wrdata pn_{$target}_low.dat vd
   let vhigh = $vpoint + 0.05
   alterparam vctrl = $&vhigh
   reset
-  tran 12p 100n 0 12p
+  tran 24p 100n 0 24p
   let vd = v(tp) - v(tn)
   wrdata pn_{$target}_high.dat vd
 
@@ -267,7 +279,7 @@ foreach target 402e6 405e6
   alterparam vctrl = $vpoint
   alterparam push = 20n
   reset
-  tran 12p 100n 0 12p
+  tran 24p 100n 0 24p
   let vd = v(tp) - v(tn)
   wrdata pn_{$target}_push.dat vd
   meas tran icore avg i(vdd) from=60n to=100n
@@ -277,7 +289,7 @@ foreach target 402e6 405e6
   * Kvco of VB from a pull of about 50 mV on the source's input
   alterparam vbpull = 25n
   reset
-  tran 12p 100n 0 12p
+  tran 24p 100n 0 24p
   let vd = v(tp) - v(tn)
   wrdata pn_{$target}_vbpull.dat vd
   meas tran vb avg v(xcore.vb) from=60n to=100n

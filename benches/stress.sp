@@ -29,6 +29,9 @@ rk1 k k1 1k
 * kick across the tank, near the final amplitude
 ikick tn tp pwl(0 0 0.1n 30m 0.2n 0)
 
+* KLU factors the matrix about seven times faster than Sparse 1.3, with the
+* same time points (doc/design_notes.rst, "CI run times cut")
+.option klu
 .option method=trap
 .control
 set filetype=binary

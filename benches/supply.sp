@@ -36,6 +36,9 @@ cqp qp 0 38f
 cqn qn 0 38f
 ikick tp 0 pwl(0 0 {release+100n} 0 {release+100.1n} 20u {release+100.2n} 0)
 
+* KLU factors the matrix about seven times faster than Sparse 1.3, with the
+* same time points (doc/design_notes.rst, "CI run times cut")
+.option klu
 .option method=trap
 .control
 save i(vsup) v(tp) v(tn) v(xdut.cmpclk)

@@ -57,6 +57,9 @@ cdone done 0 10f
 ikick tp 0 pwl(0 0 5.1u 0 5.1001u 20u 5.1002u 0 8.5u 0 8.5001u 20u 8.5002u 0
 + 14.4u 0 14.4001u 20u 14.4002u 0 17.6u 0 17.6001u 20u 17.6002u 0)
 
+* KLU factors the matrix about seven times faster than Sparse 1.3, with the
+* same time points (doc/design_notes.rst, "CI run times cut")
+.option klu
 .option method=trap
 .control
 save v(code0) v(code1) v(code2) v(done) v(ip) v(in) v(qp) v(qn) v(xdut.cmpclk) v(vdd)

@@ -31,6 +31,13 @@ rk1 k k1 1k
 * at least 20 cycles within 1% of its final amplitude in 100 ns
 ikick tn tp pwl(0 0 0.1n 30m 0.2n 0)
 
+* The transients step at most 24 ps, and the figure scripts take the
+* trapezoidal rule's frequency error (3.1e-4 low at 403 MHz) out of every
+* reading (scripts/measure.py, trapezoidal_frequency).
+
+* KLU factors the matrix about seven times faster than Sparse 1.3, with the
+* same time points (doc/design_notes.rst, "CI run times cut")
+.option klu
 .option method=trap
 .control
 save v(tp) v(tn) i(vdd)
@@ -55,7 +62,7 @@ while code lt 8
     let vpoint = points[index]
     alterparam vctrl = $&vpoint
     reset
-    tran 12p 100n 0 12p
+    tran 24p 100n 0 24p
     let vd = v(tp) - v(tn)
     wrdata tune_c{$&code}_p{$&index}.dat vd
     echo "tuning point code $&code vctrl $&vpoint"
@@ -72,7 +79,7 @@ alterparam vctrl = $&half
 foreach pull 0 20n
   alterparam push = $pull
   reset
-  tran 12p 100n 0 12p
+  tran 24p 100n 0 24p
   let vd = v(tp) - v(tn)
   wrdata tune_push_{$pull}.dat vd
   meas tran icore avg i(vdd) from=60n to=100n

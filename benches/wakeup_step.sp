@@ -36,6 +36,9 @@ ikick tn tp pwl(0 0 0.1n 30m 0.2n 0)
 vfine fine 0 pwl(0 0 20p 1 40p 0 r=0 td={tfine})
 rfine fine 0 1k
 
+* KLU factors the matrix about seven times faster than Sparse 1.3, with the
+* same time points (doc/design_notes.rst, "CI run times cut")
+.option klu
 .option method=trap rshunt=1e12
 .control
 save v(tp) v(tn)

@@ -1345,8 +1345,10 @@ CPU minutes on the extracted core:
 
    The CPU minutes were read from /proc for every ngspice process of the
    run. The model bench's two processes a corner, the flow and the short
-   benches are not in the table. vco_core's DRC took 2650 s on the drawn
-   cells' one core.
+   benches are not in the table. signoff gave vco_core's DRC check 2650 s,
+   most of it spent waiting for the drawn cells' one core behind the tuning
+   runs: its three KLayout runs took 5, 7 and 14 s in the stopped run of
+   cfa350c.
 
 Time-outs on a slower machine
    The clean-clone CI run of cfa350c (``.ci/run`` with an empty HOME on
@@ -1355,10 +1357,55 @@ Time-outs on a slower machine
    had passed its 60-minute time-out, each tuning run its 30 minutes and
    the model run at tt its 20 minutes, so their rows had no figure. The
    benches and circuits behind those runs were those of 840bbc6. That
-   machine ran vco_core's DRC in 4135 s against 2650 s and vco_core's
-   tuning runs in about 37 minutes against 20 to 23, about 1.6 times
-   slower than the machine of the 840bbc6 run. Its supply runs took 44.2
+   machine ran vco_core's tuning runs in about 37 minutes against 20 to
+   23, about 1.6 times slower than the machine of the 840bbc6 run. Its supply runs took 44.2
    (tt) and 45.4 minutes (fast_hot), and read 2.071 mA at tt. The
    whole-macro and drawn-core configurations now double every time-out
    (patience = 2), so that a run is stopped only when it hangs. This does not shorten CI,
    and ci_time stays in ``signoff/pending``.
+
+CI run times cut
+   The CI run of 0ce9692 was stopped at the CI service's two-hour limit
+   before signoff had ended. One 100 ns transient of the tuning fixture at
+   tt (``ngspice -b`` on the deck that signoff writes, one thread) took
+   60 s: 8348 steps at the 12 ps limit, 25072 Newton iterations, 36 s
+   loading the devices and 22 s factoring the matrix with Sparse 1.3;
+   ``perf`` put half of all the time in PSP103's evaluation. With
+   ``.option klu`` the same run took 32 s, of which 3.0 s factoring, and
+   read the same frequency within 10 kHz. Each change below was run at tt
+   with ``signoff sim`` on the extracted core, several runs side by side.
+
+   - KLU in every transient bench and in the model bench's decks. The
+     phase-noise bench keeps Sparse 1.3, because ngspice's noise analysis
+     refuses KLU. At tt the figures stayed within their last printed digit
+     or two: the tuning rows 371.957 to 444.724 MHz with 2.153 MHz of
+     overlap, supply 2.0713 mA, wake-up 0.6164 and 0.5346 us with carrier
+     errors of 0.5215 and 0.4926 MHz, model 0.1295 and 1.3951 MHz, and no
+     error in the whole-circuit bench. The runs took 20.7 minutes (tuning,
+     against 29.2 in the stopped run of cfa350c), 32.7 (supply, against
+     44.2), 9.5 (model, against 19.0) and 62.9 (whole circuit, against more
+     than 60), while the wake-up runs took 23.4 against 23.0: their steps
+     are set by the truncation error and by the breakpoints of the noise
+     samples, and little of their time is spent factoring (one wake run:
+     222 s with KLU against 262 s).
+   - The tuning, FSK and phase-noise transients step at most 24 ps instead
+     of 12 ps, and every frequency that they read has the trapezoidal
+     rule's own error taken out (``trapezoidal_frequency`` in
+     scripts/measure.py, and the same formula inside the phase-noise deck's
+     search). An ideal LC in ngspice at 100 steps a period reads
+     3.3e-4 low plainly and within 1.4e-7 corrected; at 200 steps a period,
+     the old step, it read 8.2e-5 low. At tt the tuning bench took 12.6
+     minutes and gave 371.98 to 444.77 MHz, 2.159 MHz of overlap and Kvco of
+     25.62 to 27.58 MHz/V; the FSK bench 5.7 minutes against about 20, with
+     deviations of 80.16 to 83.82 kHz against 79.98 to 83.27 kHz at 12 ps;
+     the phase-noise bench 12.8 minutes against 21 to 23, with -102.2 and
+     -102.4 dBc/Hz and push margins of 6.45 and 7.89 dB against 6.45 and
+     7.94.
+   - A truncation tolerance of 28 instead of 7 in the whole-circuit bench
+     was tried at tt and dropped: the run was still going after 53
+     minutes, against 62.9 with the default, so the steps there are not
+     set by the truncation error alone.
+   - The whole macro's configuration runs on all 8 cores, and ppf and then
+     vco_core run beside it: with 24 ps tuning runs, vco_core's five corners
+     end well before the whole macro, so no core stands idle at the end.
+

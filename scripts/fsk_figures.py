@@ -25,7 +25,7 @@ def main():
             table[code] = {}
             for state in range(4):
                 times, values = measure.read_columns(folder / f"fsk_c{code}_s{state}.dat")
-                table[code][state] = measure.frequency(times, values)
+                table[code][state] = measure.trapezoidal_frequency(times, values)
         code = min(table, key=lambda c: abs(table[c][0] - TARGET))
         steps = deviations(table[code])
     except measure.MeasureError as error:

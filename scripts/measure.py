@@ -69,8 +69,8 @@ def rising_crossings(times, values, level=0.0):
     return found
 
 
-def frequency(times, values, share=0.01, least_cycles=12, final_cycles=5):
-    """Mean frequency over the cycles whose amplitude lies within share of the final one.
+def settled_edges(times, values, share=0.01, least_cycles=12, final_cycles=5):
+    """Rising crossings of the cycles whose amplitude lies within share of the final one.
 
     The final amplitude is the mean of the last final_cycles cycles. Reading
     starts after the last cycle outside the band, so a growing or decaying
@@ -91,8 +91,36 @@ def frequency(times, values, share=0.01, least_cycles=12, final_cycles=5):
     if settled < least_cycles:
         raise MeasureError(f"only {settled} cycles within {share:.0%} of the final amplitude, "
                            f"need {least_cycles}: not settled")
-    edges = crossings[first:]
+    return crossings[first:]
+
+
+def frequency(times, values, share=0.01, least_cycles=12, final_cycles=5):
+    """Mean frequency over the cycles whose amplitude lies within share of the final one."""
+    edges = settled_edges(times, values, share, least_cycles, final_cycles)
     return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def trapezoidal_frequency(times, values, share=0.01, least_cycles=12, final_cycles=5):
+    """frequency() with the trapezoidal rule's own frequency error taken out.
+
+    The trapezoidal rule turns an LC's w into (2/h) atan(w h / 2), so each
+    step of length h lags the phase by about w^3 h^3 / 12. Over the read
+    window the frequency reads low by w^2 sum(h^3) / (12 sum(h)), which is
+    added back: 3.1e-4 of 403 MHz at a 24 ps step.
+    """
+    edges = settled_edges(times, values, share, least_cycles, final_cycles)
+    found = (len(edges) - 1) / (edges[-1] - edges[0])
+    cubes = span = 0.0
+    for before, after in zip(times, times[1:]):
+        if after <= edges[0] or before >= edges[-1]:
+            continue
+        step = min(after, edges[-1]) - max(before, edges[0])
+        cubes += (after - before) ** 2 * step
+        span += step
+    if not span > 0.0:
+        raise MeasureError("no time steps in the read window")
+    omega = 2 * math.pi * found
+    return found * (1 + omega * omega * cubes / (12 * span))
 
 
 def cycle_amplitudes(times, values):

@@ -288,18 +288,18 @@ def estimate(folder, coil, temperature, prefix, roles):
         return folder / f"{prefix}_{name}"
 
     times, values = measure.read_columns(path("centre.dat"))
-    f0 = measure.frequency(times, values)
+    f0 = measure.trapezoidal_frequency(times, values)
     amplitude = measure.final_amplitude(times, values)
-    low = measure.frequency(*measure.read_columns(path("low.dat")))
-    high = measure.frequency(*measure.read_columns(path("high.dat")))
+    low = measure.trapezoidal_frequency(*measure.read_columns(path("low.dat")))
+    high = measure.trapezoidal_frequency(*measure.read_columns(path("high.dat")))
     kvco = (high - low) / KVCO_STEP
-    pushed = measure.frequency(*measure.read_columns(path("push.dat")))
+    pushed = measure.trapezoidal_frequency(*measure.read_columns(path("push.dat")))
     current = -one_value(path("icore_centre.txt"), "icore")
     current_pushed = -one_value(path("icore_push.txt"), "icore")
     if current_pushed == current:
         raise measure.MeasureError("the pull on the tail gate moved no current")
     pushing = (pushed - f0) / (current_pushed - current)
-    pulled = measure.frequency(*measure.read_columns(path("vbpull.dat")))
+    pulled = measure.trapezoidal_frequency(*measure.read_columns(path("vbpull.dat")))
     kvco_bias = bias_kvco(f0, pulled, one_value(path("vb_centre.txt"), "vb"),
                           one_value(path("vb_pull.txt"), "vb"))
     point = read_printed(path("point.txt"))

@@ -14,7 +14,7 @@ def pushing(folder):
     """Frequency change per tail current change, from the two pushing runs, in Hz/A."""
     points = []
     for pull in ("0", "20n"):
-        frequency = measure.frequency(*measure.read_columns(folder / f"tune_push_{pull}.dat"))
+        frequency = measure.trapezoidal_frequency(*measure.read_columns(folder / f"tune_push_{pull}.dat"))
         values = dict(measure.read_printed(folder / f"tune_icore_{pull}.txt"))
         if "icore" not in values:
             raise measure.MeasureError(f"tune_icore_{pull}.txt: no icore")
@@ -33,7 +33,7 @@ def main():
             row = []
             for point in range(4):
                 times, values = measure.read_columns(folder / f"tune_c{code}_p{point}.dat")
-                row.append(measure.frequency(times, values))
+                row.append(measure.trapezoidal_frequency(times, values))
             table[code] = tuple(row)
             print(f"code {code}: " + " ".join(f"{f / 1e6:.2f}" for f in row) + " MHz")
         figures = measure.tuning_figures(table, KVCO_STEP)

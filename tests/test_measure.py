@@ -79,6 +79,49 @@ def test_frequency_refuses_an_unsettled_record():
     raises(measure.frequency, times, values)
 
 
+def trapezoidal_lc(frequency, steps, length=100e-9, amplitude=0.5):
+    """An LC's waveform as the trapezoidal rule gives it: each step h advances
+    the phase by 2 atan(w h / 2), not by w h."""
+    omega = 2 * math.pi * frequency
+    times, values = [0.0], [0.0]
+    phase = 0.0
+    index = 0
+    while times[-1] < length:
+        step = steps[index % len(steps)]
+        phase += 2 * math.atan(omega * step / 2)
+        times.append(times[-1] + step)
+        values.append(amplitude * math.sin(phase))
+        index += 1
+    return times, values
+
+
+def test_trapezoidal_frequency_takes_out_the_rule_error():
+    # 24 ps reads 3.1e-4 low without the correction; 12 ps a quarter of that
+    for step, lag in ((24e-12, 3.1e-4), (12e-12, 0.77e-4)):
+        times, values = trapezoidal_lc(F0, [step])
+        plain = measure.frequency(times, values)
+        assert abs(plain / F0 - 1 + lag) < 0.1 * lag, (step, plain / F0 - 1)
+        found = measure.trapezoidal_frequency(times, values)
+        assert abs(found / F0 - 1) < 2e-6, (step, found / F0 - 1)
+
+
+def test_trapezoidal_frequency_weights_the_longer_steps():
+    # unequal steps, in both orders: the lag follows the mean of h cubed over
+    # the mean of h (1008 ps^2 here), not the square of the mean step (576)
+    for steps in ([12e-12, 36e-12], [36e-12, 12e-12]):
+        times, values = trapezoidal_lc(F0, steps)
+        found = measure.trapezoidal_frequency(times, values)
+        assert abs(found / F0 - 1) < 5e-6, (steps, found / F0 - 1)
+
+
+def test_trapezoidal_frequency_refuses_an_unsettled_record():
+    envelope = lambda t: 1 - math.exp(-t / 30e-9)
+    times, values = sine(F0, length=60e-9, envelope=envelope)
+    raises(measure.trapezoidal_frequency, times, values)
+    times = [index * STEP for index in range(5000)]
+    raises(measure.trapezoidal_frequency, times, [0.01] * len(times))
+
+
 def test_rising_crossings_take_the_rising_edge():
     times = [0.0, 1.0, 2.0, 3.0, 4.0]
     assert measure.rising_crossings(times, [-1.0, 1.0, 3.0, 1.0, -1.0]) == [0.5]
@@ -178,8 +221,28 @@ def test_read_columns_refuses_missing_and_garbled():
         assert measure.read_columns(good) == ([0.0, 1e-12, 2e-12], [1.0, 2.0, 3.0])
 
 
+def ideal_lc(folder, inductance, capacitance, step):
+    deck = folder / "lc.sp"
+    deck.write_text(f"""ideal LC
+l1 a 0 {inductance}
+c1 a 0 {capacitance} ic=0.5
+.option klu
+.option method=trap
+.control
+tran {step} 100n 0 {step} uic
+wrdata {folder / 'lc.dat'} v(a)
+.endc
+.end
+""")
+    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
+                         cwd=folder, timeout=120)
+    assert run.returncode == 0, run.stderr
+    return measure.read_columns(folder / "lc.dat")
+
+
 def test_ideal_lc_under_bench_options():
-    """An ideal LC under the benches' integration options reads its own f0."""
+    """An ideal LC under the benches' integration options reads its own f0:
+    plainly at the 12 ps step, with the rule's error taken out at 24 ps."""
     if shutil.which("ngspice") is None:
         raise AssertionError("ngspice not found")
     inductance, capacitance = 23.2e-9, 6.70e-12
@@ -187,20 +250,11 @@ def test_ideal_lc_under_bench_options():
     period = 1 / expected
     with tempfile.TemporaryDirectory() as folder:
         folder = pathlib.Path(folder)
-        deck = folder / "lc.sp"
-        deck.write_text(f"""ideal LC
-l1 a 0 {inductance}
-c1 a 0 {capacitance} ic=0.5
-.option method=trap
-.control
-tran {period / 200} 60n 0 {period / 200} uic
-wrdata {folder / 'lc.dat'} v(a)
-.endc
-.end
-""")
-        run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
-                             cwd=folder, timeout=120)
-        assert run.returncode == 0, run.stderr
-        times, values = measure.read_columns(folder / "lc.dat")
-    found = measure.frequency(times, values)
+        fine = ideal_lc(folder, inductance, capacitance, period / 200)
+        coarse = ideal_lc(folder, inductance, capacitance, period / 100)
+    found = measure.frequency(*fine)
     assert abs(found / expected - 1) < 2e-4, (found, expected)
+    plain = measure.frequency(*coarse)
+    assert plain / expected - 1 < -2.5e-4, (plain, expected)
+    corrected = measure.trapezoidal_frequency(*coarse)
+    assert abs(corrected / expected - 1) < 2e-5, (corrected, expected)
