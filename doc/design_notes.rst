@@ -1409,3 +1409,28 @@ CI run times cut
      vco_core run beside it: with 24 ps tuning runs, vco_core's five corners
      end well before the whole macro, so no core stands idle at the end.
 
+   The clean-clone CI run of 975815b (``.ci/run`` with an empty HOME on
+   8 cores, nothing else running) exited 0 after 107 minutes, with the
+   figures of the README's Results. The whole-macro configuration spent
+   88 minutes on its rows and 17.5 on its faults; vco_core ended after
+   79 minutes and ppf after about 2. Wall minutes of each run under that load:
+
+   ==================  =====  ====================
+   Bench               Runs   Minutes a run
+   ==================  =====  ====================
+   top                 3      54.6 to 67.5
+   wakeup              6      23.0 to 28.2
+   supply              2      38.9 to 39.4
+   phase_noise         6      12.1 to 16.2
+   wakeup_step         6      9.2 to 10.0
+   model               3      12.0 to 14.0
+   tuning (fariq)      3      11.1
+   stress              6      4.2 to 4.7
+   fsk                 3      5.3 to 5.8
+   ==================  =====  ====================
+
+   The hour is still missed (ci_time in ``signoff/pending``). What is left
+   is set by the number of steps of the whole-circuit, wake-up and supply
+   transients and by the cost of evaluating PSP103 at each, not by the
+   solver.
+

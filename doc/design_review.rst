@@ -442,4 +442,6 @@ rows of findings 20, 29, 30 and 38, the push margin of findings 19 and 35
 at fast_hot and 0 C, the VB noise of finding 33 and the bank paths of
 finding 23 were missed and stand in ``signoff/pending`` with their best
 figures. The same run found the channels of the model bench's loop failing (2 at tt and 4 at fast_hot), which had passed before these fixes; it stands in ``signoff/pending`` with no attempt yet. Finding 37 is not closed either: that run's whole-macro configuration
-alone took 121 minutes against the hour.
+alone took 121 minutes against the hour, and the clean-clone CI run of
+975815b, with the changes of the design notes' "CI run times cut", took
+107 minutes for all of CI.

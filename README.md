@@ -38,7 +38,7 @@ After power-on reset the code is 3 and DONE is low. When PD falls, the bias star
 
 A later wake-up makes one decision after the 128-cycle wait and stores it. The step is applied on the first clock cycle of the next wake-up (the third CAL_CLK edge after PD falls), while the loop is still acquiring, so CODE never changes while the loop may be locked. PD reaches cal_fsm through a two-flop synchroniser that PD forces asynchronously, because CAL_CLK stops together with PD.
 
-The clusters span 372.2 to 445.2 MHz at tt on the extracted core (signoff/vco_core.toml in the clean-clone CI run of 840bbc6, see Results), so 402 to 405 MHz lies inside the band at every corner and at the crossings of the cap_cmim and rppd corners, with at least 2 MHz to spare, and neighbouring clusters overlap by at least 1.22 MHz at those corners. The MOS crossings of doc/crossings.rst (0.44 MHz of overlap at the slow hot crossing) were run on the core before its park devices and varactor gate bias source, and not since. The frequency still moves with the rppd corner, because the tail current follows the constant-gm resistor and the carrier is pushed by about -20 MHz/mA, and the band is sized for that.
+The clusters span 372.3 to 445.2 MHz at tt on the extracted core (signoff/vco_core.toml in the clean-clone CI run of 975815b, see Results), so 402 to 405 MHz lies inside the band at every corner and at the crossings of the cap_cmim and rppd corners, with at least 2 MHz to spare, and neighbouring clusters overlap by at least 1.22 MHz at those corners. The MOS crossings of doc/crossings.rst (0.44 MHz of overlap at the slow hot crossing) were run on the core before its park devices and varactor gate bias source, and not since. The frequency still moves with the rppd corner, because the tail current follows the constant-gm resistor and the carrier is pushed by about -20 MHz/mA, and the band is sized for that.
 
 ## Model
 
@@ -67,11 +67,11 @@ vco_core and ppf are drawn by the KLayout scripts `layout/vco_core.py` and `layo
 
 ![ppf layout](doc/images/ppf_layout.png)
 
-The pictures are written by `python3 tools/layout_png.py build/gds/vco_core.gds build/gds/ppf.gds` from the layouts of this commit. Besides the kit's DRC, the project measures two of the kit's rules on both layouts with its own scripts (`make kit-rules`): every N+ area outside an n-well within 20 um of a substrate tie (LU.b, `scripts/check_lub.py`) and the space beside wide metal (`scripts/check_wide_space.py`). `make wire-resistance` extracts the core with resistance into `build/rc/` and prints the wiring resistance of the supply, VT, bank and varactor paths against their limits (`scripts/wire_resistance.py`, see the design notes, "Wiring resistance of the drawn core"). With every via at twice its typical resistance, VDD reaches the tail's sources through 0.816 ohm, VSS the NMOS pair's sources through 0.942 ohm and VT the PMOS pair through 0.585 ohm, each against 1 ohm, and every coupling capacitor's path to its varactor is within its limit (`make wire-resistance` on the layout of 840bbc6, outside the CI run, which had not reached that step when this was written). The bank capacitors' paths to their switches are not (3.56 to 7.69 ohm against a quarter of each switch's on-resistance). They stand in `signoff/pending`, and the script passes a path over its limit only while the pending list holds it.
+The pictures are written by `python3 tools/layout_png.py build/gds/vco_core.gds build/gds/ppf.gds` from the layouts of this commit. Besides the kit's DRC, the project measures two of the kit's rules on both layouts with its own scripts (`make kit-rules`): every N+ area outside an n-well within 20 um of a substrate tie (LU.b, `scripts/check_lub.py`) and the space beside wide metal (`scripts/check_wide_space.py`). `make wire-resistance` extracts the core with resistance into `build/rc/` and prints the wiring resistance of the supply, VT, bank and varactor paths against their limits (`scripts/wire_resistance.py`, see the design notes, "Wiring resistance of the drawn core"). With every via at twice its typical resistance, VDD reaches the tail's sources through 0.816 ohm, VSS the NMOS pair's sources through 0.942 ohm and VT the PMOS pair through 0.585 ohm, each against 1 ohm, and every coupling capacitor's path to its varactor is within its limit (`make wire-resistance` in the clean-clone CI run of 975815b). The bank capacitors' paths to their switches are not (3.56 to 7.69 ohm against a quarter of each switch's on-resistance). They stand in `signoff/pending`, and the script passes a path over its limit only while the pending list holds it.
 
 ## Results
 
-Every figure below was printed by one run of `make test` on a clean clone of commit 840bbc6, started with nothing else on the 8 cores but a scratch ngspice run of about 2 minutes and a few short scripts. The whole-macro configuration took 121 minutes (89.6 for its rows and 29.6 for its faults), twice the hour that CI must keep to (see the design notes, "CI over its hour with the new cases"), and ended `SIGNOFF FAIL` on active_current, channels and the fault check of bank_bits_exchanged, which channels already fails without. The active_current cell below is not from that run: the supply bench now reads the settled current, 1.6 to 2.0 us after PD falls, and its 2.071 mA at tt comes from ngspice run by hand on the supply deck that signoff writes for tt, with the circuits of 840bbc6 (extracted core); over 0.6 to 1.0 us after PD falls, during the bias start-up, the same run read 2.373 mA. channels and that fault check stand in `signoff/pending` with the other missed rows. signoff/ppf.toml ended `SIGNOFF PASS`. signoff/vco_core.toml passed DRC (2650 s on its one core), LVS and the tuning rows at all five corners, and was still in its fault check when this was written, so the drawn core's table below is read from the five tuning runs' `post.log` and not from its `values.csv`. No clean-clone run has been made of the commit that lists these rows as pending. The other tables are written by `python3 tools/results_table.py` from each configuration's `spec/values.csv`.
+Every figure below was printed by one run of `.ci/run` (which runs `make test`) on a clean clone of commit 975815b, with an empty HOME and nothing else running on the 8 cores. It took 107 minutes and exited 0: the whole-macro configuration spent 88 minutes on its rows and 17.5 on its faults and ended `SIGNOFF OPEN`, with only rows of `signoff/pending` failing (channels, model_defaults, carrier_error, carrier_error_step, vb_noise, phase_noise_push_margin and the fault check of bank_bits_exchanged, which channels already fails without); signoff/vco_core.toml and signoff/ppf.toml ended `SIGNOFF PASS`. CI is still over the hour that it must keep to (see the design notes, "CI run times cut"). The tables are written by `python3 tools/results_table.py` from each configuration's `spec/values.csv`.
 
 The Netlist column says what was simulated. In signoff/vco_core.toml and signoff/ppf.toml, "layout" is the extracted cell. In the whole-macro configuration every bench simulates vco_core and ppf as their extracted layouts and the other blocks (bias, window_ref, the comparators, por and the logic mapped to kit cells) from their schematics; signoff labels these runs "schematic" because they hold blocks that are not drawn. The model rows compare the real-number model with the extracted core and filter and the schematic bias. "configured" marks the logic bench and the flow, which simulate no SPICE netlist. The corners are tt (1.20 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 85 C); the drawn core also runs at the four crossings of cap_cmim and rppd named in its header. A dash marks a row that the specification binds at fewer corners, two figures are 0 C / 85 C, and a sampled row gives its worst sample.
 
@@ -83,19 +83,19 @@ Whole macro (signoff/fariq.toml):
 | function | at most 0 |  | 0 | 0 | 0 | schematic |
 | phase_noise | at most -100 | dBc/Hz | -102.2 / -102.4 | -101.9 / -101.7 | -102.2 / -102.4 | schematic |
 | phase_noise_stretch | at most -105 (stretch) | dBc/Hz | -102.2 / -102.4 | -101.9 / -101.7 | -102.2 / -102.4 | schematic |
-| band_low | at most 402 | MHz | 372 | 370.8 | 364 | schematic |
-| band_high | at least 405 | MHz | 444.7 | 461.7 | 423.7 | schematic |
-| cluster_overlap | at least 0 | MHz | 2.153 | 1.285 | 2.538 | schematic |
-| kvco_low | at least 15 | MHz/V | 25.62 | 30 | 21.03 | schematic |
-| kvco_high | at most 40 | MHz/V | 27.57 | 33.42 | 22.36 | schematic |
+| band_low | at most 402 | MHz | 372 | 370.8 | 364.1 | schematic |
+| band_high | at least 405 | MHz | 444.8 | 461.8 | 423.8 | schematic |
+| cluster_overlap | at least 0 | MHz | 2.159 | 1.283 | 2.538 | schematic |
+| kvco_low | at least 15 | MHz/V | 25.62 | 30 | 21.04 | schematic |
+| kvco_high | at most 40 | MHz/V | 27.58 | 33.44 | 22.37 | schematic |
 | wakeup | at most 2 | us | 0.6164 / 0.5346 | 1.341 / 0.8195 | 0.4222 / 0.3999 | schematic |
 | bias_startup | at most 1 | us | 0.5372 | 0.8174 | 0.2609 | schematic |
 | por_startup | at most 0 |  | 0 | 0 | 0 | schematic |
 | iq_phase | at most 4 | deg | 1.14 (worst of 20) | — | — | schematic |
 | active_current | at most 2.2 | mA | 2.071 | — | — | schematic |
 | pd_current | at most 2 | uA | — | — | 1.857 | schematic |
-| fsk_low | at least 60 (stretch) | kHz | 79.98 | 100.5 | 67.54 | schematic |
-| fsk_high | at most 120 (stretch) | kHz | 83.27 | 104.9 | 69.13 | schematic |
+| fsk_low | at least 60 (stretch) | kHz | 80.16 | 100.2 | 67.36 | schematic |
+| fsk_high | at most 120 (stretch) | kHz | 83.82 | 105 | 69.32 | schematic |
 | model_agreement | at most 1 | MHz | 0.1295 | 0.6006 | 0.0818 | schematic |
 | channels | at most 0 |  | 2 | 0 | 4 | schematic |
 | logic_bench | at most 0 |  | 0 | — | — | configured |
@@ -106,22 +106,23 @@ Whole macro (signoff/fariq.toml):
 | vb_stability | at least 45 | degrees | 57.61 | 58.02 | 61.8 | schematic |
 | vb_offset | at least -20 and at most 20 (stretch) | mV | -2.319 (worst of 20) | — | — | schematic |
 | vb_noise | at most 10 | nV/rtHz | 14.94 | 14.45 | 17.23 | schematic |
-| carrier_error | at most 0.25 | MHz | 0.5215 / 0.4925 | 0.6812 / 0.5584 | 0.3448 / 0.3418 | schematic |
-| carrier_error_step | at most 0.25 | MHz | 0.3972 / 0.047 | 0.5605 / 0.2071 | 0.1602 / 0.0987 | schematic |
+| carrier_error | at most 0.25 | MHz | 0.5215 / 0.4926 | 0.6812 / 0.5584 | 0.3448 / 0.3418 | schematic |
+| carrier_error_step | at most 0.25 | MHz | 0.3973 / 0.047 | 0.5605 / 0.2071 | 0.1602 / 0.0986 | schematic |
 | cosim_sequences | at most 0 |  | 0 | — | — | schematic |
 | model_agreement_aim | at most 0.25 (stretch) | MHz | 0.1295 | 0.6006 | 0.0818 | schematic |
-| phase_noise_push_margin | at least 6 | dB | 6.45 / 7.942 | 15.9 / 11.1 | 4.282 / 6.527 | schematic |
+| model_defaults | at most 1 | MHz | 1.395 | — | — | schematic |
+| phase_noise_push_margin | at least 6 | dB | 6.453 / 7.893 | 15.84 / 11.1 | 4.298 / 6.498 | schematic |
 | stress | at most 1.32 | V | 1.2 / 1.2 | 1.095 / 1.08 | 1.32 / 1.32 | schematic |
 
-The project row model_defaults (the model's built-in parameters against the transistors, at most 1 MHz at tt) came after that run. `signoff sim signoff/fariq.toml model --corner tt` with the parameters of commit 3ad1bd3 gave 1.395 MHz, at code 7 with VCTRL at VDD/2 and 27 C, so it stands in `signoff/pending`.
+The project row model_defaults compares the model's built-in parameters, its fit at tt, with the transistors at tt; it misses by 1.395 MHz at code 7 with VCTRL at VDD/2 and 27 C, and stands in `signoff/pending`.
 
 Drawn core (signoff/vco_core.toml, tuning bench):
 
 | Row | Limit | Unit | tt | fast_hot_cap_wcs_res_bcs | fast_hot_cap_wcs_res_wcs | slow_cold_cap_bcs_res_wcs | slow_cold_cap_bcs_res_bcs | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| band_low | at most 402 | MHz | 372.2 | 345.9 | 350.4 | 398 | 394.4 | layout |
-| band_high | at least 405 | MHz | 445.2 | 410.1 | 418.1 | 482.5 | 472.3 | layout |
-| cluster_overlap | at least 0 | MHz | 2.159 | 1.251 | 1.221 | 3.347 | 3.205 | layout |
+| band_low | at most 402 | MHz | 372.3 | 345.9 | 350.5 | 398 | 394.4 | layout |
+| band_high | at least 405 | MHz | 445.2 | 410.2 | 418.2 | 482.6 | 472.3 | layout |
+| cluster_overlap | at least 0 | MHz | 2.165 | 1.25 | 1.221 | 3.325 | 3.206 | layout |
 
 Drawn filter (signoff/ppf.toml, iq bench):
 
@@ -129,7 +130,7 @@ Drawn filter (signoff/ppf.toml, iq bench):
 |---|---|---|---|---|---|---|
 | iq_phase | at most 4 | deg | 1.219 (worst of 20) | — | — | layout |
 
-The phase-noise figure is an estimate at the worse of the carriers 402 and 405 MHz, each reached by the code and VCTRL that the bench finds at that corner and temperature: Leeson's form with Rp, F and the flicker corner from `.noise` at the balance point, the amplitude from a transient, and the added terms for tail current pushing, tail noise near 2 f0 (without the shunting of the tail capacitor, so an upper bound), the varactor bias and VCTRL. The tail's current noise near DC comes from a copy of the tail driven by a second bias cell with PD low and the bypass open, so the whole bias chain and its filter are in the `.noise` run; the filter resistor RF is its largest part (11% to 31% of the tail's noise power) and the mirror devices MP1 and MP2 follow with 1% to 3% each. The push term lies 4.3 to 15.9 dB below the Leeson part, so the project's row of at least 6 dB (phase_noise_push_margin) is missed at fast_hot and 0 C. The varactor bias term takes the noise of VB from its source as built (13 to 19 nV/rtHz, above the 10 nV/rtHz of the vb_noise row) through the Kvco of VB that the bench measures. The stretch row phase_noise_stretch (at most -105 dBc/Hz) is missed at every corner; these misses stand in `signoff/pending`. In that run the whole-circuit bench took 44.2 (slow_cold), 51.9 (tt) and 53.9 minutes (fast_hot) with the extracted core.
+The phase-noise figure is an estimate at the worse of the carriers 402 and 405 MHz, each reached by the code and VCTRL that the bench finds at that corner and temperature: Leeson's form with Rp, F and the flicker corner from `.noise` at the balance point, the amplitude from a transient, and the added terms for tail current pushing, tail noise near 2 f0 (without the shunting of the tail capacitor, so an upper bound), the varactor bias and VCTRL. The tail's current noise near DC comes from a copy of the tail driven by a second bias cell with PD low and the bypass open, so the whole bias chain and its filter are in the `.noise` run; the filter resistor RF is its largest part (11% to 31% of the tail's noise power) and the mirror devices MP1 and MP2 follow with 1% to 3% each. The push term lies 4.3 to 15.8 dB below the Leeson part, so the project's row of at least 6 dB (phase_noise_push_margin) is missed at fast_hot and 0 C. The varactor bias term takes the noise of VB from its source as built (13 to 19 nV/rtHz, above the 10 nV/rtHz of the vb_noise row) through the Kvco of VB that the bench measures. The stretch row phase_noise_stretch (at most -105 dBc/Hz) is missed at every corner; these misses stand in `signoff/pending`. In that run the whole-circuit bench took 54.6 (slow_cold), 65.6 (tt) and 67.5 minutes (fast_hot) with the extracted core.
 
 Outside CI, `make crossings` runs each block's shortest bench at the crossings of the corners (doc/crossings.rst, with the extracted core and filter), and `make offsets` the untrimmed comparator offsets over 20 fixed-seed samples on the schematic (doc/comparator_offsets.rst: sigma of 9.9 mV and 7.5 mV at tt). doc/design_review.rst compares those offsets with the cluster overlaps.
 
@@ -139,7 +140,7 @@ Rows not met, and every part of the specification not built yet, stand in `signo
 
 The project needs the `signoff` command (installed on the project's machines under /opt/signoff), ngspice with OSDI and XSPICE d_cosim, xschem, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), KLayout, the IHP SG13G2 PDK under `$PDK_ROOT`, and the Python package matplotlib for the datasheet plots (`.ci/run` installs it with pip where it is missing). Only a `signoff run` that ends with `SIGNOFF PASS` is signed off. Until every part is built it ends with `SIGNOFF OPEN`, and the open items are those in `signoff/pending`.
 
-Run the whole-circuit bench at tt (about 52 minutes on one core with the extracted core):
+Run the whole-circuit bench at tt (about 63 minutes on one core with the extracted core):
 
     make sim-top
 
