@@ -75,12 +75,15 @@ set high_edge = "$&high_edge"
 * find the code and control voltage of each carrier
 * The search runs are 70 ns long and read 8 cycles from 40 ns, where the
 * kick has settled, and stop within 0.1 MHz. The carrier's own runs below
-* take the full 100 ns. Every transient steps at most 24 ps; each frequency
-* read here has the trapezoidal rule's error, (w h)^2/12 or 3.1e-4 at
-* 403 MHz, taken out as scripts/measure.py does for the figures.
+* take the full 100 ns. Every transient steps at most maxstep, 24 ps, and
+* trapfix takes the trapezoidal rule's error, (w h)^2/12 or 3.1e-4 at
+* 403 MHz, out of each frequency read here, as scripts/measure.py does for
+* the figures.
 * Every figure that must outlive the next analysis is kept in a shell
 * variable, because a vector belongs to the plot that was current when it
 * was made.
+set maxstep = 24e-12
+define trapfix(f, h) f*(1 + (2*3.14159265*f*h)*(2*3.14159265*f*h)/12)
 set code = 3
 foreach target 402e6 405e6
 
@@ -99,13 +102,11 @@ foreach target 402e6 405e6
     alterparam c2v = $&bit2
     alterparam vctrl = $half
     reset
-    tran 24p 70n 0 24p
+    tran $maxstep 70n 0 $maxstep
     let vd = v(tp) - v(tn)
     meas tran tfirst when vd=0 rise=1 td=40n
     meas tran tlast when vd=0 rise=9 td=40n
-    let here = 8/(tlast - tfirst)
-    let wh = 2*3.14159265*here*24e-12
-    let here = here*(1 + wh*wh/12)
+    let here = trapfix(8/(tlast - tfirst), $maxstep)
     echo "search: code $code at the centre"
     let step = 0
     if here lt $target - 4e6
@@ -165,13 +166,11 @@ foreach target 402e6 405e6
     while $searching gt 0
       alterparam vctrl = $vtwo
       reset
-      tran 24p 70n 0 24p
+      tran $maxstep 70n 0 $maxstep
       let vd = v(tp) - v(tn)
       meas tran tfirst when vd=0 rise=1 td=40n
       meas tran tlast when vd=0 rise=9 td=40n
-      let ftwo = 8/(tlast - tfirst)
-      let wh = 2*3.14159265*ftwo*24e-12
-      let ftwo = ftwo*(1 + wh*wh/12)
+      let ftwo = trapfix(8/(tlast - tfirst), $maxstep)
       echo "search: $target at vctrl $vtwo"
       let slope = (ftwo - $fone)/($vtwo - $vone)
       let vnext = $vtwo + ($target - ftwo)/slope
@@ -213,13 +212,11 @@ foreach target 402e6 405e6
       alterparam c2v = $&bit2
       alterparam vctrl = $half
       reset
-      tran 24p 70n 0 24p
+      tran $maxstep 70n 0 $maxstep
       let vd = v(tp) - v(tn)
       meas tran tfirst when vd=0 rise=1 td=40n
       meas tran tlast when vd=0 rise=9 td=40n
-      let here = 8/(tlast - tfirst)
-      let wh = 2*3.14159265*here*24e-12
-      let here = here*(1 + wh*wh/12)
+      let here = trapfix(8/(tlast - tfirst), $maxstep)
       set fcentre = "$&here"
       let count = $moves + 1
       set moves = "$&count"
@@ -245,7 +242,7 @@ foreach target 402e6 405e6
   print copy_gate core_gate > pn_{$target}_gates.txt
 
   * amplitude and frequency at the carrier
-  tran 24p 100n 0 24p
+  tran $maxstep 100n 0 $maxstep
   let vd = v(tp) - v(tn)
   wrdata pn_{$target}_centre.dat vd
   meas tran icore avg i(vdd) from=60n to=100n
@@ -254,9 +251,7 @@ foreach target 402e6 405e6
   print vb > pn_{$target}_vb_centre.txt
   meas tran tfirst when vd=0 rise=1 td=60n
   meas tran tlast when vd=0 rise=13 td=60n
-  let fnoise = 12/(tlast - tfirst)
-  let wh = 2*3.14159265*fnoise*24e-12
-  let fnoise = fnoise*(1 + wh*wh/12)
+  let fnoise = trapfix(12/(tlast - tfirst), $maxstep)
   let fdouble = 2*fnoise
   set fnoise = "$&fnoise"
   set fdouble = "$&fdouble"
@@ -265,13 +260,13 @@ foreach target 402e6 405e6
   let vlow = $vpoint - 0.05
   alterparam vctrl = $&vlow
   reset
-  tran 24p 100n 0 24p
+  tran $maxstep 100n 0 $maxstep
   let vd = v(tp) - v(tn)
   wrdata pn_{$target}_low.dat vd
   let vhigh = $vpoint + 0.05
   alterparam vctrl = $&vhigh
   reset
-  tran 24p 100n 0 24p
+  tran $maxstep 100n 0 $maxstep
   let vd = v(tp) - v(tn)
   wrdata pn_{$target}_high.dat vd
 
@@ -279,7 +274,7 @@ foreach target 402e6 405e6
   alterparam vctrl = $vpoint
   alterparam push = 20n
   reset
-  tran 24p 100n 0 24p
+  tran $maxstep 100n 0 $maxstep
   let vd = v(tp) - v(tn)
   wrdata pn_{$target}_push.dat vd
   meas tran icore avg i(vdd) from=60n to=100n
@@ -289,7 +284,7 @@ foreach target 402e6 405e6
   * Kvco of VB from a pull of about 50 mV on the source's input
   alterparam vbpull = 25n
   reset
-  tran 24p 100n 0 24p
+  tran $maxstep 100n 0 $maxstep
   let vd = v(tp) - v(tn)
   wrdata pn_{$target}_vbpull.dat vd
   meas tran vb avg v(xcore.vb) from=60n to=100n

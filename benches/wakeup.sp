@@ -45,11 +45,12 @@ ikick tn tp pwl(0 0 0.1n {kick} 0.2n 0)
 vfine fine 0 pwl(0 0 20p 1 40p 0 r=0 td={tfine})
 rfine fine 0 1k
 
-* A 1 Tohm shunt on every node lets the step pass where PD falls at ss,
-* 1.08 V and 85 C, which otherwise stops with 'timestep too small'.
 * KLU factors the matrix about seven times faster than Sparse 1.3, with the
 * same time points (doc/design_notes.rst, "CI run times cut")
 .option klu
+
+* A 1 Tohm shunt on every node lets the step pass where PD falls at ss,
+* 1.08 V and 85 C, which otherwise stops with 'timestep too small'.
 .option method=trap rshunt=1e12
 .control
 save v(tp) v(tn) v(tailg) v(byp)

@@ -96,7 +96,11 @@ def settled_edges(times, values, share=0.01, least_cycles=12, final_cycles=5):
 
 def frequency(times, values, share=0.01, least_cycles=12, final_cycles=5):
     """Mean frequency over the cycles whose amplitude lies within share of the final one."""
-    edges = settled_edges(times, values, share, least_cycles, final_cycles)
+    return edge_rate(settled_edges(times, values, share, least_cycles, final_cycles))
+
+
+def edge_rate(edges):
+    """Edges per second from the first edge to the last."""
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
@@ -109,7 +113,7 @@ def trapezoidal_frequency(times, values, share=0.01, least_cycles=12, final_cycl
     added back: 3.1e-4 of 403 MHz at a 24 ps step.
     """
     edges = settled_edges(times, values, share, least_cycles, final_cycles)
-    found = (len(edges) - 1) / (edges[-1] - edges[0])
+    found = edge_rate(edges)
     cubes = span = 0.0
     for before, after in zip(times, times[1:]):
         if after <= edges[0] or before >= edges[-1]:
