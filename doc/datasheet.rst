@@ -149,6 +149,17 @@ your loop, and 64 cycles cover the loop's settling after a code step. At
 later, up to 3 us after PD falls at 1 MHz, so your loop must tolerate a code
 step within the first three CAL_CLK cycles of a wake-up.
 
+The reference runs from the fall of PD, and the core oscillates only after
+its wake-up delay. A loop whose divider and phase detector start on the
+core's first edge begins up to one reference period out of phase and pulls
+that phase in at a rail of VCTRL. The model bench's loop, started so at
+3.14 MHz, held VCTRL at the upper rail for about 35 us of the 41 us before
+the first decision, which then stored a step that the channel did not need
+(design notes, "Phase acquisition past the window"). Start the divider and
+the phase detector together on the first reference edge after the core
+oscillates, or choose CAL_CLK so that 128 cycles also cover that phase
+acquisition.
+
 The timing above follows ``rtl/cal_fsm.sv`` and its directed testbench
 ``rtl/tb/cal_fsm_tb.sv``.
 
@@ -796,8 +807,9 @@ The ``model`` bench fits the parameters at each corner from transient runs
 of the extracted core with its bias and filter (the tuning bench's
 fixture), each from its own operating point, then compares the model with
 three further transistor points, and closes a charge-pump loop around the
-model with CAL_CLK as the reference (about 3.14 MHz, divider 128 or 129).
-From VCTRL at 0 and at VDD/2 the loop calibrates once at 0 C on
+model with CAL_CLK as the reference (about 3.14 MHz, divider 128 or 129),
+whose divider and phase detector start together on the first reference
+edge after the core oscillates. From VCTRL at 0 and at VDD/2 the loop calibrates once at 0 C on
 403.35 MHz and then wakes on each of the ten channels from 402.15 to
 404.85 MHz at 0 C and then at 85 C. A channel is landed when the last 16
 of 200 reference cycles all see the frequency within 1 ppm and VCTRL
@@ -842,7 +854,13 @@ The table is that of the run of 9b68a1b. In the clean-clone CI run of
 840bbc6, with the park devices, the varactor gate bias source and the
 larger bias cell, the model error at the check points was 0.13, 0.60 and
 0.08 MHz (tt, slow_cold, fast_hot) and the loop missed 2 channels at tt
-and 4 at fast_hot, against 0. That miss stands in ``signoff/pending``.
+and 4 at fast_hot, against 0; the same counts came from the clean-clone CI
+run of 975815b. That loop started its divider on the core's first edge.
+With the phase-aligned start, ``model/fariq_loop_tb.sv`` run in Icarus on
+the parameter files of each corner's model run of 975815b misses no
+channel at tt and slow_cold and 2 at fast_hot: 404.55 MHz at 0 C lies at
+the top of code 3, where the loop rings and does not settle within 1 ppm.
+That miss stands in ``signoff/pending``.
 
 Logic bench and reset test
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

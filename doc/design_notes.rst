@@ -566,6 +566,40 @@ Built-in parameters off the core at tt (model_defaults, attempt 1)
    step is a varactor edge for each code, or a point at the window centre
    for each code, and a third temperature between 0 and 85 C.
 
+Phase acquisition past the window (channels, attempt 1)
+   The clean-clone CI runs of 840bbc6 and 975815b missed 2 channels at tt
+   and 4 at fast_hot. ``model/fariq_loop_tb.sv``, traced in Icarus on the
+   tt parameter file of the 975815b run, held VCTRL at the upper rail for
+   the first 110 or so reference cycles (about 35 us) of every wake-up. The
+   reference runs from the fall of PD, but the phase detector started on
+   the core's first edge, about 0.4 us later, with a free-running divider,
+   so the loop began up to one reference period out of phase and pulled
+   that phase in at the rail. On 403.95 MHz at 85 C cal_fsm's first
+   decision, 128 cycles (41 us) after release, still saw VCTRL above VH and
+   stored a step, and on 403.65 MHz the loop was still settling (2.5 ppm)
+   at the end of its 200 cycles. So the bench's loop broke the datasheet's
+   rule that 128 CAL_CLK cycles cover the wake-up and the acquisition. Its
+   divider and phase detector now start together on the first reference
+   edge after the core oscillates, a phase-aligned start. On the parameter
+   files of the same run's three model runs the loop then misses no channel
+   at tt and slow_cold and 2 at fast_hot, and ``signoff sim
+   signoff/fariq.toml model --corner tt`` gives no missed channel, two
+   second wake-ups (402.15 MHz at 85 C from each start) and model_agreement
+   and model_defaults unchanged (0.1295 and 1.3951 MHz). The fast_hot
+   misses are 404.55 MHz at 0 C from both starts: it lies at the top of
+   code 3 (404.57 MHz at VH), where the fitted edge gives about 4 MHz/V at
+   VCTRL 0.98 V, 6 mV under VH. Points run by hand from the bench's deck on
+   the same extracted core rise only 88 kHz over the top tenth of the
+   window and 1.3 MHz/V over its last 33 mV: the varactor's C-V edge sits
+   low in the window at that corner, so the flat top is the circuit's and
+   not only the fit's. There the loop's crossover falls to about 30 kHz,
+   below the 38 kHz zero of its filter, so it rings with a period of about
+   100 reference cycles (32 us), ends 5.7 to 24 ppm off, and VCTRL never
+   crosses VH, so no step is stored. Not met; the row stays in
+   ``signoff/pending``. The next step is in the core: a varactor edge
+   centred in the window at every corner, or a window whose top stays below
+   the edge's saturation.
+
 Logic and benches
 -----------------
 

@@ -143,9 +143,11 @@ module fariq_loop_tb;
         end
     end
 
-    // Divider on OUT_IP, reset in power-down
+    // Divider on OUT_IP, held at zero in power-down and until the loop
+    // starts, so that its first edge comes one reference period after the
+    // reference edge that starts the loop
     always @(posedge out_ip or posedge pd)
-        if (pd) begin
+        if (pd || !pfd_on) begin
             div_count <= 0;
             div_clk <= 1'b0;
         end else begin
@@ -154,10 +156,16 @@ module fariq_loop_tb;
             if (div_count == divide / 2 - 1) div_clk <= 1'b0;
         end
 
-    // Phase-frequency detector, enabled once the core oscillates
+    // Phase-aligned start: the phase-frequency detector and the divider
+    // start together on the first reference edge after the core oscillates
+    logic oscillating = 1'b0;
     always @(posedge out_ip or posedge pd)
+        if (pd) oscillating <= 1'b0;
+        else oscillating <= 1'b1;
+
+    always @(posedge ref_clk or posedge pd)
         if (pd) pfd_on <= 1'b0;
-        else pfd_on <= 1'b1;
+        else if (oscillating) pfd_on <= 1'b1;
 
     always @(posedge ref_clk) if (pfd_on) up <= 1'b1;
     always @(posedge div_clk) if (pfd_on) down <= 1'b1;
