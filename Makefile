@@ -10,7 +10,7 @@ LEAVES := vco_core bias ppf window_ref strongarm_n strongarm_p por
 SCHEMATICS := $(LEAVES:%=cells/%.sch)
 NETLISTS := $(LEAVES:%=build/%.spice)
 
-.PHONY: all netlists schematics test sim-top signoff clean crossings offsets
+.PHONY: all netlists schematics test sim-top signoff clean crossings offsets kvco
 .PRECIOUS: cells/%.sch cells/%.sym
 
 all: netlists rtl logic layout extracted
@@ -80,6 +80,10 @@ crossings: all
 
 offsets: all
 	$(PYTHON) tools/sweeps.py offsets -j 6
+
+# three corners side by side, two ngspice processes each
+kvco: all
+	$(PYTHON) tools/sweeps.py kvco -j 3
 
 clean:
 	rm -rf build

@@ -400,6 +400,113 @@ Tuning curves
    with vco_core and ppf extracted and the other blocks from their
    schematics. The shaded band is 402 to 405 MHz.
 
+Kvco at the carrier and at the window edges
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table of Characteristics gives Kvco at the cluster centres. A loop sees
+it at its carrier instead. The phase-noise bench reads it over VCTRL plus
+and minus 50 mV at the code and VCTRL that put the carrier at 402 and at
+405 MHz; the figures below come from that bench in the clean-clone CI run
+of 975815b (extracted core and filter, bias from its schematic).
+
+.. list-table:: Kvco at the carrier
+   :header-rows: 1
+   :widths: 16 10 10 14 14 10 14 12
+
+   * - Corner
+     - Temp (C)
+     - Code, 402 MHz
+     - VCTRL (V)
+     - Kvco (MHz/V)
+     - Code, 405 MHz
+     - VCTRL (V)
+     - Kvco (MHz/V)
+   * - tt
+     - 0
+     - 2
+     - 0.735
+     - 10.4
+     - 3
+     - 0.526
+     - 35.1
+
+   * - tt
+     - 85
+     - 4
+     - 0.562
+     - 25.2
+     - 4
+     - 0.700
+     - 15.4
+
+   * - slow_cold
+     - 0
+     - 2
+     - 0.609
+     - 14.9
+     - 3
+     - 0.406
+     - 46.0
+
+   * - slow_cold
+     - 85
+     - 4
+     - 0.338
+     - 36.2
+     - 4
+     - 0.420
+     - 35.3
+
+   * - fast_hot
+     - 0
+     - 3
+     - 0.739
+     - 22.0
+     - 4
+     - 0.560
+     - 31.5
+
+   * - fast_hot
+     - 85
+     - 5
+     - 0.592
+     - 24.7
+     - 5
+     - 0.729
+     - 19.1
+
+``make kvco`` (``benches/kvco.py``) reads the slope over the 5% of the
+window next to VL and next to VH, for every code at 0 and 85 C. Its tables
+are in Kvco at the window edges (doc/kvco.rst), from one run of it on
+2026-12-27 on the circuits of commit d1e7c8c (extracted core and filter,
+bias from its schematic). Over the eight
+codes and both temperatures:
+
+.. list-table:: Kvco at the window edges
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Corner
+     - At VL (MHz/V)
+     - At VH (MHz/V)
+   * - tt
+     - 20.4 to 28.6
+     - 0.37 to 2.49
+   * - slow_cold
+     - 28.6 to 40.2
+     - 0.33 to 1.15
+   * - fast_hot
+     - 11.5 to 20.6
+     - 0.50 to 4.54
+
+The varactor's C-V edge saturates before VH at every corner: the last 5% of
+the window moves the carrier by at most 0.15 MHz, and Kvco at the carrier
+runs from 10.4 to 46.0 MHz/V. Size your loop for the carrier figures, and
+expect its gain to fall tenfold or more for a channel that sits at the top
+of a code. Such a channel settles slowly, and the loop may hold VCTRL just
+under VH without reaching it, so the code is not stepped (design notes,
+"Phase acquisition past the window").
+
 Drawn core at the corner crossings
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

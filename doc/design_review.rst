@@ -263,9 +263,10 @@ Review of the drawn and modelled macro
 
 The macro with its drawn core, filter, model and datasheet was read again,
 with scratch runs at one corner and a resistance extraction of the core.
-Findings 19 to 23 and 28 to 38 are fixed in the design and each is covered
-by the row, test or run named below. Findings 24 to 27 are still open and
-are listed in ``signoff/pending``.
+Findings 19 to 23 and 28 to 38 are fixed in the design, finding 25 in the
+datasheet, and each is covered by the row, test or run named below.
+Findings 24, 26 and 27 are still open and are listed in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -338,8 +339,11 @@ are listed in ``signoff/pending``.
      - Kvco at the carrier varies 4 to 1 from channel to channel, and the
        datasheet gives it only at the cluster centres.
      - medium
-     - Open.
-     - Listed in ``signoff/pending``.
+     - The datasheet gives Kvco at 402 and 405 MHz and at both window
+       edges of every code, at every corner, 0 and 85 C.
+     - The ``phase_noise`` bench's slope at each carrier
+       (kvco_mhz_v_402 and kvco_mhz_v_405) in CI, and ``make kvco``
+       (``benches/kvco.py``, doc/kvco.rst) outside it.
    * - 26
      - The review table, the model's power-on reset thresholds and the
        pending list disagree with the design.

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Corner crossings and comparator offsets"""
+"""Corner crossings, comparator offsets and Kvco at the window edges"""
 import argparse
 import datetime
 import pathlib
@@ -211,6 +211,46 @@ def offset_table(samples):
     return rows
 
 
+KVCO_CORNERS = ["tt", "slow_cold", "fast_hot"]
+KVCO_HEADER = "temperature_c,code,f_vl_mhz,kvco_vl_mhz_v,f_vh_mhz,kvco_vh_mhz_v"
+
+
+def kvco(cores):
+    """Run the kvco bench at the three corners; its rows by corner and the command."""
+    write_scratch("")
+    OUT.mkdir(parents=True, exist_ok=True)
+    results = run_all([("kvco", KVCO_CORNERS, cores, ())])
+    out, command = results["kvco"]
+    SCRATCH.unlink(missing_ok=True)
+    rows = {}
+    for corner in KVCO_CORNERS:
+        folders = run_folders(out, "kvco", corner)
+        if len(folders) != 1:
+            raise SystemExit(f"sweeps: kvco at {corner}: {len(folders)} run folders")
+        table = folders[0] / "kvco.csv"
+        if not table.is_file():
+            raise SystemExit(f"sweeps: {table} missing")
+        rows[corner] = kvco_rows(table.read_text())
+    return rows, " ".join(command)
+
+
+def kvco_rows(text):
+    """(temperature, code, f at VL, Kvco at VL, f at VH, Kvco at VH) from a kvco.csv."""
+    lines = text.splitlines()
+    if not lines or lines[0] != KVCO_HEADER:
+        raise ValueError("kvco.csv: no header")
+    rows = []
+    for line in lines[1:]:
+        fields = line.split(",")
+        if len(fields) != 6:
+            raise ValueError(f"kvco.csv: bad line '{line}'")
+        rows.append((float(fields[0]), int(fields[1]), *(float(field) for field in fields[2:])))
+    codes = sorted((t, c) for t, c, *_ in rows)
+    if codes != [(t, c) for t in (0.0, 85.0) for c in range(8)]:
+        raise ValueError("kvco.csv: not every code at 0 and 85 C")
+    return rows
+
+
 def rst_table(header, rows):
     widths = [max(len(str(x)) for x in column) for column in zip(header, *rows)]
     rule = "  ".join("=" * w for w in widths)
@@ -222,8 +262,8 @@ def rst_table(header, rows):
 
 def main(argv):
     parser = argparse.ArgumentParser()
-    parser.add_argument("sweep", choices=["crossings", "offsets"])
-    parser.add_argument("-j", type=int, default=6, help="cores of the offset run")
+    parser.add_argument("sweep", choices=["crossings", "offsets", "kvco"])
+    parser.add_argument("-j", type=int, default=6, help="cores of the offset or kvco run")
     parser.add_argument("--benches", default=",".join(bench for bench, _, _, _ in PLAN),
                         help="crossing benches to run again; the others keep their last run")
     args = parser.parse_args(argv)
@@ -244,6 +284,23 @@ def main(argv):
         (ROOT / "doc" / "crossings.rst").write_text("\n".join(text))
         print("sweeps: wrote doc/crossings.rst")
         return 0 if all(line[4] == "ran" for line in lines) else 1
+    if args.sweep == "kvco":
+        rows, command = kvco(args.j)
+        text = ["Kvco at the window edges", "========================", "",
+                f"Written by ``make kvco`` (tools/sweeps.py) on {today}, from the extracted core and",
+                "filter with the bias from its schematic (signoff/fariq.toml). Every code runs at VL",
+                "and VH and 5% of the window inside each, at 0 and 85 C, each point from its own",
+                "operating point (``benches/kvco.py``). Kvco at an edge is the slope over that 5%.",
+                "The run was:", "", f"    {command}", ""]
+        for corner in KVCO_CORNERS:
+            text += [corner, "-" * len(corner), "",
+                     rst_table(["Temp (C)", "Code", "f at VL (MHz)", "Kvco at VL (MHz/V)", "f at VH (MHz)",
+                                "Kvco at VH (MHz/V)"],
+                               [(f"{t:g}", c, f"{fl:.3f}", f"{kl:.2f}", f"{fh:.3f}", f"{kh:.2f}")
+                                for t, c, fl, kl, fh, kh in rows[corner]]), ""]
+        (ROOT / "doc" / "kvco.rst").write_text("\n".join(text))
+        print("sweeps: wrote doc/kvco.rst")
+        return 0
     samples, command = offsets(args.j)
     rows = offset_table(samples)
     text = ["Comparator offsets", "==================", "",

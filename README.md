@@ -132,7 +132,7 @@ Drawn filter (signoff/ppf.toml, iq bench):
 
 The phase-noise figure is an estimate at the worse of the carriers 402 and 405 MHz, each reached by the code and VCTRL that the bench finds at that corner and temperature: Leeson's form with Rp, F and the flicker corner from `.noise` at the balance point, the amplitude from a transient, and the added terms for tail current pushing, tail noise near 2 f0 (without the shunting of the tail capacitor, so an upper bound), the varactor bias and VCTRL. The tail's current noise near DC comes from a copy of the tail driven by a second bias cell with PD low and the bypass open, so the whole bias chain and its filter are in the `.noise` run; the filter resistor RF is its largest part (11% to 31% of the tail's noise power) and the mirror devices MP1 and MP2 follow with 1% to 3% each. The push term lies 4.3 to 15.8 dB below the Leeson part, so the project's row of at least 6 dB (phase_noise_push_margin) is missed at fast_hot and 0 C. The varactor bias term takes the noise of VB from its source as built (13 to 19 nV/rtHz, above the 10 nV/rtHz of the vb_noise row) through the Kvco of VB that the bench measures. The stretch row phase_noise_stretch (at most -105 dBc/Hz) is missed at every corner; these misses stand in `signoff/pending`. In that run the whole-circuit bench took 54.6 (slow_cold), 65.6 (tt) and 67.5 minutes (fast_hot) with the extracted core.
 
-Outside CI, `make crossings` runs each block's shortest bench at the crossings of the corners (doc/crossings.rst, with the extracted core and filter), and `make offsets` the untrimmed comparator offsets over 20 fixed-seed samples on the schematic (doc/comparator_offsets.rst: sigma of 9.9 mV and 7.5 mV at tt). doc/design_review.rst compares those offsets with the cluster overlaps.
+Outside CI, `make crossings` runs each block's shortest bench at the crossings of the corners (doc/crossings.rst, with the extracted core and filter), and `make offsets` the untrimmed comparator offsets over 20 fixed-seed samples on the schematic (doc/comparator_offsets.rst: sigma of 9.9 mV and 7.5 mV at tt). `make kvco` reads Kvco over the 5% of the window next to VL and VH of every code at 0 and 85 C on the extracted core (doc/kvco.rst): 11.5 to 40.2 MHz/V at VL but only 0.33 to 4.54 MHz/V at VH, where the varactor has saturated. doc/design_review.rst compares those offsets with the cluster overlaps.
 
 Rows not met, and every part of the specification not built yet, stand in `signoff/pending` with their reasons and best figures.
 
@@ -148,12 +148,13 @@ Run what CI runs (the build, `signoff run` on the three configurations side by s
 
     make test
 
-`make test` gives signoff/fariq.toml 7 cores and runs signoff/ppf.toml and then signoff/vco_core.toml on the eighth, and prints each configuration's log when all three have ended. `make` alone writes the schematics from their device tables (`tools/schgen.py`), netlists them with xschem into `build/`, compiles cal_fsm for d_cosim, maps it to kit cells with Yosys, draws the two layouts and extracts the core. Nothing in `build/` is committed.
+`make test` gives signoff/fariq.toml 8 cores and runs signoff/ppf.toml and then signoff/vco_core.toml beside it with one core each, and prints each configuration's log when all three have ended. `make` alone writes the schematics from their device tables (`tools/schgen.py`), netlists them with xschem into `build/`, compiles cal_fsm for d_cosim, maps it to kit cells with Yosys, draws the two layouts and extracts the core. Nothing in `build/` is committed.
 
-Two sweeps run outside CI and write their tables in `doc/`, failures included:
+Three sweeps run outside CI and write their tables in `doc/`, failures included:
 
     make crossings    # each block's shortest bench at the crossings of the corners (doc/crossings.rst)
     make offsets      # untrimmed comparator offsets over 20 fixed-seed samples (doc/comparator_offsets.rst)
+    make kvco         # Kvco at both window edges of every code, 0 and 85 C, three corners (doc/kvco.rst)
 
 ## Layout of the repository
 
