@@ -922,7 +922,19 @@ edge after the core oscillates. From VCTRL at 0 and at VDD/2 the loop calibrates
 of 200 reference cycles all see the frequency within 1 ppm and VCTRL
 inside the comparator window. The clusters fall by about 10 MHz from 0 to
 85 C, so the first wake-up at 85 C stores a step and the next one lands;
-the table counts these second wake-ups.
+the table counts these second wake-ups. The bench prints each channel
+whose first wake-up did not land, with the temperature of the wake-up
+before it. With the present loop at tt (``model/fariq_loop_tb.sv`` in
+Icarus on the parameter file of ``signoff sim signoff/fariq.toml model
+--corner tt``, commit d1e7c8c) these are 402.15 MHz at 85 C from each of
+the two starts, each after a wake-up at 0 C.
+
+At a fixed code and VCTRL the carrier falls by 80 to 204 kHz/K from 0 to
+85 C over the codes, window edges and corners (drift tables in
+doc/kvco.rst, from the extracted core). At tt code 3 falls 11.7 MHz at VL over that range, more than the
+9.3 MHz from code 3 to code 4. After a temperature step of that size
+since the last wake-up, expect the first wake-up to end with VCTRL at a
+rail and the next one to land on the neighbouring code.
 
 .. list-table:: Model bench, clean-clone CI run of 9b68a1b (model against the extracted core, bias from its schematic)
    :header-rows: 1

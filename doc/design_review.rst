@@ -263,9 +263,9 @@ Review of the drawn and modelled macro
 
 The macro with its drawn core, filter, model and datasheet was read again,
 with scratch runs at one corner and a resistance extraction of the core.
-Findings 19 to 23 and 28 to 38 are fixed in the design, finding 25 in the
-datasheet, and each is covered by the row, test or run named below.
-Findings 24, 26 and 27 are still open and are listed in
+Findings 19 to 23 and 28 to 38 are fixed in the design, findings 24 and 25
+in the model bench and the datasheet, and each is covered by the row, test
+or run named below. Findings 26 and 27 are still open and are listed in
 ``signoff/pending``.
 
 .. list-table::
@@ -333,8 +333,13 @@ Findings 24, 26 and 27 are still open and are listed in
      - A channel can land only on its second wake-up after a temperature
        step, and no row judges it.
      - medium
-     - Open.
-     - Listed in ``signoff/pending``.
+     - The model bench prints each channel whose first wake-up did not
+       land, with the temperature of the wake-up before it, and the
+       datasheet gives the carrier's drift with temperature at a fixed
+       code.
+     - ``model`` bench at every corner (its loop's second wake-ups, and
+       model.second_wakeups in the datasheet); the drift tables of
+       ``make kvco`` (doc/kvco.rst).
    * - 25
      - Kvco at the carrier varies 4 to 1 from channel to channel, and the
        datasheet gives it only at the cluster centres.

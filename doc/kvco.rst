@@ -4,7 +4,8 @@ Kvco at the window edges
 Written by ``make kvco`` (tools/sweeps.py) on 2026-12-27, from the extracted core and
 filter with the bias from its schematic (signoff/fariq.toml). Every code runs at VL
 and VH and 5% of the window inside each, at 0 and 85 C, each point from its own
-operating point (``benches/kvco.py``). Kvco at an edge is the slope over that 5%.
+operating point (``benches/kvco.py``). Kvco at an edge is the slope over that 5%,
+and the drift is the change of frequency from 0 to 85 C divided by 85 K.
 The run was:
 
     signoff sim signoff/sweeps.toml kvco --corner tt,slow_cold,fast_hot -j 3 --out build/sweeps/kvco
@@ -33,6 +34,21 @@ Temp (C)  Code  f at VL (MHz)  Kvco at VL (MHz/V)  f at VH (MHz)  Kvco at VH (MH
 85        7     421.422        28.55               434.374        2.49              
 ========  ====  =============  ==================  =============  ==================
 
+Drift from 0 to 85 C at a fixed code and VCTRL, tt:
+
+====  ===================  ===================
+Code  Drift at VL (kHz/K)  Drift at VH (kHz/K)
+====  ===================  ===================
+0     -115.8               -138.1             
+1     -123.1               -145.2             
+2     -130.6               -152.5             
+3     -138.2               -159.9             
+4     -146.2               -167.9             
+5     -154.6               -176.1             
+6     -163.4               -184.3             
+7     -172.4               -192.8             
+====  ===================  ===================
+
 slow_cold
 ---------
 
@@ -57,6 +73,21 @@ Temp (C)  Code  f at VL (MHz)  Kvco at VL (MHz/V)  f at VH (MHz)  Kvco at VH (MH
 85        7     431.979        36.48               444.369        1.15              
 ========  ====  =============  ==================  =============  ==================
 
+Drift from 0 to 85 C at a fixed code and VCTRL, slow_cold:
+
+====  ===================  ===================
+Code  Drift at VL (kHz/K)  Drift at VH (kHz/K)
+====  ===================  ===================
+0     -79.5                -108.8             
+1     -92.0                -121.1             
+2     -105.2               -133.9             
+3     -118.0               -147.0             
+4     -133.6               -161.8             
+5     -147.4               -175.6             
+6     -162.4               -190.0             
+7     -177.2               -204.2             
+====  ===================  ===================
+
 fast_hot
 --------
 
@@ -80,3 +111,18 @@ Temp (C)  Code  f at VL (MHz)  Kvco at VL (MHz/V)  f at VH (MHz)  Kvco at VH (MH
 85        6     403.022        19.32               415.961        3.78              
 85        7     410.841        20.57               424.240        4.54              
 ========  ====  =============  ==================  =============  ==================
+
+Drift from 0 to 85 C at a fixed code and VCTRL, fast_hot:
+
+====  ===================  ===================
+Code  Drift at VL (kHz/K)  Drift at VH (kHz/K)
+====  ===================  ===================
+0     -107.6               -125.5             
+1     -111.9               -129.7             
+2     -116.0               -133.7             
+3     -120.8               -138.1             
+4     -124.5               -142.2             
+5     -129.7               -146.9             
+6     -134.3               -151.5             
+7     -140.0               -157.0             
+====  ===================  ===================

@@ -56,6 +56,7 @@ module fariq_loop_tb;
     integer divide = 128, div_count = 0;
     real    channel_hz = 403.35e6;
     integer missed = 0, second_wakeups = 0, failures = 0;
+    real    wake_temperature = 0.0, previous_wake_temperature = 0.0;
     integer ref_edges = 0;
 
     function automatic real channel_frequency(input int channel);
@@ -205,6 +206,8 @@ module fariq_loop_tb;
         channel_hz = channel_frequency(channel);
         divide = $rtoi(channel_hz / REFERENCE + 0.5);
         ref_edges = 0;
+        previous_wake_temperature = wake_temperature;
+        wake_temperature = temperature;
         pd = 1'b0;
     endtask
 
@@ -236,6 +239,10 @@ module fariq_loop_tb;
                      channel, channel_hz / 1e6, temperature, attempt, {code2, code1, code0},
                      vctrl, worst_ppm, landed ? "landed" : "not landed");
             if (attempt == 2) second_wakeups = second_wakeups + 1;
+            // the temperature step, if any, that the first wake-up met
+            if (attempt == 1 && !landed)
+                $display("second wake-up for channel %0d at %0.2f MHz, %0.0f C: the wake-up before this one was at %0.0f C",
+                         channel, channel_hz / 1e6, temperature, previous_wake_temperature);
         end
     endtask
 

@@ -75,3 +75,15 @@ def test_kvco_reader_refuses_garbled_or_short_tables():
            "\n".join(good.splitlines()[:-1]) + "\n"]
     for text in bad:
         assert refused(sweeps.kvco_rows, text, errors=(ValueError,)), text
+
+
+def test_kvco_drift_of_known_tables_in_both_orders():
+    rows = [(0.0, 0, 400.0, 20.0, 410.0, 1.0), (85.0, 0, 391.5, 20.0, 399.8, 1.0),
+            (0.0, 1, 408.0, 20.0, 418.0, 1.0), (85.0, 1, 399.5, 20.0, 408.65, 1.0)]
+    expected = [(0, -0.1, -0.12), (1, -0.1, -0.11)]
+    for order in (rows, list(reversed(rows))):
+        found = sweeps.kvco_drift(order)
+        assert [c for c, _, _ in found] == [0, 1]
+        for (code, low, high), (_, want_low, want_high) in zip(found, expected):
+            assert abs(low - want_low) < 1e-9 and abs(high - want_high) < 1e-9, (code, low, high)
+    assert refused(sweeps.kvco_drift, rows[:3], errors=(ValueError,))

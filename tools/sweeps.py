@@ -251,6 +251,18 @@ def kvco_rows(text):
     return rows
 
 
+def kvco_drift(rows):
+    """(code, drift at VL, drift at VH) in MHz per kelvin from 0 to 85 C, at a fixed code and VCTRL."""
+    at = {(t, c): (f_low, f_high) for t, c, f_low, _, f_high, _ in rows}
+    drifts = []
+    for code in sorted({c for _, c, *_ in rows}):
+        if (0.0, code) not in at or (85.0, code) not in at:
+            raise ValueError(f"kvco: code {code} lacks 0 or 85 C")
+        (cold_low, cold_high), (hot_low, hot_high) = at[(0.0, code)], at[(85.0, code)]
+        drifts.append((code, (hot_low - cold_low) / 85.0, (hot_high - cold_high) / 85.0))
+    return drifts
+
+
 def rst_table(header, rows):
     widths = [max(len(str(x)) for x in column) for column in zip(header, *rows)]
     rule = "  ".join("=" * w for w in widths)
@@ -290,14 +302,19 @@ def main(argv):
                 f"Written by ``make kvco`` (tools/sweeps.py) on {today}, from the extracted core and",
                 "filter with the bias from its schematic (signoff/fariq.toml). Every code runs at VL",
                 "and VH and 5% of the window inside each, at 0 and 85 C, each point from its own",
-                "operating point (``benches/kvco.py``). Kvco at an edge is the slope over that 5%.",
+                "operating point (``benches/kvco.py``). Kvco at an edge is the slope over that 5%,",
+                "and the drift is the change of frequency from 0 to 85 C divided by 85 K.",
                 "The run was:", "", f"    {command}", ""]
         for corner in KVCO_CORNERS:
             text += [corner, "-" * len(corner), "",
                      rst_table(["Temp (C)", "Code", "f at VL (MHz)", "Kvco at VL (MHz/V)", "f at VH (MHz)",
                                 "Kvco at VH (MHz/V)"],
                                [(f"{t:g}", c, f"{fl:.3f}", f"{kl:.2f}", f"{fh:.3f}", f"{kh:.2f}")
-                                for t, c, fl, kl, fh, kh in rows[corner]]), ""]
+                                for t, c, fl, kl, fh, kh in rows[corner]]), "",
+                     f"Drift from 0 to 85 C at a fixed code and VCTRL, {corner}:", "",
+                     rst_table(["Code", "Drift at VL (kHz/K)", "Drift at VH (kHz/K)"],
+                               [(c, f"{1e3 * dl:.1f}", f"{1e3 * dh:.1f}")
+                                for c, dl, dh in kvco_drift(rows[corner])]), ""]
         (ROOT / "doc" / "kvco.rst").write_text("\n".join(text))
         print("sweeps: wrote doc/kvco.rst")
         return 0

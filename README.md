@@ -48,7 +48,7 @@ C = C_low(code, T) - C_swing(code, T) s(x) + n_FSK C_FSK(T),   s(x) = [tanh((x -
 
 where x is 0 at VL and 1 at VH, n_FSK is the number of asserted FSK bits, and every parameter is interpolated linearly between its values at 0 and 85 C. The frequency is 1 / (2 pi sqrt(L C)). After PD falls the amplitude follows a van der Pol envelope that reaches 10% of its final value after the wake-up delay, and the quadrature outputs toggle from then on. The defaults are the model bench's fit at tt from `signoff sim signoff/fariq.toml model --corner tt` on the circuits of commit 880381d (extracted core and filter, schematic bias), typed in; `+fariq_params=FILE` loads another fit.
 
-The `model` bench (`benches/model.py`) fits the model at each corner. It simulates the core fixture of the tuning bench through signoff's netlist (extracted core and filter), every point from its own operating point: all eight codes at VL and VH at 0 and 85 C, code 3 at a third and two thirds of the window for the varactor edge, one FSK point at each temperature and one wake-up from code 0 at VL. It then compares the model with three transistor points at other codes and VCTRL (model.freq_error_mhz). At tt it also runs the model with its built-in parameters and no parameter file, and compares it with every transistor point of the bench and with codes 0, 3 and 7 at VDD/2 and 0.25 V either side at 27 C (model.default_error_mhz, project row model_defaults, at most 1 MHz). The bench closes a charge-pump loop around the model (400 uA into 12 kohm and 350 pF with 2 pF across, then 2 kohm into 20 pF at VCTRL, crossover near 150 kHz, divider 128 or 129, reference f/N near 3.14 MHz, which is also CAL_CLK), whose divider and phase detector start together on the first reference edge after the core oscillates. From VCTRL at 0 and at VDD/2 the loop calibrates once at 0 C on 403.35 MHz and then wakes the macro on each of the ten channels from 402.15 to 404.85 MHz at 0 and then 85 C. A channel is landed when the last 16 reference cycles of a wake-up of 200 cycles all see the frequency within 1 ppm and VCTRL inside the comparator window. A channel may take two wake-ups, because a later wake-up stores its step for the next one (model.channels_missed counts the rest).
+The `model` bench (`benches/model.py`) fits the model at each corner. It simulates the core fixture of the tuning bench through signoff's netlist (extracted core and filter), every point from its own operating point: all eight codes at VL and VH at 0 and 85 C, code 3 at a third and two thirds of the window for the varactor edge, one FSK point at each temperature and one wake-up from code 0 at VL. It then compares the model with three transistor points at other codes and VCTRL (model.freq_error_mhz). At tt it also runs the model with its built-in parameters and no parameter file, and compares it with every transistor point of the bench and with codes 0, 3 and 7 at VDD/2 and 0.25 V either side at 27 C (model.default_error_mhz, project row model_defaults, at most 1 MHz). The bench closes a charge-pump loop around the model (400 uA into 12 kohm and 350 pF with 2 pF across, then 2 kohm into 20 pF at VCTRL, crossover near 150 kHz, divider 128 or 129, reference f/N near 3.14 MHz, which is also CAL_CLK), whose divider and phase detector start together on the first reference edge after the core oscillates. From VCTRL at 0 and at VDD/2 the loop calibrates once at 0 C on 403.35 MHz and then wakes the macro on each of the ten channels from 402.15 to 404.85 MHz at 0 and then 85 C. A channel is landed when the last 16 reference cycles of a wake-up of 200 cycles all see the frequency within 1 ppm and VCTRL inside the comparator window. A channel may take two wake-ups, because a later wake-up stores its step for the next one (model.channels_missed counts the rest). The bench prints each channel whose first wake-up did not land, with the temperature of the wake-up before it, and their count (model.second_wakeups).
 
 ## Logic
 
