@@ -8,7 +8,6 @@ slope at an edge is the one-sided difference over that step. The bench
 writes kvco.csv in its run folder for ``make kvco`` (tools/sweeps.py).
 """
 import concurrent.futures
-import os
 import pathlib
 import sys
 
@@ -121,11 +120,8 @@ def simulate(folder, points, supply, header, netlist):
 
 
 def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        supply = float(os.environ["SIGNOFF_VDD"])
+        folder, header, netlist, supply = model.signoff_settings()
     except (KeyError, ValueError) as error:
         print(f"kvco: missing or bad signoff setting: {error}", file=sys.stderr)
         return 1

@@ -423,12 +423,15 @@ def read_loop(text, count):
     return [frequencies[index] for index in range(count)], missed
 
 
-def main():
+def signoff_settings():
+    """Run folder, model header, netlist and supply that signoff passes to a command bench."""
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+    return folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"])
+
+
+def main():
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        supply = float(os.environ["SIGNOFF_VDD"])
+        folder, header, netlist, supply = signoff_settings()
         corner = os.environ["SIGNOFF_CORNER"]
         corner_temperature = float(os.environ["SIGNOFF_TEMP"])
     except (KeyError, ValueError) as error:
