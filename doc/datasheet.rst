@@ -352,7 +352,9 @@ power-down current is measured with CAL_CLK held low. The phase-noise
 stretch limit of -105 dBc/Hz is missed at every corner. The carrier
 errors, the push margin and the VB noise are missed, and the model bench's
 loop left channels unlanded at tt and fast_hot (model.channels_missed 2 and
-4). These stand in ``signoff/pending``.
+4); in the clean-clone CI run of b2b26f6, with the loop's phase-aligned
+start, it left 2 at fast_hot only (see `Real-number model`_). These stand in
+``signoff/pending``.
 
 The active supply current is the settled one, averaged from 1.6 to 2.0 us
 after PD falls with the comparators clocked at 50 MHz, after the bias
@@ -969,17 +971,18 @@ rail and the next one to land on the neighbouring code.
      - 3.38
      - 2.54
 
-The table is that of the run of 9b68a1b. In the clean-clone CI run of
-840bbc6, with the park devices, the varactor gate bias source and the
-larger bias cell, the model error at the check points was 0.13, 0.60 and
-0.08 MHz (tt, slow_cold, fast_hot) and the loop missed 2 channels at tt
-and 4 at fast_hot, against 0; the same counts came from the clean-clone CI
-run of 975815b. That loop started its divider on the core's first edge.
-With the phase-aligned start, ``model/fariq_loop_tb.sv`` run in Icarus on
-the parameter files of each corner's model run of 975815b misses no
-channel at tt and slow_cold and 2 at fast_hot: 404.55 MHz at 0 C lies at
-the top of code 3, where the loop rings and does not settle within 1 ppm.
-That miss stands in ``signoff/pending``.
+The table is that of the run of 9b68a1b. In the clean-clone CI runs of
+840bbc6 and 975815b, with the park devices, the varactor gate bias source
+and the larger bias cell, the loop missed 2 channels at tt and 4 at
+fast_hot, against 0. That loop started its divider on the core's first
+edge, and its pump could move VCTRL while a check point was read, which
+put the slow_cold check 0.60 MHz off. In the clean-clone CI run of
+b2b26f6, with the phase-aligned start, the model error at the check points
+was 0.13, 0.25 and 0.08 MHz (tt, slow_cold, fast_hot), the loop missed no
+channel at tt and slow_cold and 2 at fast_hot, and 2, 2 and 8 channels
+needed a second wake-up. The two misses are 404.55 MHz at 0 C from each
+start: it lies at the top of code 3, where the loop rings and does not
+settle within 1 ppm. That miss stands in ``signoff/pending``.
 
 Logic bench and reset test
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -600,6 +600,22 @@ Phase acquisition past the window (channels, attempt 1)
    centred in the window at every corner, or a window whose top stays below
    the edge's saturation.
 
+Check point read while the loop pumped (model_agreement)
+   The clean-clone CI runs of 840bbc6 and 975815b gave model_agreement 0.60
+   MHz at slow_cold, at its check of code 4 at 85 C and x = 0.25 (model
+   405.21 MHz against 404.61 MHz on the transistors). The loop testbench
+   reads the model at each check point 10 ns after the core starts, and the
+   old loop's phase detector started on the core's first edge while the
+   reference ran from the fall of PD, so a reference edge inside those 10
+   ns switched the charge pump on: VCTRL read 0.424 V instead of the
+   point's 0.405 V. The phase-aligned start ("Phase acquisition past the
+   window") keeps the pump off for a reference period after the core
+   starts, and the same parameter file then gives the model's own 404.37
+   MHz, which the model's equations give by hand too. In the clean-clone CI
+   run of b2b26f6 the check reads 0.2453 MHz low, and model_agreement is
+   0.13, 0.25 and 0.08 MHz at tt, slow_cold and fast_hot, so the stretch
+   aim of 0.25 MHz is met at every corner.
+
 Logic and benches
 -----------------
 
@@ -1049,17 +1065,17 @@ Carrier error on the extracted core
    from the second. The specification's wake-up row held everywhere, with
    settle_us from 0.13 us (fast_hot) to 0.42 us (slow_cold, 0 C).
 
-   ============  ===  =======  ======  =======  ======  =========  =======  =======
-   Corner        Try  0 mid    0 VL    7 mid    7 VH    Tail (mV)  3 to 4   4 to 3
-   ============  ===  =======  ======  =======  ======  =========  =======  =======
-   tt, 0 C       2    0.311    0.110   0.212    0.122   1.97       0.288    0.335
-   tt, 85 C      2    0.345    0.296   0.639    0.586   2.63       0.0004   0.023
-   slow_cold, 0  2    0.930    0.644   2.002    1.209   3.51       0.453    0.470
-   slow_cold, 0  3    0.321    0.284   0.521    1.215   3.08
-   slow_cold, 85 2    0.577    0.509   1.642    1.125   2.28       0.181    0.212
-   fast_hot, 0   2    0.134    0.024   0.145    0.053   0.78
-   fast_hot, 85  2    0.314    0.289   0.420    0.314   4.60
-   ============  ===  =======  ======  =======  ======  =========  =======  =======
+   ==============  ===  =======  ======  =======  ======  =========  =======  =======
+   Corner          Try  0 mid    0 VL    7 mid    7 VH    Tail (mV)  3 to 4   4 to 3
+   ==============  ===  =======  ======  =======  ======  =========  =======  =======
+   tt, 0 C         2    0.311    0.110   0.212    0.122   1.97       0.288    0.335
+   tt, 85 C        2    0.345    0.296   0.639    0.586   2.63       0.0004   0.023
+   slow_cold, 0    2    0.930    0.644   2.002    1.209   3.51       0.453    0.470
+   slow_cold, 0    3    0.321    0.284   0.521    1.215   3.08
+   slow_cold, 85   2    0.577    0.509   1.642    1.125   2.28       0.181    0.212
+   fast_hot, 0     2    0.134    0.024   0.145    0.053   0.78
+   fast_hot, 85    2    0.314    0.289   0.420    0.314   4.60
+   ==============  ===  =======  ======  =======  ======  =========  =======  =======
 
    Code 7 at VH at slow_cold did not move between the second and third
    attempts, where VB barely tunes the carrier, so its 1.2 MHz comes from
@@ -1467,4 +1483,9 @@ CI run times cut
    is set by the number of steps of the whole-circuit, wake-up and supply
    transients and by the cost of evaluating PSP103 at each, not by the
    solver.
+
+   The clean-clone CI run of b2b26f6 exited 0 after 106 minutes: 91.5 on
+   the whole macro's rows and 14 on its faults, with the whole-circuit runs
+   at 57.3 to 73.2 minutes, the wake-up runs at 24.3 to 32.9 and the supply
+   runs at 37.7 and 38.6.
 
