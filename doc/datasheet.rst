@@ -481,8 +481,7 @@ of 975815b (extracted core and filter, bias from its schematic).
 window next to VL and next to VH, for every code at 0 and 85 C. Its tables
 are in Kvco at the window edges (doc/kvco.rst), from one run of it on
 2026-12-27 on the circuits of commit d1e7c8c (extracted core and filter,
-bias from its schematic). Over the eight
-codes and both temperatures:
+bias from its schematic). Over the eight codes and both temperatures:
 
 .. list-table:: Kvco at the window edges
    :header-rows: 1
@@ -909,8 +908,12 @@ pass the ``fariq_params.txt`` of that corner's model run with
 found the model 1.395 MHz high at code 7 with VCTRL at VDD/2 and 27 C,
 which lies between the fitted temperatures, against at most 1 MHz (row
 model_defaults); it was within 0.58 MHz at codes 0 and 3 at 27 C and
-within 0.13 MHz at every point at 0 and 85 C. The miss stands in
-``signoff/pending``.
+within 0.13 MHz at the bench's own points at 0 and 85 C. Those points
+leave out the window centre of the high codes: transistor points run by
+hand from the bench's deck on the same extracted core put the model
+1.04 MHz high at code 7 and VDD/2 at 0 C and 0.72 MHz high at 85 C, an
+error that grows from code 0 to code 7, because one varactor edge serves
+every code. The miss stands in ``signoff/pending``.
 
 The ``model`` bench fits the parameters at each corner from transient runs
 of the extracted core with its bias and filter (the tuning bench's
@@ -933,8 +936,8 @@ the two starts, each after a wake-up at 0 C.
 
 At a fixed code and VCTRL the carrier falls by 80 to 204 kHz/K from 0 to
 85 C over the codes, window edges and corners (drift tables in
-doc/kvco.rst, from the extracted core). At tt code 3 falls 11.7 MHz at VL over that range, more than the
-9.3 MHz from code 3 to code 4. After a temperature step of that size
+doc/kvco.rst, from the extracted core). At tt code 3 falls 11.7 MHz at
+VL over that range, more than the 9.3 MHz from code 3 to code 4. After a temperature step of that size
 since the last wake-up, expect the first wake-up to end with VCTRL at a
 rail and the next one to land on the neighbouring code.
 
