@@ -7,7 +7,6 @@ through signoff's netlist), every point from its own operating point. The
 slope at an edge is the one-sided difference over that step. The bench
 writes kvco.csv in its run folder for ``make kvco`` (tools/sweeps.py).
 """
-import concurrent.futures
 import pathlib
 import sys
 
@@ -26,8 +25,6 @@ STEP = 0.05
 # Positions in the window, 0 at VL and 1 at VH
 POSITIONS = {"vl": 0.0, "vl_in": STEP, "vh_in": 1.0 - STEP, "vh": 1.0}
 
-# Two single-threaded ngspice processes a corner, as in the model bench
-WORKERS = 2
 POINT_NS = model.POINT_NS
 RETRY_NS = model.RETRY_NS
 
@@ -86,20 +83,17 @@ def write_csv(path, rows):
 
 
 def simulate(folder, points, supply, header, netlist):
-    workers = [folder / f"worker_{index}" for index in range(WORKERS)]
-    groups = [points[index::WORKERS] for index in range(WORKERS)]
+    workers = [folder / f"worker_{index}" for index in range(model.WORKERS)]
+    groups = [points[index::model.WORKERS] for index in range(model.WORKERS)]
     for worker, group in zip(workers, groups):
         worker.mkdir(exist_ok=True)
         for point in group:
             point.folder = worker
 
     def run(length_ns, name, chosen):
-        jobs = [(worker, name, model.points_deck([p for p in chosen if p.folder == worker], supply,
-                                                 header, netlist, length_ns))
-                for worker in workers if any(p.folder == worker for p in chosen)]
-        with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            for future in [pool.submit(model.run_ngspice, *job) for job in jobs]:
-                future.result()
+        model.run_parallel([(worker, name, model.points_deck([p for p in chosen if p.folder == worker], supply,
+                                                             header, netlist, length_ns))
+                            for worker in workers if any(p.folder == worker for p in chosen)])
 
     def read(point):
         times, values = measure.read_columns(point.folder / f"{point.name}.dat")
