@@ -27,6 +27,7 @@ POSITIONS = {"vl": 0.0, "vl_in": STEP, "vh_in": 1.0 - STEP, "vh": 1.0}
 
 POINT_NS = model.POINT_NS
 RETRY_NS = model.RETRY_NS
+STEP_PS = 12
 
 
 class BenchError(Exception):
@@ -92,7 +93,7 @@ def simulate(folder, points, supply, header, netlist):
 
     def run(length_ns, name, chosen):
         model.run_parallel([(worker, name, model.points_deck([p for p in chosen if p.folder == worker], supply,
-                                                             header, netlist, length_ns))
+                                                             header, netlist, length_ns, STEP_PS))
                             for worker in workers if any(p.folder == worker for p in chosen)])
 
     def read(point):

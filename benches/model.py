@@ -14,32 +14,38 @@ import measure  # noqa: E402
 from fixture import core_fixture  # noqa: E402
 
 L_TANK = 23.2e-9
-TEMPERATURES = (0.0, 85.0)
-SHAPE_CODE = 3
-SHAPE_POINTS = (1.0 / 3.0, 2.0 / 3.0)
+
+# Fit temperatures and the knots of each cluster curve, as in model/fariq.sv
+TEMPERATURES = (0.0, 42.5, 85.0)
+KNOTS = (0.0, 1.0 / 6.0, 7.0 / 12.0, 5.0 / 6.0, 1.0)
+FSK_CODE = 3
+FSK_KNOT = 1
 FSK_BOTH = 3
 
-# Checks away from every fit point: (code, temperature, position in the window)
+# Checks away from every knot: (code, temperature, position in the window),
+# and codes 0, 3 and 7 at VDD/2 at the corner's own temperature
 CHECKS = ((1, 0.0, 0.5), (4, 85.0, 0.25), (6, 0.0, 0.75))
+CORNER_CODES = (0, 3, 7)
 
 # The model's built-in parameters are its fit at this corner, so here every
 # point of the bench also checks them (model.default_error_mhz), together
-# with codes 0, 3 and 7 at the corner's own temperature, each at VDD/2 and
-# 0.25 V either side of it
+# with codes 0, 3 and 7 at 0.25 V either side of VDD/2
 DEFAULTS_CORNER = "tt"
-DEFAULT_CODES = (0, 3, 7)
-DEFAULT_OFFSETS = (-0.25, 0.0, 0.25)
+DEFAULT_OFFSETS = (-0.25, 0.25)
 
-# Transients of the points and of the retry for a point that has not settled
+# Transients of the points and of the retry for a point that has not settled.
+# A 24 ps step with the trapezoidal rule's frequency error taken out reads
+# within 10 kHz of a 12 ps step in less than half the time.
 POINT_NS = 50
 RETRY_NS = 70
+STEP_PS = 24
 WAKE_RELEASE_NS = 20
 
 # Two single-threaded ngspice processes share the points, because the
 # fault check gives each corner's run only part of the machine. The
-# wake-up, about three points long, runs beside them.
+# wake-up, about seven points long, runs beside them.
 WORKERS = 2
-WAKE_POINTS = 4
+WAKE_POINTS = 7
 WAKE_NS = 800
 
 # Growth from 10% to 90% of the final amplitude in a van der Pol envelope
@@ -72,27 +78,29 @@ class Point:
         self.folder = None
 
 
-def plan():
+def knot_name(code, knot, temperature):
+    return f"knot_c{code}_k{knot}_t{temperature:g}"
+
+
+def plan(corner_temperature):
     """Fit points first, then the checks."""
     points = []
     for temperature in TEMPERATURES:
         for code in range(8):
-            for position in (0.0, 1.0):
-                points.append(Point(f"edge_c{code}_x{position:.0f}_t{temperature:.0f}",
-                                    code, temperature, position))
-    for temperature in TEMPERATURES:
-        for index, position in enumerate(SHAPE_POINTS):
-            points.append(Point(f"shape_{index}_t{temperature:.0f}", SHAPE_CODE, temperature, position))
-        points.append(Point(f"fsk_t{temperature:.0f}", SHAPE_CODE, temperature, SHAPE_POINTS[0], FSK_BOTH))
+            for knot, position in enumerate(KNOTS):
+                points.append(Point(knot_name(code, knot, temperature), code, temperature, position))
+        points.append(Point(f"fsk_t{temperature:g}", FSK_CODE, temperature, KNOTS[FSK_KNOT], FSK_BOTH))
     for index, (code, temperature, position) in enumerate(CHECKS):
         points.append(Point(f"check_{index}", code, temperature, position))
+    for code in CORNER_CODES:
+        points.append(Point(f"check_c{code}_t{corner_temperature:g}", code, corner_temperature, 0.5))
     return points
 
 
 def default_checks(temperature, supply):
     """Points at the corner's own temperature for the built-in parameters alone."""
     points = []
-    for code in DEFAULT_CODES:
+    for code in CORNER_CODES:
         for offset in DEFAULT_OFFSETS:
             position = 0.5 + offset / (0.5 * supply)
             points.append(Point(f"default_c{code}_{1000 * offset:+.0f}mv_t{temperature:g}",
@@ -128,7 +136,7 @@ rk1 k k1 1k
 """
 
 
-def points_deck(points, supply, header, netlist, length_ns):
+def points_deck(points, supply, header, netlist, length_ns, step_ps):
     """One transient per point, each from its own operating point."""
     lines = [deck_head("Model bench points", header, netlist)]
     lines.append("vpd pd 0 0")
@@ -148,7 +156,7 @@ def points_deck(points, supply, header, netlist, length_ns):
         lines.append(f"alterparam vctrl = {window_vctrl(supply, point.position):.6f}")
         lines.append("reset")
         lines.append(f"option temp = {point.temperature:g}")
-        lines.append(f"tran 12p {length_ns}n 0 12p")
+        lines.append(f"tran {step_ps}p {length_ns}n 0 {step_ps}p")
         lines.append("let vd = v(tp) - v(tn)")
         lines.append(f"wrdata {point.name}.dat vd")
         lines.append(f"echo \"model point {point.name}\"")
@@ -218,23 +226,23 @@ def simulate(folder, points, supply, header, netlist):
     for worker, group in zip(workers, share):
         for point in group:
             point.folder = worker
-    jobs = [(worker, "points", points_deck(group, supply, header, netlist, POINT_NS))
+    jobs = [(worker, "points", points_deck(group, supply, header, netlist, POINT_NS, STEP_PS))
             for worker, group in zip(workers, share)]
     run_parallel(jobs + [(folder, "wake", wake_deck(supply, header, netlist))])
 
     retry = []
     for point in points:
         try:
-            point.frequency = measure.frequency(*measure.read_columns(point.folder / f"{point.name}.dat"))
+            point.frequency = measure.trapezoidal_frequency(*measure.read_columns(point.folder / f"{point.name}.dat"))
         except measure.MeasureError as error:
             print(f"model: {point.name} at {POINT_NS} ns: {error}; running {RETRY_NS} ns")
             retry.append(point)
     if retry:
         groups = [retry[index::WORKERS] for index in range(WORKERS)]
-        run_parallel([(worker, "retry", points_deck(group, supply, header, netlist, RETRY_NS))
+        run_parallel([(worker, "retry", points_deck(group, supply, header, netlist, RETRY_NS, STEP_PS))
                       for worker, group in zip(workers, groups) if group])
         for point in retry:
-            point.frequency = measure.frequency(*measure.read_columns(point.folder / f"{point.name}.dat"))
+            point.frequency = measure.trapezoidal_frequency(*measure.read_columns(point.folder / f"{point.name}.dat"))
     for point in points:
         print(f"model: {point.name} code {point.code} {point.temperature:g} C "
               f"x {point.position:.3f} fsk {point.fsk}: {point.frequency / 1e6:.4f} MHz")
@@ -243,7 +251,8 @@ def simulate(folder, points, supply, header, netlist):
 def check_order(points, temperature):
     """The clusters must rise with the code, as cal_fsm's search assumes."""
     edges = {(p.code, p.position): p.frequency for p in points
-             if p.name.startswith("edge_") and p.temperature == temperature}
+             if p.name.startswith("knot_") and p.temperature == temperature
+             and p.position in (KNOTS[0], KNOTS[-1])}
     positions = sorted({position for _, position in edges})
     if not positions or sorted(edges) != [(code, x) for code in range(8) for x in positions]:
         raise BenchError(f"edge points at {temperature:g} C do not cover the eight codes")
@@ -256,73 +265,22 @@ def check_order(points, temperature):
                     f"{edges[(code, position)] / 1e6:.3f} MHz): the clusters do not rise with the code")
 
 
-def shape(x, centre, width):
-    """Share of the varactor swing at x: a tanh edge, 0 at x = 0 and 1 at x = 1."""
-    bottom = math.tanh(-centre / width)
-    top = math.tanh((1.0 - centre) / width)
-    return (math.tanh((x - centre) / width) - bottom) / (top - bottom)
-
-
-def fit_shape(s1, s2):
-    """Centre and width of the tanh edge through s(1/3) = s1 and s(2/3) = s2.
-
-    A coarse grid finds the basin and a shrinking pattern search refines it.
-    """
-    if not 0.0 < s1 < s2 < 1.0:
-        raise BenchError(f"varactor shares {s1:.4f} and {s2:.4f} do not rise inside 0 to 1")
-
-    def error(centre, width):
-        try:
-            return ((shape(SHAPE_POINTS[0], centre, width) - s1) ** 2
-                    + (shape(SHAPE_POINTS[1], centre, width) - s2) ** 2)
-        except ZeroDivisionError:
-            return math.inf
-
-    best = min((error(c / 50.0, w / 100.0), c / 50.0, w / 100.0)
-               for c in range(-50, 101) for w in range(2, 301))
-    _, centre, width = best
-    step = 0.01
-    while step > 1e-7:
-        moved = False
-        for dc, dw in ((step, 0), (-step, 0), (0, step), (0, -step)):
-            if width + dw <= 0:
-                continue
-            trial = error(centre + dc, width + dw)
-            if trial < best[0]:
-                best = (trial, centre + dc, width + dw)
-                _, centre, width = best
-                moved = True
-        if not moved:
-            step /= 2.0
-    if best[0] > 1e-8:
-        raise BenchError(f"no tanh edge passes through {s1:.4f} and {s2:.4f}")
-    return centre, width
-
-
 def fit(points, wake):
-    """Model parameters as (name, index, hot, value) rows."""
+    """Model parameters as (name, code, knot, temperature index, value) rows."""
     by_name = {point.name: point for point in points}
     rows = []
-    for hot, temperature in enumerate(TEMPERATURES):
-        tag = f"t{temperature:.0f}"
-        low = [capacitance(by_name[f"edge_c{code}_x0_{tag}"].frequency) for code in range(8)]
-        high = [capacitance(by_name[f"edge_c{code}_x1_{tag}"].frequency) for code in range(8)]
+    for column, temperature in enumerate(TEMPERATURES):
         for code in range(8):
-            rows.append(("c_low", code, hot, low[code]))
-            rows.append(("c_swing", code, hot, low[code] - high[code]))
-        swing = low[SHAPE_CODE] - high[SHAPE_CODE]
-        s1, s2 = ((low[SHAPE_CODE] - capacitance(by_name[f"shape_{index}_{tag}"].frequency)) / swing
-                  for index in range(2))
-        centre, width = fit_shape(s1, s2)
-        rows.append(("shape_centre", 0, hot, centre))
-        rows.append(("shape_width", 0, hot, width))
-        fsk_step = (capacitance(by_name[f"fsk_{tag}"].frequency)
-                    - capacitance(by_name[f"shape_0_{tag}"].frequency)) / 2.0
-        rows.append(("c_fsk", 0, hot, fsk_step))
+            for knot in range(len(KNOTS)):
+                rows.append(("c_tank", code, knot, column,
+                             capacitance(by_name[knot_name(code, knot, temperature)].frequency)))
+        fsk_step = (capacitance(by_name[f"fsk_t{temperature:g}"].frequency)
+                    - capacitance(by_name[knot_name(FSK_CODE, FSK_KNOT, temperature)].frequency)) / 2.0
+        rows.append(("c_fsk", 0, 0, column, fsk_step))
     delay, growth, final = wake
-    rows.append(("wake_delay_ns", 0, 0, delay * 1e9))
-    rows.append(("growth_ns", 0, 0, growth * 1e9))
-    rows.append(("final_amplitude", 0, 0, final))
+    rows.append(("wake_delay_ns", 0, 0, 0, delay * 1e9))
+    rows.append(("growth_ns", 0, 0, 0, growth * 1e9))
+    rows.append(("final_amplitude", 0, 0, 0, final))
     return rows
 
 
@@ -389,7 +347,8 @@ def worst_error(points, model_frequencies):
 def run_model(folder, rows, checks, supply):
     """Write the parameters and run the compiled model in its loop."""
     params = folder / "fariq_params.txt"
-    params.write_text("".join(f"{name} {index} {hot} {value:.9e}\n" for name, index, hot, value in rows))
+    params.write_text("".join(f"{name} {code} {knot} {column} {value:.9e}\n"
+                              for name, code, knot, column, value in rows))
     check_file = folder / "check_points.txt"
     write_points(check_file, checks, supply)
     print("model: running the loop", flush=True)
@@ -440,7 +399,7 @@ def main():
 
     defaults = None
     try:
-        points = plan()
+        points = plan(corner_temperature)
         compile_model(folder)
         if corner == DEFAULTS_CORNER:
             default_points = points + default_checks(corner_temperature, supply)

@@ -351,10 +351,8 @@ read over VDD/2 plus and minus 50 mV. The FSK steps are taken at the code neares
 power-down current is measured with CAL_CLK held low. The phase-noise
 stretch limit of -105 dBc/Hz is missed at every corner. The carrier
 errors, the push margin and the VB noise are missed, and the model bench's
-loop left channels unlanded at tt and fast_hot (model.channels_missed 2 and
-4); in the clean-clone CI run of b2b26f6, with the loop's phase-aligned
-start, it left 2 at fast_hot only (see `Real-number model`_). These stand in
-``signoff/pending``.
+loop leaves 2 channels unlanded at fast_hot (see `Real-number model`_).
+These stand in ``signoff/pending``.
 
 The active supply current is the settled one, averaged from 1.6 to 2.0 us
 after PD falls with the comparators clocked at 50 MHz, after the bias
@@ -894,31 +892,35 @@ The tank capacitance with the coil's parallel-equivalent 23.2 nH is
 
 .. math::
 
-   C = C_{low}(code, T) - C_{swing}(code, T)\,s(x) + n_{FSK}\,C_{FSK}(T),
+   C = C_{code}(x, T) + n_{FSK}\,C_{FSK}(T),
    \qquad f = \frac{1}{2\pi\sqrt{L C}}
 
-where x runs from 0 at VL to 1 at VH, s(x) is a tanh edge through 0 at VL
-and 1 at VH with a fitted centre and width, and every parameter is
-interpolated linearly between its fits at 0 and 85 C. The default
-parameters are the model bench's fit at tt (``signoff sim
-signoff/fariq.toml model --corner tt`` on the circuits of commit 880381d,
-extracted core and filter, schematic bias). To use another corner's fit,
-pass the ``fariq_params.txt`` of that corner's model run with
-``+fariq_params=FILE``. With the default parameters, the same bench at tt
-found the model 1.395 MHz high at code 7 with VCTRL at VDD/2 and 27 C,
-which lies between the fitted temperatures, against at most 1 MHz (row
-model_defaults); it was within 0.58 MHz at codes 0 and 3 at 27 C and
-within 0.13 MHz at the bench's own points at 0 and 85 C. Those points
-leave out the window centre of the high codes: transistor points run by
-hand from the bench's deck on the same extracted core put the model
-1.04 MHz high at code 7 and VDD/2 at 0 C and 0.72 MHz high at 85 C, an
-error that grows from code 0 to code 7, because one varactor edge serves
-every code. The miss stands in ``signoff/pending``.
+where x runs from 0 at VL to 1 at VH. C_code is the cluster curve of the
+present code, a monotone cubic (Fritsch and Carlson) through its
+capacitance at the knots x = 0, 1/6, 7/12, 5/6 and 1. Beyond VL and VH it
+continues on straight lines with its end slopes. Each knot value and
+C_FSK is fitted at 0, 42.5 and 85 C, and the model takes the parabola
+through the three at its ``temperature``. Each code has a curve of its
+own because the varactor's edge changes shape from code to code. In the
+model bench's fit at tt and 0 C the tank capacitance at x = 7/12 has
+covered 89% of its fall from VL to VH at code 0 and 82% at code 7.
+
+The built-in parameters are the model bench's fit at tt, written into
+``model/fariq.sv`` by ``tools/model_defaults.py`` from the
+``fariq_params.txt`` of ``signoff sim signoff/fariq.toml model --corner
+tt`` on the circuits of commit d5d2284 (extracted core and filter,
+schematic bias). At the transistor points of that run the model with its
+built-in parameters is within 0.14 MHz, and 0.10, 0.02 and 0.01 MHz off
+at codes 0, 3 and 7 with VCTRL at VDD/2 and 27 C (row model_defaults, at
+most 1 MHz). To use another corner's fit, pass the ``fariq_params.txt`` of
+that corner's model run with ``+fariq_params=FILE``.
 
 The ``model`` bench fits the parameters at each corner from transient runs
 of the extracted core with its bias and filter (the tuning bench's
 fixture), each from its own operating point, then compares the model with
-three further transistor points, and closes a charge-pump loop around the
+six further transistor points away from the knots (codes 1, 4 and 6 at 0
+or 85 C, and codes 0, 3 and 7 at VDD/2 at the corner's own temperature),
+and closes a charge-pump loop around the
 model with CAL_CLK as the reference (about 3.14 MHz, divider 128 or 129),
 whose divider and phase detector start together on the first reference
 edge after the core oscillates. From VCTRL at 0 and at VDD/2 the loop calibrates once at 0 C on
@@ -929,9 +931,8 @@ inside the comparator window. The clusters fall by about 10 MHz from 0 to
 85 C, so the first wake-up at 85 C stores a step and the next one lands;
 the table counts these second wake-ups. The bench prints each channel
 whose first wake-up did not land, with the temperature of the wake-up
-before it. With the present loop at tt (``model/fariq_loop_tb.sv`` in
-Icarus on the parameter file of ``signoff sim signoff/fariq.toml model
---corner tt``, commit d1e7c8c) these are 402.15 MHz at 85 C from each of
+before it. At tt (``signoff sim signoff/fariq.toml model --corner tt`` on
+the circuits of commit d5d2284) these are 402.15 MHz at 85 C from each of
 the two starts, each after a wake-up at 0 C.
 
 At a fixed code and VCTRL the carrier falls by 80 to 204 kHz/K from 0 to
@@ -941,7 +942,7 @@ VL over that range, more than the 9.3 MHz from code 3 to code 4. After a tempera
 since the last wake-up, expect the first wake-up to end with VCTRL at a
 rail and the next one to land on the neighbouring code.
 
-.. list-table:: Model bench, clean-clone CI run of 9b68a1b (model against the extracted core, bias from its schematic)
+.. list-table:: Model bench, ``signoff sim signoff/fariq.toml model`` at each corner on the circuits of commit d5d2284 (model against the extracted core, bias from its schematic)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -949,43 +950,37 @@ rail and the next one to land on the neighbouring code.
      - tt
      - slow_cold
      - fast_hot
-   * - Largest model error at the three check points (MHz), specification at most 1
-     - 0.168
-     - 0.175
-     - 0.212
+   * - Largest model error at the six check points (MHz), specification at most 1
+     - 0.139
+     - 0.152
+     - 0.163
    * - Channels missed of 40 (two starts, ten channels, 0 and 85 C), specification 0
      - 0
      - 0
-     - 0
+     - 2
    * - Channels that needed a second wake-up
      - 2
      - 2
-     - 2
+     - 6
    * - Code at the end of the calibration at 403.35 MHz, 0 C
      - 3
      - 3
-     - 4
+     - 3
    * - Wake-up delay to 10% amplitude, code 0 at VL, 0 C (ns)
-     - 183.4
-     - 358.3
-     - 108.9
+     - 405.1
+     - not started within the 800 ns record
+     - 253.7
    * - FSK capacitance of one bit, 0 C (fF)
-     - 2.91
-     - 3.38
-     - 2.54
+     - 2.80
+     - 3.36
+     - 2.48
 
-The table is that of the run of 9b68a1b. In the clean-clone CI runs of
-840bbc6 and 975815b, with the park devices, the varactor gate bias source
-and the larger bias cell, the loop missed 2 channels at tt and 4 at
-fast_hot, against 0. That loop started its divider on the core's first
-edge, and its pump could move VCTRL while a check point was read, which
-put the slow_cold check 0.60 MHz off. In the clean-clone CI run of
-b2b26f6, with the phase-aligned start, the model error at the check points
-was 0.13, 0.25 and 0.08 MHz (tt, slow_cold, fast_hot), the loop missed no
-channel at tt and slow_cold and 2 at fast_hot, and 2, 2 and 8 channels
-needed a second wake-up. The two misses are 404.55 MHz at 0 C from each
-start: it lies at the top of code 3, where the loop rings and does not
-settle within 1 ppm. That miss stands in ``signoff/pending``.
+The two misses at fast_hot are 404.55 MHz at 0 C from each start. The
+channel lies at the top of code 3, where the fitted curve, like the
+transistors, rises only 1.4 MHz/V over the last 45 mV below VH. The loop,
+designed for 25 MHz/V, settles so slowly there that it is still 10.5 ppm
+off with VCTRL at 0.944 V after its second wake-up. That miss stands in
+``signoff/pending``.
 
 Logic bench and reset test
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

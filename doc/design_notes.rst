@@ -562,9 +562,31 @@ Built-in parameters off the core at tt (model_defaults, attempt 1)
    linearly between 0 and 85 C. Points run by hand from the bench's points
    deck at code 7 and VDD/2 put the fresh fit 1.04 MHz high at 0 C and
    0.72 MHz high at 85 C as well, away from the three check points of
-   model_agreement. Not met; the row stays in ``signoff/pending``. The next
-   step is a varactor edge for each code, or a point at the window centre
-   for each code, and a third temperature between 0 and 85 C.
+   model_agreement. The refit did not meet the row.
+
+Cluster curves for each code (model_defaults, attempt 2)
+   Transistor points run from the model bench's deck at tt (codes 0, 3, 5
+   and 7, five positions in the window, 0, 27, 42.5, 60 and 85 C) showed
+   both parts of the error. The varactor's fall from VL to VH changes
+   shape from code to code, so a tanh fitted at code 3 missed code 7 at the
+   window centre by up to 1 MHz, and even a tanh fitted for each code at a
+   third and two thirds of the window missed by up to 0.5 MHz elsewhere,
+   because the curve is not symmetric about its centre. Linear
+   interpolation between 0 and 85 C added 0.15 to 0.6 MHz at 27 to 60 C.
+   Each code now has its own curve, a monotone cubic through five knots
+   (x = 0, 1/6, 7/12, 5/6 and 1), and every knot follows a parabola through
+   fits at 0, 42.5 and 85 C. On the same points this form was within
+   0.2 MHz in x and 0.08 MHz in temperature. The knots avoid every check
+   point of the bench. The bench now simulates 129 points a corner instead
+   of 41, so its step went from 12 to 24 ps with the trapezoidal rule's
+   frequency error taken out, which read within 10 kHz of the 12 ps step
+   at codes 0 and 7. ``signoff sim signoff/fariq.toml model`` (extracted
+   core) then gave model_agreement 0.139, 0.152 and 0.163 MHz at tt,
+   slow_cold and fast_hot, with codes 0, 3 and 7 at VDD/2 at each corner's
+   temperature among its checks. The built-in parameters, written from
+   that tt fit, were within 0.14 MHz at every point of the tt run, and
+   0.014 MHz off at code 7 with VCTRL at VDD/2 and 27 C (1.4 MHz before).
+   Met.
 
 Phase acquisition past the window (channels, attempt 1)
    The clean-clone CI runs of 840bbc6 and 975815b missed 2 channels at tt

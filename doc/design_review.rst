@@ -441,6 +441,13 @@ or run named below. Findings 26 and 27 are still open and are listed in
      - high
      - Cases at VDD/2 added, and code steps in both directions.
      - ``wakeup`` (VDD/2 and the window edge) and ``wakeup_step`` benches.
+   * - 39
+     - One varactor edge for every code, linear in temperature, puts the
+       model 1.4 MHz off at code 7 and 27 C.
+     - high
+     - A cluster curve for each code, parabolic in temperature.
+     - ``model`` bench: model_agreement at each corner's temperature,
+       model_defaults.
 
 In the clean-clone CI run of 840bbc6 the rows of findings 21 and 36
 (stress) and the resistance paths of findings 22 and 31 were met, the

@@ -29,32 +29,11 @@ def test_window_positions():
     assert abs(model.window_vctrl(1.08, 0.5) - 0.54) < 1e-12
 
 
-def test_shape_ends():
-    for centre, width in ((0.3, 0.3), (0.7, 0.2), (-0.2, 1.5)):
-        assert abs(model.shape(0.0, centre, width)) < 1e-12
-        assert abs(model.shape(1.0, centre, width) - 1.0) < 1e-12
-
-
-def test_shape_fit_recovers_known_edges():
-    for centre, width in ((0.3, 0.3), (0.6, 0.2), (0.45, 1.0)):
-        s1 = model.shape(1 / 3, centre, width)
-        s2 = model.shape(2 / 3, centre, width)
-        found_centre, found_width = model.fit_shape(s1, s2)
-        assert abs(found_centre - centre) < 1e-3, (found_centre, centre)
-        assert abs(found_width - width) < 1e-3, (found_width, width)
-
-
-def test_shape_fit_refuses_falling_or_outside_shares():
-    raises(model.fit_shape, 0.9, 0.5)
-    raises(model.fit_shape, -0.1, 0.5)
-    raises(model.fit_shape, 0.5, 1.2)
-
-
 def edge_points(frequencies, temperature=0.0):
     points = []
     for code, (low, high) in enumerate(frequencies):
-        for position, frequency in ((0.0, low), (1.0, high)):
-            point = model.Point(f"edge_c{code}_x{position:.0f}_t{temperature:.0f}", code, temperature, position)
+        for knot, frequency in ((0, low), (len(model.KNOTS) - 1, high)):
+            point = model.Point(model.knot_name(code, knot, temperature), code, temperature, model.KNOTS[knot])
             point.frequency = frequency
             points.append(point)
     return points
@@ -205,10 +184,52 @@ def test_defaults_reader_refuses_a_failed_or_short_run():
 
 def test_default_checks_at_the_corner_temperature():
     points = model.default_checks(27.0, 1.2)
-    assert len({p.name for p in points}) == len(points) == 9
+    assert len({p.name for p in points}) == len(points) == 6
     assert {p.code for p in points} == {0, 3, 7}
     assert all(p.temperature == 27.0 and p.fsk == 0 for p in points)
     volts = sorted({round(model.window_vctrl(1.2, p.position), 9) for p in points})
-    assert volts == [0.35, 0.6, 0.85]
+    assert volts == [0.35, 0.85]
     volts = sorted({round(model.window_vctrl(1.08, p.position), 9) for p in model.default_checks(0.0, 1.08)})
-    assert volts == [0.29, 0.54, 0.79]
+    assert volts == [0.29, 0.79]
+
+
+def test_plan_holds_every_knot_and_checks_at_the_corner_temperature():
+    points = model.plan(27.0)
+    names = [p.name for p in points]
+    assert len(set(names)) == len(names) == 3 * (8 * 5 + 1) + 3 + 3
+    for temperature in (0.0, 42.5, 85.0):
+        knots = [p for p in points if p.name.startswith("knot_") and p.temperature == temperature]
+        assert sorted((p.code, p.position) for p in knots) == \
+            sorted((code, x) for code in range(8) for x in model.KNOTS)
+    corner = [p for p in points if p.name.startswith("check_") and p.temperature == 27.0]
+    assert sorted(p.code for p in corner) == [0, 3, 7]
+    assert all(p.position == 0.5 for p in corner)
+    # no check sits on a knot of its own code and temperature
+    knots = {(p.code, p.temperature, p.position) for p in points if p.name.startswith("knot_")}
+    assert all((p.code, p.temperature, p.position) not in knots for p in points if p.name.startswith("check_"))
+
+
+def fitted_points(tank, fsk_step):
+    """Points of a plan whose frequencies follow known tank capacitances."""
+    points = model.plan(27.0)
+    for point in points:
+        if point.name.startswith("knot_") or point.name.startswith("fsk_"):
+            value = tank(point.code, point.position, point.temperature) + 2 * fsk_step * (point.fsk == 3)
+            point.frequency = 1.0 / (2 * math.pi * math.sqrt(model.L_TANK * value))
+    return points
+
+
+def test_fit_returns_the_capacitances_at_the_knots():
+    def tank(code, x, temperature):
+        return 7.8e-12 - 0.3e-12 * code - 0.45e-12 * x + 0.005e-12 * temperature
+    rows = model.fit(fitted_points(tank, 2.9e-15), (180e-9, 9e-9, 0.5))
+    table = {(name, code, knot, column): value for name, code, knot, column, value in rows}
+    assert len(table) == len(rows) == 3 * 8 * 5 + 3 + 3
+    for column, temperature in enumerate(model.TEMPERATURES):
+        for code in range(8):
+            for knot, x in enumerate(model.KNOTS):
+                found = table[("c_tank", code, knot, column)]
+                assert abs(found - tank(code, x, temperature)) < 1e-20, (code, knot, column)
+        assert abs(table[("c_fsk", 0, 0, column)] - 2.9e-15) < 1e-20
+    assert abs(table[("wake_delay_ns", 0, 0, 0)] - 180.0) < 1e-9
+    assert abs(table[("growth_ns", 0, 0, 0)] - 9.0) < 1e-9

@@ -44,11 +44,11 @@ The clusters span 372.3 to 445.2 MHz at tt on the extracted core (signoff/vco_co
 
 `model/fariq.sv` is a real-number SystemVerilog model of the macro with the macro's ports, VCTRL and VDD as reals, and three ports of its own: `temperature` (in, C), `frequency` (out, Hz) and `amplitude` (out, V). It contains cal_fsm's RTL, the two comparators as ideal thresholds at VDD/4 and 3 VDD/4 sampled on the falling CAL_CLK edge, and the power-on reset. The tank is the coil's parallel-equivalent 23.2 nH with a capacitance
 
-C = C_low(code, T) - C_swing(code, T) s(x) + n_FSK C_FSK(T),   s(x) = [tanh((x - x_c)/w) - tanh(-x_c/w)] / [tanh((1 - x_c)/w) - tanh(-x_c/w)]
+C = C_code(x, T) + n_FSK C_FSK(T),   f = 1 / (2 pi sqrt(L C))
 
-where x is 0 at VL and 1 at VH, n_FSK is the number of asserted FSK bits, and every parameter is interpolated linearly between its values at 0 and 85 C. The frequency is 1 / (2 pi sqrt(L C)). After PD falls the amplitude follows a van der Pol envelope that reaches 10% of its final value after the wake-up delay, and the quadrature outputs toggle from then on. The defaults are the model bench's fit at tt from `signoff sim signoff/fariq.toml model --corner tt` on the circuits of commit 880381d (extracted core and filter, schematic bias), typed in; `+fariq_params=FILE` loads another fit.
+where x is 0 at VL and 1 at VH and n_FSK is the number of asserted FSK bits. C_code is the cluster curve of the present code: a monotone cubic (Fritsch and Carlson) through its capacitance at five knots, x = 0, 1/6, 7/12, 5/6 and 1, continued on straight lines beyond VL and VH with its end slopes. Every knot value and C_FSK is fitted at 0, 42.5 and 85 C and follows the parabola through the three. After PD falls the amplitude follows a van der Pol envelope that reaches 10% of its final value after the wake-up delay, and the quadrature outputs toggle from then on. The built-in parameters are the model bench's fit at tt, written into the model by `tools/model_defaults.py` from that run's `fariq_params.txt` (the model names the run); `+fariq_params=FILE` loads another fit.
 
-The `model` bench (`benches/model.py`) fits the model at each corner. It simulates the core fixture of the tuning bench through signoff's netlist (extracted core and filter), every point from its own operating point: all eight codes at VL and VH at 0 and 85 C, code 3 at a third and two thirds of the window for the varactor edge, one FSK point at each temperature and one wake-up from code 0 at VL. It then compares the model with three transistor points at other codes and VCTRL (model.freq_error_mhz). At tt it also runs the model with its built-in parameters and no parameter file, and compares it with every transistor point of the bench and with codes 0, 3 and 7 at VDD/2 and 0.25 V either side at 27 C (model.default_error_mhz, project row model_defaults, at most 1 MHz). The bench closes a charge-pump loop around the model (400 uA into 12 kohm and 350 pF with 2 pF across, then 2 kohm into 20 pF at VCTRL, crossover near 150 kHz, divider 128 or 129, reference f/N near 3.14 MHz, which is also CAL_CLK), whose divider and phase detector start together on the first reference edge after the core oscillates. From VCTRL at 0 and at VDD/2 the loop calibrates once at 0 C on 403.35 MHz and then wakes the macro on each of the ten channels from 402.15 to 404.85 MHz at 0 and then 85 C. A channel is landed when the last 16 reference cycles of a wake-up of 200 cycles all see the frequency within 1 ppm and VCTRL inside the comparator window. A channel may take two wake-ups, because a later wake-up stores its step for the next one (model.channels_missed counts the rest). The bench prints each channel whose first wake-up did not land, with the temperature of the wake-up before it, and their count (model.second_wakeups).
+The `model` bench (`benches/model.py`) fits the model at each corner. It simulates the core fixture of the tuning bench through signoff's netlist (extracted core and filter), every point from its own operating point: all eight codes at the five knots at 0, 42.5 and 85 C, one FSK point at each temperature and one wake-up from code 0 at VL. It then compares the model with six transistor points away from the knots (model.freq_error_mhz): codes 1, 4 and 6 at 0 or 85 C and x = 1/2, 1/4 and 3/4, and codes 0, 3 and 7 at VDD/2 at the corner's own temperature. At tt it also runs the model with its built-in parameters and no parameter file, and compares it with every transistor point of the bench and with codes 0, 3 and 7 at 0.25 V either side of VDD/2 at 27 C (model.default_error_mhz, project row model_defaults, at most 1 MHz). The bench closes a charge-pump loop around the model (400 uA into 12 kohm and 350 pF with 2 pF across, then 2 kohm into 20 pF at VCTRL, crossover near 150 kHz, divider 128 or 129, reference f/N near 3.14 MHz, which is also CAL_CLK), whose divider and phase detector start together on the first reference edge after the core oscillates. From VCTRL at 0 and at VDD/2 the loop calibrates once at 0 C on 403.35 MHz and then wakes the macro on each of the ten channels from 402.15 to 404.85 MHz at 0 and then 85 C. A channel is landed when the last 16 reference cycles of a wake-up of 200 cycles all see the frequency within 1 ppm and VCTRL inside the comparator window. A channel may take two wake-ups, because a later wake-up stores its step for the next one (model.channels_missed counts the rest). The bench prints each channel whose first wake-up did not land, with the temperature of the wake-up before it, and their count (model.second_wakeups).
 
 ## Logic
 
@@ -114,7 +114,7 @@ Whole macro (signoff/fariq.toml):
 | phase_noise_push_margin | at least 6 | dB | 6.453 / 7.893 | 15.84 / 11.1 | 4.298 / 6.498 | schematic |
 | stress | at most 1.32 | V | 1.2 / 1.2 | 1.095 / 1.08 | 1.32 / 1.32 | schematic |
 
-The project row model_defaults compares the model's built-in parameters, its fit at tt, with the transistors at tt; it misses by 1.395 MHz at code 7 with VCTRL at VDD/2 and 27 C, and stands in `signoff/pending`.
+The project row model_defaults compares the model's built-in parameters, its fit at tt, with the transistors at tt.
 
 Drawn core (signoff/vco_core.toml, tuning bench):
 
