@@ -909,10 +909,11 @@ The built-in parameters are the model bench's fit at tt, written into
 ``model/fariq.sv`` by ``tools/model_defaults.py`` from the
 ``fariq_params.txt`` of ``signoff sim signoff/fariq.toml model --corner
 tt`` on the circuits of commit d5d2284 (extracted core and filter,
-schematic bias). At the transistor points of that run the model with its
-built-in parameters is within 0.14 MHz, and 0.10, 0.02 and 0.01 MHz off
-at codes 0, 3 and 7 with VCTRL at VDD/2 and 27 C (row model_defaults, at
-most 1 MHz). To use another corner's fit, pass the ``fariq_params.txt`` of
+schematic bias). In the clean-clone CI run of 37bebec the model with its
+built-in parameters was within 0.1384 MHz of the transistors at every
+point of the model bench at tt, and 0.10, 0.02 and 0.01 MHz off at codes
+0, 3 and 7 with VCTRL at VDD/2 and 27 C (row model_defaults, at most
+1 MHz). To use another corner's fit, pass the ``fariq_params.txt`` of
 that corner's model run with ``+fariq_params=FILE``.
 
 The ``model`` bench fits the parameters at each corner from transient runs
@@ -931,9 +932,9 @@ inside the comparator window. The clusters fall by about 10 MHz from 0 to
 85 C, so the first wake-up at 85 C stores a step and the next one lands;
 the table counts these second wake-ups. The bench prints each channel
 whose first wake-up did not land, with the temperature of the wake-up
-before it. At tt (``signoff sim signoff/fariq.toml model --corner tt`` on
-the circuits of commit d5d2284) these are 402.15 MHz at 85 C from each of
-the two starts, each after a wake-up at 0 C.
+before it. At tt in the clean-clone CI run of 37bebec these are
+402.15 MHz at 85 C from each of the two starts, each after a wake-up at
+0 C.
 
 At a fixed code and VCTRL the carrier falls by 80 to 204 kHz/K from 0 to
 85 C over the codes, window edges and corners (drift tables in
@@ -942,7 +943,7 @@ VL over that range, more than the 9.3 MHz from code 3 to code 4. After a tempera
 since the last wake-up, expect the first wake-up to end with VCTRL at a
 rail and the next one to land on the neighbouring code.
 
-.. list-table:: Model bench, ``signoff sim signoff/fariq.toml model`` at each corner on the circuits of commit d5d2284 (model against the extracted core, bias from its schematic)
+.. list-table:: Model bench, clean-clone CI run of 37bebec (model against the extracted core, bias from its schematic)
    :header-rows: 1
    :widths: 40 20 20 20
 

@@ -580,13 +580,11 @@ Cluster curves for each code (model_defaults, attempt 2)
    point of the bench. The bench now simulates 129 points a corner instead
    of 41, so its step went from 12 to 24 ps with the trapezoidal rule's
    frequency error taken out, which read within 10 kHz of the 12 ps step
-   at codes 0 and 7. ``signoff sim signoff/fariq.toml model`` (extracted
-   core) then gave model_agreement 0.139, 0.152 and 0.163 MHz at tt,
-   slow_cold and fast_hot, with codes 0, 3 and 7 at VDD/2 at each corner's
-   temperature among its checks. The built-in parameters, written from
-   that tt fit, were within 0.14 MHz at every point of the tt run, and
-   0.014 MHz off at code 7 with VCTRL at VDD/2 and 27 C (1.4 MHz before).
-   Met.
+   at codes 0 and 7. In the clean-clone CI run of 37bebec (extracted core)
+   the model bench gave model_agreement 0.1385, 0.1524 and 0.1631 MHz at
+   tt, slow_cold and fast_hot, with codes 0, 3 and 7 at VDD/2 at each
+   corner's temperature among its checks, and model_defaults 0.1384 MHz,
+   with code 7 at VDD/2 and 27 C 0.014 MHz off (1.4 MHz before). Met.
 
 Phase acquisition past the window (channels, attempt 1)
    The clean-clone CI runs of 840bbc6 and 975815b missed 2 channels at tt

@@ -114,7 +114,7 @@ Whole macro (signoff/fariq.toml):
 | phase_noise_push_margin | at least 6 | dB | 6.453 / 7.893 | 15.84 / 11.1 | 4.298 / 6.498 | schematic |
 | stress | at most 1.32 | V | 1.2 / 1.2 | 1.095 / 1.08 | 1.32 / 1.32 | schematic |
 
-The project row model_defaults compares the model's built-in parameters, its fit at tt, with the transistors at tt.
+The model rows above are those of the model before its cluster curves. In the clean-clone CI run of 37bebec, which gives each code its own cluster curve, the model bench printed model_agreement 0.1385, 0.1524 and 0.1631 MHz (tt, slow_cold, fast_hot) and channels_missed 0, 0 and 2. The project row model_defaults, which compares the model's built-in parameters (its fit at tt) with the transistors at tt, read 0.1384 MHz. The rest of that run had not finished when this was written.
 
 Drawn core (signoff/vco_core.toml, tuning bench):
 
