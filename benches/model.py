@@ -41,10 +41,11 @@ RETRY_NS = 70
 STEP_PS = 24
 WAKE_RELEASE_NS = 20
 
-# Two single-threaded ngspice processes share the points, because the
-# fault check gives each corner's run only part of the machine. The
-# wake-up, about seven points long, runs beside them.
-WORKERS = 2
+# Four single-threaded ngspice processes share the points. The fault
+# check runs two corners side by side and then the third alone, so fewer
+# would leave cores idle there. The wake-up, about seven points long, runs
+# beside them.
+WORKERS = 4
 WAKE_POINTS = 7
 WAKE_NS = 800
 
