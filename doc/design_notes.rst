@@ -578,9 +578,11 @@ Cluster curves for each code (model_defaults, attempt 2)
    fits at 0, 42.5 and 85 C. On the same points this form was within
    0.2 MHz in x and 0.08 MHz in temperature. The knots avoid every check
    point of the bench. The bench now simulates 129 points a corner instead
-   of 41, so its step went from 12 to 24 ps with the trapezoidal rule's
-   frequency error taken out, which read within 10 kHz of the 12 ps step
-   at codes 0 and 7. In the clean-clone CI run of 37bebec (extracted core)
+   of 41. With the 12 ps step, three corners run side by side passed the
+   bench's 40-minute time-out (20 minutes, doubled by signoff) at tt and
+   fast_hot while the loop ran. The step went to 24 ps with the
+   trapezoidal rule's frequency error taken out, which read within 10 kHz
+   of the 12 ps step at codes 0 and 7, and the time-out to 30 minutes. In the clean-clone CI run of 37bebec (extracted core)
    the model bench gave model_agreement 0.1385, 0.1524 and 0.1631 MHz at
    tt, slow_cold and fast_hot, with codes 0, 3 and 7 at VDD/2 at each
    corner's temperature among its checks, and model_defaults 0.1384 MHz,
