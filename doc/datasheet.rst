@@ -351,7 +351,8 @@ read over VDD/2 plus and minus 50 mV. The FSK steps are taken at the code neares
 power-down current is measured with CAL_CLK held low. The phase-noise
 stretch limit of -105 dBc/Hz is missed at every corner. The carrier
 errors, the push margin and the VB noise are missed, and the model bench's
-loop leaves 2 channels unlanded at fast_hot (see `Real-number model`_).
+loop left 2 channels unlanded at fast_hot in the clean-clone CI run of
+37bebec (see `Real-number model`_).
 These stand in ``signoff/pending``.
 
 The active supply current is the settled one, averaged from 1.6 to 2.0 us
