@@ -41,11 +41,10 @@ RETRY_NS = 70
 STEP_PS = 24
 WAKE_RELEASE_NS = 20
 
-# Four single-threaded ngspice processes share the points. The fault
-# check runs two corners side by side and then the third alone, so fewer
-# would leave cores idle there. The wake-up, about seven points long, runs
-# beside them.
-WORKERS = 4
+# Two single-threaded ngspice processes share the points, and the wake-up,
+# about seven points long, runs beside them. signoff runs the
+# configuration's other benches on the other cores at the same time.
+WORKERS = 2
 WAKE_POINTS = 7
 WAKE_NS = 800
 

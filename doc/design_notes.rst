@@ -1511,3 +1511,19 @@ CI run times cut
    at 57.3 to 73.2 minutes, the wake-up runs at 24.3 to 32.9 and the supply
    runs at 37.7 and 38.6.
 
+
+   The CI run of c76878b, the first with a cluster curve for each code in
+   the model, was stopped at the CI service's two-hour limit while signoff
+   was still running. The model bench had grown from 41 to 129 points a
+   corner (135 at tt), and the fault check of bank_bits_exchanged ran that
+   bench again at all three corners, while that fault could not be caught
+   at all, because the channels row already failed without it. The fault
+   now fails cluster_overlap, which the tuning bench measures on the same
+   core fixture and switch drivers: with bits 1 and 2 exchanged,
+   ``signoff sim signoff/fariq.toml tuning --corner tt`` on a patched copy
+   read an overlap of -16.2 MHz, against at least 0, in 7 minutes. The
+   model bench is back to two ngspice processes a corner, because the rows
+   phase keeps the other cores busy. A step of 48 ps instead of 24 ps in
+   its points was tried at tt and dropped: the points moved by -14 to
+   +43 kHz (the FSK point at 85 C by -14 kHz, about a sixth of one FSK
+   step) for 1.8 minutes saved.
