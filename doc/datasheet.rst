@@ -352,7 +352,7 @@ power-down current is measured with CAL_CLK held low. The phase-noise
 stretch limit of -105 dBc/Hz is missed at every corner. The carrier
 errors, the push margin and the VB noise are missed, and the model bench's
 loop left 2 channels unlanded at fast_hot in the clean-clone CI run of
-37bebec (see `Real-number model`_).
+50436fa (see `Real-number model`_).
 These stand in ``signoff/pending``.
 
 The active supply current is the settled one, averaged from 1.6 to 2.0 us
@@ -910,7 +910,7 @@ The built-in parameters are the model bench's fit at tt, written into
 ``model/fariq.sv`` by ``tools/model_defaults.py`` from the
 ``fariq_params.txt`` of ``signoff sim signoff/fariq.toml model --corner
 tt`` on the circuits of commit d5d2284 (extracted core and filter,
-schematic bias). In the clean-clone CI run of 37bebec the model with its
+schematic bias). In the clean-clone CI run of 50436fa the model with its
 built-in parameters was within 0.1384 MHz of the transistors at every
 point of the model bench at tt, and 0.10, 0.02 and 0.01 MHz off at codes
 0, 3 and 7 with VCTRL at VDD/2 and 27 C (row model_defaults, at most
@@ -933,7 +933,7 @@ inside the comparator window. The clusters fall by about 10 MHz from 0 to
 85 C, so the first wake-up at 85 C stores a step and the next one lands;
 the table counts these second wake-ups. The bench prints each channel
 whose first wake-up did not land, with the temperature of the wake-up
-before it. At tt in the clean-clone CI run of 37bebec these are
+before it. At tt in the clean-clone CI run of 50436fa these are
 402.15 MHz at 85 C from each of the two starts, each after a wake-up at
 0 C.
 
@@ -944,7 +944,7 @@ VL over that range, more than the 9.3 MHz from code 3 to code 4. After a tempera
 since the last wake-up, expect the first wake-up to end with VCTRL at a
 rail and the next one to land on the neighbouring code.
 
-.. list-table:: Model bench, clean-clone CI run of 37bebec (model against the extracted core, bias from its schematic)
+.. list-table:: Model bench, clean-clone CI run of 50436fa (model against the extracted core, bias from its schematic)
    :header-rows: 1
    :widths: 40 20 20 20
 

@@ -1357,7 +1357,8 @@ Channels of the model's loop
    varactor gate bias source and the bias cell changed since the last
    passing run, so the fitted curves moved, but the cause has not been
    found and no fix has been tried. While this row fails, the planted fault
-   bank_bits_exchanged cannot be caught by it.
+   bank_bits_exchanged cannot be caught by it, so that fault now fails
+   cluster_overlap (see "CI run times cut").
 
 CI over its hour with the new cases
 -----------------------------------
@@ -1527,3 +1528,10 @@ CI run times cut
    its points was tried at tt and dropped: the points moved by -14 to
    +43 kHz (the FSK point at 85 C by -14 kHz, about a sixth of one FSK
    step) for 1.8 minutes saved.
+
+   The clean-clone CI run of 50436fa exited 0 after 70 minutes: 59 on the
+   whole macro's rows and 10.5 on its faults, all four faults caught. The
+   whole-circuit runs took 32.8 to 42.8 minutes, the supply runs 28.3 and
+   28.7, the wake-up runs 14.2 to 19.6 and the model bench 16.0 to 16.7 a
+   corner; the whole-circuit runs of the same benches took 77 to 97 minutes
+   in the run of 37bebec, so the machine was faster that day.

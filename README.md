@@ -71,7 +71,7 @@ The pictures are written by `python3 tools/layout_png.py build/gds/vco_core.gds 
 
 ## Results
 
-Every figure below was printed by one run of `.ci/run` (which runs `make test`) on a clean clone of commit b2b26f6, with an empty HOME and nothing else running on the 8 cores. It took 106 minutes and exited 0: the whole-macro configuration spent 91.5 minutes on its rows and 14 on its faults and ended `SIGNOFF OPEN`, with only rows of `signoff/pending` failing (channels, model_defaults, carrier_error, carrier_error_step, vb_noise, phase_noise_push_margin and the fault check of bank_bits_exchanged, which channels already fails without); signoff/vco_core.toml and signoff/ppf.toml ended `SIGNOFF PASS`. CI is still over the hour that it must keep to (see the design notes, "CI run times cut"). The tables are written by `python3 tools/results_table.py` from each configuration's `spec/values.csv`.
+Every figure below was printed by one run of `.ci/run` (which runs `make test`) on a clean clone of commit 50436fa, with an empty HOME and nothing else running on the 8 cores. It took 70 minutes and exited 0: the whole-macro configuration spent 59 minutes on its rows and 10.5 on its faults and ended `SIGNOFF OPEN`, with only rows of `signoff/pending` failing (channels, carrier_error, carrier_error_step, vb_noise and phase_noise_push_margin) and all four planted faults caught; signoff/vco_core.toml and signoff/ppf.toml ended `SIGNOFF PASS`. CI is still over the hour that it must keep to (see the design notes, "CI run times cut"). The tables are written by `python3 tools/results_table.py` from each configuration's `spec/values.csv`.
 
 The Netlist column says what was simulated. In signoff/vco_core.toml and signoff/ppf.toml, "layout" is the extracted cell. In the whole-macro configuration every bench simulates vco_core and ppf as their extracted layouts and the other blocks (bias, window_ref, the comparators, por and the logic mapped to kit cells) from their schematics; signoff labels these runs "schematic" because they hold blocks that are not drawn. The model rows compare the real-number model with the extracted core and filter and the schematic bias. "configured" marks the logic bench and the flow, which simulate no SPICE netlist. The corners are tt (1.20 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 85 C); the drawn core also runs at the four crossings of cap_cmim and rppd named in its header. A dash marks a row that the specification binds at fewer corners, two figures are 0 C / 85 C, and a sampled row gives its worst sample.
 
@@ -96,7 +96,7 @@ Whole macro (signoff/fariq.toml):
 | pd_current | at most 2 | uA | — | — | 1.857 | schematic |
 | fsk_low | at least 60 (stretch) | kHz | 80.16 | 100.2 | 67.36 | schematic |
 | fsk_high | at most 120 (stretch) | kHz | 83.82 | 105 | 69.32 | schematic |
-| model_agreement | at most 1 | MHz | 0.1295 | 0.2453 | 0.0818 | schematic |
+| model_agreement | at most 1 | MHz | 0.1385 | 0.1524 | 0.1631 | schematic |
 | channels | at most 0 |  | 0 | 0 | 2 | schematic |
 | logic_bench | at most 0 |  | 0 | — | — | configured |
 | logic_reset | at most 0 |  | 0 | — | — | configured |
@@ -109,12 +109,10 @@ Whole macro (signoff/fariq.toml):
 | carrier_error | at most 0.25 | MHz | 0.5215 / 0.4926 | 0.6812 / 0.5584 | 0.3448 / 0.3418 | schematic |
 | carrier_error_step | at most 0.25 | MHz | 0.3973 / 0.047 | 0.5605 / 0.2071 | 0.1602 / 0.0986 | schematic |
 | cosim_sequences | at most 0 |  | 0 | — | — | schematic |
-| model_agreement_aim | at most 0.25 (stretch) | MHz | 0.1295 | 0.2453 | 0.0818 | schematic |
-| model_defaults | at most 1 | MHz | 1.395 | — | — | schematic |
+| model_agreement_aim | at most 0.25 (stretch) | MHz | 0.1385 | 0.1524 | 0.1631 | schematic |
+| model_defaults | at most 1 | MHz | 0.1384 | — | — | schematic |
 | phase_noise_push_margin | at least 6 | dB | 6.453 / 7.893 | 15.84 / 11.1 | 4.298 / 6.498 | schematic |
 | stress | at most 1.32 | V | 1.2 / 1.2 | 1.095 / 1.08 | 1.32 / 1.32 | schematic |
-
-The model rows above are those of the model before its cluster curves. In the clean-clone CI run of 37bebec, which gives each code its own cluster curve, the model bench printed model_agreement 0.1385, 0.1524 and 0.1631 MHz (tt, slow_cold, fast_hot) and channels_missed 0, 0 and 2. The project row model_defaults, which compares the model's built-in parameters (its fit at tt) with the transistors at tt, read 0.1384 MHz. The rest of that run had not finished when this was written.
 
 Drawn core (signoff/vco_core.toml, tuning bench):
 
@@ -130,7 +128,7 @@ Drawn filter (signoff/ppf.toml, iq bench):
 |---|---|---|---|---|---|---|
 | iq_phase | at most 4 | deg | 1.219 (worst of 20) | — | — | layout |
 
-The phase-noise figure is an estimate at the worse of the carriers 402 and 405 MHz, each reached by the code and VCTRL that the bench finds at that corner and temperature: Leeson's form with Rp, F and the flicker corner from `.noise` at the balance point, the amplitude from a transient, and the added terms for tail current pushing, tail noise near 2 f0 (without the shunting of the tail capacitor, so an upper bound), the varactor bias and VCTRL. The tail's current noise near DC comes from a copy of the tail driven by a second bias cell with PD low and the bypass open, so the whole bias chain and its filter are in the `.noise` run; the filter resistor RF is its largest part (11% to 31% of the tail's noise power) and the mirror devices MP1 and MP2 follow with 1% to 3% each. The push term lies 4.3 to 15.8 dB below the Leeson part, so the project's row of at least 6 dB (phase_noise_push_margin) is missed at fast_hot and 0 C. The varactor bias term takes the noise of VB from its source as built (13 to 19 nV/rtHz, above the 10 nV/rtHz of the vb_noise row) through the Kvco of VB that the bench measures. The stretch row phase_noise_stretch (at most -105 dBc/Hz) is missed at every corner; these misses stand in `signoff/pending`. In that run the whole-circuit bench took 57.3 (slow_cold), 69.3 (tt) and 73.2 minutes (fast_hot) with the extracted core.
+The phase-noise figure is an estimate at the worse of the carriers 402 and 405 MHz, each reached by the code and VCTRL that the bench finds at that corner and temperature: Leeson's form with Rp, F and the flicker corner from `.noise` at the balance point, the amplitude from a transient, and the added terms for tail current pushing, tail noise near 2 f0 (without the shunting of the tail capacitor, so an upper bound), the varactor bias and VCTRL. The tail's current noise near DC comes from a copy of the tail driven by a second bias cell with PD low and the bypass open, so the whole bias chain and its filter are in the `.noise` run; the filter resistor RF is its largest part (11% to 31% of the tail's noise power) and the mirror devices MP1 and MP2 follow with 1% to 3% each. The push term lies 4.3 to 15.8 dB below the Leeson part, so the project's row of at least 6 dB (phase_noise_push_margin) is missed at fast_hot and 0 C. The varactor bias term takes the noise of VB from its source as built (13 to 19 nV/rtHz, above the 10 nV/rtHz of the vb_noise row) through the Kvco of VB that the bench measures. The stretch row phase_noise_stretch (at most -105 dBc/Hz) is missed at every corner; these misses stand in `signoff/pending`. In that run the whole-circuit bench took 32.8 (slow_cold), 41.4 (tt) and 42.8 minutes (fast_hot) with the extracted core.
 
 Outside CI, `make crossings` runs each block's shortest bench at the crossings of the corners (doc/crossings.rst, with the extracted core and filter), and `make offsets` the untrimmed comparator offsets over 20 fixed-seed samples on the schematic (doc/comparator_offsets.rst: sigma of 9.9 mV and 7.5 mV at tt). `make kvco` reads Kvco over the 5% of the window next to VL and VH of every code at 0 and 85 C on the extracted core (doc/kvco.rst): 11.5 to 40.2 MHz/V at VL but only 0.33 to 4.54 MHz/V at VH, where the varactor has saturated. doc/design_review.rst compares those offsets with the cluster overlaps.
 
