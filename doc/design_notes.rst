@@ -1533,5 +1533,5 @@ CI run times cut
    whole macro's rows and 10.5 on its faults, all four faults caught. The
    whole-circuit runs took 32.8 to 42.8 minutes, the supply runs 28.3 and
    28.7, the wake-up runs 14.2 to 19.6 and the model bench 16.0 to 16.7 a
-   corner; the whole-circuit runs of the same benches took 77 to 97 minutes
-   in the run of 37bebec, so the machine was faster that day.
+   corner. The same whole-circuit decks took 77 to 97 minutes in the run of
+   37bebec, so the machine ran about twice as fast as on that day.
