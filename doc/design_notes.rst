@@ -582,7 +582,8 @@ Cluster curves for each code (model_defaults, attempt 2)
    bench's 40-minute time-out (20 minutes, doubled by signoff) at tt and
    fast_hot while the loop ran. The step went to 24 ps with the
    trapezoidal rule's frequency error taken out, which read within 10 kHz
-   of the 12 ps step at codes 0 and 7, and the time-out to 30 minutes. In the clean-clone CI run of 37bebec (extracted core)
+   of the 12 ps step at codes 0 and 7, and the time-out to 30 minutes. In
+   the clean-clone CI run of 37bebec (extracted core)
    the model bench gave model_agreement 0.1385, 0.1524 and 0.1631 MHz at
    tt, slow_cold and fast_hot, with codes 0, 3 and 7 at VDD/2 at each
    corner's temperature among its checks, and model_defaults 0.1384 MHz,
@@ -1512,7 +1513,6 @@ CI run times cut
    at 57.3 to 73.2 minutes, the wake-up runs at 24.3 to 32.9 and the supply
    runs at 37.7 and 38.6.
 
-
    The CI run of c76878b, the first with a cluster curve for each code in
    the model, was stopped at the CI service's two-hour limit while signoff
    was still running. The model bench had grown from 41 to 129 points a
@@ -1522,10 +1522,13 @@ CI run times cut
    now fails cluster_overlap, which the tuning bench measures on the same
    core fixture and switch drivers: with bits 1 and 2 exchanged,
    ``signoff sim signoff/fariq.toml tuning --corner tt`` on a patched copy
-   read an overlap of -16.2 MHz, against at least 0, in 7 minutes. The
+   of 50436fa's circuits (extracted core, bias from its schematic) read an
+   overlap of -16.2 MHz, against at least 0, in 7 minutes. The
    model bench is back to two ngspice processes a corner, because the rows
    phase keeps the other cores busy. A step of 48 ps instead of 24 ps in
-   its points was tried at tt and dropped: the points moved by -14 to
+   its points was tried and dropped: in ``signoff sim signoff/fariq.toml
+   model --corner tt`` on the same circuits (extracted core, bias from its
+   schematic), run once at each step, the 135 points moved by -14 to
    +43 kHz (the FSK point at 85 C by -14 kHz, about a sixth of one FSK
    step) for 1.8 minutes saved.
 
